@@ -1,0 +1,43 @@
+# jolatch build and test
+
+PYTHON ?= python3
+export PDK ?= ihp-sg13g2
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export OMP_NUM_THREADS = 1
+
+.PHONY: all views gds lef update-lef setup test pytest signoff pending clean
+
+all: views
+
+views: gds lef
+
+# Draw every cell into build/gds
+gds:
+	$(PYTHON) -m jolatch.build --gds build/gds
+
+# Write LEF from the layouts into build/lef (compared with lef/ by signoff)
+lef:
+	$(PYTHON) -m jolatch.build --gds build/gds --lef build/lef
+
+# Copy the rebuilt LEF over the committed views
+update-lef: lef
+	cp build/lef/*.lef lef/
+
+setup:
+	bash scripts/setup.sh
+
+test: pytest signoff pending
+
+pytest: views
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	signoff lock
+	signoff run signoff/jolatch.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
+
+clean:
+	rm -rf build

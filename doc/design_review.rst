@@ -1,0 +1,91 @@
+Design review
+=============
+
+The first plan for jolatch stored every bit of a slice in the 4T latch and drove the slice's data line return-to-zero. That plan was examined in a single round by reading it against the project's requirements alone. Three separate reviews each searched the whole design for one kind of failure: ordinary operation, limits and mode changes, and budgets. Because the plan gave no device sizes, each review chose first-cut sizes of its own and worked its cases by hand and in small ngspice decks on the IHP SG13G2 models. No layout was built, and neither signoff nor the flow was run, so every figure below comes from those calculations and decks and not from the library's cells.
+
+The architecture is the plan with the fixes applied. When you change a cell or a step that a finding touches, the last column tells you which bench or run must still pass.
+
+Findings
+--------
+
+Where the coverage belongs to a later part of the project, the row gives the key of the open item in ``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 7 32 24 18
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case as worked by the review
+     - Fix
+     - Covered by
+   * - 1
+     - A stored 0 in the 4T latch is lost while its data input is held high.
+     - high
+     - At ff, 1.32 V, 125 C with the clock low and D high, the inner node leaks up and the latch flips after 1.5 to 2.9 us (4.4 us with a 2 um restorer). At sf, 125 C it flips after 5 to 11 us. A write clock slower than about 300 kHz, or a clock stopped with the write phase high, corrupts the words that are not being written.
+     - The slice stores each bit in jl_tglatchr_1, which is static and restores both levels. jl_latch4t_1 remains a row cell for clocked pipelines, with its minimum clock rate stated.
+     - latch4t_fmin at every corner at 125 C and the skew corners (``plan:bench:latch4t_fmin``), and retention for jl_tglatchr_1 (``plan:bench:retention``)
+   * - 2
+     - Retention of a 0 with the data line low depends on mismatch.
+     - high
+     - At ss, 1.08 V, 125 C with a 0.15/4 um restorer, the inner node sits at 52 mV nominally. With the pass NMOS at +3 sigma (16.7 mV sigma from the kit's mismatch data) and the restorer at -3 sigma, it rises to 1.08 V within 1 ms. At sf, 125 C with a 2 um restorer, a 1 sigma shift already flips it. An array of 2048 bits needs a margin of about 4.5 sigma.
+     - Static storage in the slice, as for finding 1. The stated minimum clock rate of the 4T latch is the worst over 30 mismatch samples.
+     - retention over 30 samples at the skew corners (``plan:bench:retention``), and latch4t_fmin over 30 samples (``plan:bench:latch4t_fmin``)
+   * - 3
+     - The 4T latch cannot write a 1 in time when cold.
+     - high
+     - At ss, 1.08 V, -40 C the inner node reaches 0.55 V after 1 ns against a switching point of 0.51 V, and a 2 ns write pulse fails with the node stuck at 0.48 V. The shortest pulse that writes a 1 is 0.8 ns at ss, 125 C but 4 ns at ss, -40 C and 2.5 ns at sf, -40 C, so the pulse width in the slow Liberty would be about five times too short at those corners.
+     - The skew corners ss_cold and sf_cold are added, and the 4T latch is sized there with its shortest write pulse stated (the architecture, section "Corners"). The slice writes through a transmission gate, which passes a full 1 at every corner.
+     - The first sizing is done on the schematic by the sizing bench (the page "First sizing of jl_latch4t_1", run with ``python3 -m jolatch.sizing``). The latch4t_write1 bench on extracted netlists at ss_cold and sf_cold is pending as ``plan:bench:latch4t_write1``, and paper_words in the skew configuration as ``jolatch:spec:paper_words``.
+   * - 4
+     - Repeated reads through the selector tree flip a stored 0 in the 4T latch.
+     - high
+     - With reads alternating between a stored 0 and a stored 1 every 1 ns, charge sharing pulls QN of the 0 down to 0.75 to 0.83 V on each read. The restorer then conducts, and the latch flips after about 108 reads at sf, 125 C and about 525 reads at tt, 25 C.
+     - The storage in the slice drives the tree from a strong inverter and holds its node with a feedback inverter.
+     - read_disturb with 1000 reads at every corner and the skew corners (``plan:bench:read_disturb``)
+   * - 5
+     - The CI time budget is broken.
+     - high
+     - One 6 ns run of the 4x8 array schematic (368 devices) takes 7.7 to 9.5 s. RA to Q on a 7 x 7 grid at three corners is 1,176 runs, about 83 min on 2 cores, while the whole characterisation step was given 12 min. The row cells alone need about 2,940 delay runs (16 min on 2 cores), and signoff's own re-simulation of the array is estimated at about 27 min on 2 cores.
+     - One ngspice process computes a whole table. Block cells use a 3 x 3 grid and time all Q bits in one run. Every step prints its run count and wall time. The register-file study leaves CI for ``make study``, and a hash test keeps its committed table current.
+     - The CI wall time on 2 cores, measured and reported in each issue's closing note, and the study's hash test (``plan:study:regfile``)
+   * - 6
+     - The skew-corner configuration does not run in CI.
+     - medium
+     - A 0.15/0.5 um restorer holds a 0 at tt, ss and ff at 125 C but flips at sf, 1.2 V, 125 C. That restorer would pass every check that gates CI.
+     - CI runs ``signoff/jolatch-skew.toml`` whole, with the supply given for each of its corners.
+     - The skew configuration's run in CI (``plan:config:jolatch-skew``)
+   * - 7
+     - The clock-buffer bench uses a quarter of the real load.
+     - medium
+     - RS[0] of the 4x8 array drives 16 selectors and about 34 um of Metal2 (about 30 fF). A buffer that meets 10 ps skew with four selector loads gives 23 to 44 ps at the real load (ss), with slews of 166 to 190 ps. At 32 x 64 a single line would carry about 1.9 pF.
+     - clkbuf_phase runs at every load up to the cell's max_capacitance and at the extracted array lines. The buffer comes in two drives (jl_clkbuf_1, jl_clkbuf_4), and a unit test fails when a line's load exceeds its driver's max_capacitance.
+     - clkbuf_phase (``plan:bench:clkbuf_phase``), and the generator's load test, which comes with the array generator (``plan:cell:jl_array4x8``)
+   * - 8
+     - The register-file study does not fit the macro with the platform's defaults.
+     - medium
+     - The platform's macro halo of 40 um makes the 21 x 34 um array take about 110 x 114 um, against about 2,800 um2 of core for the build with standard cells only. The platform's power grid has no macro grid and cannot reach Metal4 straps, so the macro would be left unpowered.
+     - Both builds set the halo to the array's real keep-out. Metal5 supply rails run over the array where the block's grid reaches them. Both builds must be DRC and LVS clean before the table is written (the architecture, section "Blocks").
+     - The study's report, whose table gives DRC, LVS, halo and areas (``plan:study:regfile``)
+   * - 9
+     - The Liberty capacitance of a pass input leaves out the load behind the gate.
+     - low
+     - A kit inv_1 driving jl_tgsel_1 takes 81 ps in ngspice against 68 ps in OpenSTA at tt and 10 fF, and 196 ps against 146 ps at ss and 20 fF. OpenSTA is therefore 17 to 25% optimistic.
+     - The max_capacitance of Y is set so that this path is within 10% of ngspice or pessimistic.
+     - pass_sta (``plan:bench:pass_sta``)
+   * - 10
+     - A planted fault is seen only if its layout is drawn again.
+     - low
+     - A patch to a PCell leaves the built GDS unchanged unless the layout is rebuilt. The selector with swapped phases is the original cell with A0 and A1 exchanged, so LVS sees it only through its port names, while the logic check catches it.
+     - Every fault is drawn again before it is judged, and tgsel_swapped_phases is required to fail the logic check.
+     - The ``[[fault]]`` entries latch4t_inner_cut and tgsel_swapped_phases in ``signoff/jolatch.toml``, each with ``build = "make gds"``
+
+Found sound
+-----------
+
+The reviews found the following parts of the first plan sound.
+
+* The dynamic TG latch holds its state for about 330 to 420 ns at ff, 1.32 V, 125 C. That is a minimum clock rate of about 1.2 to 1.5 MHz, inside the 25 MHz limit.
+* The 4T latch writes a 1 at ss, 125 C, where its inner node reaches 0.62 V after 1 ns against a threshold of 0.49 V.
+* Cutting the inner node of the 4T latch on either side of the restorer leaves QN stuck, and ngspice still converges, so the logic check catches the fault without a crash.

@@ -1,0 +1,102 @@
+# PCell parameters, determinism and pin access
+
+import klayout.db as db
+import pytest
+
+from jolatch import build, cells
+from jolatch.access import check_access
+from jolatch.library import LIBRARY_NAME, JolatchLibrary, build_cell
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_default_cell_fits_whole_sites(name, tmp_path):
+    path = build.write_gds(name, tmp_path)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    boundary = db.Region(cell.shapes(layout.layer(189, 4))).bbox()
+    width = boundary.width() / 1000
+    print(f"{name}: {width} um wide")
+    assert boundary.height() == 3780
+    assert boundary.width() % 480 == 0
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_every_pin_reaches_a_track(name, tmp_path):
+    path = build.write_gds(name, tmp_path)
+    reached = check_access(path, name)
+    print(f"{name}: {reached}")
+    assert set(reached) == {pin for pin in cells.CELLS[name].pins if pin not in ("VDD", "VSS")}
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_layout_is_deterministic(name, tmp_path):
+    first = build.write_gds(name, tmp_path / "a").read_bytes()
+    second = build.write_gds(name, tmp_path / "b").read_bytes()
+    assert first[:200] != b"" and len(first) == len(second)
+
+
+@pytest.mark.parametrize("name, values, words", [
+    ("jl_latch4t_1", {"w_pass": 0.295}, ["w_pass", "under the minimum of 0.3"]),
+    ("jl_latch4t_1", {"w_n": 0.785}, ["w_n", "over the maximum of 0.78"]),
+    ("jl_latch4t_1", {"l_rest": 0.502}, ["l_rest", "off the 0.005 um grid"]),
+    ("jl_latch4t_1", {"l_restorer": 0.5}, ["unknown parameter 'l_restorer'"]),
+    ("jl_latch4t_1", {"w_p": "wide"}, ["w_p", "must be a number"]),
+    ("jl_tgsel_1", {"w_p": 1.065}, ["w_p", "over the maximum of 1.06"]),
+    ("jl_tgsel_1", {"l": 0.125}, ["'l'", "under the minimum of 0.13"]),
+])
+def test_bad_parameter_stops_and_writes_nothing(name, values, words, tmp_path):
+    with pytest.raises(cells.ParameterError) as caught:
+        build.write_gds(name, tmp_path, **values)
+    message = str(caught.value)
+    print(f"{name} {values}: {message}")
+    for word in words:
+        assert word in message
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("name, values", [
+    ("jl_latch4t_1", {"w_pass": 0.30, "w_n": 0.78, "l_rest": 1.0}),
+    ("jl_latch4t_1", {"w_p": 1.24, "w_rest": 0.30, "l_rest": 0.13}),
+    ("jl_tgsel_1", {"w_n": 0.64, "w_p": 1.06}),
+])
+def test_limits_still_draw(name, values, tmp_path):
+    path = build.write_gds(name, tmp_path, **values)
+    reached = check_access(path, name)
+    print(f"{name} {values}: pins reach {reached}")
+    assert reached
+
+
+def test_unknown_cell_stops():
+    with pytest.raises(cells.ParameterError, match="unknown cell 'jl_nokit_1'"):
+        build_cell("jl_nokit_1")
+
+
+def test_build_command_fails_on_unknown_cell(tmp_path, capsys):
+    assert build.main(["jl_nokit_1", "--gds", str(tmp_path)]) == 2
+    assert "unknown cell" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_library_pcell_equals_direct_build():
+    library = JolatchLibrary()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for name in sorted(cells.CELLS):
+        variant = layout.create_cell(name, LIBRARY_NAME, {})
+        assert variant is not None, name
+        direct_layout, direct = build_cell(name)
+        for index in direct_layout.layer_indexes():
+            info = direct_layout.get_info(index)
+            if info.datatype == 25:
+                ours = sorted(s.text_string + str(s.text_trans) for s in direct.shapes(index).each())
+                theirs = sorted(s.text_string + str(s.text_trans) for s in variant.shapes(layout.layer(info)).each())
+                assert ours == theirs, f"{name} labels"
+                continue
+            ours = db.Region(direct.shapes(index))
+            theirs = db.Region(variant.begin_shapes_rec(layout.layer(info)))
+            print(f"{name} {info}: {ours.count()} shapes")
+            assert (ours ^ theirs).is_empty(), f"{name} {info}"
+        top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+    del library

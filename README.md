@@ -1,0 +1,46 @@
+# jolatch
+
+jolatch is a library of latch-array cells for the IHP SG13G2 process. It takes the latch, selector and clock-buffer circuits of the multiplexer paper "Ultrahigh-speed low-power CMOS 4:1 multiplexer" (section 3), re-sizes them for the kit's sg13_lv devices at 1.2 V, and builds bit slices and N x M register-file arrays from them. Every layout is drawn by Python PCells written with klayout.db, so you can regenerate a cell with other device sizes and get the same row template.
+
+Every row cell fits the kit's CoreSite (0.48 x 3.78 um). VDD and VSS run on Metal1 along the top and bottom edges, 0.44 um wide and centred on the edge, and each cell ties its own substrate and N-well under them, so you need no tap cells. Every signal pin is a Metal1 shape that holds a Via1 landing on a 0.48 um Metal2 track.
+
+## Cells
+
+| Cell | Circuit | Ports | Function | Size (sites) |
+|---|---|---|---|---|
+| jl_latch4t_1 | NMOS pass gate, skewed inverter, long PMOS restorer (paper, figure 3) | D, CLK, QN | latch, transparent while CLK is high, QN = !D | 6 |
+| jl_tgsel_1 | two transmission gates with a common output (paper, figure 4) | A0, A1, S, SN, Y | Y = S ? A1 : A0, with SN = !S | 6 |
+
+S and SN of the selector must switch together. Drive them from one complementary clock buffer, never from two separate gates. jl_latch4t_1 keeps a stored 0 only by leakage, so it is meant for clocked pipelines and has a minimum clock rate. The other cells of the plan (the dynamic and restored transmission-gate latches, the clock buffers, the bit slice and the array) are listed as open items in `signoff/pending` until they are built.
+
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| layout | `build/gds/CELL.gds` (not committed) | `make gds`, from the PCells in `jolatch/cells.py` |
+| schematic | `cells/CELL.spice` | written by hand, never from the layout |
+| Verilog model | `cells/CELL.v` | written by hand |
+| LEF | `lef/CELL.lef` | `make lef` writes `build/lef/`, and `make update-lef` copies it to `lef/` |
+
+To use the PCells in KLayout, import `jolatch.library` and create `JolatchLibrary()`. The library registers as `jolatch` with one PCell for each cell, and every device size is a parameter in micrometres. A parameter off the 0.005 um grid, outside what the row can hold or with an unknown name stops the build with an error that names it, and nothing is written.
+
+## Commands
+
+You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen, OpenROAD) and `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`.
+
+| Command | What it does |
+|---|---|
+| `make setup` | installs the Debian and Python packages the project uses (idempotent) |
+| `make` | builds every view of the library into `build/` |
+| `make test` | runs the unit tests, then `signoff run signoff/jolatch.toml`, then prints the open items |
+
+## Sign-off
+
+The project needs the `signoff` command of the chip machine. It judges the layouts, schematics, LEF and models against the kit's DRC and LVS and fresh ngspice runs. Its configuration is `signoff/jolatch.toml`, which includes the locked specification `signoff/jolatch.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and a release is not cut while that list holds a row.
+
+## Documents
+
+| Page | Contents |
+|---|---|
+| `doc/design_review.rst` | the findings of the design review and what covers each |
+| `doc/sizing_latch4t.rst` | the first sizing of jl_latch4t_1 on its schematic |
