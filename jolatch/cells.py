@@ -17,6 +17,8 @@ ENDCAP_POLY = RULES["Gat.c"]
 PAD_ACTIV = RULES["Cnt.e"] + 0.02   # contact on poly to diffusion, plus room for Metal1 endcaps
 LANDING_LONG = 0.29                 # Metal1 around a Via1 with endcaps on one axis (V1.a + 2 V1.c1)
 LANDING_SHORT = 0.21                # and with side enclosure on the other (V1.a + 2 V1.c)
+PIN_STRIP = 0.45                    # length of a 0.21 um pin strip that meets M1.d
+WIDE_GATE_CONT = RULES["Cnt.f"] + 0.03  # beside a wider diffusion, for Gat.d to its contact column
 
 
 class ParameterError(ValueError):
@@ -113,8 +115,8 @@ def draw_latch4t(layout, cell, **values):
     x_gx = snap(x_qn + LANDING_SHORT / 2 + M1_SPACE + HALF + ENDCAP - pad_shift)
     x_gx = max(x_gx, snap(x_qn + HALF + GATE_CONT + p["l_n"] / 2))
     gx_left = snap(x_gx - p["l_n"] / 2)
-    x_supply = snap(gx_left + max(p["l_n"], p["l_p"]) + GATE_CONT + HALF)
-    gr_left = snap(x_supply + HALF + GATE_CONT)
+    x_supply = snap(gx_left + max(p["l_n"], p["l_p"]) + _gate_cont(p["w_p"], p["w_rest"]) + HALF)
+    gr_left = snap(x_supply + HALF + _gate_cont(p["w_p"], p["w_rest"]))
     x_x = snap(gr_left + p["l_rest"] + GATE_CONT + HALF)
     x_clk = snap(x_x + HALF + M1_SPACE + HALF)
     x_clk = max(x_clk, snap(x_x + HALF + GATE_CONT + p["l_pass"] / 2))
@@ -278,6 +280,210 @@ def draw_tgsel(layout, cell, **values):
     return {"sites": sites}
 
 
+# Parameters of the transmission-gate latches, in um
+TGLATCH_DEFAULTS = {"w_tn": 0.60, "w_tp": 0.90, "w_n": 0.60, "w_p": 0.90}
+TGLATCHR_DEFAULTS = dict(TGLATCH_DEFAULTS, w_fn=0.30, l_fn=0.50, w_fp=0.30, l_fp=0.50)
+TGLATCH_LIMITS = {
+    "w_tn": Limits(CONTACTED_W, 0.64), "w_tp": Limits(CONTACTED_W, 1.06),
+    "w_n": Limits(CONTACTED_W, 0.64), "w_p": Limits(CONTACTED_W, 1.06),
+}
+TGLATCHR_LIMITS = dict(
+    TGLATCH_LIMITS,
+    w_tp=Limits(CONTACTED_W, 0.99), w_p=Limits(CONTACTED_W, 0.99),
+    w_fn=Limits(CONTACTED_W, 0.64), l_fn=Limits(MOS_MIN_L, 1.0),
+    w_fp=Limits(CONTACTED_W, 1.06), l_fp=Limits(MOS_MIN_L, 1.0),
+)
+
+
+def _transmission_gate(canvas, p, n_top, p_top):
+    """Left part of both latches: CLK pad, [D] T [X] in both rows.
+
+    Returns the x positions of the X column and the gate, and the poly level of CLK.
+    """
+    t = TEMPLATE
+    n0, p0 = t.nmos_bottom, t.pmos_bottom
+    spacing = 0.15                                   # contact to gate, room for the D landing
+    x_clk = 0.48
+    x_d = snap(x_clk + LANDING_SHORT / 2 + M1_SPACE + HALF)
+    g_t = snap(x_d + HALF + spacing)
+    x_x = snap(g_t + 0.13 + spacing + HALF)
+    canvas.box("Activ", x_d - CONT_EDGE, n0, x_x + CONT_EDGE, n0 + p["w_tn"])
+    canvas.box("Activ", x_d - CONT_EDGE, p0, x_x + CONT_EDGE, p0 + p["w_tp"])
+
+    # Draw CLK: NMOS gate up to a crossing under the D strap, to its pad on the left
+    y_clk = snap(n_top + POLY_ACTIV + 0.13 + POLY_SPACE)
+    canvas.box("GatPoly", g_t, n0 - ENDCAP_POLY, g_t + 0.13, y_clk + 0.13)
+    canvas.box("GatPoly", x_clk - PAD / 2, y_clk, g_t + 0.13, y_clk + 0.13)
+    y_pad = snap(y_clk + 0.065)
+    canvas.poly_pad(x_clk, y_pad)
+    canvas.pin("CLK", x_clk - LANDING_SHORT / 2, y_pad - HALF - ENDCAP,
+               x_clk + LANDING_SHORT / 2, y_pad - HALF - ENDCAP + PIN_STRIP)
+
+    # Strap D and X between the rows; D lands on the next track right
+    low = canvas.diff_contacts(x_d, n0, n0 + p["w_tn"])
+    high = canvas.diff_contacts(x_d, p0, p0 + p["w_tp"])
+    wire(canvas, x_d, low[0], x_d, high[1])
+    y_mid = snap((n_top + p0) / 2)
+    canvas.pin("D", x_d - HALF, y_mid - LANDING_SHORT / 2, 0.96 + LANDING_LONG / 2,
+               y_mid + LANDING_SHORT / 2)
+    x_low = canvas.diff_contacts(x_x, n0, n0 + p["w_tn"])
+    x_high = canvas.diff_contacts(x_x, p0, p0 + p["w_tp"])
+    wire(canvas, x_x, x_low[0], x_x, x_high[1])
+    return x_x, g_t
+
+
+def _inverter_gate_pad(canvas, x_gate, length, y_low, x_from):
+    """Pad on the inverter gate at y_low, shifted left, wired from x_from."""
+    x_pad = snap(x_gate - 0.085)
+    canvas.poly_pad(x_pad, y_low)
+    canvas.box("GatPoly", x_pad, y_low - PAD / 2, x_gate + length / 2, y_low + PAD / 2)
+    wire(canvas, x_from, y_low, x_pad + HALF + ENDCAP, y_low)
+    return x_pad + HALF + ENDCAP
+
+
+def draw_tglatch(layout, cell, **values):
+    """jl_tglatch_1: transmission gate and inverter, dynamic.
+
+    NMOS row: [D] CLK [X]     [VSS] X [QN]
+    PMOS row: [D] CLKN [X]    [VDD] X [QN]
+    CLKN leaves the PMOS gate over the top and comes down between X and the inverter.
+    """
+    check_parameters("jl_tglatch_1", values, TGLATCH_LIMITS)
+    p = dict(TGLATCH_DEFAULTS, **values)
+    t = TEMPLATE
+    canvas = Canvas(layout, cell)
+    n0, p0 = t.nmos_bottom, t.pmos_bottom
+    n_top = n0 + max(p["w_tn"], p["w_n"])
+    p_top = p0 + max(p["w_tp"], p["w_p"])
+    y_low = snap(n_top + PAD_ACTIV + HALF)
+    y_high = snap(p0 - PAD_ACTIV - HALF)
+
+    # Place the inverter right of the CLKN drop
+    x_x, g_t = _transmission_gate(canvas, p, n_top, p_top)
+    x_clkn = snap(x_x + CONT_EDGE + POLY_ACTIV + 0.065)
+    x_supply = snap(x_clkn + 0.065 + POLY_ACTIV + CONT_EDGE)
+    g_i = snap(x_supply + HALF + GATE_CONT)
+    x_qn = snap(g_i + 0.13 - 0.085 + HALF + ENDCAP + M1_SPACE + HALF)
+    sites = sites_for(x_qn + CONT_EDGE)
+    draw_row(canvas, sites)
+
+    # Draw the inverter
+    canvas.box("Activ", x_supply - CONT_EDGE, n0, x_qn + CONT_EDGE, n0 + p["w_n"])
+    canvas.box("Activ", x_supply - CONT_EDGE, p0, x_qn + CONT_EDGE, p0 + p["w_p"])
+    canvas.box("GatPoly", g_i, n0 - ENDCAP_POLY, g_i + 0.13, p0 + p["w_p"] + ENDCAP_POLY)
+    vss = canvas.diff_contacts(x_supply, n0, n0 + p["w_n"])
+    vdd = canvas.diff_contacts(x_supply, p0, p0 + p["w_p"])
+    wire(canvas, x_supply, 0, x_supply, vss[1])
+    wire(canvas, x_supply, vdd[0], x_supply, t.height)
+    qn_low = canvas.diff_contacts(x_qn, n0, n0 + p["w_n"])
+    qn_high = canvas.diff_contacts(x_qn, p0, p0 + p["w_p"])
+    wire(canvas, x_qn, qn_low[0], x_qn, qn_high[1])
+    _inverter_gate_pad(canvas, g_i + 0.065, 0.13, y_low, x_x)
+
+    # Draw CLKN: PMOS gate over the top, across, down to its pad between the columns
+    y_top = snap(p_top + ENDCAP_POLY + POLY_SPACE)
+    canvas.box("GatPoly", g_t, p0 - ENDCAP_POLY, g_t + 0.13, y_top + 0.13)
+    canvas.box("GatPoly", g_t, y_top, x_clkn + 0.065, y_top + 0.13)
+    canvas.box("GatPoly", x_clkn - 0.065, y_high, x_clkn + 0.065, y_top + 0.13)
+    x_clkn_pad = snap(x_x + HALF + M1_SPACE + HALF)
+    canvas.poly_pad(x_clkn_pad, y_high)
+    canvas.box("GatPoly", x_clkn - 0.065, y_high - PAD / 2, x_clkn_pad, y_high + PAD / 2)
+    track = _track_right_of(x_clkn_pad - HALF)
+    canvas.pin("CLKN", x_clkn_pad - HALF, y_high - HALF - ENDCAP,
+               track + LANDING_LONG / 2, y_high + HALF + ENDCAP)
+
+    # Land QN on the track left of its strap
+    track_qn = _track_left_of(x_qn + LANDING_SHORT / 2)
+    canvas.pin("QN", track_qn - LANDING_LONG / 2, y_high - LANDING_SHORT / 2,
+               x_qn + HALF, y_high + LANDING_SHORT / 2)
+    return {"sites": sites}
+
+
+def draw_tglatchr(layout, cell, **values):
+    """jl_tglatchr_1: transmission gate, inverter and weak feedback inverter.
+
+    NMOS row: [D] CLK [X] QN [VSS] X [QN]
+    PMOS row: [D] CLKN [X] QN [VDD] X [QN]
+    CLKN runs in poly over the top to its pad above the QN column.
+    """
+    check_parameters("jl_tglatchr_1", values, TGLATCHR_LIMITS)
+    p = dict(TGLATCHR_DEFAULTS, **values)
+    t = TEMPLATE
+    canvas = Canvas(layout, cell)
+    n0, p0 = t.nmos_bottom, t.pmos_bottom
+    n_top = n0 + max(p["w_tn"], p["w_n"], p["w_fn"])
+    p_top = p0 + max(p["w_tp"], p["w_p"], p["w_fp"])
+    y_low = snap(n_top + PAD_ACTIV + HALF)
+    y_high = snap(p0 - PAD_ACTIV - HALF)
+
+    # Place the feedback gate and the inverter after the shared X column
+    x_x, g_t = _transmission_gate(canvas, p, n_top, p_top)
+    g_f = snap(x_x + HALF + WIDE_GATE_CONT)
+    l_f = max(p["l_fn"], p["l_fp"])
+    x_supply = snap(g_f + l_f + WIDE_GATE_CONT + HALF)
+    g_i = snap(x_supply + HALF + GATE_CONT)
+    x_qn = snap(g_i + 0.13 - 0.085 + HALF + ENDCAP + M1_SPACE + HALF)
+    sites = sites_for(x_qn + CONT_EDGE)
+    draw_row(canvas, sites)
+
+    # Draw the feedback devices on X's diffusion and the inverter beside them
+    canvas.box("Activ", x_x - CONT_EDGE, n0, x_supply + CONT_EDGE, n0 + p["w_fn"])
+    canvas.box("Activ", x_x - CONT_EDGE, p0, x_supply + CONT_EDGE, p0 + p["w_fp"])
+    canvas.box("GatPoly", g_f, n0 - ENDCAP_POLY, g_f + p["l_fn"], p0)
+    canvas.box("GatPoly", g_f, n0 + p["w_fn"], g_f + p["l_fp"], p0 + p["w_fp"] + ENDCAP_POLY)
+    canvas.box("Activ", x_supply - CONT_EDGE, n0, x_qn + CONT_EDGE, n0 + p["w_n"])
+    canvas.box("Activ", x_supply - CONT_EDGE, p0, x_qn + CONT_EDGE, p0 + p["w_p"])
+    canvas.box("GatPoly", g_i, n0 - ENDCAP_POLY, g_i + 0.13, p0 + p["w_p"] + ENDCAP_POLY)
+    vss = canvas.diff_contacts(x_supply, n0, n0 + max(p["w_n"], p["w_fn"]))
+    vdd = canvas.diff_contacts(x_supply, p0, p0 + max(p["w_p"], p["w_fp"]))
+    wire(canvas, x_supply, 0, x_supply, vss[1])
+    wire(canvas, x_supply, vdd[0], x_supply, t.height)
+    qn_low = canvas.diff_contacts(x_qn, n0, n0 + p["w_n"])
+    qn_high = canvas.diff_contacts(x_qn, p0, p0 + p["w_p"])
+    wire(canvas, x_qn, qn_low[0], x_qn, qn_high[1])
+
+    # Route X to the inverter gate and QN to the feedback gate
+    _inverter_gate_pad(canvas, g_i + 0.065, 0.13, y_low, x_x)
+    x_fpad = snap(max(g_f + PAD / 2, x_x + HALF + M1_SPACE + HALF + ENDCAP))
+    canvas.poly_pad(x_fpad, y_high)
+    canvas.box("GatPoly", g_f, y_high - PAD / 2, g_f + min(p["l_fn"], p["l_fp"]), y_low + PAD / 2)
+    wire(canvas, x_fpad - HALF - ENDCAP, y_high, x_qn, y_high)
+
+    # Draw CLKN: PMOS gate over the top to its pad above the QN column
+    y_pad = snap(p_top + RULES["Cnt.e"] + HALF)
+    y_top = snap(p_top + ENDCAP_POLY + POLY_SPACE)
+    x_pad = snap(g_i + 0.13 + POLY_SPACE + PAD / 2)
+    canvas.box("GatPoly", g_t, p0 - ENDCAP_POLY, g_t + 0.13, y_top + 0.13)
+    canvas.box("GatPoly", g_t, y_top, x_pad + PAD / 2, y_top + 0.13)
+    canvas.poly_pad(x_pad, y_pad)
+    track = _track_left_of(x_pad + LANDING_SHORT / 2)
+    canvas.pin("CLKN", min(track - LANDING_LONG / 2, x_pad + HALF + ENDCAP - PIN_STRIP),
+               y_pad - LANDING_SHORT / 2, x_pad + HALF + ENDCAP, y_pad + LANDING_SHORT / 2)
+
+    # Land QN on a track of its own, clear of the VDD strap above the wire
+    track_qn = _track_left_of(x_qn + LANDING_SHORT / 2)
+    if track_qn == track and y_high + LANDING_SHORT / 2 + M1_SPACE <= vdd[0] + 1e-9:
+        track_qn = snap(track_qn - TEMPLATE.m2_pitch)
+    canvas.pin("QN", track_qn - LANDING_LONG / 2, y_high - LANDING_SHORT / 2,
+               x_qn + HALF, y_high + LANDING_SHORT / 2)
+    return {"sites": sites}
+
+
+def _gate_cont(width, other):
+    """Contact-to-gate space where a shared contact column joins two widths."""
+    return GATE_CONT if abs(width - other) < 1e-9 else WIDE_GATE_CONT
+
+
+def _track_at_or_right_of(x):
+    pitch = TEMPLATE.m2_pitch
+    return snap(math.ceil(x / pitch - 1e-9) * pitch)
+
+
+def _track_right_of(x):
+    pitch = TEMPLATE.m2_pitch
+    return snap(math.ceil((x + LANDING_SHORT / 2) / pitch - 1e-9) * pitch)
+
+
 @dataclass(frozen=True)
 class CellSpec:
     draw: object
@@ -293,4 +499,10 @@ CELLS = {
     "jl_tgsel_1": CellSpec(draw_tgsel, TGSEL_DEFAULTS,
                            {"A0": "INPUT", "A1": "INPUT", "S": "INPUT", "SN": "INPUT",
                             "Y": "OUTPUT", **SUPPLIES}),
+    "jl_tglatch_1": CellSpec(draw_tglatch, TGLATCH_DEFAULTS,
+                             {"D": "INPUT", "CLK": "INPUT", "CLKN": "INPUT", "QN": "OUTPUT",
+                              **SUPPLIES}),
+    "jl_tglatchr_1": CellSpec(draw_tglatchr, TGLATCHR_DEFAULTS,
+                              {"D": "INPUT", "CLK": "INPUT", "CLKN": "INPUT", "QN": "OUTPUT",
+                               **SUPPLIES}),
 }

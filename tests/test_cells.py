@@ -44,6 +44,12 @@ def test_layout_is_deterministic(name, tmp_path):
     ("jl_latch4t_1", {"w_p": "wide"}, ["w_p", "must be a number"]),
     ("jl_tgsel_1", {"w_p": 1.065}, ["w_p", "over the maximum of 1.06"]),
     ("jl_tgsel_1", {"l": 0.125}, ["'l'", "under the minimum of 0.13"]),
+    ("jl_tglatch_1", {"w_tn": 0.645}, ["w_tn", "over the maximum of 0.64"]),
+    ("jl_tglatch_1", {"w_p": 0.295}, ["w_p", "under the minimum of 0.3"]),
+    ("jl_tglatchr_1", {"w_tp": 0.995}, ["w_tp", "over the maximum of 0.99"]),
+    ("jl_tglatchr_1", {"l_fn": 1.005}, ["l_fn", "over the maximum of 1.0"]),
+    ("jl_tglatchr_1", {"l_fp": 0.127}, ["l_fp", "off the 0.005 um grid"]),
+    ("jl_tglatchr_1", {"w_feedback": 0.3}, ["unknown parameter 'w_feedback'"]),
 ])
 def test_bad_parameter_stops_and_writes_nothing(name, values, words, tmp_path):
     with pytest.raises(cells.ParameterError) as caught:
@@ -59,6 +65,8 @@ def test_bad_parameter_stops_and_writes_nothing(name, values, words, tmp_path):
     ("jl_latch4t_1", {"w_pass": 0.30, "w_n": 0.78, "l_rest": 1.0}),
     ("jl_latch4t_1", {"w_p": 1.24, "w_rest": 0.30, "l_rest": 0.13}),
     ("jl_tgsel_1", {"w_n": 0.64, "w_p": 1.06}),
+    ("jl_tglatch_1", {"w_tn": 0.30, "w_tp": 1.06, "w_n": 0.64, "w_p": 0.30}),
+    ("jl_tglatchr_1", {"w_fn": 0.64, "l_fn": 1.0, "w_fp": 0.99, "l_fp": 0.13}),
 ])
 def test_limits_still_draw(name, values, tmp_path):
     path = build.write_gds(name, tmp_path, **values)
