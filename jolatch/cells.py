@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from .devices import CONT, ENDCAP, PAD, Canvas, draw_row
+from .devices import CONT, ENDCAP, PAD, Canvas, draw_row, strip
 from .tech import MOS_MAX_L, MOS_MIN_L, RULES, TEMPLATE, on_grid, snap
 
 HALF = CONT / 2
@@ -76,21 +76,23 @@ def landing(canvas, track, yc):
 
 # Parameters of jl_latch4t_1, in um
 LATCH4T_DEFAULTS = {
-    "w_pass": 0.60, "l_pass": 0.13,
-    "w_n": 0.60, "l_n": 0.13,
+    "w_pass": 0.78, "l_pass": 0.30,
+    "w_n": 0.78, "l_n": 0.30,
     "w_p": 0.30, "l_p": 0.13,
-    "w_rest": 0.30, "l_rest": 0.50,
+    "w_rest": 0.30, "l_rest": 1.00,
 }
 
 NMOS_MAX_W = snap(TEMPLATE.nmos_top - TEMPLATE.nmos_bottom)
+LATCH4T_PMOS_RAISE = 0.04
 PMOS_MAX_W = snap(TEMPLATE.pmos_top - TEMPLATE.pmos_bottom)
 CONTACTED_W = snap(CONT + 2 * RULES["Cnt.c"])
 
 LATCH4T_LIMITS = {
     "w_pass": Limits(CONTACTED_W, NMOS_MAX_W), "l_pass": Limits(MOS_MIN_L, 1.0),
     "w_n": Limits(CONTACTED_W, NMOS_MAX_W), "l_n": Limits(MOS_MIN_L, 1.0),
-    "w_p": Limits(CONTACTED_W, PMOS_MAX_W), "l_p": Limits(MOS_MIN_L, 1.0),
-    "w_rest": Limits(CONTACTED_W, PMOS_MAX_W), "l_rest": Limits(MOS_MIN_L, MOS_MAX_L),
+    "w_p": Limits(CONTACTED_W, PMOS_MAX_W - LATCH4T_PMOS_RAISE), "l_p": Limits(MOS_MIN_L, 1.0),
+    "w_rest": Limits(CONTACTED_W, PMOS_MAX_W - LATCH4T_PMOS_RAISE),
+    "l_rest": Limits(MOS_MIN_L, MOS_MAX_L),
 }
 
 
@@ -104,10 +106,16 @@ def draw_latch4t(layout, cell, **values):
     p = dict(LATCH4T_DEFAULTS, **values)
     t = TEMPLATE
     canvas = Canvas(layout, cell)
-    n0, p0 = t.nmos_bottom, t.pmos_bottom
+
+    # Raise the PMOS row a little to fit two wires over full-height NMOS
+    n0, p0 = t.nmos_bottom, snap(t.pmos_bottom + LATCH4T_PMOS_RAISE)
     n_top = n0 + max(p["w_pass"], p["w_n"])
-    y_low = snap(n_top + PAD_ACTIV + HALF)          # X from the drain to the inverter gate
-    y_high = snap(p0 - PAD_ACTIV - HALF)            # QN to the restorer gate
+    n_strip = max(strip(n0, n0 + w)[1] for w in (p["w_pass"], p["w_n"]))
+    p_strip = min(strip(p0, p0 + w)[0] for w in (p["w_p"], p["w_rest"], max(p["w_p"], p["w_rest"])))
+    y_low = snap(max(n_top + RULES["Cnt.e"], n_strip + M1_SPACE) + HALF)
+    y_high = snap(min(p0 - RULES["Cnt.e"], p_strip - M1_SPACE) - HALF)
+    if y_high - y_low < M1 + M1_SPACE - 1e-9:
+        raise ParameterError("jl_latch4t_1: the NMOS and PMOS rows leave no room for two wires")
 
     # Place the columns from left to right
     x_qn = 2 * 0.24
@@ -139,9 +147,10 @@ def draw_latch4t(layout, cell, **values):
     canvas.box("GatPoly", gr_left, y_high - HALF - RULES["Cnt.d"],
                gr_left + p["l_rest"], p0 + w_rest + ENDCAP_POLY)
 
-    # Draw the inverter gate through both rows, widest length of the two
-    canvas.box("GatPoly", gx_left, n0 - ENDCAP_POLY, gx_left + p["l_n"], p0)
-    canvas.box("GatPoly", gx_left, n0 + w_n, gx_left + p["l_p"], p0 + w_p + ENDCAP_POLY)
+    # Draw the inverter gate through both rows, changing length clear of both diffusions
+    y_change = snap((y_low + y_high) / 2)
+    canvas.box("GatPoly", gx_left, n0 - ENDCAP_POLY, gx_left + p["l_n"], y_change)
+    canvas.box("GatPoly", gx_left, y_change, gx_left + p["l_p"], p0 + w_p + ENDCAP_POLY)
 
     # Contact the diffusions
     qn_n = canvas.diff_contacts(x_qn, n0, n0 + w_n)
@@ -181,8 +190,8 @@ def draw_latch4t(layout, cell, **values):
     wire(canvas, x_d, d_n[0], x_d, y_d + LANDING_SHORT / 2)
 
     # Mark the pins: every pin holds a Via1 landing on a Metal2 track
-    canvas.pin("QN", x_qn - LANDING_SHORT / 2, y_low - LANDING_LONG / 2,
-               x_qn + LANDING_SHORT / 2, y_low + LANDING_LONG / 2)
+    canvas.pin("QN", x_qn - LANDING_SHORT / 2, y_high - LANDING_LONG / 2,
+               x_qn + LANDING_SHORT / 2, y_high + LANDING_LONG / 2)
     canvas.pin("CLK", track_clk - LANDING_LONG / 2, y_clk - LANDING_SHORT / 2,
                x_clk + M1 / 2, y_clk + LANDING_SHORT / 2)
     canvas.pin("D", track_d - LANDING_LONG / 2, y_d - LANDING_SHORT / 2,
@@ -429,8 +438,9 @@ def draw_tglatchr(layout, cell, **values):
     # Draw the feedback devices on X's diffusion and the inverter beside them
     canvas.box("Activ", x_x - CONT_EDGE, n0, x_supply + CONT_EDGE, n0 + p["w_fn"])
     canvas.box("Activ", x_x - CONT_EDGE, p0, x_supply + CONT_EDGE, p0 + p["w_fp"])
-    canvas.box("GatPoly", g_f, n0 - ENDCAP_POLY, g_f + p["l_fn"], p0)
-    canvas.box("GatPoly", g_f, n0 + p["w_fn"], g_f + p["l_fp"], p0 + p["w_fp"] + ENDCAP_POLY)
+    y_change = snap((y_low + y_high) / 2)
+    canvas.box("GatPoly", g_f, n0 - ENDCAP_POLY, g_f + p["l_fn"], y_change)
+    canvas.box("GatPoly", g_f, y_change, g_f + p["l_fp"], p0 + p["w_fp"] + ENDCAP_POLY)
     canvas.box("Activ", x_supply - CONT_EDGE, n0, x_qn + CONT_EDGE, n0 + p["w_n"])
     canvas.box("Activ", x_supply - CONT_EDGE, p0, x_qn + CONT_EDGE, p0 + p["w_p"])
     canvas.box("GatPoly", g_i, n0 - ENDCAP_POLY, g_i + 0.13, p0 + p["w_p"] + ENDCAP_POLY)

@@ -53,11 +53,8 @@ class Canvas:
 
         Returns the Metal1 extent (bottom, top) of the column.
         """
+        count, start, span = contact_column(y0, y1)
         space = RULES["Cnt.b"]
-        room = (y1 - y0) - 2 * CONT_ACTIV
-        count = max(1, int((room + space + 1e-9) // (CONT + space)))
-        span = count * CONT + (count - 1) * space
-        start = (y0 + y1) / 2 - span / 2
         for index in range(count):
             bottom = start + index * (CONT + space)
             self.contact(xc, bottom + CONT / 2)
@@ -70,6 +67,21 @@ class Canvas:
         half = PAD / 2
         self.box("GatPoly", xc - half, yc - half, xc + half, yc + half)
         self.contact(xc, yc)
+
+
+def contact_column(y0, y1):
+    """Count, first bottom and span of the contacts that fit on diffusion from y0 to y1."""
+    space = RULES["Cnt.b"]
+    room = (y1 - y0) - 2 * CONT_ACTIV
+    count = max(1, int((room + space + 1e-9) // (CONT + space)))
+    span = count * CONT + (count - 1) * space
+    return count, (y0 + y1) / 2 - span / 2, span
+
+
+def strip(y0, y1):
+    """Metal1 extent over the contact column of diffusion from y0 to y1."""
+    _count, start, span = contact_column(y0, y1)
+    return start - ENDCAP, start + span + ENDCAP
 
 
 def draw_row(canvas, sites, template=TEMPLATE):

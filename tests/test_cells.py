@@ -63,7 +63,7 @@ def test_bad_parameter_stops_and_writes_nothing(name, values, words, tmp_path):
 
 @pytest.mark.parametrize("name, values", [
     ("jl_latch4t_1", {"w_pass": 0.30, "w_n": 0.78, "l_rest": 1.0}),
-    ("jl_latch4t_1", {"w_p": 1.24, "w_rest": 0.30, "l_rest": 0.13}),
+    ("jl_latch4t_1", {"w_p": 1.20, "w_rest": 0.30, "l_rest": 0.13}),
     ("jl_tgsel_1", {"w_n": 0.64, "w_p": 1.06}),
     ("jl_tglatch_1", {"w_tn": 0.30, "w_tp": 1.06, "w_n": 0.64, "w_p": 0.30}),
     ("jl_tglatchr_1", {"w_fn": 0.64, "l_fn": 1.0, "w_fp": 0.99, "l_fp": 0.13}),

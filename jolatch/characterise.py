@@ -1,0 +1,477 @@
+# Row-cell characterisation in ngspice
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from statistics import mean
+
+from .arcs import (CELL_ARCS, INPUT_THRESHOLD, LOADS_PF, OUTPUT_THRESHOLD, SLEW_HIGH, SLEW_LOW,
+                   SLEWS_NS)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "typ": Corner("typ", "tt", 1.20, 25),
+    "slow": Corner("slow", "ss", 1.08, 125),
+    "fast": Corner("fast", "ff", 1.32, -40),
+}
+
+HOLD_NS = 1000.0           # last PWL point, past every run
+PRELUDE_STEP_NS = 3.0      # time each prelude step is given to settle
+PRELUDE_EDGE_NS = 0.05     # edge of prelude steps
+SETTLE_NS = 2.0            # time after the measured edge at no load
+SETTLE_NS_PER_PF = 40.0    # and per pF of load, enough for 0.3 pF through a pass gate at slow
+TRAN_OPTIONS = ".option noinit klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
+
+
+class CharacteriseError(RuntimeError):
+    """A run that cannot be used: ngspice failed, or a figure is missing or garbled."""
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "ihp-sg13g2").is_dir():
+        raise CharacteriseError("PDK_ROOT must point at a folder that holds ihp-sg13g2")
+    return Path(root) / "ihp-sg13g2"
+
+
+def header(corner, netlist, title):
+    models = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    return [
+        f"* {title}",
+        f".lib {models} mos_{corner.process}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp}",
+        TRAN_OPTIONS,
+        f"VVDD VDD 0 {corner.vdd}",
+        "VVSS VSS 0 0",
+    ]
+
+
+def ports_of(netlist, cell):
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise CharacteriseError(f"{netlist} has no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns):
+    """PWL points of every input for one scenario; returns (points by pin, t0 in ns)."""
+    levels = {pin: 0 for pin in cell_arcs.inputs}
+    levels.update({pin: level for pin, level in scenario.held.items()})
+    if arc_related is not None:
+        levels[arc_related] = scenario.related_start
+    points = {pin: [] for pin in cell_arcs.inputs}
+    time_ns = 0.0
+
+    def settle(pin, level, start, edge):
+        value = level * vdd
+        previous = points[pin][-1][1] if points[pin] else None
+        if previous is None:
+            points[pin].append((0.0, value))
+        elif abs(previous - value) > 1e-12:
+            points[pin].append((start, previous))
+            points[pin].append((start + edge, value))
+
+    for pin in cell_arcs.inputs:
+        settle(pin, levels[pin], 0.0, 0.0)
+    for pin, level in scenario.prelude:
+        time_ns += PRELUDE_STEP_NS
+        settle(pin, level, time_ns, PRELUDE_EDGE_NS)
+        levels[pin] = level
+    t0 = time_ns + PRELUDE_STEP_NS
+    if arc_related is not None:
+        if levels[arc_related] != scenario.related_start:
+            raise CharacteriseError(f"{arc_related} ends its prelude away from its start level")
+        settle(arc_related, 1 - scenario.related_start, t0, ramp_ns)
+
+    # Hold every level to the end and move complements against their partners
+    for pin in cell_arcs.inputs:
+        points[pin].append((HOLD_NS, points[pin][-1][1]))
+    for pin, partner in cell_arcs.complements.items():
+        points[pin] = [(t, vdd - v) for t, v in points[partner]]
+    return points, t0
+
+
+def pwl(points):
+    return " ".join(f"{t:.6g}e-9 {v:.6g}" for t, v in points)
+
+
+def related_edge(start):
+    return "rise" if start == 0 else "fall"
+
+
+def window(t0, ramp, load):
+    """Start and stop of a measured edge's run, in ns."""
+    return t0 - 0.01, t0 + ramp + SETTLE_NS + SETTLE_NS_PER_PF * load
+
+
+def table_deck(cell, corner, netlist, arc_index, slews=SLEWS_NS, loads=LOADS_PF):
+    """One deck that measures every scenario of one arc over the whole grid."""
+    cell_arcs = CELL_ARCS[cell]
+    arc = cell_arcs.arcs[arc_index]
+    ports = ports_of(netlist, cell)
+    vdd = corner.vdd
+    lines = header(corner, netlist, f"{cell} {arc.related} to {arc.output} at {corner.name}")
+    lines.append(f"Xdut {' '.join(ports)} {cell}")
+    for pin in cell_arcs.inputs:
+        lines.append(f"V{pin} {pin} 0 PWL(0 0 1 0)")
+    lines.append(f"CL {arc.output} 0 1f")
+    lines += [".control", "set num_threads=1"]
+    middle = INPUT_THRESHOLD * vdd
+    out_middle = OUTPUT_THRESHOLD * vdd
+    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+    for number, scenario in enumerate(arc.scenarios):
+        for slew_index, slew in enumerate(slews):
+            ramp = slew / (SLEW_HIGH - SLEW_LOW)
+            points, t0 = waveform(scenario, arc.related, cell_arcs, vdd, ramp)
+            for pin in cell_arcs.inputs:
+                lines.append(f"alter @V{pin}[pwl] = [ {pwl(points[pin])} ]")
+            edge = related_edge(scenario.related_start)
+            out = scenario.output_edge
+            slew_trig, slew_targ = (low, high) if out == "rise" else (high, low)
+            for load_index, load in enumerate(loads):
+                start, stop = window(t0, ramp, load)
+                lines += [
+                    f"alter CL = {load}e-12",
+                    f"tran 10p {stop:.6g}n",
+                    f"meas tran d trig v({arc.related}) val={middle} {edge}=1 td={start:.6g}n "
+                    f"targ v({arc.output}) val={out_middle} {out}=1 td={start:.6g}n",
+                    f"meas tran t trig v({arc.output}) val={slew_trig} {out}=1 td={start:.6g}n "
+                    f"targ v({arc.output}) val={slew_targ} {out}=1 td={start:.6g}n",
+                    f"meas tran q integ i(VVDD) from={start:.6g}n to={stop:.6g}n",
+                    f"meas tran il find i(VVDD) at={stop - 0.01:.6g}n",
+                    f"echo RESULT {number} {slew_index} {load_index} $&d $&t $&q $&il",
+                    "destroy all",
+                ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+PIN_SLEW_NS = 0.0966      # input edge for pin capacitance, the grid's second point
+PIN_START_NS = 1.99        # window of the charge integral around that edge
+PIN_STOP_NS = 5.15
+
+
+def legal_states(cell_arcs):
+    """Input levels the cell may see, complements following their partners."""
+    free = [pin for pin in cell_arcs.inputs if pin not in cell_arcs.complements]
+    states = []
+    for number in range(2 ** len(free)):
+        state = {pin: (number >> index) & 1 for index, pin in enumerate(free)}
+        for pin, partner in cell_arcs.complements.items():
+            state[pin] = 1 - state[partner]
+        states.append(state)
+    return states
+
+
+def pin_deck(cell, corner, netlist):
+    """Charge into each input over one edge from every legal state; partners move too."""
+    cell_arcs = CELL_ARCS[cell]
+    ports = ports_of(netlist, cell)
+    vdd = corner.vdd
+    lines = header(corner, netlist, f"{cell} pin capacitance at {corner.name}")
+    lines.append(f"Xdut {' '.join(ports)} {cell}")
+    for pin in cell_arcs.inputs:
+        lines.append(f"V{pin} {pin} 0 PWL(0 0 1 0)")
+    lines += [".control", "set num_threads=1"]
+    ramp = PIN_SLEW_NS / (SLEW_HIGH - SLEW_LOW)
+    pairs = dict(cell_arcs.complements)
+    pairs.update({partner: pin for pin, partner in cell_arcs.complements.items()})
+    t0 = PIN_START_NS + 0.01
+    stop = PIN_STOP_NS + 0.01
+    for pin_index, pin in enumerate(cell_arcs.inputs):
+        for state_index, state in enumerate(legal_states(cell_arcs)):
+            for other in cell_arcs.inputs:
+                level = state[other]
+                if other in (pin, pairs.get(pin)):
+                    points = [(0, level * vdd), (t0, level * vdd), (t0 + ramp, (1 - level) * vdd),
+                              (HOLD_NS, (1 - level) * vdd)]
+                else:
+                    points = [(0, level * vdd), (HOLD_NS, level * vdd)]
+                lines.append(f"alter @V{other}[pwl] = [ {pwl(points)} ]")
+            lines += [
+                f"tran 10p {stop:.6g}n",
+                f"meas tran q integ i(V{pin}) from={t0 - 0.01:.6g}n to={stop - 0.01:.6g}n",
+                f"meas tran il find i(V{pin}) at={stop - 0.01:.6g}n",
+                f"echo RESULT {pin_index} {state_index} {state[pin]} $&q $&il",
+                "destroy all",
+            ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", (t0 - 0.01, stop - 0.01)
+
+
+def leakage_deck(cell, corner, netlist):
+    """Power from all sources at the DC operating point of each state, started at its stored level."""
+    cell_arcs = CELL_ARCS[cell]
+    ports = ports_of(netlist, cell)
+    vdd = corner.vdd
+    lines = header(corner, netlist, f"{cell} leakage at {corner.name}")[:5]
+    for number, state in enumerate(cell_arcs.states):
+        levels = {pin: state.get(pin, 0) for pin in cell_arcs.inputs}
+        for pin, partner in cell_arcs.complements.items():
+            levels[pin] = 1 - levels[partner]
+        lines += [f".subckt state{number}", f"Xdut {' '.join(ports)} {cell}",
+                  f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
+        lines += [f"V{pin} {pin} 0 {levels[pin] * vdd}" for pin in cell_arcs.inputs]
+        lines += [".ends", f"X{number} state{number}"]
+        if "stored" in state:
+            stored = state["stored"] * vdd
+            lines.append(f".nodeset v(X{number}.Xdut.{cell_arcs.latch.node})={stored}")
+            lines.append(f".nodeset v(X{number}.QN)={vdd - stored}")
+    lines += [".control", "set num_threads=1", "op"]
+    for number, state in enumerate(cell_arcs.states):
+        levels = {pin: state.get(pin, 0) for pin in cell_arcs.inputs}
+        for pin, partner in cell_arcs.complements.items():
+            levels[pin] = 1 - levels[partner]
+        terms = [f"- {vdd} * i(v.x{number}.vvdd)"]
+        terms += [f"- {levels[pin] * vdd} * i(v.x{number}.v{pin.lower()})" for pin in cell_arcs.inputs]
+        lines += [f"let power{number} = {' '.join(terms)}",
+                  f"echo RESULT {number} 0 0 $&power{number}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+RESULT = re.compile(r"^RESULT\s+(.*)$")
+
+
+def parse_results(text, fields, expected):
+    """Rows of RESULT lines as tuples of ints then floats; every row must be whole."""
+    rows = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if not match:
+            continue
+        parts = match.group(1).split()
+        if len(parts) != 3 + fields:
+            raise CharacteriseError(f"incomplete result (a measurement failed): {line.strip()}")
+        try:
+            key = tuple(int(part) for part in parts[:3])
+            values = tuple(float(part) for part in parts[3:])
+        except ValueError:
+            raise CharacteriseError(f"garbled result: {line.strip()}") from None
+        if key in rows:
+            raise CharacteriseError(f"result {key} printed twice")
+        rows[key] = values
+    missing = [key for key in expected if key not in rows]
+    if missing:
+        raise CharacteriseError(f"{len(missing)} of {len(expected)} results missing, first {missing[0]}")
+    return rows
+
+
+def run_deck(deck_text, folder):
+    """Run one ngspice deck in its own folder with one thread; return its output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck_text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=3600)
+    output = done.stdout + done.stderr
+    (folder / "ngspice.out").write_text(output)
+    if done.returncode != 0:
+        raise CharacteriseError(f"ngspice exited with {done.returncode} in {folder}")
+    return output
+
+
+@dataclass
+class Job:
+    kind: str                      # table, pins or leakage
+    cell: str
+    corner: str
+    netlist: str
+    folder: str
+    arc_index: int = -1
+
+
+def expected_table(arc):
+    return [(s, i, j) for s in range(len(arc.scenarios))
+            for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
+
+
+def run_job(job):
+    """Run one deck and parse it; returns the job with its rows."""
+    corner = CORNERS[job.corner]
+    cell_arcs = CELL_ARCS[job.cell]
+    started = time.monotonic()
+    if job.kind == "table":
+        arc = cell_arcs.arcs[job.arc_index]
+        output = run_deck(table_deck(job.cell, corner, job.netlist, job.arc_index), job.folder)
+        expected = expected_table(arc)
+        rows = parse_results(output, 4, expected)
+        what = f"{arc.related}->{arc.output} {arc.when or arc.kind}"
+    elif job.kind == "pins":
+        deck, _window = pin_deck(job.cell, corner, job.netlist)
+        output = run_deck(deck, job.folder)
+        states = legal_states(cell_arcs)
+        expected = [(p, s, states[s][pin]) for p, pin in enumerate(cell_arcs.inputs)
+                    for s in range(len(states))]
+        rows = parse_results(output, 2, expected)
+        what = "pin capacitance"
+    elif job.kind == "leakage":
+        output = run_deck(leakage_deck(job.cell, corner, job.netlist), job.folder)
+        expected = [(s, 0, 0) for s in range(len(cell_arcs.states))]
+        rows = parse_results(output, 1, expected)
+        what = "leakage"
+    else:
+        raise CharacteriseError(f"unknown job kind {job.kind}")
+    print(f"char: {job.cell} {job.corner} {what}: {len(expected)} runs in "
+          f"{time.monotonic() - started:.1f} s", flush=True)
+    return job, rows
+
+
+def make_jobs(cells, corners, netlists, root):
+    jobs = []
+    for corner in corners:
+        for cell in cells:
+            base = Path(root) / corner / cell
+            netlist = str(netlists[cell])
+            for index, arc in enumerate(CELL_ARCS[cell].arcs):
+                if not arc.union:
+                    jobs.append(Job("table", cell, corner, netlist, str(base / f"arc{index}"), index))
+            jobs.append(Job("pins", cell, corner, netlist, str(base / "pins")))
+            jobs.append(Job("leakage", cell, corner, netlist, str(base / "leakage")))
+    return jobs
+
+
+def run_all(jobs, workers=None):
+    workers = workers or os.cpu_count() or 1
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run_job, jobs))
+
+
+def table_windows(cell, corner, arc):
+    """Start and stop of every run of one arc, as the deck placed them."""
+    cell_arcs = CELL_ARCS[cell]
+    windows = {}
+    for number, scenario in enumerate(arc.scenarios):
+        for i, slew in enumerate(SLEWS_NS):
+            ramp = slew / (SLEW_HIGH - SLEW_LOW)
+            _points, t0 = waveform(scenario, arc.related, cell_arcs, corner.vdd, ramp)
+            for j, load in enumerate(LOADS_PF):
+                windows[(number, i, j)] = window(t0, ramp, load)
+    return windows
+
+
+def assemble(cell, corner_name, results):
+    """Tables, pin capacitances and leakage of one cell at one corner from its jobs' rows."""
+    from .liberty import energy_grid, worst_grid
+    corner = CORNERS[corner_name]
+    cell_arcs = CELL_ARCS[cell]
+    tables, pins, leakage = {}, {}, {}
+    runs = {job.arc_index: rows for job, rows in results if job.kind == "table"}
+    pin_rows = next(rows for job, rows in results if job.kind == "pins")
+    leak_rows = next(rows for job, rows in results if job.kind == "leakage")
+
+    # Build every arc's tables, joining runs where an arc is the union of others
+    for index, arc in enumerate(cell_arcs.arcs):
+        parts = arc.union or (index,)
+        rows, scenarios, windows = {}, [], {}
+        for part in parts:
+            part_arc = cell_arcs.arcs[part]
+            offset = len(scenarios)
+            part_windows = table_windows(cell, corner, part_arc)
+            for (number, i, j), values in runs[part].items():
+                rows[(number + offset, i, j)] = values
+                windows[(number + offset, i, j)] = part_windows[(number, i, j)]
+            scenarios += list(part_arc.scenarios)
+        tables[index] = {
+            "cell_rise": worst_grid(rows, scenarios, "rise", 0) * 1e9,
+            "rise_transition": worst_grid(rows, scenarios, "rise", 1) * 1e9,
+            "cell_fall": worst_grid(rows, scenarios, "fall", 0) * 1e9,
+            "fall_transition": worst_grid(rows, scenarios, "fall", 1) * 1e9,
+            "rise_power": energy_grid(rows, scenarios, "rise", windows, corner.vdd),
+            "fall_power": energy_grid(rows, scenarios, "fall", windows, corner.vdd),
+        }
+
+    # Average charge over swing for each input and edge, less the source's leakage
+    states = legal_states(cell_arcs)
+    for p, pin in enumerate(cell_arcs.inputs):
+        caps = {0: [], 1: []}
+        for s, state in enumerate(states):
+            charge, leak = pin_rows[(p, s, state[pin])]
+            span = (PIN_STOP_NS - PIN_START_NS) * 1e-9
+            caps[state[pin]].append(abs(charge - leak * span) / corner.vdd * 1e12)
+        pins[pin] = (mean(caps[0]), mean(caps[1]))
+    for (s, _i, _j), (power,) in leak_rows.items():
+        leakage[s] = power * 1e12
+    return {"tables": tables, "pins": pins, "leakage": leakage}
+
+
+def cell_area(cell, gds_folder="build/gds"):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(Path(gds_folder) / f"{cell}.gds"))
+    box = db.Region(layout.cell(cell).shapes(layout.layer(189, 4))).bbox()
+    if box.empty():
+        raise CharacteriseError(f"{cell} has no boundary in {gds_folder}")
+    return box.width() * box.height() * 1e-6
+
+
+def write_libraries(cells, corners, results, out_folder, gds_folder="build/gds"):
+    from .liberty import LIBRARY_NAMES, cell_group, header
+    written = []
+    out = Path(out_folder)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner_name in corners:
+        library = header(CORNERS[corner_name], LIBRARY_NAMES[corner_name])
+        for cell in cells:
+            mine = [(job, rows) for job, rows in results if job.cell == cell and job.corner == corner_name]
+            data = assemble(cell, corner_name, mine)
+            library.groups.append(cell_group(cell, cell_area(cell, gds_folder), data))
+        path = out / f"{LIBRARY_NAMES[corner_name]}.lib"
+        path.write_text(f"/* {LIBRARY_NAMES[corner_name]}: generated by jolatch.characterise; do not edit */\n"
+                        + str(library) + "\n")
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterise jolatch row cells in ngspice")
+    parser.add_argument("cells", nargs="*", help="cells (default: all with arcs)")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--runs", default="build/char")
+    parser.add_argument("--lib", default="build/lib")
+    parser.add_argument("--workers", type=int, default=None)
+    args = parser.parse_args(argv)
+    cells = args.cells or list(CELL_ARCS)
+    corners = args.corner or list(CORNERS)
+    netlists = {cell: Path(args.netlists) / f"{cell}.spice" for cell in cells}
+    for cell, path in netlists.items():
+        if not path.exists():
+            print(f"char: no extracted netlist {path}; run signoff extract first", file=sys.stderr)
+            return 2
+    started = time.monotonic()
+    jobs = make_jobs(cells, corners, netlists, args.runs)
+    try:
+        results = run_all(jobs, args.workers)
+        written = write_libraries(cells, corners, results, args.lib)
+    except CharacteriseError as error:
+        print(f"char: {error}", file=sys.stderr)
+        return 1
+    runs = sum(len(rows) for _job, rows in results)
+    for path in written:
+        print(f"char: wrote {path}")
+    print(f"char: {len(jobs)} decks, {runs} runs in {time.monotonic() - started:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
