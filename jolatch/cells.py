@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass
 
+from .clkbuf import CLKBUF_DEFAULTS, draw_clkbuf_1, draw_clkbuf_4
 from .devices import CONT, ENDCAP, PAD, Canvas, draw_row
 from .tech import MOS_MAX_L, MOS_MIN_L, RULES, TEMPLATE, on_grid, snap
 
@@ -293,4 +294,8 @@ CELLS = {
     "jl_tgsel_1": CellSpec(draw_tgsel, TGSEL_DEFAULTS,
                            {"A0": "INPUT", "A1": "INPUT", "S": "INPUT", "SN": "INPUT",
                             "Y": "OUTPUT", **SUPPLIES}),
+    "jl_clkbuf_1": CellSpec(draw_clkbuf_1, CLKBUF_DEFAULTS[1],
+                            {"CK": "INPUT", "CKP": "OUTPUT", "CKN": "OUTPUT", **SUPPLIES}),
+    "jl_clkbuf_4": CellSpec(draw_clkbuf_4, CLKBUF_DEFAULTS[4],
+                            {"CK": "INPUT", "CKP": "OUTPUT", "CKN": "OUTPUT", **SUPPLIES}),
 }

@@ -1,0 +1,13 @@
+// jl_clkbuf_1 model
+`timescale 1ns / 1ps
+`celldefine
+module jl_clkbuf_1 (CK, CKP, CKN);
+  input CK;
+  output CKP;
+  output CKN;
+
+  // Drive both phases from CK
+  assign CKP = CK;
+  assign CKN = ~CK;
+endmodule
+`endcelldefine
