@@ -5,6 +5,7 @@ import pytest
 
 from jolatch import build, cells
 from jolatch.access import check_access
+from jolatch.clkbuf import draw_clkbuf
 from jolatch.library import LIBRARY_NAME, JolatchLibrary, build_cell
 
 
@@ -44,6 +45,14 @@ def test_layout_is_deterministic(name, tmp_path):
     ("jl_latch4t_1", {"w_p": "wide"}, ["w_p", "must be a number"]),
     ("jl_tgsel_1", {"w_p": 1.065}, ["w_p", "over the maximum of 1.06"]),
     ("jl_tgsel_1", {"l": 0.125}, ["'l'", "under the minimum of 0.13"]),
+    ("jl_clkbuf_1", {"w_cross_n": 0.295}, ["w_cross_n", "under the minimum of 0.3"]),
+    ("jl_clkbuf_1", {"w_out_p": 0.905}, ["w_out_p", "over the maximum of 0.9"]),
+    ("jl_clkbuf_1", {"l": 0.132}, ["'l'", "off the 0.005 um grid"]),
+    ("jl_clkbuf_1", {"w_feedback_n": 0.3}, ["unknown parameter 'w_feedback_n'"]),
+    ("jl_clkbuf_4", {"w_tg_n": 1.11}, ["w_tg_n", "under the minimum of 1.12"]),
+    ("jl_clkbuf_4", {"w_out_p": 3.62}, ["w_out_p", "over the maximum of 3.6"]),
+    ("jl_clkbuf_4", {"w_out_n": 2.41}, ["w_out_n", "off the 0.02 um grid", "4 equal fingers"]),
+    ("jl_clkbuf_4", {"drive": 4}, ["unknown parameter 'drive'"]),
 ])
 def test_bad_parameter_stops_and_writes_nothing(name, values, words, tmp_path):
     with pytest.raises(cells.ParameterError) as caught:
@@ -59,12 +68,24 @@ def test_bad_parameter_stops_and_writes_nothing(name, values, words, tmp_path):
     ("jl_latch4t_1", {"w_pass": 0.30, "w_n": 0.78, "l_rest": 1.0}),
     ("jl_latch4t_1", {"w_p": 1.24, "w_rest": 0.30, "l_rest": 0.13}),
     ("jl_tgsel_1", {"w_n": 0.64, "w_p": 1.06}),
+    ("jl_clkbuf_1", {"w_in_n": 0.30, "w_out_p": 0.37, "w_cross_n": 0.60, "w_cross_p": 0.90, "l": 0.20}),
+    ("jl_clkbuf_4", {"w_tg_n": 1.12, "w_tg_p": 0.74, "w_out_n": 1.20, "w_out_p": 1.48, "l": 0.20}),
 ])
 def test_limits_still_draw(name, values, tmp_path):
     path = build.write_gds(name, tmp_path, **values)
     reached = check_access(path, name)
     print(f"{name} {values}: pins reach {reached}")
     assert reached
+
+
+def test_clock_buffer_stops_on_unknown_drive():
+    layout = db.Layout()
+    cell = layout.create_cell("jl_clkbuf_2")
+    with pytest.raises(cells.ParameterError) as caught:
+        draw_clkbuf(layout, cell, drive=2)
+    print(f"drive 2: {caught.value}")
+    assert "drive 2 is not one of 1, 4" in str(caught.value)
+    assert cell.is_empty()
 
 
 def test_unknown_cell_stops():
