@@ -5,11 +5,11 @@ export PDK ?= ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views gds lef update-lef setup test pytest signoff pending clean
+.PHONY: all views gds lef extract lib update-lef update-lib setup test pytest signoff pending clean
 
 all: views
 
-views: gds lef
+views: gds lef lib
 
 # Draw every cell into build/gds
 gds:
@@ -19,9 +19,22 @@ gds:
 lef:
 	$(PYTHON) -m jolatch.build --gds build/gds --lef build/lef
 
+# Extract the netlists that characterisation and sign-off simulate
+extract: gds
+	signoff extract signoff/jolatch.toml
+
+# Characterise every row cell at typ, slow and fast into build/lib
+lib: extract
+	$(PYTHON) -m jolatch.characterise
+
 # Copy the rebuilt LEF over the committed views
 update-lef: lef
 	cp build/lef/*.lef lef/
+
+# Copy the rebuilt Liberty over the committed views and renew the Verilog delays
+update-lib:
+	cp build/lib/*.lib lib/
+	$(PYTHON) -m jolatch.specify lib/jolatch_typ_1p20V_25C.lib --models cells
 
 setup:
 	bash scripts/setup.sh

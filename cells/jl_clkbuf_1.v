@@ -9,5 +9,11 @@ module jl_clkbuf_1 (CK, CKP, CKN);
   // Drive both phases from CK
   assign CKP = CK;
   assign CKN = ~CK;
+  // Delays from the typical Liberty, written by jolatch.specify; do not edit below
+  specify
+    (CK => CKP) = (0.1391, 0.1344);
+    (CK => CKN) = (0.1379, 0.1308);
+  endspecify
+  // End of the delays from the typical Liberty
 endmodule
 `endcelldefine

@@ -9,5 +9,11 @@ module jl_clkbuf_4 (CK, CKP, CKN);
   // Drive both phases from CK
   assign CKP = CK;
   assign CKN = ~CK;
+  // Delays from the typical Liberty, written by jolatch.specify; do not edit below
+  specify
+    (CK => CKP) = (0.0983, 0.1001);
+    (CK => CKN) = (0.0957, 0.0939);
+  endspecify
+  // End of the delays from the typical Liberty
 endmodule
 `endcelldefine

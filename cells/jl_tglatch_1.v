@@ -15,5 +15,13 @@ module jl_tglatch_1 (D, CLK, CLKN, QN);
       stored = D;
 
   assign QN = ~stored;
+  // Delays from the typical Liberty, written by jolatch.specify; do not edit below
+  specify
+    (D => QN) = (0.1455, 0.1340);
+    (CLK => QN) = (0.1444, 0.1336);
+    $width(posedge CLK, 0.1056);
+    $setuphold(negedge CLK, D, 0.3800, -0.2750);
+  endspecify
+  // End of the delays from the typical Liberty
 endmodule
 `endcelldefine

@@ -53,6 +53,7 @@ class CellArcs:
     complements: dict = field(default_factory=dict)   # pin -> pin that moves opposite
     latch: Latch = None
     states: tuple = ()             # leakage states: dicts of input levels plus stored node
+    settle_ns_per_pf: float = 40.0  # run time after the edge per pF of load
 
 
 def _sel_scenarios(related, select, held_select):
@@ -112,7 +113,7 @@ def _latch_arcs(clock):
     )
 
 
-def _latch_cell(with_clkn):
+def _latch_cell(with_clkn, settle_ns_per_pf=40.0):
     inputs = ("D", "CLK", "CLKN") if with_clkn else ("D", "CLK")
     states = tuple({"D": d, "CLK": clk, "stored": q}
                    for clk in (0, 1) for d in (0, 1) for q in (0, 1) if not clk or q == d)
@@ -123,6 +124,7 @@ def _latch_cell(with_clkn):
         arcs=_latch_arcs("CLK"),
         latch=Latch(enable="CLK", data="D"),
         states=states,
+        settle_ns_per_pf=settle_ns_per_pf,
     )
 
 
@@ -141,7 +143,8 @@ def _clkbuf():
 
 
 CELL_ARCS = {
-    "jl_latch4t_1": _latch_cell(False),
+    # The skewed inverter's small PMOS takes about 10 ns to lift 0.3 pF at slow
+    "jl_latch4t_1": _latch_cell(False, settle_ns_per_pf=120.0),
     "jl_tgsel_1": TGSEL,
     "jl_tglatch_1": _latch_cell(True),
     "jl_tglatchr_1": _latch_cell(True),

@@ -292,7 +292,7 @@ def draw_tgsel(layout, cell, **values):
 
 # Parameters of the transmission-gate latches, in um
 TGLATCH_DEFAULTS = {"w_tn": 0.60, "w_tp": 0.90, "w_n": 0.60, "w_p": 0.90}
-TGLATCHR_DEFAULTS = dict(TGLATCH_DEFAULTS, w_fn=0.30, l_fn=0.50, w_fp=0.30, l_fp=0.50)
+TGLATCHR_DEFAULTS = dict(TGLATCH_DEFAULTS, w_fn=0.30, l_fn=1.00, w_fp=0.30, l_fp=0.50)
 TGLATCH_LIMITS = {
     "w_tn": Limits(CONTACTED_W, 0.64), "w_tp": Limits(CONTACTED_W, 1.06),
     "w_n": Limits(CONTACTED_W, 0.64), "w_p": Limits(CONTACTED_W, 1.06),

@@ -31,10 +31,9 @@ CORNERS = {
 }
 
 HOLD_NS = 1000.0           # last PWL point, past every run
-PRELUDE_STEP_NS = 3.0      # time each prelude step is given to settle
+PRELUDE_STEP_NS = 2.0      # time each prelude step is given to settle
 PRELUDE_EDGE_NS = 0.05     # edge of prelude steps
 SETTLE_NS = 2.0            # time after the measured edge at no load
-SETTLE_NS_PER_PF = 40.0    # and per pF of load, enough for 0.3 pF through a pass gate at slow
 TRAN_OPTIONS = ".option noinit klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
 
 
@@ -70,7 +69,7 @@ def ports_of(netlist, cell):
     return match.group(1).split()
 
 
-def waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns):
+def waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, step_ns=PRELUDE_STEP_NS):
     """PWL points of every input for one scenario; returns (points by pin, t0 in ns)."""
     levels = {pin: 0 for pin in cell_arcs.inputs}
     levels.update({pin: level for pin, level in scenario.held.items()})
@@ -91,10 +90,12 @@ def waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns):
     for pin in cell_arcs.inputs:
         settle(pin, levels[pin], 0.0, 0.0)
     for pin, level in scenario.prelude:
-        time_ns += PRELUDE_STEP_NS
+        if levels[pin] == level:
+            continue
+        time_ns += step_ns
         settle(pin, level, time_ns, PRELUDE_EDGE_NS)
         levels[pin] = level
-    t0 = time_ns + PRELUDE_STEP_NS
+    t0 = time_ns + step_ns
     if arc_related is not None:
         if levels[arc_related] != scenario.related_start:
             raise CharacteriseError(f"{arc_related} ends its prelude away from its start level")
@@ -116,9 +117,19 @@ def related_edge(start):
     return "rise" if start == 0 else "fall"
 
 
-def window(t0, ramp, load):
+def max_step(load):
+    """Largest time step in ps: 10 ps at light loads, longer where the output edge is slow."""
+    return 10.0 * (1 + load / 0.05)
+
+
+def prelude_step(load, per_pf):
+    """Time each prelude step is given, so that the loaded output settles before the edge."""
+    return PRELUDE_STEP_NS + per_pf * load
+
+
+def window(t0, ramp, load, per_pf):
     """Start and stop of a measured edge's run, in ns."""
-    return t0 - 0.01, t0 + ramp + SETTLE_NS + SETTLE_NS_PER_PF * load
+    return t0 - 0.01, t0 + ramp + SETTLE_NS + per_pf * load
 
 
 def table_deck(cell, corner, netlist, arc_index, slews=SLEWS_NS, loads=LOADS_PF):
@@ -139,17 +150,18 @@ def table_deck(cell, corner, netlist, arc_index, slews=SLEWS_NS, loads=LOADS_PF)
     for number, scenario in enumerate(arc.scenarios):
         for slew_index, slew in enumerate(slews):
             ramp = slew / (SLEW_HIGH - SLEW_LOW)
-            points, t0 = waveform(scenario, arc.related, cell_arcs, vdd, ramp)
-            for pin in cell_arcs.inputs:
-                lines.append(f"alter @V{pin}[pwl] = [ {pwl(points[pin])} ]")
             edge = related_edge(scenario.related_start)
             out = scenario.output_edge
             slew_trig, slew_targ = (low, high) if out == "rise" else (high, low)
             for load_index, load in enumerate(loads):
-                start, stop = window(t0, ramp, load)
+                step = prelude_step(load, cell_arcs.settle_ns_per_pf)
+                points, t0 = waveform(scenario, arc.related, cell_arcs, vdd, ramp, step)
+                for pin in cell_arcs.inputs:
+                    lines.append(f"alter @V{pin}[pwl] = [ {pwl(points[pin])} ]")
+                start, stop = window(t0, ramp, load, cell_arcs.settle_ns_per_pf)
                 lines += [
                     f"alter CL = {load}e-12",
-                    f"tran 10p {stop:.6g}n",
+                    f"tran {max_step(load):.6g}p {stop:.6g}n",
                     f"meas tran d trig v({arc.related}) val={middle} {edge}=1 td={start:.6g}n "
                     f"targ v({arc.output}) val={out_middle} {out}=1 td={start:.6g}n",
                     f"meas tran t trig v({arc.output}) val={slew_trig} {out}=1 td={start:.6g}n "
@@ -221,7 +233,9 @@ def leakage_deck(cell, corner, netlist):
     cell_arcs = CELL_ARCS[cell]
     ports = ports_of(netlist, cell)
     vdd = corner.vdd
-    lines = header(corner, netlist, f"{cell} leakage at {corner.name}")[:5]
+    # Solve with loose tolerances and many iterations: tight ones can settle a latch half-way
+    lines = header(corner, netlist, f"{cell} leakage at {corner.name}")[:4]
+    lines.append(".option klu abstol=1e-9 vntol=1e-5 itl1=1000")
     for number, state in enumerate(cell_arcs.states):
         levels = {pin: state.get(pin, 0) for pin in cell_arcs.inputs}
         for pin, partner in cell_arcs.complements.items():
@@ -350,10 +364,18 @@ def make_jobs(cells, corners, netlists, root):
     return jobs
 
 
+def run_any(job):
+    """Run a table, pin or leakage job here, and a constraint job in jolatch.constraints."""
+    if isinstance(job, Job):
+        return run_job(job)
+    from .constraints import run_constraint_job
+    return run_constraint_job(job)
+
+
 def run_all(jobs, workers=None):
     workers = workers or os.cpu_count() or 1
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(run_job, jobs))
+        return list(pool.map(run_any, jobs))
 
 
 def table_windows(cell, corner, arc):
@@ -363,9 +385,10 @@ def table_windows(cell, corner, arc):
     for number, scenario in enumerate(arc.scenarios):
         for i, slew in enumerate(SLEWS_NS):
             ramp = slew / (SLEW_HIGH - SLEW_LOW)
-            _points, t0 = waveform(scenario, arc.related, cell_arcs, corner.vdd, ramp)
             for j, load in enumerate(LOADS_PF):
-                windows[(number, i, j)] = window(t0, ramp, load)
+                step = prelude_step(load, cell_arcs.settle_ns_per_pf)
+                _points, t0 = waveform(scenario, arc.related, cell_arcs, corner.vdd, ramp, step)
+                windows[(number, i, j)] = window(t0, ramp, load, cell_arcs.settle_ns_per_pf)
     return windows
 
 
@@ -425,6 +448,7 @@ def cell_area(cell, gds_folder="build/gds"):
 
 
 def write_libraries(cells, corners, results, out_folder, gds_folder="build/gds"):
+    from .constraints import build_constraint_groups
     from .liberty import LIBRARY_NAMES, cell_group, header
     written = []
     out = Path(out_folder)
@@ -433,8 +457,9 @@ def write_libraries(cells, corners, results, out_folder, gds_folder="build/gds")
         library = header(CORNERS[corner_name], LIBRARY_NAMES[corner_name])
         for cell in cells:
             mine = [(job, rows) for job, rows in results if job.cell == cell and job.corner == corner_name]
-            data = assemble(cell, corner_name, mine)
-            library.groups.append(cell_group(cell, cell_area(cell, gds_folder), data))
+            data = assemble(cell, corner_name, [(job, rows) for job, rows in mine if isinstance(job, Job)])
+            constraints = build_constraint_groups(cell, corner_name, mine) if CELL_ARCS[cell].latch else None
+            library.groups.append(cell_group(cell, cell_area(cell, gds_folder), data, constraints))
         path = out / f"{LIBRARY_NAMES[corner_name]}.lib"
         path.write_text(f"/* {LIBRARY_NAMES[corner_name]}: generated by jolatch.characterise; do not edit */\n"
                         + str(library) + "\n")
@@ -451,7 +476,8 @@ def main(argv=None):
     parser.add_argument("--lib", default="build/lib")
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
-    cells = args.cells or list(CELL_ARCS)
+    from .cells import CELLS
+    cells = args.cells or [cell for cell in CELL_ARCS if cell in CELLS]
     corners = args.corner or list(CORNERS)
     netlists = {cell: Path(args.netlists) / f"{cell}.spice" for cell in cells}
     for cell, path in netlists.items():
@@ -459,14 +485,17 @@ def main(argv=None):
             print(f"char: no extracted netlist {path}; run signoff extract first", file=sys.stderr)
             return 2
     started = time.monotonic()
+    from .constraints import constraint_jobs
+    from .liberty import LibertyError
     jobs = make_jobs(cells, corners, netlists, args.runs)
+    jobs += constraint_jobs(cells, corners, netlists, args.runs)
     try:
         results = run_all(jobs, args.workers)
         written = write_libraries(cells, corners, results, args.lib)
-    except CharacteriseError as error:
+    except (CharacteriseError, LibertyError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
-    runs = sum(len(rows) for _job, rows in results)
+    runs = sum(len(rows) for job, rows in results if isinstance(job, Job))
     for path in written:
         print(f"char: wrote {path}")
     print(f"char: {len(jobs)} decks, {runs} runs in {time.monotonic() - started:.1f} s")

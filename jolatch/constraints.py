@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from .arcs import CELL_ARCS, CONSTRAINT_SLEWS_NS, INPUT_THRESHOLD, SLEW_HIGH, SLEW_LOW
+from .arcs import CELL_ARCS, CONSTRAINT_SLEWS_NS, SLEW_HIGH, SLEW_LOW
 from .characterise import CORNERS, CharacteriseError, header, parse_results, ports_of, run_deck
 from .liberty import CONSTRAINT_TEMPLATE, PULSE_TEMPLATE
 
@@ -20,12 +20,21 @@ KINDS = ("setup", "hold", "pulse")
 STEPS = 12                 # bisection steps after the two bracket checks
 LEAD_NS = 0.1              # quiet time before the first edge
 MARGIN_NS = 0.5            # bracket reach beyond both ramps
-SETTLE_NS = 3.0            # time after the last edge before QN is judged
+# Judge QN a fixed time after the last edge. At slow, jl_latch4t_1's keeper lifts a weak 1 slowly,
+# so its D-rising setup drops by a few ps for every ns added here.
+SETTLE_NS = 3.0
 BAND = 0.1                 # QN must end this share of VDD from its rail
+STAND = 0.5                # a held QN may move this share of VDD at most
 PRELUDE_EDGE_NS = 0.05     # edges that store the old level before a pulse
 PULSE_START_NS = 1.0       # start of the CLK pulse's rising ramp
-TRAN_STEP_NS = 0.05
+PULSE_REACH_NS = 1.0       # flat top of the passing end of a pulse bracket
+PULSE_FLOOR = 0.9          # failing end of a pulse bracket, in ramps below zero width
+TRAN_STEP_NS = 0.1         # also the longest step in runs over 5 ns
 EDGES = ("rise", "fall")   # D's edge, so the new level is 1 then 0
+# Liberty names a constraint by D's own edge: in a setup run edge 0 moves D up to the new level 1,
+# in a hold run edge 0 moves D down from the new level 1 back to the old one
+CONSTRAINT_TABLES = {"setup": ("rise_constraint", "fall_constraint"),
+                     "hold": ("fall_constraint", "rise_constraint")}
 
 
 @dataclass(frozen=True)
@@ -34,10 +43,6 @@ class Trial:
     value: float
     qn: float
     verdict: int           # 0 fails, 1 passes, 2 could not be judged
-
-
-def ramp(slew_ns):
-    return slew_ns / (SLEW_HIGH - SLEW_LOW)
 
 
 def _drivers(cell):
@@ -50,15 +55,17 @@ def _drivers(cell):
     return enable, data, complements
 
 
-def _clock_lines(cell, vdd, points):
-    """alter lines for CLK and its complements; points are (time vector, level 0 or 1) pairs."""
+def _clock_lines(cell, points):
+    """alter lines for CLK and its complements from (time, level, complement level) vectors."""
     enable, _data, complements = _drivers(cell)
-    lines = []
-    for pin in [enable] + complements:
-        inverted = pin != enable
-        values = " ".join(f"$&{name} {vdd * (level != inverted):.6g}" for name, level in points)
-        lines.append(f"alter @V{pin}[pwl] = [ {values} ]")
+    lines = [f"alter @V{enable}[pwl] = [ " + " ".join(f"$&{t} $&{v}" for t, v, _n in points) + " ]"]
+    for pin in complements:
+        lines.append(f"alter @V{pin}[pwl] = [ " + " ".join(f"$&{t} $&{n}" for t, _v, n in points) + " ]")
     return lines
+
+
+def _larger(a, b):
+    return f"(({a}) + ({b}) + abs(({a}) - ({b}))) / 2"
 
 
 def _vectors(name, values_ns):
@@ -66,10 +73,14 @@ def _vectors(name, values_ns):
     return f"compose {name} values " + " ".join(f"{value * 1e-9:.6g}" for value in values_ns) + " 0"
 
 
-def _trial_lines(cell, vdd, level_var, stop_var):
-    """Run one transient and judge QN against the new level held in level_var."""
+def _trial_lines(level_var, stop_var, stand_from=None):
+    """Run one transient and judge QN against the new level held in level_var.
+
+    With stand_from, QN must also stay within half its swing of that level from
+    then on, as an output that holds must not glitch.
+    """
     # The sentinel stays when meas fails, and vectors are kept off the node names (v(qn) is the vector qn).
-    return [
+    lines = [
         f"tran {TRAN_STEP_NS}n $&{stop_var}",
         "let qnend = -1",
         f"let tjudge = {stop_var} - {TRAN_STEP_NS * 1e-9:.6g}",
@@ -78,10 +89,31 @@ def _trial_lines(cell, vdd, level_var, stop_var):
         "if qnend < -0.5",
         "  set verdict = 2",
         "else",
-        f"  if abs(qnend - (1 - {level_var}) * {vdd}) < {BAND * vdd:.6g}",
+        f"  if abs(qnend - (1 - {level_var}) * up) < {BAND} * up",
         "    set verdict = 1",
         "  end",
         "end",
+    ]
+    if stand_from:
+        lines += [
+            "let qnlow = -1",
+            "let qnhigh = -1",
+            f"meas tran qnlow min v(QN) from=$&{stand_from} to=$&tjudge",
+            f"meas tran qnhigh max v(QN) from=$&{stand_from} to=$&tjudge",
+            "if qnlow < -0.5",
+            "  set verdict = 2",
+            "end",
+            f"if {level_var} = 1",
+            f"  if qnhigh > {STAND} * up",
+            "    set verdict = 0",
+            "  end",
+            "else",
+            f"  if qnlow < (1 - {STAND}) * up",
+            "    set verdict = 0",
+            "  end",
+            "end",
+        ]
+    return lines + [
         "echo TRIAL $&row $&col $&edge $&trial $&value $&qnend $verdict",
         "destroy all",
     ]
@@ -147,7 +179,16 @@ def _deck_start(cell, corner, netlist, title):
     lines.append(f"Xdut {' '.join(ports_of(netlist, cell))} {cell}")
     for pin in cell_arcs.inputs:
         lines.append(f"V{pin} {pin} 0 PWL(0 0 1 0)")
-    lines += [".control", "set num_threads=1"]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"let up = {corner.vdd}",
+        "let down = 0",
+        "let tzero = 0",
+        "let tlast = 1e-6",
+        f"let lead = {LEAD_NS * 1e-9:.6g}",
+        f"let settle = {SETTLE_NS * 1e-9:.6g}",
+    ]
     return lines
 
 
@@ -155,60 +196,338 @@ def edge_deck(cell, corner, netlist, kind, data_slews=CONSTRAINT_SLEWS_NS,
               clock_slews=CONSTRAINT_SLEWS_NS, bracket=None, steps=STEPS):
     """Setup or hold of D against CLK falling over a slew grid, bisected inside ngspice.
 
-    bracket, in ns as (passing end, failing end), replaces the bracket
-    that each grid point takes from its own ramps.
+    Each grid point's bracket reaches past both ramps; bracket, in ns
+    as (passing end, failing end), replaces it.
     """
     if kind not in ("setup", "hold"):
         raise CharacteriseError(f"unknown edge constraint {kind}")
     _enable, data, _complements = _drivers(cell)
-    vdd = corner.vdd
     lines = _deck_start(cell, corner, netlist, f"{cell} {kind} of {data} at {corner.name}")
+    lines += [_vectors("dslews", data_slews), _vectors("cslews", clock_slews)]
+    if bracket:
+        pass_end, fail_end = (f"{value * 1e-9:.6g}" for value in bracket)
+    else:
+        pass_end, fail_end = "reach", "-reach"
 
-    # Place each grid point's edges from its ramps
+    # Walk the grid and both edges of D
     lines += [
-        _vectors("dslews", data_slews),
-        _vectors("cslews", clock_slews),
-        f"let lead = {LEAD_NS * 1e-9:.6g}",
-        f"let settle = {SETTLE_NS * 1e-9:.6g}",
         "let row = 0",
         f"while row < {len(data_slews)}",
         "let col = 0",
         f"while col < {len(clock_slews)}",
         "let edge = 0",
         "while edge < 2",
-        f"let rampd = dslews[row] / {SLEW_HIGH - SLEW_LOW}",
-        f"let rampc = cslews[col] / {SLEW_HIGH - SLEW_LOW}",
+        f"let rampd = dslews[row] / {SLEW_HIGH - SLEW_LOW:.6g}",
+        f"let rampc = cslews[col] / {SLEW_HIGH - SLEW_LOW:.6g}",
         f"let reach = (rampd + rampc) / 2 + {MARGIN_NS * 1e-9:.6g}",
-    ]
-    if bracket:
-        pass_end, fail_end = (f"{value * 1e-9:.6g}" for value in bracket)
-        lines += [f"let reach = abs({pass_end}) + abs({fail_end})"]
-    else:
-        pass_end, fail_end = "reach", "-reach"
-    lines += [
-        "let tclk = lead + reach + (rampd + rampc) / 2",
-        "let tstop = tclk + reach + (rampd + rampc) / 2 + settle",
-        "let cstart = tclk - rampc / 2",
-        "let cstop = tclk + rampc / 2",
-        "let tlast = 1e-6",
-        "let tzero = 0",
         "let newlevel = 1 - edge",
     ]
-    lines += _clock_lines(cell, vdd, (("tzero", 1), ("cstart", 1), ("cstop", 0), ("tlast", 0)))
 
-    # Move D to the new level before CLK falls, or away from it after
-    if kind == "setup":
-        move = ["let dmid = tclk - value", "let dfrom = (1 - newlevel) * " + f"{vdd}",
-                "let dto = newlevel * " + f"{vdd}"]
-    else:
-        move = ["let dmid = tclk + value", "let dfrom = newlevel * " + f"{vdd}",
-                "let dto = (1 - newlevel) * " + f"{vdd}"]
-    body = move + [
-        "let dstart = dmid - rampd / 2",
-        "let dstop = dmid + rampd / 2",
-        f"alter @V{data}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]",
-    ] + _trial_lines(cell, vdd, "newlevel", "tstop")
+    # Place D's move against CLK falling by the ramps' middles, the library's 50 % points, and start
+    # the first edge just after the lead
+    sign = "0 - " if kind == "setup" else ""
+    old, new = ("(1 - newlevel)", "newlevel") if kind == "setup" else ("newlevel", "(1 - newlevel)")
+    body = [
+        f"let offset = {sign}value",
+        f"let tclk = lead + {_larger('rampc / 2', 'rampd / 2 - offset')}",
+        f"let tstop = tclk + {_larger('rampc / 2', 'offset + rampd / 2')} + settle",
+        "let cstart = tclk - rampc / 2",
+        "let cstop = tclk + rampc / 2",
+        "let dstart = tclk + offset - rampd / 2",
+        "let dstop = tclk + offset + rampd / 2",
+        f"let dfrom = {old} * up",
+        f"let dto = {new} * up",
+    ]
+    body += _clock_lines(cell, (("tzero", "up", "down"), ("cstart", "up", "down"),
+                                ("cstop", "down", "up"), ("tlast", "down", "up")))
+    body += [f"alter @V{data}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]"]
+    body += _trial_lines("newlevel", "tstop", "dstart" if kind == "hold" else None)
     lines += _bisection_lines(body, pass_end, fail_end, steps)
     lines += ["let edge = edge + 1", "end", "let col = col + 1", "end", "let row = row + 1", "end"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pulse_deck(cell, corner, netlist, clock_slews=CONSTRAINT_SLEWS_NS, bracket=None, steps=STEPS):
+    """Shortest CLK high pulse that writes the new level over a D stored the other way.
+
+    A pulse narrower than its ramp is a triangle that peaks below VDD.
+    A slow CLK can write with a peak under half VDD, so the default
+    bracket fails with a bump of 5 % of VDD and a width can come
+    out negative. bracket, in ns as (passing end, failing end),
+    replaces the default.
+    """
+    enable, data, _complements = _drivers(cell)
+    lines = _deck_start(cell, corner, netlist, f"{cell} {enable} pulse width at {corner.name}")
+    lines += [
+        _vectors("cslews", clock_slews),
+        f"let pstart = {PULSE_START_NS * 1e-9:.6g}",
+        f"let sfall = lead + {PRELUDE_EDGE_NS * 1e-9:.6g}",
+        f"let dstart = {3 * LEAD_NS * 1e-9:.6g}",
+        f"let dstop = dstart + {PRELUDE_EDGE_NS * 1e-9:.6g}",
+    ]
+    if bracket:
+        pass_end, fail_end = (f"{value * 1e-9:.6g}" for value in bracket)
+    else:
+        pass_end = f"rampc + {PULSE_REACH_NS * 1e-9:.6g}"
+        fail_end = f"{-PULSE_FLOOR} * rampc"
+
+    # Store the old level, then set D to the new one well before the pulse
+    lines += [
+        "let row = 0",
+        "let col = 0",
+        f"while col < {len(clock_slews)}",
+        "let edge = 0",
+        "while edge < 2",
+        f"let rampc = cslews[col] / {SLEW_HIGH - SLEW_LOW:.6g}",
+        "let newlevel = 1 - edge",
+        "let dfrom = (1 - newlevel) * up",
+        "let dto = newlevel * up",
+        f"alter @V{data}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]",
+    ]
+
+    # Shape the pulse from its 50 % width and its ramps
+    full = _clock_lines(cell, (("tzero", "up", "down"), ("lead", "up", "down"), ("sfall", "down", "up"),
+                               ("pstart", "down", "up"), ("ptop", "up", "down"),
+                               ("pdrop", "up", "down"), ("pend", "down", "up"), ("tlast", "down", "up")))
+    peaked = _clock_lines(cell, (("tzero", "up", "down"), ("lead", "up", "down"), ("sfall", "down", "up"),
+                                 ("pstart", "down", "up"), ("ptop", "vpeak", "vpeakn"),
+                                 ("pend", "down", "up"), ("tlast", "down", "up")))
+    body = [
+        "let ptop = pstart + rampc",
+        "let pdrop = pstart + value",
+        "let pend = pstart + value + rampc",
+        "let tstop = pend + settle",
+        "if value > rampc",
+    ]
+    body += ["  " + line for line in full]
+    body += [
+        "else",
+        "  let ptop = pstart + (value + rampc) / 2",
+        "  let vpeak = up * (value + rampc) / (2 * rampc)",
+        "  let vpeakn = up - vpeak",
+    ]
+    body += ["  " + line for line in peaked]
+    body += ["end"]
+    body += _trial_lines("newlevel", "tstop")
+    lines += _bisection_lines(body, pass_end, fail_end, steps)
+    lines += ["let edge = edge + 1", "end", "let col = col + 1", "end"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ngspice output that voids a deck even where every RESULT line came out whole
+TROUBLE = re.compile(r"^\s*Error\b|failed!|Warning from checkvalid|non-increasing|timestep too small"
+                     r"|simulation interrupted", re.IGNORECASE | re.MULTILINE)
+TRIAL = re.compile(r"^TRIAL\s+(.*)$")
+
+
+def check_output(text):
+    match = TROUBLE.search(text)
+    if match:
+        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.start())]
+        raise CharacteriseError(f"ngspice reported trouble: {line.strip()}")
+
+
+def parse_trials(text):
+    """Trials of every bisection in the order run, keyed like the RESULT lines."""
+    trials = {}
+    for line in text.splitlines():
+        match = TRIAL.match(line.strip())
+        if not match:
+            continue
+        parts = match.group(1).split()
+        if len(parts) != 7:
+            raise CharacteriseError(f"incomplete trial (a measurement failed): {line.strip()}")
+        try:
+            key = tuple(int(part) for part in parts[:3])
+            trial = Trial(int(parts[3]), float(parts[4]), float(parts[5]), int(parts[6]))
+        except ValueError:
+            raise CharacteriseError(f"garbled trial: {line.strip()}") from None
+        trials.setdefault(key, []).append(trial)
+    return trials
+
+
+def bisect(passes, pass_end, fail_end, steps=STEPS):
+    """Check both ends, then halve the bracket; returns (passing end, failing end, values tried)."""
+    tried = [pass_end, fail_end]
+    if not passes(pass_end):
+        raise CharacteriseError(f"the bracket's passing end {pass_end:.6g} fails")
+    if passes(fail_end):
+        raise CharacteriseError(f"the bracket's failing end {fail_end:.6g} passes")
+    for _step in range(steps):
+        middle = (pass_end + fail_end) / 2
+        tried.append(middle)
+        if passes(middle):
+            pass_end = middle
+        else:
+            fail_end = middle
+    return pass_end, fail_end, tried
+
+
+def replay(trials, steps=STEPS):
+    """Bisect again in Python on the verdicts ngspice gave; returns the passing end."""
+    if [trial.number for trial in trials] != list(range(len(trials))):
+        raise CharacteriseError("trials are missing or out of order")
+    if len(trials) != steps + 2:
+        raise CharacteriseError(f"{len(trials)} trials, expected {steps + 2}")
+    if any(trial.verdict not in (0, 1) for trial in trials):
+        raise CharacteriseError("a trial could not be judged")
+    verdicts = iter(trials)
+
+    def passes(value):
+        trial = next(verdicts)
+        if abs(trial.value - value) > 1e-5 * abs(trials[0].value - trials[1].value):
+            raise CharacteriseError(f"trial {trial.number} ran at {trial.value:.6g}, expected {value:.6g}")
+        return trial.verdict == 1
+
+    pass_end, _fail_end, _tried = bisect(passes, trials[0].value, trials[1].value, steps)
+    return pass_end
+
+
+def expected_keys(kind, rows=len(CONSTRAINT_SLEWS_NS), cols=len(CONSTRAINT_SLEWS_NS)):
+    rows = 1 if kind == "pulse" else rows
+    return [(row, col, edge) for row in range(rows) for col in range(cols) for edge in range(len(EDGES))]
+
+
+def read_constraints(text, kind, expected=None, steps=STEPS):
+    """Passing ends in seconds by (row, column, edge), each bisection replayed."""
+    expected = expected or expected_keys(kind)
+    check_output(text)
+    rows = parse_results(text, 2, expected)
+    trials = parse_trials(text)
+    values = {}
+    for key in expected:
+        run = trials.get(key, [])
+        pass_end = replay(run, steps)
+        if abs(pass_end - rows[key][0]) > 1e-5 * abs(run[0].value - run[1].value):
+            raise CharacteriseError(f"{kind} {key}: ngspice gave {rows[key][0]:.6g}, its trials {pass_end:.6g}")
+        values[key] = rows[key][0]
+    return values
+
+
+@dataclass(frozen=True)
+class ConstraintJob:
+    kind: str                      # setup, hold or pulse
+    cell: str
+    corner: str
+    netlist: str
+    folder: str
+
+
+def constraint_jobs(cells, corners, netlists, root):
+    jobs = []
+    for corner in corners:
+        for cell in cells:
+            if not CELL_ARCS[cell].latch:
+                continue
+            for kind in KINDS:
+                folder = Path(root) / corner / cell / kind
+                jobs.append(ConstraintJob(kind, cell, corner, str(netlists[cell]), str(folder)))
+    return jobs
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def constraint_deck(job):
+    corner = CORNERS[job.corner]
+    if job.kind == "pulse":
+        return pulse_deck(job.cell, corner, job.netlist)
+    return edge_deck(job.cell, corner, job.netlist, job.kind)
+
+
+def run_constraint_job(job):
+    """Run one deck and read it; returns the job with its passing ends in seconds."""
+    started = time.monotonic()
+    used = child_cpu()
+    output = run_deck(constraint_deck(job), job.folder)
+    values = read_constraints(output, job.kind)
+    runs = len(values) * (STEPS + 2)
+    cpu = child_cpu() - used
+    print(f"char: {job.cell} {job.corner} {job.kind}: {len(values)} bisections, {runs} runs in "
+          f"{time.monotonic() - started:.1f} s ({cpu:.1f} s CPU)", flush=True)
+    return job, values
+
+
+def constraint_grid(values, edge, rows=len(CONSTRAINT_SLEWS_NS), cols=len(CONSTRAINT_SLEWS_NS)):
+    """One edge's passing ends in ns, D's slew down and CLK's across."""
+    grid = np.zeros((rows, cols))
+    for row in range(rows):
+        for col in range(cols):
+            if (row, col, edge) not in values:
+                raise CharacteriseError(f"constraint ({row}, {col}, {edge}) is missing")
+            grid[row, col] = values[(row, col, edge)] * 1e9
+    return grid
+
+
+def _constraint_table(name, template, grid):
+    # Round up, so the printed value still passes
+    table = Group(name, [template])
+    table.set_array("values", np.ceil(np.asarray(grid) * 1e6 - 1e-6) / 1e6)
+    return table
+
+
+def build_constraint_groups(cell, corner_name, results):
+    """Setup and hold timing groups for D and a pulse width group for CLK, by pin name."""
+    enable, data, _complements = _drivers(cell)
+    runs = {job.kind: values for job, values in results
+            if isinstance(job, ConstraintJob) and job.cell == cell and job.corner == corner_name}
+    missing = [kind for kind in KINDS if kind not in runs]
+    if missing:
+        raise CharacteriseError(f"{cell} at {corner_name} has no {', '.join(missing)} results")
+    groups = {data: [], enable: []}
+    for kind in ("setup", "hold"):
+        timing = Group("timing")
+        timing.attributes += [Attribute("related_pin", EscapedString(enable)),
+                              Attribute("timing_type", f"{kind}_falling")]
+        for edge, name in enumerate(CONSTRAINT_TABLES[kind]):
+            timing.groups.append(_constraint_table(name, CONSTRAINT_TEMPLATE, constraint_grid(runs[kind], edge)))
+        groups[data].append(timing)
+    pulses = constraint_grid(runs["pulse"], 0, rows=1)[0]
+    pulses = np.maximum(pulses, constraint_grid(runs["pulse"], 1, rows=1)[0])
+    width = Group("min_pulse_width")
+    width.groups.append(_constraint_table("constraint_high", PULSE_TEMPLATE, pulses))
+    groups[enable].append(width)
+    return groups
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="measure latch setup, hold and pulse width in ngspice")
+    parser.add_argument("cells", nargs="*", help="cells (default: every latch)")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--runs", default="build/char")
+    parser.add_argument("--workers", type=int, default=None)
+    args = parser.parse_args(argv)
+    cells = args.cells or [cell for cell, cell_arcs in CELL_ARCS.items() if cell_arcs.latch]
+    corners = args.corner or list(CORNERS)
+    netlists = {cell: Path(args.netlists) / f"{cell}.spice" for cell in cells}
+    for path in netlists.values():
+        if not path.exists():
+            print(f"char: no extracted netlist {path}; run signoff extract first", file=sys.stderr)
+            return 2
+    started = time.monotonic()
+    jobs = constraint_jobs(cells, corners, netlists, args.runs)
+    try:
+        with ProcessPoolExecutor(max_workers=args.workers) as pool:
+            results = list(pool.map(run_constraint_job, jobs))
+        for corner in corners:
+            for cell in cells:
+                groups = build_constraint_groups(cell, corner, results)
+                print(f"char: {cell} {corner}")
+                for pin, pin_groups in groups.items():
+                    for group in pin_groups:
+                        print(str(group))
+    except CharacteriseError as error:
+        print(f"char: {error}", file=sys.stderr)
+        return 1
+    cpu = child_cpu()
+    print(f"char: {len(jobs)} constraint decks in {time.monotonic() - started:.1f} s, {cpu:.1f} s CPU")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

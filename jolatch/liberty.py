@@ -159,7 +159,30 @@ def leakage_when(cell_arcs, state):
     return "&".join(terms)
 
 
-def cell_group(cell, area, data, max_capacitance=None, constraints=None):
+# Loads beyond which a pass input drives Y badly: a first value until the pass_sta bench sets it
+PASS_OUTPUT_LIMIT_PF = {("jl_tgsel_1", "Y"): 0.02}
+
+
+def output_limit(cell, output, tables, arcs):
+    """Largest grid load at which the output's own edges stay within max_transition.
+
+    The edges are read at the sharpest input slew: a pass gate's output follows a slow input,
+    whatever its load.
+    """
+    limit = None
+    for j, load in enumerate(LOADS_PF):
+        ok = all(tables[index][name][0, j] <= MAX_TRANSITION_NS + 1e-9
+                 for index, arc in enumerate(arcs) if arc.output == output
+                 for name in ("rise_transition", "fall_transition"))
+        if not ok:
+            break
+        limit = load
+    if limit is None:
+        raise LibertyError(f"{cell} {output} passes max_transition at no load of the grid")
+    return min(limit, PASS_OUTPUT_LIMIT_PF.get((cell, output), limit))
+
+
+def cell_group(cell, area, data, constraints=None):
     """One cell: pins with capacitance, timing and energy, and leakage by state."""
     cell_arcs = CELL_ARCS[cell]
     group = Group("cell", [cell])
@@ -182,7 +205,8 @@ def cell_group(cell, area, data, max_capacitance=None, constraints=None):
         pin = Group("pin", [output])
         pin.attributes += [Attribute("direction", "output"),
                            Attribute("function", _quoted(function)),
-                           Attribute("max_capacitance", (max_capacitance or {}).get(output, MAX_CAPACITANCE_PF))]
+                           Attribute("max_capacitance",
+                                     output_limit(cell, output, data["tables"], cell_arcs.arcs))]
         for index, arc in enumerate(cell_arcs.arcs):
             if arc.output != output:
                 continue

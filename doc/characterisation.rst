@@ -1,0 +1,56 @@
+Characterisation
+================
+
+The Liberty views in ``lib/`` are made by ``jolatch.characterise`` from ngspice runs on the netlists that ``signoff extract signoff/jolatch.toml`` writes to ``build/extracted/``. Those are the same netlists that signoff's model checks simulate, so the tables and the checks start from one extraction. You make them with ``make lib`` (which extracts first) and copy them over the committed views with ``make update-lib``, which also renews the specify blocks of the Verilog models from the typical Liberty.
+
+Conditions
+----------
+
+The library uses the kit's own thresholds, driver and index grid, so a jolatch cell and a kit cell can be timed side by side.
+
+=========================  ==============================================================
+Item                       Value
+=========================  ==============================================================
+Corners                    typ (tt, 1.20 V, 25 C), slow (ss, 1.08 V, 125 C), fast (ff, 1.32 V, -40 C)
+Models                     the kit's ``cornerMOSlv.lib`` at the corner's process
+Delay thresholds           50 % of VDD on input and output
+Slew thresholds            20 % and 80 % of VDD
+Input driver               a straight ramp; a slew s is a full ramp of s / 0.6
+Delay and energy grid      7 x 7: slews 0.0186 to 2.5074 ns, loads 0.001 to 0.3 pF
+Constraint grid            4 x 4: slews 0.0186, 0.51636, 1.263, 2.5074 ns
+Simulator settings         ``method=gear reltol=1e-4``, one thread, a time step of at most 10 ps that grows with the load
+=========================  ==============================================================
+
+What each figure means
+----------------------
+
+Every table of an arc is the slowest of the side states that the arc allows. For the selector's A0 to Y, for example, the table takes the slower of A1 held low and A1 held high.
+
+- **Delay and transition**: from the 50 % point of the input to the 50 % point of the output, and the 20 % to 80 % time of the output, with the output loaded by the grid's capacitance and every other output unloaded.
+- **Internal energy**: the charge drawn from VDD over the edge, less the leakage current over the same window, times VDD, less C V\ :sup:`2` of the load where VDD charges it. Where an input charges the output through a pass gate (the selector's A0, A1 and S arcs), nothing is subtracted for the load. Each entry is the mean over the side states.
+- **Pin capacitance**: the charge into the pin over one edge at 0.0966 ns, over VDD, averaged over every legal state of the other inputs. A complementary partner (SN, CLKN) moves with the pin it follows.
+- **Leakage**: the power of all sources at the DC operating point of each state, started from the stored level where the cell holds one.
+- **Setup and hold**: D against CLK falling, found by bisection inside one ngspice process per cell, corner and kind. Setup is the smallest time before CLK falls at which the new level is stored. Hold is the smallest time after CLK falls at which D may return to the old level while QN stays within half of its swing and ends at the stored level. Hold is negative where D may leave before CLK has fallen.
+- **Minimum pulse width**: the shortest CLK high pulse that writes the new level.
+- **max_capacitance**: the largest grid load at which the output's own edges (read at the sharpest input slew) stay within 2.5074 ns. The selector's Y carries a first limit of 0.02 pF until the pass_sta bench sets it (open item ``plan:bench:pass_sta``).
+
+Verilog delays are read from the typical Liberty at the second slew (0.0966 ns) and the second load (0.0234 pF), and setup, hold and pulse width at the second constraint point. Setup and hold are written together as ``$setuphold``, which accepts the negative limits that the latches have.
+
+Cost of a run
+-------------
+
+The step prints every deck as it ends, and at the end the count of decks and runs and the wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Machine
+     - Decks
+     - Transient runs (tables)
+     - Wall time
+     - Peak memory
+   * - 8 cores
+     - 105
+     - 4998, and about 9,000 in the bisections
+     - see below
+     - see below

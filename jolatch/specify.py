@@ -1,0 +1,118 @@
+# Verilog specify blocks from the typical Liberty
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+# Grid point every delay is read at: the second slew (0.0966 ns) and the second load (0.0234 pF)
+SLEW_INDEX = 1
+LOAD_INDEX = 1
+# Constraint point: the second slew of the constrained and related pins
+CONSTRAINT_INDEX = 1
+
+BEGIN = "  // Delays from the typical Liberty, written by jolatch.specify; do not edit below"
+END = "  // End of the delays from the typical Liberty"
+
+
+class SpecifyError(ValueError):
+    """A Liberty file or a model that cannot give or take a specify block."""
+
+
+def _text(value):
+    return str(value).strip('"')
+
+
+def _value(group, name, indexes):
+    tables = group.get_groups(name)
+    if not tables:
+        raise SpecifyError(f"timing of {_text(group['related_pin'])} has no {name} table")
+    array = tables[0].get_array("values")
+    try:
+        return float(array[indexes] if isinstance(indexes, tuple) else array[0][indexes])
+    except IndexError:
+        raise SpecifyError(f"{name} table is smaller than the grid point {indexes}") from None
+
+
+def _condition(when):
+    return when.replace("&", " & ").replace("|", " | ")
+
+
+def specify_lines(cell_group):
+    """Specify lines of one Liberty cell: paths, setup, hold and pulse width."""
+    lines = []
+    checks = {}
+    for pin in cell_group.get_groups("pin"):
+        name = pin.args[0]
+        for timing in pin.get_groups("timing"):
+            related = _text(timing["related_pin"])
+            kind = _text(timing["timing_type"] or "combinational")
+            when = timing["when"]
+            if kind in ("combinational", "rising_edge", "falling_edge"):
+                rise = _value(timing, "cell_rise", (SLEW_INDEX, LOAD_INDEX))
+                fall = _value(timing, "cell_fall", (SLEW_INDEX, LOAD_INDEX))
+                path = f"({related} => {name}) = ({rise:.4f}, {fall:.4f});"
+                lines.append(f"if ({_condition(_text(when))}) {path}" if when else path)
+            elif kind in ("setup_falling", "hold_falling", "setup_rising", "hold_rising"):
+                edge = "negedge" if kind.endswith("falling") else "posedge"
+                point = (CONSTRAINT_INDEX, CONSTRAINT_INDEX)
+                limit = max(_value(timing, "rise_constraint", point), _value(timing, "fall_constraint", point))
+                checks.setdefault((name, edge, related), {})[kind.split("_")[0]] = limit
+            else:
+                raise SpecifyError(f"timing type {kind} of {name} has no specify form here")
+        for pulse in pin.get_groups("min_pulse_width"):
+            high = _value(pulse, "constraint_high", CONSTRAINT_INDEX)
+            lines.append(f"$width(posedge {name}, {max(high, 0.0):.4f});")
+
+    # Write setup and hold together: $setuphold takes the negative limits a latch can have
+    for (name, edge, related), limits in sorted(checks.items()):
+        if set(limits) != {"setup", "hold"}:
+            raise SpecifyError(f"{name} has a {', '.join(limits)} check against {related} without its pair")
+        lines.append(f"$setuphold({edge} {related}, {name}, {limits['setup']:.4f}, {limits['hold']:.4f});")
+    return lines
+
+
+def rewrite_model(text, lines):
+    """Put the specify block between the markers before endmodule, replacing an old one."""
+    block = [BEGIN, "  specify"] + [f"    {line}" for line in lines] + ["  endspecify", END]
+    if BEGIN in text:
+        if END not in text:
+            raise SpecifyError("the model has the start marker of a specify block but not its end")
+        pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.DOTALL)
+        return pattern.sub(lambda _match: "\n".join(block), text, count=1)
+    if text.count("endmodule") != 1:
+        raise SpecifyError("the model must hold exactly one module")
+    return text.replace("endmodule", "\n".join(block) + "\nendmodule", 1)
+
+
+def update_models(liberty_path, models_folder):
+    library = parse_liberty(Path(liberty_path).read_text())
+    written = []
+    for cell in library.get_groups("cell"):
+        name = cell.args[0]
+        path = Path(models_folder) / f"{name}.v"
+        if not path.exists():
+            raise SpecifyError(f"no Verilog model {path} for Liberty cell {name}")
+        path.write_text(rewrite_model(path.read_text(), specify_lines(cell)))
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write specify blocks from a Liberty file")
+    parser.add_argument("liberty")
+    parser.add_argument("--models", default="cells")
+    args = parser.parse_args(argv)
+    try:
+        for path in update_models(args.liberty, args.models):
+            print(f"specify: updated {path}")
+    except SpecifyError as error:
+        print(f"specify: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,12 +6,16 @@ Every row cell fits the kit's CoreSite (0.48 x 3.78 um). VDD and VSS run on Meta
 
 ## Cells
 
-| Cell | Circuit | Ports | Function | Size (sites) |
+| Cell | Circuit | Ports | Function | Width (sites) |
 |---|---|---|---|---|
-| jl_latch4t_1 | NMOS pass gate, skewed inverter, long PMOS restorer (paper, figure 3) | D, CLK, QN | latch, transparent while CLK is high, QN = !D | 6 |
-| jl_tgsel_1 | two transmission gates with a common output (paper, figure 4) | A0, A1, S, SN, Y | Y = S ? A1 : A0, with SN = !S | 6 |
+| jl_latch4t_1 | NMOS pass gate, skewed inverter, long PMOS restorer (paper, figure 3) | D, CLK, QN | latch, transparent while CLK is high, QN = !D | 8 |
+| jl_tglatch_1 | transmission gate and inverter, dynamic (paper, figure 2) | D, CLK, CLKN, QN | latch, transparent while CLK is high, QN = !D | 7 |
+| jl_tglatchr_1 | transmission gate, inverter and weak feedback inverter | D, CLK, CLKN, QN | latch, transparent while CLK is high, QN = !D | 8 |
+| jl_tgsel_1 | two transmission gates with a common output (paper, figure 4) | A0, A1, S, SN, Y | Y = S ? A1 : A0 | 6 |
+| jl_clkbuf_1 | inverter path and transmission-gate path joined by a cross-coupled pair (paper, figure 5) | CK, CKP, CKN | CKP = CK, CKN = !CK | 10 |
+| jl_clkbuf_4 | the same at four times the output drive | CK, CKP, CKN | CKP = CK, CKN = !CK | 19 |
 
-S and SN of the selector must switch together. Drive them from one complementary clock buffer, never from two separate gates. jl_latch4t_1 keeps a stored 0 only by leakage, so it is meant for clocked pipelines and has a minimum clock rate. The other cells of the plan (the dynamic and restored transmission-gate latches, the clock buffers, the bit slice and the array) are listed as open items in `signoff/pending` until they are built.
+CLK and CLKN, and S and SN, must switch together. Drive each pair from one jl_clkbuf, never from two separate gates. jl_latch4t_1 keeps a stored 0 only by leakage and jl_tglatch_1 keeps both levels only on a gate capacitance, so both are meant for clocked pipelines and have a minimum clock rate. jl_tglatchr_1 holds its state statically and is the storage of the bit slice. The bit slice and the array are listed as open items in `signoff/pending` until they are built.
 
 ## Views
 
@@ -19,8 +23,9 @@ S and SN of the selector must switch together. Drive them from one complementary
 |---|---|---|
 | layout | `build/gds/CELL.gds` (not committed) | `make gds`, from the PCells in `jolatch/cells.py` |
 | schematic | `cells/CELL.spice` | written by hand, never from the layout |
-| Verilog model | `cells/CELL.v` | written by hand |
+| Verilog model | `cells/CELL.v` | written by hand, with a specify block that `make update-lib` writes from the typical Liberty |
 | LEF | `lef/CELL.lef` | `make lef` writes `build/lef/`, and `make update-lef` copies it to `lef/` |
+| Liberty | `lib/jolatch_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib` characterises every row cell into `build/lib/`, and `make update-lib` copies it to `lib/` and renews the Verilog delays |
 
 To use the PCells in KLayout, import `jolatch.library` and create `JolatchLibrary()`. The library registers as `jolatch` with one PCell for each cell, and every device size is a parameter in micrometres. A parameter off the 0.005 um grid, outside what the row can hold or with an unknown name stops the build with an error that names it, and nothing is written.
 
@@ -31,7 +36,7 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 | Command | What it does |
 |---|---|
 | `make setup` | installs the Debian and Python packages the project uses (idempotent) |
-| `make` | builds every view of the library into `build/` |
+| `make` | builds every view of the library into `build/`: layouts, LEF, extracted netlists and Liberty |
 | `make test` | runs the unit tests, then `signoff run signoff/jolatch.toml`, then prints the open items |
 
 ## Sign-off
@@ -44,3 +49,5 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 |---|---|
 | `doc/design_review.rst` | the findings of the design review and what covers each |
 | `doc/sizing_latch4t.rst` | the first sizing of jl_latch4t_1 on its schematic |
+| `doc/sizing_rows.rst` | the first sizing of jl_tglatchr_1 and the clock buffers on their schematics |
+| `doc/characterisation.rst` | how the Liberty views are made, and what a characterisation run costs |
