@@ -16,13 +16,13 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # Install the Python packages the project imports
-if ! "$python" -c "import klayout.db, pytest" 2>/dev/null; then
-  echo "setup: pip install klayout pytest"
-  "$python" -m pip install --quiet --disable-pip-version-check klayout pytest
+if ! "$python" -c "import klayout.db, liberty.types, numpy, pytest" 2>/dev/null; then
+  echo "setup: pip install klayout liberty-parser numpy pytest"
+  "$python" -m pip install --quiet --disable-pip-version-check klayout liberty-parser numpy pytest
 fi
 
 # Check the tools of the machine that the flow and sign-off need
-for tool in ngspice klayout magic netgen signoff; do
+for tool in ngspice klayout magic netgen iverilog signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not on PATH; install it before running make test" >&2
     exit 1
