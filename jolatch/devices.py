@@ -115,5 +115,5 @@ def draw_row(canvas, sites, template=TEMPLATE):
 
     # Cover the PMOS band with pSD, clear of the N-well tie
     psd_top = height - tie - RULES["pSD.d1"]
-    canvas.box("pSD", -margin, t.psd_bottom, width + margin, psd_top)
+    canvas.box("pSD", -t.psd_side, t.psd_bottom, width + t.psd_side, psd_top)
     return width

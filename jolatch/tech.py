@@ -108,6 +108,7 @@ class RowTemplate:
     nwell_side: float = 0.24       # NW.e beyond the cell edge
     nwell_bottom: float = 1.75     # N-well edge, level with the kit's cells for abutment
     psd_bottom: float = 1.76       # pSD edge of the PMOS band, level with the kit's cells
+    psd_side: float = 0.07         # pSD of the PMOS band past the side edges, as far as the kit's cells
     nmos_bottom: float = 0.50      # lowest NMOS diffusion edge (pSD.j to the tie)
     nmos_top: float = 1.28         # highest NMOS diffusion edge (NW.d and kit neighbours)
     pmos_bottom: float = 2.06      # lowest PMOS diffusion edge (NW.c)
