@@ -47,6 +47,7 @@ pytest: views
 signoff: views
 	signoff lock
 	signoff run signoff/jolatch.toml
+	signoff run signoff/jolatch-sizes.toml
 
 pending:
 	@echo "Open items (signoff/pending):"

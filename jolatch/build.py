@@ -1,21 +1,42 @@
-# Write the row-cell layouts and their LEF
+# Write the layouts, schematics of generated sizes, and LEF
 
 import argparse
 import sys
 import time
 from pathlib import Path
 
+import klayout.db as db
+
 from .cells import CELLS, ParameterError
 from .lef import LefError, write_lef
 from .library import build_cell
+from .slice import draw_slice, slice_ports, slice_schematic
+
+# Block cells: the library's slice, and the sizes that only the drawn checks judge
+SLICES = {"jl_slice4": 4}
+SLICE_SIZES = {"jl_slice2": 2, "jl_slice8": 8, "jl_slice32": 32}
 
 
 def write_gds(cell_name, out_dir, **values):
-    layout, _cell = build_cell(cell_name, **values)
+    if cell_name in SLICES or cell_name in SLICE_SIZES:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        draw_slice(layout, layout.create_cell(cell_name), {**SLICES, **SLICE_SIZES}[cell_name])
+    else:
+        layout, _cell = build_cell(cell_name, **values)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell_name}.gds"
     layout.write(str(path))
     return path
+
+
+def pins_of(cell_name):
+    """LEF directions of a cell's pins."""
+    if cell_name in CELLS:
+        return CELLS[cell_name].pins
+    ports = slice_ports({**SLICES, **SLICE_SIZES}[cell_name])
+    return {port: ("OUTPUT" if port == "Q" else "INOUT" if port in ("VDD", "VSS") else "INPUT")
+            for port in ports}
 
 
 def main(argv=None):
@@ -23,20 +44,28 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to write (default: all)")
     parser.add_argument("--gds", default="build/gds", help="folder for CELL.gds")
     parser.add_argument("--lef", default=None, help="also write CELL.lef into this folder")
+    parser.add_argument("--schematics", default="build/cells",
+                        help="folder for the generated schematics of the slice sizes")
     args = parser.parse_args(argv)
-    names = args.cells or list(CELLS)
+    names = args.cells or list(CELLS) + list(SLICES) + list(SLICE_SIZES)
     start = time.monotonic()
     try:
         for name in names:
-            if name not in CELLS:
+            if name not in CELLS and name not in SLICES and name not in SLICE_SIZES:
                 raise ParameterError(f"unknown cell '{name}'")
             path = write_gds(name, Path(args.gds))
             print(f"gds: wrote {path}")
-            if args.lef:
+            if name in SLICE_SIZES:
+                folder = Path(args.schematics)
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / f"{name}.spice").write_text(slice_schematic(SLICE_SIZES[name], with_row_cells=True))
+                print(f"schematic: wrote {folder / name}.spice")
+            elif args.lef:
                 lef_dir = Path(args.lef)
                 lef_dir.mkdir(parents=True, exist_ok=True)
                 out = lef_dir / f"{name}.lef"
-                write_lef(str(path), name, str(out), directions=CELLS[name].pins)
+                cell_class = "CORE" if name in CELLS else "BLOCK"
+                write_lef(str(path), name, str(out), cell_class=cell_class, directions=pins_of(name))
                 print(f"lef: wrote {out}")
     except (ParameterError, LefError) as error:
         print(f"build: {error}", file=sys.stderr)
