@@ -39,18 +39,22 @@ Verilog delays are read from the typical Liberty at the second slew (0.0966 ns) 
 Cost of a run
 -------------
 
-The step prints every deck as it ends, and at the end the count of decks and runs and the wall time.
+The step prints every deck as it ends, and at the end the count of decks and runs and the wall time. A whole run has 132 decks: 105 for tables, pin capacitance and leakage (4,998 transient runs) and 27 for the latch constraints (648 bisections of 14 runs each, 9,072 runs). The figures below come from ``python3 -m jolatch.characterise`` on 2026-12-19, while other simulations shared the machine, so they are upper bounds.
 
 .. list-table::
    :header-rows: 1
 
-   * - Machine
-     - Decks
-     - Transient runs (tables)
+   * - Run
      - Wall time
+     - CPU time
      - Peak memory
-   * - 8 cores
-     - 105
-     - 4998, and about 9,000 in the bisections
-     - see below
-     - see below
+   * - 8 cores, 8 workers
+     - 286 s
+     - 1,056 s (user)
+     - not measured
+   * - 2 cores (``taskset -c 0,1``, ``--workers 2``)
+     - 644 s
+     - 940 s (user), 39 s (system)
+     - 140 MB (largest process, from ``/usr/bin/time -v``)
+
+The two runs wrote byte-identical Liberty files, so the views do not depend on the number of workers. Characterisation is the largest step of ``make test``, and it stays within the 15 minutes that the build plan gives it on two cores.

@@ -495,10 +495,13 @@ def main(argv=None):
     except (CharacteriseError, LibertyError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
+    from .constraints import STEPS
     runs = sum(len(rows) for job, rows in results if isinstance(job, Job))
+    bisections = sum(len(rows) for job, rows in results if not isinstance(job, Job))
     for path in written:
         print(f"char: wrote {path}")
-    print(f"char: {len(jobs)} decks, {runs} runs in {time.monotonic() - started:.1f} s")
+    print(f"char: {len(jobs)} decks, {runs} table runs and {bisections} bisections "
+          f"({bisections * (STEPS + 2)} runs) in {time.monotonic() - started:.1f} s")
     return 0
 
 
