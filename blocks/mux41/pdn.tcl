@@ -1,0 +1,13 @@
+# mux41 power grid
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# Join the rows' Metal1 rails with TopMetal1 straps, which carry the block's supply pins.
+# The platform's ring and 75.6 um straps need a core of 100 um or more.
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -pitch {19.2} -offset {4.0}
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
