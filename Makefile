@@ -5,7 +5,7 @@ export PDK ?= ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views gds lef extract lib update-lef update-lib setup test pytest signoff pending clean
+.PHONY: all views gds lef extract lib update-lef update-lib pass-sta setup test pytest signoff pending clean
 
 all: views
 
@@ -19,9 +19,10 @@ gds:
 lef:
 	$(PYTHON) -m jolatch.build --gds build/gds --lef build/lef
 
-# Extract the netlists that characterisation and sign-off simulate
+# Extract the netlists that characterisation, sign-off and the pass_sta bench simulate
 extract: gds
 	signoff extract signoff/jolatch.toml
+	signoff extract signoff/jolatch.toml sg13g2_inv_1
 
 # Characterise every row cell at typ, slow and fast into build/lib
 lib: extract
@@ -35,6 +36,10 @@ update-lef: lef
 update-lib:
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m jolatch.specify lib/jolatch_typ_1p20V_25C.lib --models cells
+
+# Compare OpenSTA with ngspice for a kit inv_1 driving the selector's pass inputs
+pass-sta: extract
+	$(PYTHON) -m jolatch.pass_sta
 
 setup:
 	bash scripts/setup.sh
