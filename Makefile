@@ -5,7 +5,7 @@ export PDK ?= ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views gds lef extract lib update-lef update-lib pass-sta setup test pytest signoff pending clean
+.PHONY: all views gds lef extract lib update-lef update-lib block pass-sta setup test pytest signoff pending clean
 
 all: views
 
@@ -37,6 +37,10 @@ update-lib:
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m jolatch.specify lib/jolatch_typ_1p20V_25C.lib --models cells
 
+# Place and route the 4:1 multiplexer, time it and write its SDF into build/mux41
+block: gds
+	$(MAKE) -C blocks/mux41
+
 # Compare OpenSTA with ngspice for a kit inv_1 driving the selector's pass inputs
 pass-sta: extract
 	$(PYTHON) -m jolatch.pass_sta
@@ -44,7 +48,7 @@ pass-sta: extract
 setup:
 	bash scripts/setup.sh
 
-test: pytest signoff pending
+test: block pytest signoff pending
 
 pytest: views
 	$(PYTHON) -m pytest -q tests
