@@ -31,17 +31,19 @@ To use the PCells in KLayout, import `jolatch.library` and create `JolatchLibrar
 
 ## Commands
 
-You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen, OpenROAD) and `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`.
+You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen, OpenROAD, OpenSTA, Icarus Verilog), `PDK_ROOT` pointing at a folder that holds `ihp-sg13g2`, and `FLOW_HOME` pointing at the `flow` folder of OpenROAD-flow-scripts.
 
 | Command | What it does |
 |---|---|
 | `make setup` | installs the Debian and Python packages the project uses (idempotent) |
 | `make` | builds every view of the library into `build/`: layouts, LEF, extracted netlists and Liberty |
-| `make test` | runs the unit tests, then `signoff run signoff/jolatch.toml`, then prints the open items |
+| `make -C blocks/mux41` | places and routes the 4:1 multiplexer into `build/mux41`, times it at each corner and writes its typical SDF (`make block` from here) |
+| `make pass-sta` | compares OpenSTA with ngspice for a kit inv_1 driving the selector's pass inputs |
+| `make test` | runs the 4:1 multiplexer's flow and the unit tests, then `signoff run signoff/jolatch.toml`, then prints the open items |
 
 ## Sign-off
 
-The project needs the `signoff` command of the chip machine. It judges the layouts, schematics, LEF and models against the kit's DRC and LVS and fresh ngspice runs. Its configuration is `signoff/jolatch.toml`, which includes the locked specification `signoff/jolatch.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and a release is not cut while that list holds a row.
+The project needs the `signoff` command of the chip machine. It judges the layouts, schematics, LEF and models against the kit's DRC and LVS and fresh ngspice runs. Its configuration is `signoff/jolatch.toml`, which includes the locked specification `signoff/jolatch.limits.toml`. Its `[routed]` section names the final database and GDS of the 4:1 multiplexer in `build/mux41`, so run `make -C blocks/mux41` before sign-off. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and a release is not cut while that list holds a row.
 
 ## Documents
 
@@ -51,3 +53,5 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 | `doc/sizing_latch4t.rst` | the first sizing of jl_latch4t_1 on its schematic |
 | `doc/sizing_rows.rst` | the first sizing of jl_tglatchr_1 and the clock buffers on their schematics |
 | `doc/characterisation.rst` | how the Liberty views are made, and what a characterisation run costs |
+| `doc/mux41.rst` | the routed 4:1 multiplexer block: design, flow, area, timing and gate-level simulation |
+| `doc/pass_sta.rst` | OpenSTA against ngspice for a pass input of the selector |
