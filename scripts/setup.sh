@@ -22,7 +22,7 @@ if ! "$python" -c "import klayout.db, liberty.types, numpy, pytest" 2>/dev/null;
 fi
 
 # Check the tools of the machine that the flow and sign-off need
-for tool in ngspice klayout magic netgen iverilog signoff; do
+for tool in ngspice klayout magic netgen iverilog vvp openroad sta yosys signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not on PATH; install it before running make test" >&2
     exit 1
@@ -30,6 +30,10 @@ for tool in ngspice klayout magic netgen iverilog signoff; do
 done
 if [ ! -d "${PDK_ROOT:-}/ihp-sg13g2" ]; then
   echo "setup: PDK_ROOT must point at a folder that holds ihp-sg13g2" >&2
+  exit 1
+fi
+if [ ! -f "${FLOW_HOME:-}/Makefile" ]; then
+  echo "setup: FLOW_HOME must point at the flow folder of OpenROAD-flow-scripts" >&2
   exit 1
 fi
 echo "setup: done"
