@@ -1,4 +1,4 @@
-# mux41 block: flow, timing and gate-level simulation
+# mux41 flow and timing
 
 SHELL := bash
 ROOT := $(abspath ../..)

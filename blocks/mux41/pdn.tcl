@@ -1,8 +1,11 @@
 # mux41 power grid
+
+# Connect every supply pin
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
 
+# Power the core as one domain
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 
 # Join the rows' Metal1 rails with TopMetal1 straps, which carry the block's supply pins.

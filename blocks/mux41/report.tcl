@@ -1,5 +1,6 @@
 # mux41 timing and area report
-# One corner per session, because a divided clock's latency mixes corners in a shared one
+
+# Time one corner per session, because a divided clock's latency mixes corners in a shared one
 set corner $::env(CORNER)
 set results $::env(RESULTS)
 set out $::env(OUT)
