@@ -50,11 +50,12 @@ module tb_mux41;
     end
   endtask
 
-  // Release the divider a quarter period after a falling edge, with column 0 at the inputs
+  // Release the divider a tenth of a period after a falling edge, as the SDC allows, with
+  // column 0 at the inputs
   initial begin
     present(0);
     repeat (4) @(negedge CK);
-    #(PERIOD / 4) RST_N = 1;
+    #(PERIOD / 10) RST_N = 1;
     $display("tb: reset released at %0.3f ns, period %0.3f ns", $realtime, PERIOD);
   end
 
