@@ -373,7 +373,7 @@ def run_any(job):
 
 
 def run_all(jobs, workers=None):
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     with ProcessPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(run_any, jobs))
 

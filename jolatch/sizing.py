@@ -439,7 +439,7 @@ def main(argv=None):
                                      description=f"Size {CELL_NAME} on its schematic in ngspice.")
     parser.add_argument("--size", action="append", type=parse_size_option, default=[],
                         metavar="NAME=W/L", help="try another size in um, for example XMP=0.30/0.60")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)) or 1)
     parser.add_argument("--build", type=Path, default=BUILD)
     arguments = parser.parse_args(argv)
     start = time.monotonic()
