@@ -184,10 +184,12 @@ def _directions(cell, pins, directions):
     return resolved
 
 
-def _obstructions(layout, cell):
+def _obstructions(layout, cell, box, obstruct=()):
+    """Metal outside the pins; on the layers in obstruct, the whole cell outside its pins."""
     obstructions = {}
+    whole = db.Region(box)
     for metal, (pin_key, _) in PIN_LAYERS.items():
-        drawn = _flat_region(layout, cell, metal)
+        drawn = whole if metal in obstruct else _flat_region(layout, cell, metal)
         pin_region = _top_region(layout, cell, pin_key)
         rest = drawn - pin_region
         if not rest.is_empty():
@@ -195,14 +197,17 @@ def _obstructions(layout, cell):
     return obstructions
 
 
-def build_lef(gds_path, cell_name, *, cell_class="CORE", directions=None):
+def build_lef(gds_path, cell_name, *, cell_class="CORE", directions=None, obstruct=()):
     if cell_class not in CLASSES:
         raise LefError(f"cell class {cell_class!r} is not one of {', '.join(CLASSES)}")
     layout, cell = _read_layout(gds_path, cell_name)
     box = _boundary(layout, cell, cell_class)
     pins = _pins(layout, cell)
     resolved = _directions(cell, pins, dict(directions or {}))
-    obstructions = _obstructions(layout, cell)
+    unknown = [metal for metal in obstruct if metal not in PIN_LAYERS]
+    if unknown:
+        raise LefError(f"cannot obstruct {', '.join(unknown)}: not a metal of the table")
+    obstructions = _obstructions(layout, cell, box, obstruct)
 
     # Write the library header
     lines = [
@@ -260,8 +265,9 @@ def build_lef(gds_path, cell_name, *, cell_class="CORE", directions=None):
     return "\n".join(lines), summary
 
 
-def write_lef(gds_path, cell_name, out_path, *, cell_class="CORE", directions=None):
-    text, summary = build_lef(gds_path, cell_name, cell_class=cell_class, directions=directions)
+def write_lef(gds_path, cell_name, out_path, *, cell_class="CORE", directions=None, obstruct=()):
+    text, summary = build_lef(gds_path, cell_name, cell_class=cell_class, directions=directions,
+                              obstruct=obstruct)
 
     # Replace the output in one step so that a failed run leaves no partial file
     folder = os.path.dirname(os.path.abspath(out_path))

@@ -271,7 +271,7 @@ def draw_slice(layout, cell, words=4):
     half = t.rail_width / 2
     canvas.pin("VSS", 0, -half, plan.width, half)
     canvas.pin("VDD", 0, t.height - half, plan.width, t.height + half)
-    return {"width": plan.width, "plan": plan}
+    return {"width": plan.width, "plan": plan, "tracks": tracks}
 
 
 def _via1(canvas, x, y):
@@ -289,13 +289,13 @@ def _stub(canvas, x, y1, y3):
     canvas.box("Via2", x - VIA / 2, y3 - VIA / 2, x + VIA / 2, y3 + VIA / 2)
 
 
-def _assign_tracks(spans):
+def _assign_tracks(spans, levels=M3_TRACKS):
     """Metal3 track of each net, nets that overlap in x on different tracks."""
     clearance = VIA_CAP * 2 + RULES["Mn.b"]
-    taken = {track: [] for track in M3_TRACKS}
+    taken = {track: [] for track in levels}
     result = {}
     for left, right, net in sorted(spans):
-        for track in M3_TRACKS:
+        for track in levels:
             if all(right + clearance <= other_left or left >= other_right + clearance
                    for other_left, other_right in taken[track]):
                 taken[track].append((left, right))

@@ -35,6 +35,14 @@ LAYERS = {
     "Metal3": Layer("Metal3", "drawing", 30, 0),
     "Metal3.pin": Layer("Metal3", "pin", 30, 2),
     "Metal3.text": Layer("Metal3", "text", 30, 25),
+    "Via3": Layer("Via3", "drawing", 49, 0),
+    "Metal4": Layer("Metal4", "drawing", 50, 0),
+    "Metal4.pin": Layer("Metal4", "pin", 50, 2),
+    "Metal4.text": Layer("Metal4", "text", 50, 25),
+    "Via4": Layer("Via4", "drawing", 66, 0),
+    "Metal5": Layer("Metal5", "drawing", 67, 0),
+    "Metal5.pin": Layer("Metal5", "pin", 67, 2),
+    "Metal5.text": Layer("Metal5", "text", 67, 25),
     "NWell": Layer("NWell", "drawing", 31, 0),
     "prBoundary": Layer("prBoundary", "boundary", 189, 4),
 }
@@ -44,6 +52,8 @@ PIN_LAYERS = {
     "Metal1": ("Metal1.pin", "Metal1.text"),
     "Metal2": ("Metal2.pin", "Metal2.text"),
     "Metal3": ("Metal3.pin", "Metal3.text"),
+    "Metal4": ("Metal4.pin", "Metal4.text"),
+    "Metal5": ("Metal5.pin", "Metal5.text"),
 }
 
 # Rules by name from SG13G2 Layout Rules Rev. 0.4, in um (areas in um2)
