@@ -5,7 +5,7 @@ export PDK ?= ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views gds lef extract lib update-lef update-lib setup test pytest signoff pending clean
+.PHONY: all views gds lef extract lib update-lef update-lib compare setup test pytest signoff pending clean
 
 all: views
 
@@ -19,9 +19,11 @@ gds:
 lef:
 	$(PYTHON) -m jolatch.build --gds build/gds --lef build/lef
 
-# Extract the netlists that characterisation and sign-off simulate
+# Extract the netlists that characterisation and sign-off simulate, and the kit cells that the tests
+# and the comparison use. The kit cells log to a folder of their own, because extract empties its log folder.
 extract: gds
 	signoff extract signoff/jolatch.toml
+	signoff extract signoff/jolatch.toml sg13g2_inv_1 sg13g2_dlhq_1 sg13g2_mux2_1 --out build/signoff/extract-kit
 
 # Characterise every row cell at typ, slow and fast into build/lib
 lib: extract
@@ -36,6 +38,10 @@ update-lib:
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m jolatch.specify lib/jolatch_typ_1p20V_25C.lib --models cells
 
+# Compare the latches and the selector with the kit's and renew doc/comparison_table.rst
+compare: extract
+	$(PYTHON) -m jolatch.compare --update-doc
+
 setup:
 	bash scripts/setup.sh
 
@@ -44,9 +50,13 @@ test: pytest signoff pending
 pytest: views
 	$(PYTHON) -m pytest -q tests
 
+# Run both configurations whole, and fail when either fails
 signoff: views
 	signoff lock
-	signoff run signoff/jolatch.toml
+	status=0; \
+	signoff run signoff/jolatch.toml || status=1; \
+	signoff run signoff/jolatch-skew.toml || status=1; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
