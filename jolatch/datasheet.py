@@ -1,0 +1,321 @@
+# Datasheet tables of the row cells
+
+import argparse
+import csv
+import datetime
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .sizing import parse_length
+from .specify import _text, _value
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "doc" / "cells" / "tables"
+LIBERTY = {"typ": ROOT / "lib" / "jolatch_typ_1p20V_25C.lib", "slow": ROOT / "lib" / "jolatch_slow_1p08V_125C.lib"}
+RUNS = {"jolatch": ROOT / "build" / "signoff" / "jolatch", "jolatch-skew": ROOT / "build" / "signoff" / "jolatch-skew"}
+COMMAND = "python3 -m jolatch.datasheet"
+
+# Grid points read from Liberty: delays as the Verilog models take them, the pulse width at the
+# sharpest clock, which latch4t_write1 uses as well
+DELAY_POINT = (1, 1)
+CONSTRAINT_POINT = (1, 1)
+PULSE_POINT = 0
+
+WEAKEST_DRIVER = "sg13g2_inv_1"
+PASS_INPUTS = {"jl_latch4t_1": "D", "jl_tglatch_1": "D", "jl_tglatchr_1": "D", "jl_tgsel_1": "A0, A1"}
+
+# Rows of each configuration that each cell's page shows
+ROWS = {
+    "jl_latch4t_1": [("jolatch", "latch4t_fmin"), ("jolatch-skew", "latch4t_fmin"), ("jolatch-skew", "latch4t_write1")],
+    "jl_tglatch_1": [("jolatch", "tglatch_fmin"), ("jolatch-skew", "tglatch_fmin")],
+    "jl_tglatchr_1": [("jolatch-skew", "retention")],
+    "jl_tgsel_1": [],
+    "jl_clkbuf_1": [],
+    "jl_clkbuf_4": [],
+}
+CLKBUF_LINE = re.compile(r"^(jl_clkbuf_\d): duty CKP (\S+) % CKN (\S+) %, skew (\S+) ps (\S+) ps, "
+                         r"crossing (\S+) % (\S+) %$")
+CLKBUF_LIMITS = {"duty": (48, 52), "skew": (None, 10), "crossing": (40, 60)}
+
+
+class DatasheetError(RuntimeError):
+    """A source the tables need is missing or cannot be read."""
+
+
+def rst_table(rows):
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return "\n".join([rule, line(rows[0]), rule, *map(line, rows[1:]), rule]) + "\n"
+
+
+def schematic_devices(cell):
+    """Devices of the schematic as (name, drain, gate, source, model, W um, L um)."""
+    devices = []
+    inside = False
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            if "w" not in params or "l" not in params:
+                raise DatasheetError(f"{words[0]} of {cell} has no w= or l=")
+            devices.append((words[0], words[1], words[2], words[3], words[5],
+                            parse_length(params["w"]), parse_length(params["l"])))
+    if not devices:
+        raise DatasheetError(f"cells/{cell}.spice holds no device of {cell}")
+    return devices
+
+
+def liberty_cells():
+    cells = {}
+    for corner, path in LIBERTY.items():
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing")
+        for group in parse_liberty(path.read_text()).get_groups("cell"):
+            cells.setdefault(group.args[0], {})[corner] = group
+    return cells
+
+
+def liberty_rows(groups):
+    """(figure, typ, slow) rows of one cell's Liberty groups."""
+    rows = [("Area (um2)", *(f"{float(groups[c]['area']):.2f}" for c in LIBERTY)),
+            ("Leakage, mean over states (nW)",
+             *(f"{float(groups[c]['cell_leakage_power']) / 1000:.3f}" for c in LIBERTY))]
+    pins = {c: {pin.args[0]: pin for pin in groups[c].get_groups("pin")} for c in LIBERTY}
+    for name, pin in pins["typ"].items():
+        if _text(pin["direction"]) == "input":
+            rows.append((f"{name} capacitance (fF)", *(f"{float(pins[c][name]['capacitance']) * 1000:.2f}"
+                                                       for c in LIBERTY)))
+    for name, pin in pins["typ"].items():
+        if _text(pin["direction"]) != "output":
+            continue
+        rows.append((f"{name} max_capacitance (pF)", *(f"{float(pins[c][name]['max_capacitance']):.4f}"
+                                                       for c in LIBERTY)))
+        for number, timing in enumerate(pin.get_groups("timing")):
+            kind = _text(timing["timing_type"] or "combinational")
+            related, when = _text(timing["related_pin"]), timing["when"]
+            start = f"{related} rising" if kind == "rising_edge" else related
+            for table, edge in (("cell_rise", "rising"), ("cell_fall", "falling")):
+                label = f"{start} to {name} {edge}" + (f" when {_text(when)}" if when else "")
+                values = [_value(pins[c][name].get_groups("timing")[number], table, DELAY_POINT) * 1000
+                          for c in LIBERTY]
+                rows.append((f"{label} (ps)", *(f"{value:.1f}" for value in values)))
+    for name, pin in pins["typ"].items():
+        for number, timing in enumerate(pin.get_groups("timing")):
+            kind = _text(timing["timing_type"] or "")
+            if not kind.startswith(("setup", "hold")):
+                continue
+            values = []
+            for c in LIBERTY:
+                group = pins[c][name].get_groups("timing")[number]
+                values.append(max(_value(group, "rise_constraint", CONSTRAINT_POINT),
+                                  _value(group, "fall_constraint", CONSTRAINT_POINT)) * 1000)
+            rows.append((f"{kind.split('_')[0].capitalize()} of {name} to {_text(timing['related_pin'])} falling (ps)",
+                         *(f"{value:.1f}" for value in values)))
+        if pin.get_groups("min_pulse_width"):
+            values = [_value(pins[c][name].get_groups("min_pulse_width")[0], "constraint_high", PULSE_POINT) * 1000
+                      for c in LIBERTY]
+            rows.append((f"Shortest {name} high pulse (ps)", *(f"{value:.1f}" for value in values)))
+    return rows
+
+
+def run_of(config):
+    """Words that name a signoff run, from its report."""
+    report = RUNS[config] / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report.relative_to(ROOT)} is missing: run signoff run signoff/{config}.toml")
+    data = json.loads(report.read_text())
+    date = datetime.date.fromtimestamp(report.stat().st_mtime).isoformat()
+    return f"``signoff run signoff/{config}.toml`` of {date} (signoff {data['version']}, SIGNOFF {data['verdict']})", data
+
+
+def spec_values(config):
+    path = RUNS[config] / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path.relative_to(ROOT)} is missing")
+    with open(path, newline="") as stream:
+        return list(csv.DictReader(stream))
+
+
+def worst_by_point(values, row):
+    """Largest value of a row at each corner and condition, over mismatch samples, in the order of the run."""
+    found = {}
+    for entry in values:
+        if entry["row"] != row:
+            continue
+        where, value = re.sub(r" sample \d+$", "", entry["where"]), float(entry["value"])
+        found[where] = max(found.get(where, value), value)
+    if not found:
+        raise DatasheetError(f"the run has no value of {row}")
+    return found
+
+
+def meets(value, spec):
+    """Whether a value lies within a row's bounds; a bound is met when the value equals it."""
+    low, high = spec.get("min"), spec.get("max")
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def limit_words(spec):
+    bounds = [f"{bound:g}" for bound in (spec.get("min"), spec.get("max")) if bound is not None]
+    words = " to ".join(bounds) if len(bounds) == 2 else ("at least " if "min" in spec else "at most ") + bounds[0]
+    return f"{words} {spec.get('unit', '')}".rstrip()
+
+
+def bench_rows(cell):
+    rows, runs = [], []
+    for config, row in ROWS[cell]:
+        words = run_of(config)[0]
+        if words not in runs:
+            runs.append(words)
+        spec = {entry["name"]: entry for entry in report_spec(config)}[row]
+        for where, value in worst_by_point(spec_values(config), row).items():
+            rows.append((row, config, where, f"{value:.4g}", limit_words(spec), "met" if meets(value, spec) else "missed"))
+    return rows, runs
+
+
+def report_spec(config):
+    path = ROOT / "signoff" / f"{config}.toml"
+    settings = tomllib.loads(path.read_text())
+    rows = list(settings.get("spec", []))
+    if "include" in settings:
+        rows += tomllib.loads((ROOT / settings["include"]).read_text()).get("spec", [])
+    return rows
+
+
+def clkbuf_points(cell):
+    """Per corner and load, the buffer's duty, skew and crossing from the clkbuf_phase run logs."""
+    folder = RUNS["jolatch"] / "spec" / "clkbuf_phase"
+    points = {}
+    for log in sorted(folder.glob("*/run.log")):
+        match = re.fullmatch(r"(\w+?)_cload_(\S+)", log.parent.name)
+        if not match:
+            raise DatasheetError(f"cannot read the point of {log.relative_to(ROOT)}")
+        lines = [CLKBUF_LINE.match(line.strip()) for line in log.read_text().splitlines()]
+        found = [line for line in lines if line and line.group(1) == cell]
+        if len(found) != 1:
+            raise DatasheetError(f"{log.relative_to(ROOT)} holds {len(found)} summaries of {cell}")
+        numbers = [float(value) for value in found[0].groups()[1:]]
+        points[(match.group(1), float(match.group(2)))] = {
+            "duty": numbers[0:2], "skew": numbers[2:4], "crossing": numbers[4:6]}
+    if not points:
+        raise DatasheetError(f"no clkbuf_phase run in {folder.relative_to(ROOT)}")
+    return points
+
+
+def within(kind, values):
+    low, high = CLKBUF_LIMITS[kind]
+    return all((low is None or value >= low) and value <= high for value in values)
+
+
+def clkbuf_rows(points):
+    rows = []
+    order = ("typ", "slow", "fast")
+    for (corner, load), figures in sorted(points.items(), key=lambda item: (order.index(item[0][0]), item[0][1])):
+        met = all(within(kind, values) for kind, values in figures.items())
+        rows.append((corner, f"{load * 1e15:g}", *(" / ".join(f"{value:.2f}" for value in figures[kind])
+                                                   for kind in ("duty", "skew", "crossing")), "met" if met else "missed"))
+    return rows
+
+
+def clkbuf_limit_load(points):
+    """Largest load up to which every limit held at every corner, or None."""
+    loads = sorted({load for _corner, load in points})
+    largest = None
+    for load in loads:
+        if not all(within(kind, values) for (corner, at), figures in points.items() if at == load
+                   for kind, values in figures.items()):
+            break
+        largest = load
+    return largest
+
+
+def usage_rows(cell, bench):
+    rows = []
+    if cell in PASS_INPUTS:
+        rows.append((f"Weakest driver of {PASS_INPUTS[cell]}", WEAKEST_DRIVER, "stated; pass_sta is open"))
+    if cell in ("jl_latch4t_1", "jl_tglatch_1"):
+        rates = [(float(value), f"{corner} in {config}") for row, config, corner, value, _l, _s in bench if "fmin" in row]
+        value, where = max(rates)
+        rows.append(("Lowest clock rate (50 % duty)", f"{value:.3g} MHz", f"worst, at {where}"))
+    if cell == "jl_latch4t_1":
+        pulses = [(float(value), corner) for row, _c, corner, value, _l, _s in bench if row == "latch4t_write1"]
+        value, where = max(pulses)
+        rows.append(("Shortest CLK high pulse when cold", f"{value:.3g} ns", f"worst, at {where}"))
+    if cell == "jl_tglatchr_1":
+        rows.append(("Lowest clock rate", "none (static)", "retention over 1 ms in every sample"))
+    return rows
+
+
+def cell_page(cell, groups, now):
+    parts = [f".. Made by {COMMAND} on {now}. Do not edit by hand.", ""]
+    parts += ["Sizes", "-----", "", f"From the schematic ``cells/{cell}.spice``, read by ``{COMMAND}``.", ""]
+    parts.append(rst_table([("Device", "Drain", "Gate", "Source", "Model", "W (um)", "L (um)")]
+                           + [(name, drain, gate, source, model, f"{width:.2f}", f"{length:.2f}")
+                              for name, drain, gate, source, model, width, length in schematic_devices(cell)]))
+    parts += ["", "Liberty figures", "---------------", "",
+              f"From ``lib/`` at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), read by ``{COMMAND}``. "
+              "Delays are at an input slew of 0.0966 ns and a load of 0.0234 pF, setup and hold at slews of "
+              "0.51636 ns on both pins, and the shortest pulse at a clock slew of 0.0186 ns.", ""]
+    parts.append(rst_table([("Figure", "typ", "slow")] + liberty_rows(groups)))
+    bench, runs = bench_rows(cell) if ROWS[cell] else ([], [])
+    if bench:
+        parts += ["", "Bench results", "-------------", "",
+                  f"From {' and '.join(runs)}, read by ``{COMMAND}``. Each value is the worst at its corner, "
+                  "over mismatch samples where the row takes them.", ""]
+        parts.append(rst_table([("Row", "Configuration", "Corner", "Worst", "Limit", "Status")] + bench))
+    if cell.startswith("jl_clkbuf"):
+        words, _report = run_of("jolatch")
+        points = clkbuf_points(cell)
+        parts += ["", "Bench results", "-------------", "",
+                  f"From the clkbuf_phase runs of {words}, read by ``{COMMAND}``. CK runs at 250 MHz, and CKP and "
+                  "CKN each carry the load. Duty is given for CKP and CKN, skew for the rising and the falling "
+                  "edge of CKP, and crossing for the same two edges.", ""]
+        parts.append(rst_table([("Corner", "Load (fF)", "Duty (%)", "Skew (ps)", "Crossing (% of VDD)", "Limits")]
+                               + clkbuf_rows(points)))
+        largest = clkbuf_limit_load(points)
+        usage = [("Load on CKP and CKN with every phase limit met",
+                  "none of the loads" if largest is None else f"up to {largest * 1e15:g} fF", "all three corners")]
+    else:
+        usage = usage_rows(cell, bench)
+    parts += ["", "Usage limits", "------------", "", f"Drawn from the tables above by ``{COMMAND}``.", ""]
+    parts.append(rst_table([("Limit", "Value", "Basis")] + usage))
+    return "\n".join(parts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="write the datasheet tables of the row cells")
+    parser.add_argument("cells", nargs="*", help="cells (default: every row cell)")
+    args = parser.parse_args(argv)
+    now = datetime.date.today().isoformat()
+    try:
+        liberty = liberty_cells()
+        OUT.mkdir(parents=True, exist_ok=True)
+        for cell in args.cells or list(ROWS):
+            if cell not in liberty or set(liberty[cell]) != set(LIBERTY):
+                raise DatasheetError(f"{cell} is not in every Liberty file")
+            path = OUT / f"{cell}.rst"
+            path.write_text(cell_page(cell, liberty[cell], now))
+            print(f"datasheet: wrote {path.relative_to(ROOT)}")
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

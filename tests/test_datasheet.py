@@ -1,0 +1,98 @@
+# Datasheet tables
+
+import pytest
+
+from jolatch import datasheet
+
+
+def entries(*rows):
+    return [{"row": row, "where": where, "value": str(value), "unit": "MHz", "netlist": "layout"}
+            for row, where, value in rows]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_by_point_takes_the_largest_sample_in_either_order(order):
+    rows = [("latch4t_fmin", "fast temp=125 sample 1", 0.3), ("latch4t_fmin", "fast temp=125 sample 2", 0.42),
+            ("latch4t_fmin", "slow temp=125 sample 1", 0.03), ("tglatch_fmin", "fast temp=125", 9.0)][::order]
+    found = datasheet.worst_by_point(entries(*rows), "latch4t_fmin")
+    print(found)
+    assert found == {"fast temp=125": 0.42, "slow temp=125": 0.03}
+
+
+def test_worst_by_point_fails_without_the_row():
+    with pytest.raises(datasheet.DatasheetError, match="no value of retention"):
+        datasheet.worst_by_point(entries(("latch4t_fmin", "fast", 0.3)), "retention")
+
+
+@pytest.mark.parametrize("value, met", [(5.0, True), (5.0001, False), (-1.0, True)])
+def test_meets_an_upper_bound_up_to_just_past_it(value, met):
+    assert datasheet.meets(value, {"max": 5}) is met
+
+
+@pytest.mark.parametrize("value, met", [(48.0, True), (47.999, False), (52.0, True), (52.001, False)])
+def test_meets_a_band_up_to_just_past_either_end(value, met):
+    assert datasheet.meets(value, {"min": 48, "max": 52}) is met
+
+
+def test_limit_words():
+    assert datasheet.limit_words({"max": 25, "unit": "MHz"}) == "at most 25 MHz"
+    assert datasheet.limit_words({"min": 40, "max": 60, "unit": "%"}) == "40 to 60 %"
+
+
+@pytest.mark.parametrize("kind, values, met", [
+    ("duty", [48.0, 52.0], True), ("duty", [47.99, 50.0], False), ("duty", [50.0, 52.01], False),
+    ("skew", [10.0, 0.0], True), ("skew", [0.0, 10.01], False),
+    ("crossing", [40.0, 60.0], True), ("crossing", [60.01, 50.0], False),
+])
+def test_clock_buffer_limits_up_to_just_past_them(kind, values, met):
+    assert datasheet.within(kind, values) is met
+
+
+def point(skew):
+    return {"duty": [50.0, 50.0], "skew": [skew, skew], "crossing": [50.0, 50.0]}
+
+
+def test_clock_buffer_load_limit_stops_at_the_first_load_that_misses():
+    points = {("typ", 1e-15): point(1), ("slow", 1e-15): point(2), ("typ", 2e-14): point(3),
+              ("slow", 2e-14): point(11), ("typ", 4e-14): point(3), ("slow", 4e-14): point(3)}
+    assert datasheet.clkbuf_limit_load(points) == 1e-15
+    points[("slow", 2e-14)] = point(9)
+    assert datasheet.clkbuf_limit_load(points) == 4e-14
+    points[("typ", 1e-15)] = point(10.5)
+    assert datasheet.clkbuf_limit_load(points) is None
+
+
+def test_clock_buffer_runs_must_hold_one_summary_of_each_cell(tmp_path, monkeypatch):
+    folder = tmp_path / "jolatch" / "spec" / "clkbuf_phase" / "typ_cload_1e-15"
+    folder.mkdir(parents=True)
+    monkeypatch.setattr(datasheet, "RUNS", {"jolatch": tmp_path / "jolatch"})
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    line = "jl_clkbuf_1: duty CKP 50.0 % CKN 49.9 %, skew 0.8 ps 1.3 ps, crossing 48.9 % 48.3 %\n"
+    (folder / "run.log").write_text(line)
+    found = datasheet.clkbuf_points("jl_clkbuf_1")
+    print(found)
+    assert found[("typ", 1e-15)]["skew"] == [0.8, 1.3]
+    with pytest.raises(datasheet.DatasheetError, match="0 summaries"):
+        datasheet.clkbuf_points("jl_clkbuf_4")
+    (folder / "run.log").write_text(line + line)
+    with pytest.raises(datasheet.DatasheetError, match="2 summaries"):
+        datasheet.clkbuf_points("jl_clkbuf_1")
+    (folder / "run.log").write_text(line.replace("skew 0.8 ps", "skew ps"))
+    with pytest.raises(datasheet.DatasheetError, match="0 summaries"):
+        datasheet.clkbuf_points("jl_clkbuf_1")
+
+
+def test_a_missing_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "RUNS", {"jolatch": tmp_path / "jolatch"})
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="report.json is missing"):
+        datasheet.run_of("jolatch")
+    with pytest.raises(datasheet.DatasheetError, match="values.csv is missing"):
+        datasheet.spec_values("jolatch")
+
+
+def test_sizes_come_from_the_schematic():
+    devices = datasheet.schematic_devices("jl_latch4t_1")
+    print(devices)
+    assert [device[0] for device in devices] == ["XMPASS", "XMN", "XMP", "XMREST"]
+    assert devices[3][5:] == (0.30, 1.00)
