@@ -290,13 +290,12 @@ def number(value, digits):
     return f"{value:.{digits}f}"
 
 
-def table(results, command, date):
+def table(results, command, date, runs):
     """The comparison as one RST list-table."""
-    corners = " / ".join(COMPARED_CORNERS)
-    heads = ["Cell", "Area (um2)", f"CLK or S to output (ps), {corners}", f"D or A to output (ps), {corners}",
-             f"Energy per output transition (fJ), {corners}", f"Leakage (nW), {corners}"]
-    lines = [f".. Made by {command} on {date}. Do not edit by hand.", "",
-             ".. list-table::", "   :header-rows: 1", ""]
+    heads = ["Cell", "Area (um2)", "CLK or S to output (ps)", "D or A to output (ps)",
+             "Energy per output transition (fJ)", "Leakage (nW)"]
+    lines = [f"Made by ``{command}`` on {date}, from {runs} ngspice runs on extracted netlists. "
+             "Each pair of figures is typ / slow.", "", ".. list-table::", "   :header-rows: 1", ""]
     rows = [heads]
     for subject in SUBJECTS:
         figures_at = [results[(subject.cell, corner)] for corner in COMPARED_CORNERS]
@@ -338,7 +337,7 @@ def main(argv=None):
         print(f"compare: {error}", file=sys.stderr)
         return 1
     date = datetime.date.today().isoformat()
-    text = table(results, "python3 -m jolatch.compare" + " --update-doc" * args.update_doc, date)
+    text = table(results, "python3 -m jolatch.compare" + " --update-doc" * args.update_doc, date, len(jobs))
     print(text, end="")
     RUNS.mkdir(parents=True, exist_ok=True)
     (RUNS / "comparison_table.rst").write_text(text)
