@@ -1,0 +1,29 @@
+jl_clkbuf_4
+============
+
+jl_clkbuf_4 makes the complementary phases CKP and CKN from one clock CK. It is the buffer of the demultiplexer paper ("All-CMOS-logic 1:4 demultiplexer", section 2.3): CK reaches CKP through two inverters, and CKN through an always-on transmission gate, which stands in for the first inverter's delay, and one inverter. A cross-coupled pair of small inverters between CKP and CKN is meant to pull their edges together. Its output inverters are four times as wide as those of jl_clkbuf_1, and it is 19 sites wide.
+
+Ports
+-----
+
+=====  =========  ==============================================================
+Port   Direction  Meaning
+=====  =========  ==============================================================
+CK     input      clock
+CKP    output     CK, buffered
+CKN    output     the complement of CK
+VDD    inout      supply
+VSS    inout      ground
+=====  =========  ==============================================================
+
+Function
+--------
+
+CKP = CK and CKN = !CK. Every CLK and CLKN pair of jl_tglatch_1 and jl_tglatchr_1, and every S and SN pair of jl_tgsel_1, is meant to come from one buffer of this kind.
+
+.. include:: tables/jl_clkbuf_4.rst
+
+Using the cell
+--------------
+
+The clkbuf_phase bench loads CKP and CKN with the same capacitance, at each load of the Liberty grid up to the cell's ``max_capacitance``, and checks that the duty of each output is 48 to 52 %, that CKP and CKN cross their 50 % points within 10 ps of each other, and that they cross between 40 and 60 % of VDD. The usage table gives the largest load at which every one of these held at all three corners. The rows that are missed are listed in ``signoff/pending`` with their measured values, so check the table before you rely on the phases at a given load.

@@ -1,0 +1,32 @@
+jl_tglatch_1
+============
+
+jl_tglatch_1 is the paper's dynamic transmission-gate latch (figure 2 of "Ultrahigh-speed low-power CMOS 4:1 multiplexer"). A transmission gate, opened by CLK and CLKN together, passes D onto the inner node X, and an inverter drives QN from X. While the gate is off, X keeps its level only on its own capacitance, so both levels last only as long as leakage allows. The cell is 7 sites wide and is meant for the high-speed unit of a clocked pipeline.
+
+Ports
+-----
+
+=====  =========  ==============================================================
+Port   Direction  Meaning
+=====  =========  ==============================================================
+D      input      data, a pass input that drives X through the transmission gate
+CLK    input      the latch is transparent while CLK is high
+CLKN   input      the complement of CLK, switching with it
+QN     output     the inverse of the stored level
+VDD    inout      supply
+VSS    inout      ground
+=====  =========  ==============================================================
+
+Function
+--------
+
+While CLK is high and CLKN low, QN is the inverse of D. When CLK falls and CLKN rises, the level of D is stored and QN keeps its inverse until CLK rises again. Liberty models the cell as a latch with enable CLK and QN = !IQ.
+
+.. include:: tables/jl_tglatch_1.rst
+
+Using the cell
+--------------
+
+Drive CLK and CLKN from the CKP and CKN of one jl_clkbuf, never from two separate gates, so that the two halves of the transmission gate switch together. Drive D from a kit sg13g2_inv_1 or anything stronger. That driver is the one the comparison uses; the pass_sta bench that holds the Liberty to it is still open in ``signoff/pending``.
+
+Clock the latch at least as fast as the lowest clock rate in the table above, with the clock high for about half the period. The rate comes from the tglatch_hold bench, which closes the latch, moves D to the other level and finds the longest time for which QN stays within 10 % of its rail. It is worst at ff, 1.32 V, 125 C. The specification allows at most 25 MHz at every corner at 125 C.

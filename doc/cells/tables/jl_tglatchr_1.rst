@@ -1,0 +1,71 @@
+.. Made by python3 -m jolatch.datasheet on 2026-12-19. Do not edit by hand.
+
+Sizes
+-----
+
+From the schematic ``cells/jl_tglatchr_1.spice``, read by ``python3 -m jolatch.datasheet``.
+
+======  =====  ====  ======  ============  ======  ======
+Device  Drain  Gate  Source  Model         W (um)  L (um)
+======  =====  ====  ======  ============  ======  ======
+XMTN    X      CLK   D       sg13_lv_nmos  0.60    0.13
+XMTP    X      CLKN  D       sg13_lv_pmos  0.90    0.13
+XMN     QN     X     VSS     sg13_lv_nmos  0.60    0.13
+XMP     QN     X     VDD     sg13_lv_pmos  0.90    0.13
+XMFN    X      QN    VSS     sg13_lv_nmos  0.30    1.00
+XMFP    X      QN    VDD     sg13_lv_pmos  0.30    0.50
+======  =====  ====  ======  ============  ======  ======
+
+
+Liberty figures
+---------------
+
+From ``lib/`` at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), read by ``python3 -m jolatch.datasheet``. Delays are at an input slew of 0.0966 ns and a load of 0.0234 pF, setup and hold at slews of 0.51636 ns on both pins, and the shortest pulse at a clock slew of 0.0186 ns.
+
+==============================  ======  ======
+Figure                          typ     slow
+==============================  ======  ======
+Area (um2)                      14.52   14.52
+Leakage, mean over states (nW)  0.242   0.953
+D capacitance (fF)              6.27    5.78
+CLK capacitance (fF)            1.03    1.00
+CLKN capacitance (fF)           1.31    1.28
+QN max_capacitance (pF)         0.3000  0.3000
+D to QN rising (ps)             176.3   252.4
+D to QN falling (ps)            185.0   264.9
+CLK rising to QN rising (ps)    178.2   259.7
+CLK rising to QN falling (ps)   189.2   274.1
+Setup of D to CLK falling (ps)  568.0   584.6
+Hold of D to CLK falling (ps)   -494.9  -523.5
+Shortest CLK high pulse (ps)    63.4    85.8
+==============================  ======  ======
+
+
+Bench results
+-------------
+
+From ``signoff run signoff/jolatch-skew.toml`` of 2026-12-19 (signoff 1.6c, SIGNOFF OPEN), read by ``python3 -m jolatch.datasheet``. Each value is the worst at its corner, over mismatch samples where the row takes them.
+
+=========  =============  =======  ======  ============  ======
+Row        Configuration  Corner   Worst   Limit         Status
+=========  =============  =======  ======  ============  ======
+retention  jolatch-skew   tt       0.1975  at most 10 %  met
+retention  jolatch-skew   ss_cold  0.2229  at most 10 %  met
+retention  jolatch-skew   sf_cold  0.19    at most 10 %  met
+retention  jolatch-skew   sf_hot   0.1581  at most 10 %  met
+retention  jolatch-skew   fs_hot   0.1827  at most 10 %  met
+retention  jolatch-skew   ff_hot   0.1408  at most 10 %  met
+=========  =============  =======  ======  ============  ======
+
+
+Usage limits
+------------
+
+Drawn from the tables above by ``python3 -m jolatch.datasheet``.
+
+===================  =============  ===================================
+Limit                Value          Basis
+===================  =============  ===================================
+Weakest driver of D  sg13g2_inv_1   stated; pass_sta is open
+Lowest clock rate    none (static)  retention over 1 ms in every sample
+===================  =============  ===================================
