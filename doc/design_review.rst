@@ -25,19 +25,19 @@ Where the coverage belongs to a later part of the project, the row gives the key
      - high
      - At ff, 1.32 V, 125 C with the clock low and D high, the inner node leaks up and the latch flips after 1.5 to 2.9 us (4.4 us with a 2 um restorer). At sf, 125 C it flips after 5 to 11 us. A write clock slower than about 300 kHz, or a clock stopped with the write phase high, corrupts the words that are not being written.
      - The slice stores each bit in jl_tglatchr_1, which is static and restores both levels. jl_latch4t_1 remains a row cell for clocked pipelines, with its minimum clock rate stated.
-     - latch4t_fmin at every corner at 125 C and the skew corners (``plan:bench:latch4t_fmin``), and retention for jl_tglatchr_1 (``plan:bench:retention``)
+     - latch4t_fmin over 30 samples at every corner at 125 C in ``signoff/jolatch.toml`` and at the hot skew corners in ``signoff/jolatch-skew.toml``, and retention for jl_tglatchr_1 in the skew configuration
    * - 2
      - Retention of a 0 with the data line low depends on mismatch.
      - high
      - At ss, 1.08 V, 125 C with a 0.15/4 um restorer, the inner node sits at 52 mV nominally. With the pass NMOS at +3 sigma (16.7 mV sigma from the kit's mismatch data) and the restorer at -3 sigma, it rises to 1.08 V within 1 ms. At sf, 125 C with a 2 um restorer, a 1 sigma shift already flips it. An array of 2048 bits needs a margin of about 4.5 sigma.
      - Static storage in the slice, as for finding 1. The stated minimum clock rate of the 4T latch is the worst over 30 mismatch samples.
-     - retention over 30 samples at the skew corners (``plan:bench:retention``), and latch4t_fmin over 30 samples (``plan:bench:latch4t_fmin``)
+     - retention over 30 samples at every skew corner, and latch4t_fmin over 30 samples
    * - 3
      - The 4T latch cannot write a 1 in time when cold.
      - high
      - At ss, 1.08 V, -40 C the inner node reaches 0.55 V after 1 ns against a switching point of 0.51 V, and a 2 ns write pulse fails with the node stuck at 0.48 V. The shortest pulse that writes a 1 is 0.8 ns at ss, 125 C but 4 ns at ss, -40 C and 2.5 ns at sf, -40 C, so the pulse width in the slow Liberty would be about five times too short at those corners.
      - The skew corners ss_cold and sf_cold are added, and the 4T latch is sized there with its shortest write pulse stated (the architecture, section "Corners"). The slice writes through a transmission gate, which passes a full 1 at every corner.
-     - The first sizing is done on the schematic by the sizing bench (the page "First sizing of jl_latch4t_1", run with ``python3 -m jolatch.sizing``). The latch4t_write1 bench on extracted netlists at ss_cold and sf_cold is pending as ``plan:bench:latch4t_write1``, and paper_words in the skew configuration as ``jolatch:spec:paper_words``.
+     - The first sizing is done on the schematic by the sizing bench (the page "First sizing of jl_latch4t_1", run with ``python3 -m jolatch.sizing``). The row latch4t_write1 runs on extracted netlists at ss_cold and sf_cold in the skew configuration, and it is missed and open as ``jolatch-skew:spec:latch4t_write1``. paper_words in the skew configuration is open as ``plan:skew:paper_words``.
    * - 4
      - Repeated reads through the selector tree flip a stored 0 in the 4T latch.
      - high
@@ -55,13 +55,13 @@ Where the coverage belongs to a later part of the project, the row gives the key
      - medium
      - A 0.15/0.5 um restorer holds a 0 at tt, ss and ff at 125 C but flips at sf, 1.2 V, 125 C. That restorer would pass every check that gates CI.
      - CI runs ``signoff/jolatch-skew.toml`` whole, with the supply given for each of its corners.
-     - The skew configuration's run in CI (``plan:config:jolatch-skew``)
+     - The whole run of ``signoff/jolatch-skew.toml`` in ``make test``, which CI runs
    * - 7
      - The clock-buffer bench uses a quarter of the real load.
      - medium
      - RS[0] of the 4x8 array drives 16 selectors and about 34 um of Metal2 (about 30 fF). A buffer that meets 10 ps skew with four selector loads gives 23 to 44 ps at the real load (ss), with slews of 166 to 190 ps. At 32 x 64 a single line would carry about 1.9 pF.
      - clkbuf_phase runs at every load up to the cell's max_capacitance and at the extracted array lines. The buffer comes in two drives (jl_clkbuf_1, jl_clkbuf_4), and a unit test fails when a line's load exceeds its driver's max_capacitance.
-     - clkbuf_phase (``plan:bench:clkbuf_phase``), and the generator's load test, which comes with the array generator (``plan:cell:jl_array4x8``)
+     - clkbuf_phase at every load of the Liberty grid up to max_capacitance, whose rows are missed and open as ``jolatch:spec:clkbuf_skew``, ``jolatch:spec:clkbuf_duty`` and ``jolatch:spec:clkbuf_crossing``. The extracted array lines and the generator's load test come with the array generator (``plan:cell:jl_array4x8``)
    * - 8
      - The register-file study does not fit the macro with the platform's defaults.
      - medium

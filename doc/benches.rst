@@ -1,0 +1,104 @@
+Benches
+=======
+
+The library's own benches are plain ngspice decks in ``benches/``. Each starts with a title line, instantiates the cells by name, feeds them from ``{vdd}`` and prints its figures as ``name = value``. signoff runs them on the netlists that ``signoff extract`` writes, with the models, temperature, supply and mismatch seed of each corner, and judges the ``[[spec]]`` rows of ``signoff/jolatch.toml`` and ``signoff/jolatch-skew.toml``. Where a figure needs more than a measurement, the deck prints its raw results and ``python3 -m jolatch.benches BENCH``, run by signoff as the bench's ``post`` step, reads them from ``run.log`` and prints the figure. That step exits with an error when a line is missing, printed twice or not a number, so the run fails.
+
+The benches
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 44 16 14
+
+   * - Bench
+     - Cell
+     - What it does
+     - Figures
+     - Rows
+   * - tglatch_hold
+     - jl_tglatch_1
+     - Writes a 0 and a 1 with CLK high, closes the latch at 1 ns and moves D to the other level. The run is lengthened by decades (1 us to 1 ms, each with steps of a thousandth of its length) until a latch lets QN leave 10 % of its rail, which fixes the shortest hold. The hold ends at the last step inside the band.
+     - ``hold_ns``, ``fmin_mhz`` = 1 / (2 hold), ``bound`` = 1 where no latch lost its level within 1 ms
+     - tglatch_fmin
+   * - latch4t_hold
+     - jl_latch4t_1
+     - The same, with a third copy that keeps a stored 0 with D low, since mismatch can lose that state too.
+     - as tglatch_hold
+     - latch4t_fmin
+   * - latch4t_write1
+     - jl_latch4t_1
+     - Stores a 0, raises D through a kit sg13g2_inv_1 and bisects the 50 % width of one CLK pulse (edges of 0.031 ns, the Liberty's sharpest slew) from 8 ns down, in 13 trials to about 2 ps. A trial writes when QN is within 10 % of VSS 3 ns after the pulse, as the Liberty's pulse width is judged. The post step replays the bisection.
+     - ``pulse_ns``, or ``written`` = 0 and no pulse where 8 ns does not write
+     - latch4t_write1
+   * - retention
+     - jl_tglatchr_1
+     - Holds a 0 and a 1 against D at the other level, once in DC and once for 1 ms after a write. In DC a source pins X to the stored level and a DC sweep lets it go in 20 steps.
+     - ``droop_pct``, the furthest move of QN from its rail as a share of VDD, and ``lost``, the cases past 10 %
+     - retention
+   * - clkbuf_phase
+     - jl_clkbuf_1, jl_clkbuf_4
+     - Runs CK at 250 MHz (the rate at which the demultiplexer paper shows the buffer) with edges of 0.0966 ns, loads CKP and CKN each with ``{cload}``, and reads the third cycle.
+     - ``duty_pct`` of CKP and CKN, ``skew_ps`` of both edges, ``crossing_pct`` of both edges, each for both cells
+     - clkbuf_duty, clkbuf_skew, clkbuf_crossing
+
+The rows and their corners are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 14 50
+
+   * - Row
+     - Configuration
+     - Limit
+     - Corners and samples
+   * - tglatch_fmin
+     - jolatch (locked), jolatch-skew
+     - at most 25 MHz
+     - typ, slow and fast at 125 C; every skew corner
+   * - latch4t_fmin
+     - jolatch, jolatch-skew
+     - at most 5 MHz
+     - 30 samples at typ, slow and fast at 125 C; 30 samples at sf_hot, fs_hot and ff_hot
+   * - latch4t_write1
+     - jolatch-skew
+     - at most 0.349 ns
+     - ss_cold and sf_cold
+   * - retention
+     - jolatch-skew
+     - at most 10 %
+     - 30 samples at every skew corner
+   * - clkbuf_duty, clkbuf_skew, clkbuf_crossing
+     - jolatch
+     - 48 to 52 %, at most 10 ps, 40 to 60 %
+     - typ, slow and fast, at the loads 1, 23.4, 39, 64.8, 108, 180 and 300 fF (the Liberty grid up to max_capacitance)
+
+The limit of latch4t_write1 is twice the slow Liberty's shortest CLK pulse of jl_latch4t_1 at a clock slew of 0.0186 ns, rounded down. When you renew the Liberty, renew that limit with it. A test fails when it is above twice the committed value.
+
+Where a figure is only a bound
+------------------------------
+
+A latch that keeps its level through the longest run of 1 ms is given a hold of 1 ms, and its rate of 500 Hz is an upper bound of the real minimum clock rate. This happens for jl_tglatch_1 at ss_cold, and would happen for jl_latch4t_1 at the cold corners, which is why latch4t_fmin runs at the hot skew corners only. The printed ``bound = 1`` marks such a run. Because the bound is above the real rate, a row that passes with it still holds.
+
+Checks of the figures
+---------------------
+
+signoff simulates every figure again in each run, but nothing else computes them. ``tests/test_benches.py`` therefore checks each one once at one point against a hand calculation or a second simulation.
+
+- **Minimum clock rates**: at ff, 1.32 V, 125 C, the test forces X with a source, takes the leakage into X and QN from a DC sweep and the capacitance of X from a 10 ns ramp, and integrates C dV / I from X's level after D's edge to the level where QN leaves its band. The bench's hold of the stored 0 must agree within 10 % for both latches.
+- **Write pulse**: at ss_cold, a separate deck with the same driver and load must write with a pulse 1.1 times the bench's figure and must not write with 0.9 times it.
+- **Retention**: at sf_hot, a plain operating point with nodesets and a hold started from ``.ic`` must give each of the four droops within 10 %.
+- **Comparison energy**: see "Comparison with the kit's latch and mux2".
+
+The same file tests the parsers: missing, repeated and garbled lines fail, values just past 10 % of VDD count as lost, and the worst case is found in either order.
+
+Running them
+------------
+
+``make test`` runs both configurations whole after the unit tests and fails when either fails. To run one bench while you work, use ``signoff sim``, which prints every figure at every corner and sample.
+
+.. code-block:: sh
+
+   signoff sim signoff/jolatch.toml tglatch_hold
+   signoff sim signoff/jolatch-skew.toml latch4t_write1 --corner ss_cold
+
+Each run keeps its deck and ``run.log`` under ``build/signoff/NAME/spec/BENCH/POINT/``. Measured with ``-j 2`` on an 8-core machine, the whole run of ``signoff/jolatch.toml`` took 183 s and that of ``signoff/jolatch-skew.toml`` took 223 s. The skew configuration makes 278 bench runs, most of them the 180 retention samples and the 90 samples of latch4t_fmin.

@@ -37,11 +37,13 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 |---|---|
 | `make setup` | installs the Debian and Python packages the project uses (idempotent) |
 | `make` | builds every view of the library into `build/`: layouts, LEF, extracted netlists and Liberty |
-| `make test` | runs the unit tests, then `signoff run signoff/jolatch.toml`, then prints the open items |
+| `make test` | runs the unit tests, then `signoff run signoff/jolatch.toml` and `signoff run signoff/jolatch-skew.toml` whole, and fails when either fails, then prints the open items |
+| `make compare` | compares jl_latch4t_1, jl_tglatchr_1 and jl_tgsel_1 with the kit's sg13g2_dlhq_1 and sg13g2_mux2_1, and renews `doc/comparison_table.rst` |
+| `python3 -m jolatch.datasheet` | renews the tables of the datasheets in `doc/cells/tables/` from `lib/` and the last runs of both configurations |
 
 ## Sign-off
 
-The project needs the `signoff` command of the chip machine. It judges the layouts, schematics, LEF and models against the kit's DRC and LVS and fresh ngspice runs. Its configuration is `signoff/jolatch.toml`, which includes the locked specification `signoff/jolatch.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and a release is not cut while that list holds a row.
+The project needs the `signoff` command of the chip machine. It judges the layouts, schematics, LEF and models against the kit's DRC and LVS and fresh ngspice runs, and runs the project's benches in `benches/` on the extracted netlists. Its configuration is `signoff/jolatch.toml`, which includes the locked specification `signoff/jolatch.limits.toml`. `signoff/jolatch-skew.toml` runs the hold, write and retention benches at the skew corners tt, ss_cold, sf_cold, sf_hot, fs_hot and ff_hot, where they are decided. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and a release is not cut while that list holds a row.
 
 ## Documents
 
@@ -51,3 +53,6 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 | `doc/sizing_latch4t.rst` | the first sizing of jl_latch4t_1 on its schematic |
 | `doc/sizing_rows.rst` | the first sizing of jl_tglatchr_1 and the clock buffers on their schematics |
 | `doc/characterisation.rst` | how the Liberty views are made, and what a characterisation run costs |
+| `doc/benches.rst` | the benches in `benches/`, their rows and corners, and how their figures are checked |
+| `doc/cells/CELL.rst` | the datasheet of each row cell: ports, function, sizes, Liberty figures, bench results and usage limits |
+| `doc/comparison.rst` | the latches and the selector beside the kit's sg13g2_dlhq_1 and sg13g2_mux2_1 |
