@@ -11,7 +11,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .sizing import parse_length
+from .sizing import parse_length, rst_table
 from .specify import _text, _value
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,16 +45,6 @@ CLKBUF_LIMITS = {"duty": (48, 52), "skew": (None, 10), "crossing": (40, 60)}
 
 class DatasheetError(RuntimeError):
     """A source the tables need is missing or cannot be read."""
-
-
-def rst_table(rows):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-
-    return "\n".join([rule, line(rows[0]), rule, *map(line, rows[1:]), rule]) + "\n"
 
 
 def schematic_devices(cell):
