@@ -54,11 +54,11 @@ The rows and their corners are these.
    * - tglatch_fmin
      - jolatch (locked), jolatch-skew
      - at most 25 MHz
-     - typ, slow and fast at 125 C; every skew corner
+     - typ, slow and fast at 125 C in jolatch, and every skew corner
    * - latch4t_fmin
      - jolatch, jolatch-skew
      - at most 5 MHz
-     - 30 samples at typ, slow and fast at 125 C; 30 samples at sf_hot, fs_hot and ff_hot
+     - 30 samples at typ, slow and fast at 125 C in jolatch, and at sf_hot, fs_hot and ff_hot
    * - latch4t_write1
      - jolatch-skew
      - at most 0.349 ns

@@ -9,16 +9,16 @@ from pathlib import Path
 
 from .characterise import kit_root, run_deck
 
-BAND = 0.1                 # share of VDD that a held output may move from its rail
+BAND = 0.1                 # share of VDD that an output may move from its rail while the cell stores
 
-# Cases of the hold benches: stored level, with D at the other level unless named
+# Name the cases of the hold benches by the stored level, with D at the other level unless the name says
 HOLD_CASES = {
     "tglatch_hold": ("0", "1"),
     "latch4t_hold": ("0", "1", "0low"),
 }
 RETENTION_CASES = ("dc0", "dc1", "hold0", "hold1")
 
-# Bisection of latch4t_write1.sp, which these must follow
+# Follow the bisection of latch4t_write1.sp
 WRITE_WIDTH_MAX = 8e-9
 WRITE_RAMP = 0.031e-9
 WRITE_TRIALS = 13

@@ -49,7 +49,7 @@ SUBJECTS = (
     Subject("sg13g2_mux2_1", "selector"),
 )
 
-# Bench nets of each port name; the kit latch's GATE and the mux2's S take the buffer's CKP
+# Connect each port name to its bench net, the kit latch's GATE and the mux2's S to the buffer's CKP
 NETS = {"D": "d", "CLK": "ckp", "GATE": "ckp", "CLKN": "ckn", "S": "ckp", "SN": "ckn",
         "A0": "a0", "A1": "a1", "Q": "q", "QN": "q", "Y": "q", "X": "q", "VDD": "vdda", "VSS": "vss"}
 ROLES = {"D": "d", "CLK": "clock", "GATE": "clock", "CLKN": "clockn", "S": "clock", "SN": "clockn",

@@ -26,7 +26,7 @@ While CLK is high, QN is the inverse of D. When CLK falls, the level of D is sto
 Using the cell
 --------------
 
-Drive D from a kit sg13g2_inv_1 or anything stronger, because D supplies the charge of X through the pass gate. That driver is the one the write bench uses; the pass_sta bench that holds the Liberty to it is still open in ``signoff/pending``.
+Drive D from a kit sg13g2_inv_1 or anything stronger, because D supplies the charge of X through the pass gate. The write bench uses that driver. The pass_sta bench that holds the Liberty to it is still open in ``signoff/pending``.
 
 Clock the latch at least as fast as the lowest clock rate in the table above, with the clock high for about half the period. Below that rate a stored 0 can leak up to a 1 while CLK is low, most quickly with D held high at 125 C. The rate is the worst of 30 mismatch samples at each corner, for a 50 % duty. What matters is that CLK is never low for longer than half the period of that rate.
 

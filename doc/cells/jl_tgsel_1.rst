@@ -1,7 +1,7 @@
 jl_tgsel_1
 ==========
 
-jl_tgsel_1 is the paper's 2:1 selector (figure 4 of "Ultrahigh-speed low-power CMOS 4:1 multiplexer"): two transmission gates with a common output. S and SN open one gate or the other, and Y follows the selected input through it. The cell has no supply path to Y, so Y is driven only through A0 and A1, and its delay and its load limit depend on what drives them. The cell is 6 sites wide and forms the read tree of the bit slice and every unit of the 4:1 multiplexer.
+jl_tgsel_1 is the paper's 2:1 selector (figure 4 of "Ultrahigh-speed low-power CMOS 4:1 multiplexer"), two transmission gates with a common output. S and SN open one gate or the other, and Y follows the selected input through it. The cell has no supply path to Y, so Y is driven only through A0 and A1, and its delay and its load limit depend on what drives them. The cell is 6 sites wide and forms the read tree of the bit slice and every unit of the 4:1 multiplexer.
 
 Ports
 -----
