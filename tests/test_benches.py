@@ -323,7 +323,8 @@ def single_write(width, folder):
             f"Vclk clk 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.531n 0 {start} 0 {start + ramp} {{vdd}} "
             f"{start + ramp + flat} {{vdd}} {end} 0)\n"
             f"xdut d clk qn vdd vss jl_latch4t_1\nxload qnb qn vdd vss sg13g2_inv_1\n"
-            f".tran 1p {end + 3.01e-9} 0 2p\n.meas tran qnend find v(qn) at={end + 3e-9}\n.end\n")
+            f".control\nset num_threads = 1\ntran 1p {end + 3.01e-9} 0 2p\n"
+            f"meas tran qnend find v(qn) at={end + 3e-9}\nquit\n.endc\n.end\n")
     output = benches.run_text("single write", deck, SS_COLD, netlists("jl_latch4t_1", "sg13g2_inv_1"), folder)
     return benches.read_values(output, ["qnend"])["qnend"]
 
