@@ -101,4 +101,4 @@ Running them
    signoff sim signoff/jolatch.toml tglatch_hold
    signoff sim signoff/jolatch-skew.toml latch4t_write1 --corner ss_cold
 
-Each run keeps its deck and ``run.log`` under ``build/signoff/NAME/spec/BENCH/POINT/``. Measured with ``-j 2`` on an 8-core machine, the whole run of ``signoff/jolatch.toml`` took 183 s and that of ``signoff/jolatch-skew.toml`` took 223 s. The skew configuration makes 278 bench runs, most of them the 180 retention samples and the 90 samples of latch4t_fmin.
+Each run keeps its deck and ``run.log`` under ``build/signoff/NAME/spec/BENCH/POINT/``. Measured with ``-j 2`` on an 8-core machine in two runs each, the whole run of ``signoff/jolatch.toml`` took 147 to 183 s and that of ``signoff/jolatch-skew.toml`` took 174 to 223 s. The skew configuration makes 278 bench runs, most of them the 180 retention samples and the 90 samples of latch4t_fmin.
