@@ -5,7 +5,7 @@ export PDK ?= ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views gds lef extract lib update-lef update-lib block pass-sta setup test pytest signoff pending clean
+.PHONY: all views gds lef extract lib update-lef update-lib block pass-sta compare setup test pytest signoff pending clean
 
 all: views
 
@@ -19,10 +19,11 @@ gds:
 lef:
 	$(PYTHON) -m jolatch.build --gds build/gds --lef build/lef
 
-# Extract the netlists that characterisation, sign-off and the pass_sta bench simulate
+# Extract the netlists that characterisation and sign-off simulate, and the kit cells that the tests
+# and the comparison use. The kit cells log to a folder of their own, because extract empties its log folder.
 extract: gds
 	signoff extract signoff/jolatch.toml
-	signoff extract signoff/jolatch.toml sg13g2_inv_1
+	signoff extract signoff/jolatch.toml sg13g2_inv_1 sg13g2_dlhq_1 sg13g2_mux2_1 --out build/signoff/extract-kit
 
 # Characterise every row cell at typ, slow and fast into build/lib
 lib: extract
@@ -45,6 +46,10 @@ block: gds
 pass-sta: extract
 	$(PYTHON) -m jolatch.pass_sta
 
+# Compare the latches and the selector with the kit's and renew doc/comparison_table.rst
+compare: extract
+	$(PYTHON) -m jolatch.compare --update-doc
+
 setup:
 	bash scripts/setup.sh
 
@@ -53,10 +58,14 @@ test: block pytest signoff pending
 pytest: views
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration whole, and fail when any fails
 signoff: views
 	signoff lock
-	signoff run signoff/jolatch.toml
-	signoff run signoff/jolatch-sizes.toml
+	status=0; \
+	signoff run signoff/jolatch.toml || status=1; \
+	signoff run signoff/jolatch-skew.toml || status=1; \
+	signoff run signoff/jolatch-sizes.toml || status=1; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

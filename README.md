@@ -39,11 +39,13 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 | `make` | builds every view of the library into `build/`: layouts, LEF, extracted netlists and Liberty |
 | `make -C blocks/mux41` | places and routes the 4:1 multiplexer into `build/mux41`, times it at each corner and writes its typical SDF (`make block` from here) |
 | `make pass-sta` | compares OpenSTA with ngspice for a kit inv_1 driving the selector's pass inputs |
-| `make test` | runs the 4:1 multiplexer's flow and the unit tests, then `signoff run signoff/jolatch.toml`, then prints the open items |
+| `make test` | runs the 4:1 multiplexer's flow and the unit tests, then `signoff run` on `signoff/jolatch.toml`, `signoff/jolatch-skew.toml` and `signoff/jolatch-sizes.toml`, each whole, fails when any fails, and prints the open items |
+| `make compare` | compares jl_latch4t_1, jl_tglatchr_1 and jl_tgsel_1 with the kit's sg13g2_dlhq_1 and sg13g2_mux2_1, and renews `doc/comparison_table.rst` |
+| `python3 -m jolatch.datasheet` | renews the tables of the datasheets in `doc/cells/tables/` from `lib/` and the last runs of both configurations |
 
 ## Sign-off
 
-The project needs the `signoff` command of the chip machine. It judges the layouts, schematics, LEF and models against the kit's DRC and LVS and fresh ngspice runs. Its configuration is `signoff/jolatch.toml`, which includes the locked specification `signoff/jolatch.limits.toml`. Its `[routed]` section names the final database and GDS of the 4:1 multiplexer in `build/mux41`, so run `make -C blocks/mux41` before sign-off. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and a release is not cut while that list holds a row.
+The project needs the `signoff` command of the chip machine. It judges the layouts, schematics, LEF and models against the kit's DRC and LVS and fresh ngspice runs, and runs the project's benches in `benches/` on the extracted netlists. Its configuration is `signoff/jolatch.toml`, which includes the locked specification `signoff/jolatch.limits.toml`. Its `[routed]` section names the final database and GDS of the 4:1 multiplexer in `build/mux41`, so run `make -C blocks/mux41` before sign-off. `signoff/jolatch-skew.toml` runs the hold, write and retention benches at the skew corners tt, ss_cold, sf_cold, sf_hot, fs_hot and ff_hot, where they are decided, and `signoff/jolatch-sizes.toml` judges the slices of 2, 8 and 32 words. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and a release is not cut while that list holds a row.
 
 ## Documents
 
@@ -55,3 +57,6 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 | `doc/characterisation.rst` | how the Liberty views are made, and what a characterisation run costs |
 | `doc/mux41.rst` | the routed 4:1 multiplexer block: design, flow, area, timing and gate-level simulation |
 | `doc/pass_sta.rst` | OpenSTA against ngspice for a pass input of the selector |
+| `doc/benches.rst` | the benches in `benches/`, their rows and corners, and how their figures are checked |
+| `doc/cells/CELL.rst` | the datasheet of each row cell: ports, function, sizes, Liberty figures, bench results and usage limits |
+| `doc/comparison.rst` | the latches and the selector beside the kit's sg13g2_dlhq_1 and sg13g2_mux2_1 |
