@@ -59,3 +59,15 @@ def test_paper_bench_is_current():
     from pathlib import Path
     committed = Path(__file__).resolve().parents[1].joinpath("benches", "paper_words.sp").read_text()
     assert committed == paper_bench.bench_text(), "run python3 -m jolatch.paper_bench"
+
+
+def test_configuration_holds_the_current_vectors():
+    import tomllib
+    from pathlib import Path
+    from jolatch.array_vectors import PATTERNS, vectors
+    config = tomllib.loads(Path(__file__).resolve().parents[1].joinpath("signoff", "jolatch.toml").read_text())
+    cell = next(cell for cell in config["cell"] if cell["name"] == "jl_array4x8")
+    print(f"{len(cell['vectors'])} vectors")
+    assert cell["vectors"] == vectors()
+    for bit in range(8):
+        assert {pattern[word][bit] for pattern in PATTERNS for word in range(4)} == {"0", "1"}
