@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from .devices import CONT, ENDCAP, PAD, Canvas, draw_row
-from .tech import MOS_MIN_L, RULES, TEMPLATE, on_grid, snap
+from .tech import GRID, MOS_MIN_L, RULES, TEMPLATE, on_grid, snap
 
 HALF = CONT / 2
 M1 = RULES["M1.a"]
@@ -19,59 +19,60 @@ ENDCAP_POLY = RULES["Gat.c"]
 BREAK = 2 * CONT_EDGE + RULES["Act.b"]      # contact to contact across a diffusion break
 PAD_ACTIV = RULES["Cnt.e"] + HALF           # poly contact centre to diffusion edge
 STRAP_CLEAR = M1 + M1_SPACE                 # pad metal centre to a strap centre
-LANDING_LONG = 0.29
-LANDING_SHORT = 0.21
-OUTPUT_WIRE = LANDING_SHORT                 # CKP and CKN wires hold a landing anywhere along them
+WIRE = 0.21                                 # CK, CKP and CKN wires hold a landing anywhere along them
 PSD_OVERHANG = 0.07                         # pSD past the left edge, as far as the kit's cells draw it
 
-# Widest fingers, which fix the levels of the middle band
+# Widest fingers, which fix the levels of the middle band and of the CK channel
 N0 = TEMPLATE.nmos_bottom
 P0 = TEMPLATE.pmos_bottom
 FINGER_MAX_N = 0.60
-FINGER_MAX_P = 0.90
+FINGER_MAX_P = 0.95
 LENGTH_MAX = 0.20
 
 # Levels of the middle band
 Y_LOW = snap(N0 + FINGER_MAX_N + PAD_ACTIV)     # lower pad row
 Y_HIGH = snap(P0 - PAD_ACTIV)                   # upper pad row
-Y_TIE_P = snap(Y_HIGH - 0.03)                   # PMOS pass gate run and its pad
-Y_TIE_N = snap(Y_TIE_P - POLY - POLY_SPACE)     # NMOS pass gate run
-Y_PAD_N = snap(Y_HIGH - 0.02)                   # NMOS pass gate pad under the VDD jog
 
 # Keep PMOS contacts high enough that their metal clears the upper pad row
 P_CONTACT_FLOOR = snap(Y_HIGH + HALF + 2 * ENDCAP + M1_SPACE)
 
-# Join the NMOS CK columns of a two-finger pass gate with a wire just off the VSS rail
-BOTTOM_WIRE = snap(TEMPLATE.rail_width / 2 + RAIL_SPACE + M1 / 2)
-B_CONTACT_FLOOR = snap(BOTTOM_WIRE + M1 / 2 + M1_SPACE + ENDCAP)
-
-# Narrowest fingers that still hold their contacts above those floors
+# Narrowest fingers that still hold their contacts above that floor
 FINGER_MIN_N = snap(CONT + 2 * RULES["Cnt.c"])
 FINGER_MIN_P = snap(P_CONTACT_FLOOR + CONT + RULES["Cnt.c"] - P0)
-FINGER_MIN_SPLIT_TG_N = snap(B_CONTACT_FLOOR + CONT + RULES["Cnt.c"] - N0)
 
-# Poly channel above the PMOS row that carries CK, clear of the gate end caps
+# Poly channel above the PMOS row that carries CK, from the gate end caps up to the N-well tie
 CHANNEL_BOTTOM = snap(P0 + FINGER_MAX_P + ENDCAP_POLY + POLY_SPACE)
-CHANNEL_TOP = snap(CHANNEL_BOTTOM + 0.20)
-Y_TOP_PAD = snap(TEMPLATE.height - TEMPLATE.rail_width / 2 - M1_SPACE - HALF)
-TOP_PAD_SHIFT = 0.145                          # pad beside a CK column, clear of the next end cap
+CHANNEL_TOP = snap(TEMPLATE.height - TEMPLATE.tie_height / 2 - POLY_ACTIV)
 
-# NMOS pass gate pad and run beside the supply column before them, clear of the last inverter's
-# gate and of its B pad
-PAD_N_SHIFT = 0.15
-RUN_N_SHIFT = 0.16
+# CK wire over the pass gate, which must keep M1.e from the VDD rail along its whole length
+Y_CK = snap(TEMPLATE.height - TEMPLATE.rail_width / 2 - RAIL_SPACE - WIRE / 2)
+CHANNEL_PAD_SHIFT = snap(BREAK - M1 / 2 - M1_SPACE - HALF - ENDCAP)  # wire clear of the supply strap
+
+# Levels over the pass gate: the VDD tie run of its NMOS gates, the B bar and the VSS tie run of
+# its PMOS gates. The VSS tie pad sits beside the supply column before the pass gate and must
+# stay Gat.d under that column's PMOS diffusion, which leaves room for NMOS fingers of 0.415 um.
+FINGER_MIN_TG = FINGER_MIN_N
+FINGER_MAX_TG_N = 0.40
+Y_TIE_N = snap(N0 + FINGER_MAX_TG_N + POLY_ACTIV + POLY / 2)
+Y_B = snap(Y_TIE_N + POLY / 2 + POLY_SPACE + PAD / 2)
+Y_TIE_P = snap(Y_B + PAD / 2 + POLY_SPACE + POLY / 2)
+Y_PAD_N = snap(N0 + FINGER_MAX_TG_N + PAD_ACTIV)               # VDD tie pad, above the NMOS row
+TIE_P_SHIFT = snap(PAD / 2 + POLY_SPACE - HALF - GATE_CONT)    # VSS tie pad, clear of the gate before it
+
+# Keep the pass gate's PMOS end caps clear of the channel pad
+FINGER_MAX_TG_P = snap(Y_CK - PAD / 2 - POLY_SPACE - ENDCAP_POLY - P0)
 
 # Devices by schematic group: fingers for each drive, and the gate net
 FINGERS = {
-    1: {"in": 1, "tg": 1, "out": 1, "cross": 1},
-    4: {"in": 2, "tg": 2, "out": 4, "cross": 1},
+    1: {"in": 1, "tg": 2, "out": 1, "cross": 1},
+    4: {"in": 2, "tg": 4, "out": 6, "cross": 5},
 }
 
 CLKBUF_DEFAULTS = {
-    1: {"w_in_n": 0.60, "w_in_p": 0.90, "w_tg_n": 0.60, "w_tg_p": 0.90,
-        "w_out_n": 0.60, "w_out_p": 0.90, "w_cross_n": 0.30, "w_cross_p": 0.45, "l": 0.13},
-    4: {"w_in_n": 1.20, "w_in_p": 1.80, "w_tg_n": 1.20, "w_tg_p": 1.80,
-        "w_out_n": 2.40, "w_out_p": 3.60, "w_cross_n": 0.60, "w_cross_p": 0.90, "l": 0.13},
+    1: {"w_in_n": 0.60, "w_in_p": 0.90, "w_tg_n": 0.80, "w_tg_p": 0.70,
+        "w_out_n": 0.60, "w_out_p": 0.95, "w_cross_n": 0.40, "w_cross_p": 0.95, "l": 0.13},
+    4: {"w_in_n": 1.20, "w_in_p": 1.80, "w_tg_n": 1.60, "w_tg_p": 1.80,
+        "w_out_n": 2.40, "w_out_p": 4.20, "w_cross_n": 1.80, "w_cross_p": 4.20, "l": 0.13},
 }
 
 # Device of each gate name in a strip plan, and its size group
@@ -90,10 +91,10 @@ def _bounds(drive, name):
         return MOS_MIN_L, LENGTH_MAX, 1
     group, side = name[2:].rsplit("_", 1)
     count = FINGERS[drive][group]
-    if side == "p":
+    if group == "tg":
+        low, high = FINGER_MIN_TG, FINGER_MAX_TG_P if side == "p" else FINGER_MAX_TG_N
+    elif side == "p":
         low, high = FINGER_MIN_P, FINGER_MAX_P
-    elif group == "tg" and count > 1:
-        low, high = FINGER_MIN_SPLIT_TG_N, FINGER_MAX_N
     else:
         low, high = FINGER_MIN_N, FINGER_MAX_N
     return round(count * low, 3), round(count * high, 3), count
@@ -128,6 +129,7 @@ class Column:
     net: str
     n_contact: float = 0.0      # height that both neighbouring fingers share
     p_contact: float = 0.0
+    p_floor: float = P0         # lowest PMOS contact enclosure edge
 
 
 @dataclass
@@ -138,20 +140,41 @@ class Gate:
     w_p: float
 
 
+def _centred_on_grid(low, high):
+    """Contact range, one grid step shorter where its centre would fall between grid points.
+
+    A contact column is centred on its range, and a centre off the grid would snap its
+    contacts out of square.
+    """
+    if not on_grid((low + high) / 2):
+        high = snap(high - GRID)
+    return low, high
+
+
+def _fingers(device, nets, count):
+    """Gates of one device after a column of nets[0], over columns that alternate between nets."""
+    items = []
+    for index in range(count):
+        items += [device, nets[(index + 1) % 2]]
+    return items
+
+
 def _plan(drive):
-    """Strips of the row, left to right: column nets at even places, devices at odd ones."""
+    """Strips of the row, left to right: column nets at even places, devices at odd ones.
+
+    The outputs face the cross pair across the first break, so strip one must end on CKP and
+    strip two must start on CKN and end on a supply, which fixes the parity of the finger counts.
+    """
+    count = FINGERS[drive]
     if drive == 1:
-        # One output finger each: M5 and M4 share VSS/VDD between the outputs
-        return [
-            ["A", "M1", "S", "M2", "CKP", "M5", "S", "M4", "CKN", "M3", "S"],
-            ["B", "MT", "CK"],
-        ]
-    # Even output fingers: the cross pair faces across a break
-    return [
-        ["S", "M1", "A", "M1", "S", "M2", "CKP", "M2", "S", "M2", "CKP", "M2", "S", "M5", "CKP"],
-        ["CKN", "M4", "S", "M3", "CKN", "M3", "S", "M3", "CKN", "M3", "S"],
-        ["CK", "MT", "B", "MT", "CK"],
-    ]
+        first = ["A", "M1", "S", "M2", "CKP", "M5", "S", "M4", "CKN", "M3", "S"]
+        return [first, ["CK"] + _fingers("MT", ("CK", "B"), count["tg"])]
+    first = (["S"] + _fingers("M1", ("S", "A"), count["in"])
+             + _fingers("M2", ("S", "CKP"), count["out"])
+             + _fingers("M5", ("S", "CKP"), count["cross"]))
+    second = (["CKN"] + _fingers("M4", ("CKN", "S"), count["cross"])
+              + _fingers("M3", ("S", "CKN"), count["out"]))
+    return [first, second, ["CK"] + _fingers("MT", ("CK", "B"), count["tg"])]
 
 
 class Row:
@@ -167,8 +190,9 @@ class Row:
             self.finger[group] = (snap(sizes[f"w_{group}_n"] / count),
                                   snap(sizes[f"w_{group}_p"] / count))
         self.strips = []
+        plan = _plan(drive)
         x = max(TEMPLATE.edge_space, RULES["pSD.c"] - PSD_OVERHANG) + CONT_EDGE
-        for number, strip in enumerate(_plan(drive)):
+        for number, strip in enumerate(plan):
             if number:
                 x = snap(x + BREAK)
             columns, gates = [], []
@@ -176,13 +200,18 @@ class Row:
                 if place % 2 == 0:
                     columns.append(Column(x, item))
                 else:
+                    # Keep the gate centre exact: with an odd length it lies between grid
+                    # points, and snapping it would move both gate edges off their spacing
                     w_n, w_p = self.finger[GROUPS[item]]
-                    gates.append(Gate(snap(x + self.pitch / 2), item, w_n, w_p))
+                    gates.append(Gate(x + self.pitch / 2, item, w_n, w_p))
                     x = snap(x + self.pitch)
             for index, column in enumerate(columns):
                 beside = gates[max(index - 1, 0):index + 1]
                 column.n_contact = min(g.w_n for g in beside)
                 column.p_contact = min(g.w_p for g in beside)
+                # The pass gate has no pad row over its PMOS contacts
+                if number < len(plan) - 1:
+                    column.p_floor = P_CONTACT_FLOOR - RULES["Cnt.c"]
             self.strips.append((columns, gates))
 
     def box(self, layer, x0, y0, x1, y1):
@@ -194,14 +223,12 @@ class Row:
     def vwire(self, x, y0, y1, width=M1):
         self.box("Metal1", x - width / 2, y0, x + width / 2, y1)
 
-    def pad(self, x, y, upright=True):
-        """Poly pad with one contact and Metal1 endcaps along y (upright) or x."""
+    def pad(self, x, y, metal=True):
+        """Poly pad with one contact, and Metal1 with endcaps along y unless the caller draws it."""
         self.box("GatPoly", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         self.box("Cont", x - HALF, y - HALF, x + HALF, y + HALF)
-        if upright:
+        if metal:
             self.box("Metal1", x - HALF, y - HALF - ENDCAP, x + HALF, y + HALF + ENDCAP)
-        else:
-            self.box("Metal1", x - HALF - ENDCAP, y - HALF, x + HALF + ENDCAP, y + HALF)
 
     def poly_run(self, y, x0, x1):
         self.box("GatPoly", x0, y - POLY / 2, x1, y + POLY / 2)
@@ -236,12 +263,11 @@ class Row:
                     if wide.w_p > narrow.w_p:
                         self.box("Activ", column.x, P0, edge, P0 + wide.w_p)
 
-    def contacts(self, column, n_range=None):
+    def contacts(self, column):
         """Contact both rows of a column; returns the Metal1 extents (NMOS, PMOS)."""
-        low, high = n_range or (N0, N0 + column.n_contact)
-        n_metal = self.canvas.diff_contacts(column.x, low, high)
-        p_low = max(P0, P_CONTACT_FLOOR - RULES["Cnt.c"])
-        p_metal = self.canvas.diff_contacts(column.x, p_low, P0 + column.p_contact)
+        n_metal = self.canvas.diff_contacts(column.x, *_centred_on_grid(N0, N0 + column.n_contact))
+        p_range = _centred_on_grid(max(P0, column.p_floor), P0 + column.p_contact)
+        p_metal = self.canvas.diff_contacts(column.x, *p_range)
         return n_metal, p_metal
 
     def common_gate(self, gate, top=None):
@@ -257,29 +283,28 @@ class Row:
         return x
 
 
-def _track_near(x):
-    pitch = TEMPLATE.m2_pitch
-    return snap(round(x / pitch) * pitch)
-
-
 def draw_clkbuf(layout, cell, drive=1, **sizes):
     """jl_clkbuf_1 and jl_clkbuf_4: CK to CKP through two inverters, CK to CKN through a
     transmission gate and an inverter, with a cross-coupled pair between CKP and CKN.
 
-    drive 1:  [A CK S A CKP CKN S CKP CKN B S] [B MT CK]
-    drive 4:  [S CK A CK S A CKP A S A CKP A S CKN CKP] [CKN CKP S B CKN B S B CKN B S] [CK MT B MT CK]
+    drive 1:  [A CK S A CKP CKN S CKP CKN B S] [CK MT B MT CK]
+    drive 4:  [S CK A CK S (A CKP A S) x3 (CKN CKP CKN S) x2 CKN CKP]
+              [CKN (CKP S CKP CKN) x2 CKP S (B CKN B S) x3] [CK (MT B MT CK) x2]
     Columns are diffusion nets, the names between them are gates. CK runs in a poly channel
-    above the PMOS row from the first inverter to the transmission gate.
+    above the PMOS row from the first inverter to the transmission gate, whose CK columns are
+    joined by the CK pin wire under the VDD rail. B runs in poly from the last inverter's gates
+    under the first CK column to pads on the B columns.
     """
     check_clkbuf(drive, sizes)
     values = dict(CLKBUF_DEFAULTS[drive], **sizes)
     t = TEMPLATE
     canvas = Canvas(layout, cell)
     row = Row(canvas, drive, values)
-    last_ck = row.column("CK", -1)
-    vss_line = snap(last_ck.x + STRAP_CLEAR)
-    tie_pad_right = vss_line + PAD / 2
-    sites = math.ceil(snap(tie_pad_right + t.edge_space) / t.site_width - 1e-9)
+    tg_columns, tg_gates = row.strips[-1]
+    first_ck, last_ck = tg_columns[0], tg_columns[-1]
+    supply = row.strips[-2][0][-1]
+    vdd_line = snap(last_ck.x + STRAP_CLEAR)
+    sites = math.ceil(snap(vdd_line + PAD / 2 + t.edge_space) / t.site_width - 1e-9)
     draw_row(canvas, sites)
     row.draw_diffusion()
 
@@ -288,30 +313,18 @@ def draw_clkbuf(layout, cell, drive=1, **sizes):
     canvas.box("pSD", -PSD_OVERHANG, t.psd_bottom, 0, psd_top)
     half = row.length / 2
 
-    # Contact the columns: supplies to the rails, every other net strapped across the middle band
-    ck_columns = [c for columns, _ in row.strips for c in columns if c.net == "CK"]
-    shared_ck = len(ck_columns) > 1
-    metal = {}
+    # Contact the columns: supplies to the rails, CK up to its wire, every other net strapped
     for columns, _ in row.strips:
         for column in columns:
-            n_range = None
-            if shared_ck and column.net == "B":
-                # Lift the B contact over the wire that joins the NMOS CK columns
-                n_range = (B_CONTACT_FLOOR - RULES["Cnt.c"], N0 + column.n_contact)
-            n_metal, p_metal = row.contacts(column, n_range)
-            metal[id(column)] = (n_metal, p_metal)
+            n_metal, p_metal = row.contacts(column)
             if column.net == "S":
-                row.vwire(column.x, 0, n_metal[1])
+                top = n_metal[1] if column is not supply else Y_TIE_P + HALF + ENDCAP
+                row.vwire(column.x, 0, top)
                 row.vwire(column.x, p_metal[0], t.height)
-            elif column.net == "CK" and shared_ck and column is not last_ck:
-                row.vwire(column.x, BOTTOM_WIRE - M1 / 2, n_metal[1])
+            elif column.net == "CK":
+                row.vwire(column.x, n_metal[0], Y_CK + WIRE / 2)
             else:
                 row.vwire(column.x, n_metal[0], p_metal[1])
-
-    # Join the NMOS CK columns of a multi-finger pass gate under the B contact
-    if shared_ck:
-        row.hwire(BOTTOM_WIRE, ck_columns[0].x - M1 / 2, last_ck.x + M1 / 2)
-        row.vwire(last_ck.x, BOTTOM_WIRE - M1 / 2, metal[id(last_ck)][0][1])
 
     # Draw the gates of the inverters, the first one up into the CK channel
     for _, gates in row.strips:
@@ -321,68 +334,50 @@ def draw_clkbuf(layout, cell, drive=1, **sizes):
             elif gate.device != "MT":
                 row.common_gate(gate)
 
-    # Run CK above the PMOS row and drop it onto the pass gate's CK columns
+    # Run CK above the PMOS row to a pad beside the first CK column, and join the CK columns
+    pad_x = snap(first_ck.x - CHANNEL_PAD_SHIFT)
     first = row.gates_of("M1")[0]
-    row.box("GatPoly", first.x - half, CHANNEL_BOTTOM, last_ck.x + TOP_PAD_SHIFT + PAD / 2,
-            CHANNEL_TOP)
-    for column in ck_columns:
-        p_top = metal[id(column)][1][1]
-        if column is last_ck:
-            x = snap(column.x + TOP_PAD_SHIFT)
-            row.pad(x, Y_TOP_PAD, upright=False)
-            row.vwire(column.x, p_top, Y_TOP_PAD + HALF)
-        else:
-            # Lower this pad a little so its upright metal clears the VDD rail
-            x, y = snap(column.x - TOP_PAD_SHIFT), snap(Y_TOP_PAD - 0.05)
-            row.pad(x, y)
-            row.vwire(column.x, p_top, y + HALF + ENDCAP)
+    row.box("GatPoly", first.x - half, CHANNEL_BOTTOM, pad_x + PAD / 2, CHANNEL_TOP)
+    row.pad(pad_x, Y_CK, metal=False)
+    canvas.pin("CK", snap(pad_x - HALF - ENDCAP), Y_CK - WIRE / 2, last_ck.x + M1 / 2, Y_CK + WIRE / 2)
 
     if drive == 1:
         _route_shared(row)
     else:
         _route_split(row)
 
-    # Tie the NMOS pass gates to VDD through a jog from the last PMOS supply before them
-    tg_gates = row.gates_of("MT")
-    supply = [c for c in row.strips[-2][0] if c.net == "S"][-1]
-    pad_n = snap(supply.x + PAD_N_SHIFT)
-    run_left = snap(supply.x + RUN_N_SHIFT)
+    # Run B from the last inverter's gates to a pad on every B column
+    b_columns = [c for c in tg_columns if c.net == "B"]
+    row.poly_run(Y_B, row.gates_of("M3")[0].x - half, b_columns[-1].x)
+    for column in b_columns:
+        row.pad(column.x, Y_B)
+
+    # Tie the NMOS pass gates to VDD through a line down from the rail past the last CK column
     for gate in tg_gates:
         row.box("GatPoly", gate.x - half, N0 - ENDCAP_POLY, gate.x + half, Y_TIE_N + POLY / 2)
-    row.poly_run(Y_TIE_N, run_left, tg_gates[-1].x + half)
-    row.box("GatPoly", run_left, Y_TIE_N - POLY / 2, pad_n + PAD / 2, Y_PAD_N)
-    row.pad(pad_n, Y_PAD_N)
-    p_bottom = metal[id(supply)][1][0]
-    row.vwire(supply.x, Y_PAD_N - HALF, p_bottom)
-    row.hwire(Y_PAD_N, supply.x - M1 / 2, pad_n + HALF)
+    row.poly_run(Y_TIE_N, tg_gates[0].x - half, vdd_line)
+    row.pad(vdd_line, Y_PAD_N)
+    row.vwire(vdd_line, Y_PAD_N, t.height)
 
-    # Tie the PMOS pass gates to VSS through a line up from the rail past the last column
+    # Tie the PMOS pass gates to VSS through a pad on the supply column before them
     for gate in tg_gates:
         row.box("GatPoly", gate.x - half, Y_TIE_P - POLY / 2, gate.x + half,
                 P0 + gate.w_p + ENDCAP_POLY)
-    row.poly_run(Y_TIE_P, tg_gates[0].x - half, vss_line)
-    row.pad(vss_line, Y_TIE_P)
-    row.vwire(vss_line, 0, Y_TIE_P + HALF + ENDCAP)
-
-    # Mark CK on the last CK column, with a landing in the middle of the PMOS row
-    track = _track_near(last_ck.x)
-    y_ck = snap(P0 + FINGER_MAX_P / 2 - LANDING_LONG / 2)
-    canvas.pin("CK", track - LANDING_SHORT / 2, y_ck, track + LANDING_SHORT / 2, y_ck + LANDING_LONG)
-    row.box("Metal1", min(track, last_ck.x) - M1 / 2, y_ck, max(track, last_ck.x) + M1 / 2,
-            y_ck + LANDING_LONG)
+    tie_x = snap(supply.x + TIE_P_SHIFT)
+    row.poly_run(Y_TIE_P, tie_x, tg_gates[-1].x + half)
+    row.pad(tie_x, Y_TIE_P)
     return {"sites": sites}
 
 
 def _mark_output(row, name, y, x0, x1):
     """Pin over a whole output wire, which holds a landing on every track it spans."""
-    row.canvas.pin(name, x0, y - OUTPUT_WIRE / 2, x1, y + OUTPUT_WIRE / 2)
+    row.canvas.pin(name, x0, y - WIRE / 2, x1, y + WIRE / 2)
 
 
 def _route_shared(row):
     """Drive 1: every gate has its own pad beside the supply column next to it."""
     a, ckp, ckn = row.column("A", 0), row.column("CKP", 0), row.column("CKN", 0)
-    b = row.column("B", 0)
-    m2, m5, m4, m3 = (row.gates_of(name)[0] for name in ("M2", "M5", "M4", "M3"))
+    m2, m5, m4 = (row.gates_of(name)[0] for name in ("M2", "M5", "M4"))
 
     # Route A from its strap to the second inverter
     x = row.gate_pad(m2, ckp.x, Y_LOW)
@@ -390,13 +385,9 @@ def _route_shared(row):
 
     # Cross-couple: CKN to M5 on the lower row, CKP to M4 on the upper row
     x_ckn = row.gate_pad(m5, ckp.x, Y_LOW)
-    row.hwire(Y_LOW, x_ckn, ckn.x + M1 / 2, OUTPUT_WIRE)
+    row.hwire(Y_LOW, x_ckn, ckn.x + M1 / 2, WIRE)
     x_ckp = row.gate_pad(m4, ckn.x, Y_HIGH)
-    row.hwire(Y_HIGH, ckp.x - M1 / 2, x_ckp, OUTPUT_WIRE)
-
-    # Route B from the pass gate to the last inverter
-    x = row.gate_pad(m3, ckn.x, Y_LOW)
-    row.hwire(Y_LOW, x, b.x + M1 / 2)
+    row.hwire(Y_HIGH, ckp.x - M1 / 2, x_ckp, WIRE)
 
     # Mark the outputs on their wires
     _mark_output(row, "CKP", Y_HIGH, ckp.x - M1 / 2, x_ckp + HALF)
@@ -409,9 +400,7 @@ def _route_split(row):
     a = row.column("A", 0)
     ckp = [c for c in row.strips[0][0] if c.net == "CKP"]
     ckn = [c for c in row.strips[1][0] if c.net == "CKN"]
-    b = row.column("B", 0)
-    m2, m3 = row.gates_of("M2"), row.gates_of("M3")
-    m5, m4 = row.gates_of("M5")[0], row.gates_of("M4")[0]
+    m2, m5, m4 = row.gates_of("M2"), row.gates_of("M5"), row.gates_of("M4")
 
     # Route A to a pad on the bar of the second inverter
     x = row.gate_pad(m2[0], ckp[0].x, Y_LOW)
@@ -419,22 +408,17 @@ def _route_split(row):
     row.hwire(Y_LOW, a.x - M1 / 2, x)
 
     # Join the CKP and CKN columns of each output
-    row.hwire(Y_HIGH, ckp[0].x - M1 / 2, ckp[-1].x + M1 / 2, OUTPUT_WIRE)
+    row.hwire(Y_HIGH, ckp[0].x - M1 / 2, ckp[-1].x + M1 / 2, WIRE)
     x_left = snap(ckn[0].x - PAD / 2)
-    row.hwire(Y_LOW, x_left - HALF, ckn[-1].x + M1 / 2, OUTPUT_WIRE)
+    row.hwire(Y_LOW, x_left - HALF, ckn[-1].x + M1 / 2, WIRE)
 
-    # Cross-couple over the break: M5 reaches under CKP to CKN, M4 under CKN to CKP
-    row.poly_run(Y_LOW, m5.x - half, x_left)
+    # Cross-couple over the break: M5's bar reaches under CKP to CKN, M4's under CKN to CKP
+    row.poly_run(Y_LOW, m5[0].x - half, x_left)
     row.pad(x_left, Y_LOW)
     x_right = snap(ckp[-1].x + PAD / 2)
-    row.poly_run(Y_HIGH, x_right, m4.x + half)
+    row.poly_run(Y_HIGH, x_right, m4[-1].x + half)
     row.pad(x_right, Y_HIGH)
-    row.hwire(Y_HIGH, ckp[-1].x, x_right + HALF, OUTPUT_WIRE)
-
-    # Route B from the pass gate to a pad on the bar of the last inverter
-    x = row.gate_pad(m3[-1], ckn[-1].x, Y_LOW)
-    row.poly_run(Y_LOW, m3[0].x - half, x)
-    row.hwire(Y_LOW, x, b.x + M1 / 2)
+    row.hwire(Y_HIGH, ckp[-1].x, x_right + HALF, WIRE)
 
     # Mark the outputs on their wires
     _mark_output(row, "CKP", Y_HIGH, ckp[0].x - M1 / 2, x_right + HALF)

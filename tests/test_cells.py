@@ -52,12 +52,16 @@ def test_layout_is_deterministic(name, tmp_path):
     ("jl_tglatchr_1", {"l_fp": 0.127}, ["l_fp", "off the 0.005 um grid"]),
     ("jl_tglatchr_1", {"w_feedback": 0.3}, ["unknown parameter 'w_feedback'"]),
     ("jl_clkbuf_1", {"w_cross_n": 0.295}, ["w_cross_n", "under the minimum of 0.3"]),
-    ("jl_clkbuf_1", {"w_out_p": 0.905}, ["w_out_p", "over the maximum of 0.9"]),
+    ("jl_clkbuf_1", {"w_out_p": 0.955}, ["w_out_p", "over the maximum of 0.95"]),
+    ("jl_clkbuf_1", {"w_tg_n": 0.81}, ["w_tg_n", "over the maximum of 0.8"]),
+    ("jl_clkbuf_1", {"w_tg_p": 0.745}, ["w_tg_p", "off the 0.01 um grid", "2 equal fingers"]),
     ("jl_clkbuf_1", {"l": 0.132}, ["'l'", "off the 0.005 um grid"]),
     ("jl_clkbuf_1", {"w_feedback_n": 0.3}, ["unknown parameter 'w_feedback_n'"]),
-    ("jl_clkbuf_4", {"w_tg_n": 1.11}, ["w_tg_n", "under the minimum of 1.12"]),
-    ("jl_clkbuf_4", {"w_out_p": 3.62}, ["w_out_p", "over the maximum of 3.6"]),
-    ("jl_clkbuf_4", {"w_out_n": 2.41}, ["w_out_n", "off the 0.02 um grid", "4 equal fingers"]),
+    ("jl_clkbuf_4", {"w_tg_n": 1.18}, ["w_tg_n", "under the minimum of 1.2"]),
+    ("jl_clkbuf_4", {"w_tg_p": 2.68}, ["w_tg_p", "over the maximum of 2.66"]),
+    ("jl_clkbuf_4", {"w_out_p": 5.76}, ["w_out_p", "over the maximum of 5.7"]),
+    ("jl_clkbuf_4", {"w_out_n": 2.41}, ["w_out_n", "off the 0.03 um grid", "6 equal fingers"]),
+    ("jl_clkbuf_4", {"w_cross_n": 1.45}, ["w_cross_n", "under the minimum of 1.5"]),
     ("jl_clkbuf_4", {"drive": 4}, ["unknown parameter 'drive'"]),
 ])
 def test_bad_parameter_stops_and_writes_nothing(name, values, words, tmp_path):
@@ -76,8 +80,10 @@ def test_bad_parameter_stops_and_writes_nothing(name, values, words, tmp_path):
     ("jl_tgsel_1", {"w_n": 0.64, "w_p": 1.06}),
     ("jl_tglatch_1", {"w_tn": 0.30, "w_tp": 1.06, "w_n": 0.64, "w_p": 0.30}),
     ("jl_tglatchr_1", {"w_fn": 0.64, "l_fn": 1.0, "w_fp": 0.99, "l_fp": 0.13}),
-    ("jl_clkbuf_1", {"w_in_n": 0.30, "w_out_p": 0.37, "w_cross_n": 0.60, "w_cross_p": 0.90, "l": 0.20}),
-    ("jl_clkbuf_4", {"w_tg_n": 1.12, "w_tg_p": 0.74, "w_out_n": 1.20, "w_out_p": 1.48, "l": 0.20}),
+    ("jl_clkbuf_1", {"w_in_n": 0.30, "w_out_p": 0.37, "w_cross_n": 0.60, "w_cross_p": 0.95,
+                     "w_tg_n": 0.60, "w_tg_p": 1.33, "l": 0.20}),
+    ("jl_clkbuf_4", {"w_tg_n": 1.20, "w_tg_p": 2.66, "w_out_n": 1.80, "w_out_p": 5.70,
+                     "w_cross_n": 3.00, "w_cross_p": 1.85, "l": 0.20}),
 ])
 def test_limits_still_draw(name, values, tmp_path):
     path = build.write_gds(name, tmp_path, **values)
