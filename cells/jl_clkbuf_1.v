@@ -11,8 +11,8 @@ module jl_clkbuf_1 (CK, CKP, CKN);
   assign CKN = ~CK;
   // Delays from the typical Liberty, written by jolatch.specify; do not edit below
   specify
-    (CK => CKP) = (0.1391, 0.1344);
-    (CK => CKN) = (0.1379, 0.1308);
+    (CK => CKP) = (0.1406, 0.1398);
+    (CK => CKN) = (0.1368, 0.1382);
   endspecify
   // End of the delays from the typical Liberty
 endmodule

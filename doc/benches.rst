@@ -70,7 +70,7 @@ The rows and their corners are these.
    * - clkbuf_duty, clkbuf_skew, clkbuf_crossing
      - jolatch
      - 48 to 52 %, at most 10 ps, 40 to 60 %
-     - typ, slow and fast, at the loads 1, 23.4, 39, 64.8, 108, 180 and 300 fF (the Liberty grid up to max_capacitance)
+     - typ, slow and fast, at the loads 1, 2, 5, 10, 20, 30, 50 and 100 fF; jl_clkbuf_1 is judged up to its max_capacitance of 30 fF and jl_clkbuf_4 up to its 100 fF
 
 The limit of latch4t_write1 is twice the slow Liberty's shortest CLK pulse of jl_latch4t_1 at a clock slew of 0.0186 ns, rounded down. When you renew the Liberty, renew that limit with it. A test fails when it is above twice the committed value.
 

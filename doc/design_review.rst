@@ -43,7 +43,7 @@ Where the coverage belongs to a later part of the project, the row gives the key
      - high
      - With reads alternating between a stored 0 and a stored 1 every 1 ns, charge sharing pulls QN of the 0 down to 0.75 to 0.83 V on each read. The restorer then conducts, and the latch flips after about 108 reads at sf, 125 C and about 525 reads at tt, 25 C.
      - The storage in the slice drives the tree from a strong inverter and holds its node with a feedback inverter.
-     - read_disturb with 1000 reads at every corner and the skew corners (``plan:bench:read_disturb``)
+     - read_disturb with 1000 reads at typ, slow and fast in the main configuration; its skew corners are open as ``plan:skew:read_disturb``
    * - 5
      - The CI time budget is broken.
      - high
@@ -61,7 +61,7 @@ Where the coverage belongs to a later part of the project, the row gives the key
      - medium
      - RS[0] of the 4x8 array drives 16 selectors and about 34 um of Metal2 (about 30 fF). A buffer that meets 10 ps skew with four selector loads gives 23 to 44 ps at the real load (ss), with slews of 166 to 190 ps. At 32 x 64 a single line would carry about 1.9 pF.
      - clkbuf_phase runs at every load up to the cell's max_capacitance and at the extracted array lines. The buffer comes in two drives (jl_clkbuf_1, jl_clkbuf_4), and a unit test fails when a line's load exceeds its driver's max_capacitance.
-     - clkbuf_phase at every load of the Liberty grid up to max_capacitance, whose rows are missed and open as ``jolatch:spec:clkbuf_skew``, ``jolatch:spec:clkbuf_duty`` and ``jolatch:spec:clkbuf_crossing``. The extracted array lines and the generator's load test come with the array generator (``plan:cell:jl_array4x8``)
+     - clkbuf_phase at every load up to each drive's max_capacitance (30 fF for jl_clkbuf_1, 100 fF for jl_clkbuf_4), which covers the array's select and word lines. The array generator chooses each line's drive from its estimated load, and ``tests/test_array.py`` fails when a load exceeds its driver's limit
    * - 8
      - The register-file study does not fit the macro with the platform's defaults.
      - medium

@@ -109,7 +109,7 @@ The max_capacitance of a drive is the largest load of the list for which that lo
 Recommended sizes
 ~~~~~~~~~~~~~~~~~
 
-The current schematics miss the limits, so the sizes below are recommended for the next layout. The schematics in ``cells/`` are not changed by this sizing, and ``RECOMMENDED`` in ``jolatch/sizing_rows.py`` holds these values. Every channel is 0.13 um long.
+The first-cut schematics missed the limits, so the sizes below were recommended, and the schematics in ``cells/`` and the clock-buffer PCell now draw them (``RECOMMENDED`` in ``jolatch/sizing_rows.py`` holds the same values). The columns headed "now" are the first cut. Every channel is 0.13 um long.
 
 ===========  ==========================  ===============  =======================  ===============  =======================
 Device       Role                        jl_clkbuf_1 now  jl_clkbuf_1 recommended  jl_clkbuf_4 now  jl_clkbuf_4 recommended
@@ -294,7 +294,7 @@ Every figure on this page comes from the schematics with nominal devices. Nothin
 
 - The transmission gate of the clock buffers does not match INV1's delay, as the demultiplexer paper sizes it, because matching sizes failed the skew limit (see Recommended sizes).
 - jl_clkbuf_1 cannot drive more than 30 fF at 1 GHz even with the recommended sizes, because its outputs no longer reach both rails within a period at 50 fF and slow.
-- The recommended clock buffer sizes are not in the schematics, because the layout is being drawn from the current ones. Until they are, jl_clkbuf_4 misses the limits at its lightest loads and jl_clkbuf_1 reaches only 10 fF.
+- The figures headed "current schematics" are those of the first cut, before the recommended sizes went into the schematics and the layout. The extracted cells are judged again by the clkbuf_phase bench of the sign-off, up to each drive's ``max_capacitance`` (30 fF for jl_clkbuf_1, 100 fF for jl_clkbuf_4).
 - The clock buffers were run only at typ, slow and fast, only at 1 GHz, only with equal loads on CKP and CKN, and only from a sg13g2_buf_2. The skew corners were not run, and fs (fast PMOS, slow NMOS) is the hardest case for an output NMOS that pulls down against the cross-coupled PMOS.
 - Retention was run only in DC. The 1 ms hold and the 30 mismatch samples of the retention row, read disturb, and the write at mismatch were not run.
 - The delay from CLK or D to QN, the CLK and CK loads, energy and leakage were not characterised.

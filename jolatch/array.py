@@ -23,6 +23,7 @@ PAD = 0.40                            # square metal around one via of the suppl
 # Pin capacitance of the lines' loads and Metal2 per um, for choosing a drive before extraction
 LINE_FF_PER_UM = 0.12
 DRIVE_LIMIT_FF = {"jl_clkbuf_1": 30.0, "jl_clkbuf_4": 100.0}
+MOVE_SITES = 8                        # how far a periphery cell may move off its place
 
 
 @dataclass
@@ -135,7 +136,20 @@ def draw_array(layout, cell, words=4, bits=8, pin_ff=None):
         target = sum(sum(lines[port]) / len(lines[port]) for port in ports) / 2
         groups["read"].append((target, [(f"xrs{stage}", driver)]))
 
-    # Place the write clocks in a row under the slices and the read selects in a row over them
+    # Place the write clocks in a row under the slices and the read selects in a row over them,
+    # each cell moved right until none of its pins must land on a slice line's track
+    line_x = {round(x, 3) for xs in lines.values() for x in xs}
+
+    def clear_of_lines(part, x0):
+        avoid = {round(x - x0, 3) for x in line_x}
+        for pin, region in sub(part)[1].items():
+            if pin in ("VDD", "VSS"):
+                continue
+            track, _y = landing_of(region, avoid)
+            if round(x0 + track, 3) in line_x:
+                return False
+        return True
+
     right = plan.slice_width
     for row, members in groups.items():
         x = 0.0
@@ -143,6 +157,12 @@ def draw_array(layout, cell, words=4, bits=8, pin_ff=None):
             width = sum(sub(part)[2] for _name, part in parts)
             start = max(x, math.floor((target - width / 2) / TEMPLATE.site_width) * TEMPLATE.site_width)
             for name, part in parts:
+                for _step in range(MOVE_SITES):
+                    if clear_of_lines(part, start):
+                        break
+                    start += TEMPLATE.site_width
+                else:
+                    raise ParameterError(f"jl_array: {name} finds no place clear of the slice lines")
                 plan.periphery.append((name, part, round(start, 3), row))
                 start += sub(part)[2]
             x = start
@@ -178,7 +198,6 @@ def draw_array(layout, cell, words=4, bits=8, pin_ff=None):
         cell.insert(db.CellInstArray(slice_cell.cell_index(), trans))
 
     # Find the periphery pins in array coordinates, off the lines' tracks
-    line_x = {round(x, 3) for xs in lines.values() for x in xs}
     landings = {}
     for name, part, x0, row in plan.periphery:
         y0, flipped = rows[row]
@@ -233,11 +252,12 @@ def draw_array(layout, cell, words=4, bits=8, pin_ff=None):
         if port != "WPH":
             _via1(canvas, x, y)
         high = max(y, tracks["WPH"]) + VIA_CAP if port == "WPH" else y + VIA_CAP
-        canvas.pin(port, x - 0.10, 0, x + 0.10, high, metal="Metal2")
+        canvas.pin(port, x - 0.10, 0, x + 0.10, max(high, STUB_MIN), metal="Metal2")
     for stage in range(stages):
         x, y = landings[(f"xrs{stage}", "CK")]
         _via1(canvas, x, y)
-        canvas.pin(f"RA[{stage}]", x - 0.10, y - VIA_CAP, x + 0.10, top_edge, metal="Metal2")
+        low = min(y - VIA_CAP, top_edge - STUB_MIN)
+        canvas.pin(f"RA[{stage}]", x - 0.10, low, x + 0.10, top_edge, metal="Metal2")
 
     # Label each slice's data pins, carrying Q to the array's right edge
     for bit in range(bits):
@@ -263,9 +283,10 @@ def _supplies(canvas, layout, cell, plan, bits):
     m3 = db.Region(cell.begin_shapes_rec(layout.layer(30, 0)))
     clear = dbu(RULES["Mn.b"] + 0.01)
 
-    # Find two tracks free at every rail for VDD and VSS, as far apart as they can be
+    # Find two tracks free at every rail for VDD and VSS, as far apart as they can be, over the
+    # slices, whose rails are the only ones that every row has there
     free = []
-    for index in range(1, int(round(plan.width / TEMPLATE.site_width))):
+    for index in range(1, int(round(plan.slice_width / TEMPLATE.site_width))):
         x = index * TEMPLATE.site_width
         ok = True
         for y in (HEIGHT * row for row in range(bits + 3)):

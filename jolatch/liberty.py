@@ -159,8 +159,13 @@ def leakage_when(cell_arcs, state):
     return "&".join(terms)
 
 
-# Loads beyond which a pass input drives Y badly: a first value until the pass_sta bench sets it
-PASS_OUTPUT_LIMIT_PF = {("jl_tgsel_1", "Y"): 0.02}
+# Output limits set by benches rather than by max_transition: the selector's Y a first value until
+# the pass_sta bench sets it, the clock buffers' outputs where the phase limits hold (doc/sizing_rows.rst)
+PASS_OUTPUT_LIMIT_PF = {
+    ("jl_tgsel_1", "Y"): 0.02,
+    ("jl_clkbuf_1", "CKP"): 0.03, ("jl_clkbuf_1", "CKN"): 0.03,
+    ("jl_clkbuf_4", "CKP"): 0.10, ("jl_clkbuf_4", "CKN"): 0.10,
+}
 
 
 def output_limit(cell, output, tables, arcs):

@@ -17,7 +17,7 @@ M2_LINE = 0.26                        # full-height select and clock lines
 M3_WIDTH = 0.20
 M3_TRACKS = tuple(round(0.54 + 0.48 * index, 3) for index in range(7))
 VIA_CAP = VIA / 2 + RULES["Vn.c1"]    # metal from a via centre to a line end
-STUB_MIN = RULES["Mn.d"] / M2_WIDTH   # shortest Metal2 stub that meets Mn.d
+STUB_MIN = RULES["Mn.d"] / M2_WIDTH + 0.03  # shortest Metal2 stub that meets Mn.d after snapping
 INVERTER_SITES = 3
 WORD_SIZES = (2, 4, 8, 16, 32)
 

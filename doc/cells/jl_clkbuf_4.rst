@@ -26,4 +26,4 @@ CKP = CK and CKN = !CK. Every CLK and CLKN pair of jl_tglatch_1 and jl_tglatchr_
 Using the cell
 --------------
 
-The clkbuf_phase bench loads CKP and CKN with the same capacitance, at each load of the Liberty grid up to the cell's ``max_capacitance``, and checks that the duty of each output is 48 to 52 %, that CKP and CKN cross their 50 % points within 10 ps of each other, and that they cross between 40 and 60 % of VDD. The usage table gives the largest load at which every one of these held at all three corners. The rows that are missed are listed in ``signoff/pending`` with their measured values, so check the table before you rely on the phases at a given load.
+The clkbuf_phase bench loads CKP and CKN with the same capacitance, at the loads 1, 2, 5, 10, 20, 30, 50 and 100 fF up to the cell's ``max_capacitance`` (30 fF for jl_clkbuf_1, 100 fF for jl_clkbuf_4), and checks that the duty of each output is 48 to 52 %, that CKP and CKN cross their 50 % points within 10 ps of each other, and that they cross between 40 and 60 % of VDD. The usage table gives the largest load at which every one of these held at all three corners. The rows that are missed are listed in ``signoff/pending`` with their measured values, so check the table before you rely on the phases at a given load.

@@ -1,0 +1,111 @@
+Bit slice and array
+===================
+
+A bit slice holds one bit of every word of a register file and the read tree for that bit, in one cell row 3.78 um high. The array stacks one slice for each bit, every second slice flipped so that neighbours share a rail, between a write row at the bottom and a read row at the top. Both are drawn by ``jolatch/slice.py`` and ``jolatch/array.py`` from the library's row cells, and ``make gds`` writes them to ``build/gds``.
+
+Bit slice
+---------
+
+From left to right, a slice for N words holds a data buffer of two inverters, then the words' jl_tglatchr_1 latches and the jl_tgsel_1 selectors of the read tree in post-order (two latches, their selector, two more latches, their selector, the selector of both, and so on), then the output inverter. Post-order keeps every link of the tree as short as one subtree, so a slice of 32 words still routes on seven Metal3 tracks. A restoring inverter follows every second stage of the tree, and the output has one or two inverters so that Q equals the stored bit.
+
+The write clocks and read selects run as full-height Metal2 lines over the pins they drive, so that they continue through every slice of an array. A stage of the tree with several selectors has one line for each of them, joined by the array. The data line and the tree's links run on Metal3 inside the slice, and WD and Q are Metal3 pins at the left and right edges.
+
+.. list-table:: Ports of jl_slice4
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - WD
+     - input
+     - write data for this bit (Metal3, left edge)
+   * - WCK[3:0], WCKN[3:0]
+     - input
+     - complementary write clocks; word w is transparent while WCK[w] is high (Metal2 lines)
+   * - RS[1:0], RSN[1:0]
+     - input
+     - complementary read selects, one pair for each stage (Metal2 lines; RS[0] and RSN[0] have two lines each)
+   * - Q
+     - output
+     - read data, equal to the stored bit of the addressed word (Metal3, right edge)
+   * - VDD, VSS
+     - inout
+     - supply rails on Metal1
+
+.. list-table:: Slices from the generator (``python3 -m jolatch.build``)
+   :header-rows: 1
+
+   * - Cell
+     - Words
+     - Width (um)
+     - Judged by
+   * - jl_slice2
+     - 2
+     - 14.88
+     - ``signoff/jolatch-sizes.toml``: drawn checks and a write-then-read bench at tt
+   * - jl_slice4
+     - 4
+     - 28.32
+     - ``signoff/jolatch.toml``: every check of a block cell, and read_disturb
+   * - jl_slice8
+     - 8
+     - 59.52
+     - ``signoff/jolatch-sizes.toml``
+   * - jl_slice32
+     - 32
+     - 230.88
+     - ``signoff/jolatch-sizes.toml``
+
+The schematics of the slices of 2, 8 and 32 words are written by ``jolatch.slice`` from the same plan as the layout, never read from it, into ``build/cells``. ``cells/jl_slice4.spice`` is written by hand, and a unit test holds it to the generated one.
+
+Array
+-----
+
+jl_array4x8 stacks eight jl_slice4 slices. The write row under them holds, for each word, a kit sg13g2_nand2_1 that gates WPH with WSEL[w] and a clock buffer whose CKN is WCK[w] and whose CKP is WCKN[w]. The read row over them holds a clock buffer for each read-address bit, whose CKP is RS[k] and whose CKN is RSN[k]. The generator chooses each buffer's drive from the estimated load of its lines (the pins it reaches and 0.12 fF/um of Metal2) against the loads at which each drive keeps its phases (30 fF for jl_clkbuf_1, 100 fF for jl_clkbuf_4), and stops when no drive holds a line. A periphery cell moves right until none of its pins has to land on the track of a slice line.
+
+The read selects sit in a row of their own at the top, because the clock buffers of both rows do not fit under the slices in one row: one row would have made the array about 40 um wide for slices of 28 um.
+
+.. list-table:: Ports of jl_array4x8
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - WD[7:0]
+     - input
+     - write data, held from setup before WPH falls until hold after (Metal3, left edge)
+   * - WSEL[3:0]
+     - input
+     - one-hot word select, stable while WPH is high (Metal2, bottom edge)
+   * - WPH
+     - input
+     - write phase; the selected word is transparent while it is high (Metal2, bottom edge)
+   * - RA[1:0]
+     - input
+     - read address (Metal2, top edge)
+   * - Q[7:0]
+     - output
+     - read data, combinational from RA and the stored word (Metal3, right edge)
+   * - VDD, VSS
+     - inout
+     - Metal5 rails over every Metal1 rail, joined to Metal4 straps
+
+The array is 33.60 x 37.80 um. Its LEF obstructs Metal1 to Metal4 everywhere outside its pins, so a block's router keeps to Metal5 and above over it and reaches the supplies on the Metal5 rails.
+
+Results
+-------
+
+.. list-table:: Rows of the sign-off (``signoff run signoff/jolatch.toml`` and ``signoff/jolatch-skew.toml``, 2026-12-19)
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Result
+   * - paper_words
+     - write the words D1 to D4 of the multiplexer paper into words 0 to 3 and read them back column by column (``benches/paper_words.sp``, written by ``python3 -m jolatch.paper_bench``)
+     - 0 errors at typ, slow and fast and at the six skew corners; the 32 bits read 0000 0111 0110 0000 1011 1000 1001 1001
+   * - read_disturb
+     - 1000 alternating reads of a stored 0 and a stored 1 in jl_slice4 (``benches/read_disturb.sp``)
+     - no word flips and both last reads right, at typ, slow and fast and at the six skew corners
+
+The slice and the array have no Liberty yet, and the read_access bench, which compares RA to Q with that Liberty's arc, waits for it. Both are open items in ``signoff/pending``, as is the write row of sizes other than 4 x 8 and 2 x 1, which runs out of Metal3 tracks.

@@ -12,10 +12,12 @@ Every row cell fits the kit's CoreSite (0.48 x 3.78 um). VDD and VSS run on Meta
 | jl_tglatch_1 | transmission gate and inverter, dynamic (paper, figure 2) | D, CLK, CLKN, QN | latch, transparent while CLK is high, QN = !D | 7 |
 | jl_tglatchr_1 | transmission gate, inverter and weak feedback inverter | D, CLK, CLKN, QN | latch, transparent while CLK is high, QN = !D | 8 |
 | jl_tgsel_1 | two transmission gates with a common output (paper, figure 4) | A0, A1, S, SN, Y | Y = S ? A1 : A0 | 6 |
-| jl_clkbuf_1 | inverter path and transmission-gate path joined by a cross-coupled pair (paper, figure 5) | CK, CKP, CKN | CKP = CK, CKN = !CK | 10 |
-| jl_clkbuf_4 | the same at four times the output drive | CK, CKP, CKN | CKP = CK, CKN = !CK | 19 |
+| jl_clkbuf_1 | inverter path and transmission-gate path joined by a cross-coupled pair (paper, figure 5) | CK, CKP, CKN | CKP = CK, CKN = !CK | 11 |
+| jl_clkbuf_4 | the same at four times the output drive | CK, CKP, CKN | CKP = CK, CKN = !CK | 34 |
 
-CLK and CLKN, and S and SN, must switch together. Drive each pair from one jl_clkbuf, never from two separate gates. jl_latch4t_1 keeps a stored 0 only by leakage and jl_tglatch_1 keeps both levels only on a gate capacitance, so both are meant for clocked pipelines and have a minimum clock rate. jl_tglatchr_1 holds its state statically and is the storage of the bit slice. The bit slice and the array are listed as open items in `signoff/pending` until they are built.
+CLK and CLKN, and S and SN, must switch together. Drive each pair from one jl_clkbuf, never from two separate gates. jl_latch4t_1 keeps a stored 0 only by leakage and jl_tglatch_1 keeps both levels only on a gate capacitance, so both are meant for clocked pipelines and have a minimum clock rate. jl_tglatchr_1 holds its state statically and is the storage of the bit slice.
+
+From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 is the library's, 28.32 x 3.78 um) and register-file arrays (jl_array4x8, eight slices of four words with a write row and a read row, 33.60 x 37.80 um). Both are block cells with their wells tied inside. The page `doc/slice_array.rst` gives their ports and results.
 
 ## Views
 
@@ -55,6 +57,7 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 | `doc/sizing_latch4t.rst` | the first sizing of jl_latch4t_1 on its schematic |
 | `doc/sizing_rows.rst` | the first sizing of jl_tglatchr_1 and the clock buffers on their schematics |
 | `doc/characterisation.rst` | how the Liberty views are made, and what a characterisation run costs |
+| `doc/slice_array.rst` | the bit slice and the register-file array: structure, ports and results |
 | `doc/mux41.rst` | the routed 4:1 multiplexer block: design, flow, area, timing and gate-level simulation |
 | `doc/pass_sta.rst` | OpenSTA against ngspice for a pass input of the selector |
 | `doc/benches.rst` | the benches in `benches/`, their rows and corners, and how their figures are checked |
