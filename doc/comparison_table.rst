@@ -12,30 +12,30 @@ Made by ``python3 -m jolatch.compare --update-doc`` on 2026-12-19, from 20 ngspi
    * - jl_latch4t_1
      - 14.52
      - 160 / 257
-     - 158 / 248
-     - 16.36 / 12.81
+     - 157 / 246
+     - 16.49 / 12.96
      - 0.214 / 6.085
    * - jl_tglatchr_1
      - 14.52
-     - 130 / 194
-     - 117 / 174
-     - 19.83 / 15.27
+     - 133 / 200
+     - 117 / 175
+     - 20.02 / 15.48
      - 0.242 / 0.953
    * - sg13g2_dlhq_1
      - 30.84
-     - 186 / 297
+     - 186 / 298
      - 189 / 296
-     - 47.34 / 37.94
+     - 47.36 / 38.05
      - 0.336 / 1.664
    * - jl_tgsel_1
      - 10.89
-     - 34 / 50
+     - 37 / 57
      - 20 / 31
-     - 7.62 / 5.87
+     - 7.83 / 6.06
      - 0.047 / 0.387
    * - sg13g2_mux2_1
      - 18.14
-     - 110 / 175
+     - 110 / 177
      - 110 / 172
-     - 18.48 / 14.73
+     - 18.56 / 14.86
      - 0.225 / 1.044

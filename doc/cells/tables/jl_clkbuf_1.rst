@@ -10,16 +10,16 @@ Device  Drain  Gate  Source  Model         W (um)  L (um)
 ======  =====  ====  ======  ============  ======  ======
 XM1N    A      CK    VSS     sg13_lv_nmos  0.60    0.13
 XM1P    A      CK    VDD     sg13_lv_pmos  0.90    0.13
-XMTN    B      VDD   CK      sg13_lv_nmos  0.60    0.13
-XMTP    B      VSS   CK      sg13_lv_pmos  0.90    0.13
+XMTN    B      VDD   CK      sg13_lv_nmos  0.80    0.13
+XMTP    B      VSS   CK      sg13_lv_pmos  0.70    0.13
 XM2N    CKP    A     VSS     sg13_lv_nmos  0.60    0.13
-XM2P    CKP    A     VDD     sg13_lv_pmos  0.90    0.13
+XM2P    CKP    A     VDD     sg13_lv_pmos  0.95    0.13
 XM3N    CKN    B     VSS     sg13_lv_nmos  0.60    0.13
-XM3P    CKN    B     VDD     sg13_lv_pmos  0.90    0.13
-XM4N    CKN    CKP   VSS     sg13_lv_nmos  0.30    0.13
-XM4P    CKN    CKP   VDD     sg13_lv_pmos  0.45    0.13
-XM5N    CKP    CKN   VSS     sg13_lv_nmos  0.30    0.13
-XM5P    CKP    CKN   VDD     sg13_lv_pmos  0.45    0.13
+XM3P    CKN    B     VDD     sg13_lv_pmos  0.95    0.13
+XM4N    CKN    CKP   VSS     sg13_lv_nmos  0.40    0.13
+XM4P    CKN    CKP   VDD     sg13_lv_pmos  0.95    0.13
+XM5N    CKP    CKN   VSS     sg13_lv_nmos  0.40    0.13
+XM5P    CKP    CKN   VDD     sg13_lv_pmos  0.95    0.13
 ======  =====  ====  ======  ============  ======  ======
 
 
@@ -31,15 +31,15 @@ From ``lib/`` at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), read by ``
 ==============================  ======  ======
 Figure                          typ     slow
 ==============================  ======  ======
-Area (um2)                      18.14   18.14
-Leakage, mean over states (nW)  0.200   1.044
-CK capacitance (fF)             8.91    8.78
-CKP max_capacitance (pF)        0.3000  0.3000
-CK to CKP rising (ps)           139.1   200.5
-CK to CKP falling (ps)          134.4   196.7
-CKN max_capacitance (pF)        0.3000  0.3000
-CK to CKN rising (ps)           137.9   196.0
-CK to CKN falling (ps)          130.8   188.5
+Area (um2)                      19.96   19.96
+Leakage, mean over states (nW)  0.239   1.279
+CK capacitance (fF)             9.32    9.15
+CKP max_capacitance (pF)        0.0300  0.0300
+CK to CKP rising (ps)           140.6   202.3
+CK to CKP falling (ps)          139.8   203.5
+CKN max_capacitance (pF)        0.0300  0.0300
+CK to CKN rising (ps)           136.8   193.8
+CK to CKN falling (ps)          138.2   199.2
 ==============================  ======  ======
 
 
@@ -48,31 +48,34 @@ Bench results
 
 From the clkbuf_phase runs of ``signoff run signoff/jolatch.toml`` of 2026-12-19 (signoff 1.6c, SIGNOFF OPEN), read by ``python3 -m jolatch.datasheet``. CK runs at 250 MHz, and CKP and CKN each carry the load. Duty is given for CKP and CKN, skew for the rising and the falling edge of CKP, and crossing for the same two edges.
 
-======  =========  =============  ===============  ===================  ======
-Corner  Load (fF)  Duty (%)       Skew (ps)        Crossing (% of VDD)  Limits
-======  =========  =============  ===============  ===================  ======
-typ     1          50.02 / 49.93  0.88 / 1.34      48.90 / 48.29        met
-typ     23.4       49.65 / 49.58  16.87 / 13.76    45.50 / 46.33        missed
-typ     39         49.40 / 49.33  27.17 / 23.46    45.35 / 45.99        missed
-typ     64.8       48.98 / 48.92  43.98 / 39.95    45.27 / 45.71        missed
-typ     108        48.28 / 48.22  71.94 / 67.79    45.24 / 45.51        missed
-typ     180        47.04 / 46.95  122.61 / 117.77  45.05 / 45.25        missed
-typ     300        43.46 / 43.20  274.98 / 257.36  43.26 / 43.69        missed
-slow    1          50.05 / 49.93  5.25 / 4.62      45.62 / 53.68        met
-slow    23.4       49.66 / 49.54  22.61 / 9.40     46.26 / 48.45        missed
-slow    39         49.38 / 49.27  33.67 / 20.29    46.43 / 47.85        missed
-slow    64.8       48.92 / 48.82  51.80 / 38.45    46.56 / 47.45        missed
-slow    108        48.11 / 47.99  84.82 / 70.97    46.53 / 47.10        missed
-slow    180        45.55 / 45.29  197.64 / 167.85  45.06 / 45.81        missed
-slow    300        24.76 / 57.45  356.14 / 322.97  44.61 / 45.11        missed
-fast    1          49.98 / 49.97  2.53 / 4.67      53.54 / 43.34        met
-fast    23.4       49.79 / 49.82  4.24 / 11.28     48.29 / 45.42        missed
-fast    39         49.66 / 49.70  9.94 / 15.68     47.42 / 45.92        missed
-fast    64.8       49.45 / 49.48  18.75 / 23.65    46.94 / 46.14        missed
-fast    108        49.10 / 49.13  33.12 / 37.53    46.67 / 46.22        missed
-fast    180        48.51 / 48.54  56.90 / 61.05    46.51 / 46.25        missed
-fast    300        47.38 / 47.40  102.81 / 105.91  46.17 / 46.06        missed
-======  =========  =============  ===============  ===================  ======
+======  =========  =============  =============  ===================  ======
+Corner  Load (fF)  Duty (%)       Skew (ps)      Crossing (% of VDD)  Limits
+======  =========  =============  =============  ===================  ======
+typ     1          50.02 / 50.05  1.62 / 1.03    51.72 / 51.13        met
+typ     2          50.01 / 50.05  1.31 / 0.96    51.17 / 50.89        met
+typ     5          49.98 / 50.03  0.02 / 0.44    50.01 / 50.29        met
+typ     10         49.94 / 49.99  1.96 / 0.75    49.06 / 49.65        met
+typ     20         49.87 / 49.92  5.23 / 3.10    48.46 / 49.09        met
+typ     30         49.80 / 49.85  8.21 / 5.55    48.26 / 48.82        met
+typ     50         49.67 / 49.72  13.84 / 10.73  48.11 / 48.54        missed
+typ     100        49.33 / 49.38  27.59 / 24.12  48.01 / 48.26        missed
+slow    1          50.05 / 50.15  1.25 / 6.77    50.86 / 54.60        met
+slow    2          50.04 / 50.15  0.93 / 6.87    50.57 / 54.04        met
+slow    5          50.03 / 50.14  0.09 / 6.72    49.96 / 52.90        met
+slow    10         50.00 / 50.12  1.48 / 6.36    49.56 / 51.89        met
+slow    20         49.96 / 50.09  3.46 / 5.41    49.37 / 50.99        met
+slow    30         49.92 / 50.06  5.05 / 4.24    49.34 / 50.56        met
+slow    50         49.85 / 50.00  7.89 / 1.70    49.33 / 50.14        met
+slow    100        49.68 / 49.83  14.71 / 4.94   49.34 / 49.78        missed
+fast    1          50.00 / 50.07  4.72 / 1.93    56.47 / 47.13        met
+fast    2          50.00 / 50.08  5.31 / 2.25    56.17 / 47.17        met
+fast    5          49.99 / 50.07  5.09 / 2.84    54.94 / 47.23        met
+fast    10         49.98 / 50.06  3.98 / 2.43    52.82 / 48.23        met
+fast    20         49.96 / 50.04  2.35 / 2.39    51.03 / 48.93        met
+fast    30         49.94 / 50.01  1.08 / 2.75    50.34 / 49.12        met
+fast    50         49.91 / 49.97  0.91 / 3.88    49.81 / 49.19        met
+fast    100        49.81 / 49.88  5.12 / 7.31    49.44 / 49.20        met
+======  =========  =============  =============  ===================  ======
 
 
 Usage limits
@@ -80,8 +83,8 @@ Usage limits
 
 Drawn from the tables above by ``python3 -m jolatch.datasheet``.
 
-==============================================  ==========  =================
-Limit                                           Value       Basis
-==============================================  ==========  =================
-Load on CKP and CKN with every phase limit met  up to 1 fF  all three corners
-==============================================  ==========  =================
+==============================================  ===========  =================
+Limit                                           Value        Basis
+==============================================  ===========  =================
+Load on CKP and CKN with every phase limit met  up to 30 fF  all three corners
+==============================================  ===========  =================
