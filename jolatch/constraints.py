@@ -224,7 +224,7 @@ def edge_deck(cell, corner, netlist, kind, data_slews=CONSTRAINT_SLEWS_NS,
     ]
 
     # Place D's move against CLK falling by the ramps' middles, the library's 50 % points, and start
-    # the first edge just after the lead
+    # the first edge once the quiet time LEAD_NS has passed
     sign = "0 - " if kind == "setup" else ""
     old, new = ("(1 - newlevel)", "newlevel") if kind == "setup" else ("newlevel", "(1 - newlevel)")
     body = [
