@@ -16,10 +16,10 @@ module jl_latch4t_1 (D, CLK, QN);
   assign QN = ~stored;
   // Delays from the typical Liberty, written by jolatch.specify; do not edit below
   specify
-    (D => QN) = (0.3877, 0.3279);
-    (CLK => QN) = (0.3819, 0.3832);
-    $width(posedge CLK, 0.5881);
-    $setuphold(negedge CLK, D, 0.4126, -0.2996);
+    (D => QN) = (0.4284, 0.4170);
+    (CLK => QN) = (0.4254, 0.4654);
+    $width(posedge CLK, 0.5906);
+    $setuphold(negedge CLK, D, 0.4371, -0.3056);
   endspecify
   // End of the delays from the typical Liberty
 endmodule

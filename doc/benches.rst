@@ -61,7 +61,7 @@ The rows and their corners are these.
      - 30 samples at typ, slow and fast at 125 C in jolatch, and at sf_hot, fs_hot and ff_hot
    * - latch4t_write1
      - jolatch-skew
-     - at most 0.349 ns
+     - at most 0.405 ns, twice the slow Liberty's min_pulse_width of CLK at its sharpest slew (0.203 ns), which a test holds to lib/
      - ss_cold and sf_cold
    * - retention
      - jolatch-skew

@@ -34,7 +34,7 @@ Results
 
 .. include:: comparison_table.rst
 
-Both jolatch latches fit in less than half the area of sg13g2_dlhq_1 and are faster from clock and from data at both corners. They also take less than half of its energy per stored transition. Note that the kit latch buffers its gate twice and its data once inside the cell, while the jolatch latches take their clock phases from the shared buffer, whose own switching is not counted for any cell. jl_tgsel_1 is much faster than sg13g2_mux2_1 from either input, because Y follows its inputs through a transmission gate. Its delay therefore depends mostly on its driver, which is why the datasheet states the weakest driver that may feed it.
+jl_tglatchr_1 fits in less than half the area of sg13g2_dlhq_1 and jl_latch4t_1 in about half of it (16.3 against 30.8 um2). jl_tglatchr_1 is faster from clock and from data at both corners. jl_latch4t_1 is 6 to 11 % slower than the kit latch, because its NMOS devices were lengthened to 0.50 um so that a 1 is written in time at ss, 1.08 V, -40 C, and its skewed inverter lifts QN through a minimum PMOS. Both take less than half of the kit latch's energy per stored transition. Note that the kit latch buffers its gate twice and its data once inside the cell, while the jolatch latches take their clock phases from the shared buffer, whose own switching is not counted for any cell. jl_tgsel_1 is much faster than sg13g2_mux2_1 from either input, because Y follows its inputs through a transmission gate. Its delay therefore depends mostly on its driver, which is why the datasheet states the weakest driver that may feed it.
 
 The leakage of jl_latch4t_1 at slow stands apart. With a stored 0, the clock low and D high, its inner node leaks up (the minimum clock rate on its datasheet comes from the same effect), and 2 us after the state is set it has risen far enough to turn its inverter partly on. That one state carries most of the mean. The static jl_tglatchr_1 has no such state.
 

@@ -10,11 +10,11 @@ Made by ``python3 -m jolatch.compare --update-doc`` on 2026-12-19, from 20 ngspi
      - Energy per output transition (fJ)
      - Leakage (nW)
    * - jl_latch4t_1
-     - 14.52
-     - 160 / 257
-     - 157 / 246
-     - 16.49 / 12.96
-     - 0.214 / 6.085
+     - 16.33
+     - 202 / 331
+     - 200 / 321
+     - 18.94 / 14.84
+     - 0.384 / 12.974
    * - jl_tglatchr_1
      - 14.52
      - 133 / 200

@@ -103,7 +103,7 @@ The flow reads the committed LEF and Liberty of the row cells and streams their 
 Results
 -------
 
-The figures below come from the run of 19 December 2026 (21:00 UTC) with ``taskset -c 0,1 make -C blocks/mux41 NUM_CORES=2``, which is the two cores that CI has. Timing is read by ``blocks/mux41/report.tcl`` in one OpenROAD session for each corner, on the final database with the parasitics that the flow extracted (the platform's one set of RC rules at every corner). The SDC gives 100 ps of setup and 50 ps of hold uncertainty, and puts the output at 20 % of the period before each edge of CK.
+The figures below come from the run of 19 December 2026 (22:22 UTC, with the resized clock buffers and jl_latch4t_1 of 0.50 um NMOS lengths) with ``taskset -c 0,1 make block NUM_CORES=2``, which is the two cores that CI has. Timing is read by ``blocks/mux41/report.tcl`` in one OpenROAD session for each corner, on the final database with the parasitics that the flow extracted (the platform's one set of RC rules at every corner). The SDC gives 100 ps of setup and 50 ps of hold uncertainty, and puts the output at 20 % of the period before each edge of CK.
 
 .. list-table::
    :header-rows: 1
@@ -117,11 +117,11 @@ The figures below come from the run of 19 December 2026 (21:00 UTC) with ``tasks
    * - core area
      - 1,306 um\ :sup:`2`
    * - cell area
-     - 558.8 um\ :sup:`2` (43 % of the core)
+     - 633.2 um\ :sup:`2` (48 % of the core)
    * - cells
-     - 38, and 213 fill cells
+     - 38, and 193 fill cells
    * - flow wall time
-     - 88 s for the flow, 90 s for the whole command, on 2 cores
+     - 88 s for the whole command, on 2 cores
    * - sign-off
      - ``routed`` passes: every row cell as now drawn, KLayout DRC clean, LVS 222 devices match
 
@@ -132,16 +132,16 @@ The figures below come from the run of 19 December 2026 (21:00 UTC) with ``tasks
      - Worst setup slack (ns)
      - Worst hold slack (ns)
    * - slow (ss, 1.08 V, 125 C)
-     - 0.995
-     - 0.218
+     - 0.930
+     - 0.235
    * - fast (ff, 1.32 V, -40 C)
-     - 1.236
-     - 0.049
+     - 1.211
+     - 0.053
    * - typ (tt, 1.20 V, 25 C)
-     - 1.149
-     - 0.114
+     - 1.109
+     - 0.121
 
-The worst setup path at every corner runs from the high-speed unit through its selector to Y, and the latch paths inside the block keep at least 1.499 ns at slow. The worst hold path at fast is the hand-off from the input register to the first latch of a low-speed unit. The flow's own antenna check finds no violation. Signoff's ``routed`` check does not judge the block's timing, antennas or metal density.
+The worst setup path at every corner runs from the high-speed unit through its selector to Y, The worst hold path at fast is the hand-off from the input register to the first latch of a low-speed unit. The flow's own antenna check finds no violation. Signoff's ``routed`` check does not judge the block's timing, antennas or metal density.
 
 The period leaves margin beyond the slow Liberty. It also keeps the divided clock high for 5 ns, longer than the 4 ns that jl_latch4t_1 needs to write a 1 at ss, 1.08 V, -40 C (design review, finding 3).
 

@@ -9,13 +9,13 @@ Sizes
 ======  =========================  ============  ======  ======  ===========
 Device  Role                       Model         W (um)  L (um)  First cut
 ======  =========================  ============  ======  ======  ===========
-XMPASS  pass gate, CLK, D to X     sg13_lv_nmos  0.78    0.30    0.60 / 0.13
-XMN     inverter pull-down         sg13_lv_nmos  0.78    0.30    0.60 / 0.13
+XMPASS  pass gate, CLK, D to X     sg13_lv_nmos  0.78    0.50    0.60 / 0.13
+XMN     inverter pull-down         sg13_lv_nmos  0.78    0.50    0.60 / 0.13
 XMP     inverter pull-up           sg13_lv_pmos  0.30    0.13    0.30 / 0.13
 XMREST  restorer, gate QN, to X    sg13_lv_pmos  0.30    1.00    0.30 / 0.50
 ======  =========================  ============  ======  ======  ===========
 
-In the kit's models a longer sg13_lv channel has a lower threshold voltage, and the write of a 1 when cold is decided by thresholds rather than by drive. Lengthening the pass gate from 0.13 to 0.30 um raises X 1 ns after the CLK edge at ss_cold from 0.561 to 0.639 V, and lengthening XMN to 0.30 um moves the switching threshold VM there from 0.505 to 0.448 V. Together they bring the shortest write pulse at ss_cold from 2.8 ns with the first-cut sizes down to 0.36 ns. Both NMOS devices are at the widest the layout generator accepts. XMP stays at its minimum size, because a longer XMP made the write of a 1 slower at both cold corners. The restorer is 1.00 um long, the longest length the sizing bench tried, which costs about 20 ps of write pulse at ss_cold and halves the level that X reaches while the restorer fights a write of 0.
+In the kit's models a longer sg13_lv channel has a lower threshold voltage, and the write of a 1 when cold is decided by thresholds rather than by drive. Lengthening the pass gate from 0.13 to 0.30 um raises X 1 ns after the CLK edge at ss_cold from 0.561 to 0.639 V, and lengthening XMN to 0.30 um moves the switching threshold VM there from 0.505 to 0.448 V. Together they bring the shortest write pulse at ss_cold from 2.8 ns with the first-cut sizes down to 0.36 ns. The latch4t_write1 bench of the skew configuration, on the extracted cell with the same driver, then gave 0.477 ns at ss_cold against its limit of 0.349 ns, so both devices were lengthened to 0.50 um, which brings the schematic's figure down to 0.279 ns. Longer still gave no more (0.279 ns at 0.60 um), and a 0.80 um pass gate was slower (0.328 ns). Both NMOS devices are at the widest the layout generator accepts. XMP stays at its minimum size, because a longer XMP made the write of a 1 slower at both cold corners. The restorer is 1.00 um long, the longest length the sizing bench tried, which costs about 20 ps of write pulse at ss_cold and halves the level that X reaches while the restorer fights a write of 0.
 
 A longer XMN also gives QN a weaker pull-down than the first cut, and a longer pass gate loads CLK with more gate area. Neither is characterised here.
 
@@ -29,7 +29,7 @@ The two decks in ``benches/sizing/`` instantiate the schematic several times, on
 
 Both decks also check that the restorer holds a 1 with CLK and D low. X is found with QN tied to VSS, and QN is then read from the inverter's DC transfer curve at that X. The 1 is held when X is at least 90% of VDD and QN at most 10% of VDD.
 
-The shortest pulse is found by bisection inside one ngspice process for each corner. The first trial uses an 8 ns pulse, and if that does not write, the write fails and no further trial runs. Otherwise 12 more trials halve the interval, which gives a resolution of 2 ps. The pulse width is measured at 50% of VDD, and the runner checks every trial's measured width against the width asked for. A trial counts as written when the cell has reached the new state 10 ns after CLK falls. For a 1 that means X at least 90% and QN at most 10% of VDD. For a 0 it means QN at least 90% of VDD and X at most half of VDD, because a stored 0 is not restored and the falling CLK edge pulls X slightly below VSS. The table gives the shortest pulse that wrote. Near that width the latch resolves slowly, so with 30 ns instead of 10 ns after the pulse the figure at ss_cold drops from 0.355 to 0.344 ns. A maximum time step of 5 ps instead of 20 ps moves it by at most one 2 ps step.
+The shortest pulse is found by bisection inside one ngspice process for each corner. The first trial uses an 8 ns pulse, and if that does not write, the write fails and no further trial runs. Otherwise 12 more trials halve the interval, which gives a resolution of 2 ps. The pulse width is measured at 50% of VDD, and the runner checks every trial's measured width against the width asked for. A trial counts as written when the cell has reached the new state 10 ns after CLK falls. For a 1 that means X at least 90% and QN at most 10% of VDD. For a 0 it means QN at least 90% of VDD and X at most half of VDD, because a stored 0 is not restored and the falling CLK edge pulls X slightly below VSS. The table gives the shortest pulse that wrote. Near that width the latch resolves slowly, so with 30 ns instead of 10 ns after the pulse the figure at ss_cold dropped from 0.355 to 0.344 ns with the 0.30 um lengths. A maximum time step of 5 ps instead of 20 ps moves it by at most one 2 ps step.
 
 Results
 -------
@@ -39,11 +39,11 @@ Write of a 1 into a stored 0:
 =======  =======  =======  ========  ======  ================  ==========  ===================  ==========  ===========
 Corner   Process  VDD (V)  Temp (C)  VM (V)  X after 1 ns (V)  Margin (V)  Shortest pulse (ns)  Held X (V)  Held QN (V)
 =======  =======  =======  ========  ======  ================  ==========  ===================  ==========  ===========
-typ      tt       1.20     25        0.478   0.841             0.362       0.098                1.200       0.000
-slow     ss       1.08     125       0.425   0.750             0.325       0.143                1.080       0.000
-fast     ff       1.32     -40       0.524   0.957             0.433       0.066                1.320       0.000
-ss_cold  ss       1.08     -40       0.448   0.639             0.191       0.355                1.080       0.000
-sf_cold  sf       1.08     -40       0.474   0.664             0.190       0.252                1.080       0.000
+typ      tt       1.20     25        0.478   0.843             0.364       0.113                1.200       0.000
+slow     ss       1.08     125       0.425   0.744             0.319       0.174                1.080       0.000
+fast     ff       1.32     -40       0.526   0.963             0.437       0.076                1.320       0.000
+ss_cold  ss       1.08     -40       0.435   0.651             0.216       0.279                1.080       0.000
+sf_cold  sf       1.08     -40       0.463   0.674             0.211       0.225                1.080       0.000
 =======  =======  =======  ========  ======  ================  ==========  ===================  ==========  ===========
 
 Write of a 0 into a stored 1, against the restorer:
@@ -51,18 +51,18 @@ Write of a 0 into a stored 1, against the restorer:
 ======  =======  =======  ========  ======  ======================  ==========  ===================  ==========  ===========
 Corner  Process  VDD (V)  Temp (C)  VM (V)  X against restorer (V)  Margin (V)  Shortest pulse (ns)  Held X (V)  Held QN (V)
 ======  =======  =======  ========  ======  ======================  ==========  ===================  ==========  ===========
-fs_hot  fs       1.20     125       0.439   0.026                   0.413       0.084                1.199       0.000
-sf_hot  sf       1.20     125       0.508   0.032                   0.476       0.090                1.200       0.000
+fs_hot  fs       1.20     125       0.451   0.036                   0.416       0.113                1.199       0.000
+sf_hot  sf       1.20     125       0.520   0.043                   0.477       0.121                1.200       0.000
 ======  =======  =======  ========  ======  ======================  ==========  ===================  ==========  ===========
 
-The slowest write of a 1 is 0.355 ns at ss_cold, against 2.8 ns with the first-cut sizes. The 0 is written at fs_hot and sf_hot with 0.084 and 0.090 ns, and the restorer holds a 1 at every corner in both tables.
+The slowest write of a 1 is 0.279 ns at ss_cold, against 2.8 ns with the first-cut sizes. The 0 is written at fs_hot and sf_hot with 0.113 and 0.121 ns, and the restorer holds a 1 at every corner in both tables.
 
 The runner fails when a size is outside what the layout generator accepts (NMOS W 0.30 to 0.78 um, PMOS W 0.30 to 1.29 um, L 0.13 to 1.00 um, all on the 0.005 um grid), when a write of a 1 needs more than 2 ns, when a write does not happen with an 8 ns pulse, when the level against the restorer is not below VM, or when the restorer does not hold a 1.
 
 Running it
 ----------
 
-The tables above were made on 2026-12-19 with the command below, run from the top of the repository. It took 7 ngspice runs with 91 transient trials and between 6 and 12 s of wall time on 8 cores.
+The tables above were made on 2026-12-19 with the command below, run from the top of the repository. It took 7 ngspice runs with 91 transient trials and 9 s of wall time on 6 cores.
 
 .. code-block:: sh
 

@@ -77,8 +77,8 @@ def landing(canvas, track, yc):
 
 # Parameters of jl_latch4t_1, in um
 LATCH4T_DEFAULTS = {
-    "w_pass": 0.78, "l_pass": 0.30,
-    "w_n": 0.78, "l_n": 0.30,
+    "w_pass": 0.78, "l_pass": 0.50,
+    "w_n": 0.78, "l_n": 0.50,
     "w_p": 0.30, "l_p": 0.13,
     "w_rest": 0.30, "l_rest": 1.00,
 }

@@ -1,7 +1,7 @@
 jl_latch4t_1
 ============
 
-jl_latch4t_1 is the paper's 4T latch with level restoration (figure 3 of "Ultrahigh-speed low-power CMOS 4:1 multiplexer"). An NMOS pass gate, opened by CLK, carries D onto the inner node X. A skewed inverter drives QN from X, and a long PMOS restorer, gated by QN, lifts a stored 1 on X back to VDD. A stored 0 has no device that holds it, so it lasts only as long as leakage allows. The cell is 8 sites wide and is meant for clocked pipelines such as the low-speed units of the 4:1 multiplexer, never for storage that must wait.
+jl_latch4t_1 is the paper's 4T latch with level restoration (figure 3 of "Ultrahigh-speed low-power CMOS 4:1 multiplexer"). An NMOS pass gate, opened by CLK, carries D onto the inner node X. A skewed inverter drives QN from X, and a long PMOS restorer, gated by QN, lifts a stored 1 on X back to VDD. A stored 0 has no device that holds it, so it lasts only as long as leakage allows. The cell is 9 sites wide and is meant for clocked pipelines such as the low-speed units of the 4:1 multiplexer, never for storage that must wait.
 
 Ports
 -----

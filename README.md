@@ -8,7 +8,7 @@ Every row cell fits the kit's CoreSite (0.48 x 3.78 um). VDD and VSS run on Meta
 
 | Cell | Circuit | Ports | Function | Width (sites) |
 |---|---|---|---|---|
-| jl_latch4t_1 | NMOS pass gate, skewed inverter, long PMOS restorer (paper, figure 3) | D, CLK, QN | latch, transparent while CLK is high, QN = !D | 8 |
+| jl_latch4t_1 | NMOS pass gate, skewed inverter, long PMOS restorer (paper, figure 3) | D, CLK, QN | latch, transparent while CLK is high, QN = !D | 9 |
 | jl_tglatch_1 | transmission gate and inverter, dynamic (paper, figure 2) | D, CLK, CLKN, QN | latch, transparent while CLK is high, QN = !D | 7 |
 | jl_tglatchr_1 | transmission gate, inverter and weak feedback inverter | D, CLK, CLKN, QN | latch, transparent while CLK is high, QN = !D | 8 |
 | jl_tgsel_1 | two transmission gates with a common output (paper, figure 4) | A0, A1, S, SN, Y | Y = S ? A1 : A0 | 6 |
