@@ -1,7 +1,7 @@
 jl_clkbuf_1
 ============
 
-jl_clkbuf_1 makes the complementary phases CKP and CKN from one clock CK. It is the buffer of the demultiplexer paper ("All-CMOS-logic 1:4 demultiplexer", section 2.3). CK reaches CKP through two inverters, and CKN through an always-on transmission gate, which stands in for the first inverter's delay, and one inverter. A cross-coupled pair of small inverters between CKP and CKN is meant to pull their edges together. It is the smaller of the two drives and is 10 sites wide.
+jl_clkbuf_1 makes the complementary phases CKP and CKN from one clock CK. It is the buffer of the demultiplexer paper ("All-CMOS-logic 1:4 demultiplexer", section 2.3). CK reaches CKP through two inverters, and CKN through an always-on transmission gate, which stands in for the first inverter's delay, and one inverter. A cross-coupled pair of small inverters between CKP and CKN is meant to pull their edges together. It is the smaller of the two drives and is 11 sites wide.
 
 Ports
 -----
