@@ -11,6 +11,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .characterise import CORNERS as LIBERTY_CORNERS, Corner
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "jl_latch4t_1.spice"
 BENCHES = ROOT / "benches" / "sizing"
@@ -20,18 +22,8 @@ CELL_NAME = "jl_latch4t_1"
 PDK = "ihp-sg13g2"
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
 CORNERS = {
-    "typ": Corner("typ", "tt", 1.20, 25),
-    "slow": Corner("slow", "ss", 1.08, 125),
-    "fast": Corner("fast", "ff", 1.32, -40),
+    **LIBERTY_CORNERS,
     "ss_cold": Corner("ss_cold", "ss", 1.08, -40),
     "sf_cold": Corner("sf_cold", "sf", 1.08, -40),
     "fs_hot": Corner("fs_hot", "fs", 1.20, 125),
