@@ -12,7 +12,8 @@ from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 from jolatch import sizing
-from jolatch.sizing import Corner, Device, SizingError, parse_length, parse_number
+from jolatch.sizing import (Corner, Device, SizingError, greatest_failed, least_margin, least_written,
+                            parse_length, parse_number, slowest_write, volts)
 
 ROOT = sizing.ROOT
 CELLS = ROOT / "cells"
@@ -377,14 +378,6 @@ def is_written(bench, trial, vdd):
     return trial.x_end <= LOW * vdd and trial.qn_end >= HIGH * vdd
 
 
-def least_written(trials, written):
-    widths = [trial.width for trial, ok in zip(trials, written) if ok]
-    return min(widths) if widths else None
-
-
-def greatest_failed(trials, written):
-    widths = [trial.width for trial, ok in zip(trials, written) if not ok]
-    return max(widths) if widths else None
 
 
 def replay_bisection(bench, trials, vdd, width_max=WIDTH_MAX, steps=STEPS):
@@ -437,12 +430,6 @@ def write_problems(figures):
     return found
 
 
-def slowest_write(all_figures):
-    return max(all_figures, key=lambda item: float("inf") if item.min_width is None else item.min_width)
-
-
-def least_margin(all_figures):
-    return min(all_figures, key=lambda item: item.margin)
 
 
 # Retention in DC
@@ -641,8 +628,6 @@ def describe(result):
 
 # Tables
 
-def volts(value):
-    return f"{value:.3f}"
 
 
 def picoseconds(value):
