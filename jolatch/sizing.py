@@ -113,7 +113,8 @@ def parse_length(text):
     return float(match.group(1)) * UNITS[match.group(2).lower()]
 
 
-def read_sizes(text):
+def read_cell_sizes(text, cell, expected):
+    """Devices of one subcircuit by name; every expected device, of its model, exactly once."""
     devices = {}
     inside = False
     for line in text.splitlines():
@@ -122,7 +123,7 @@ def read_sizes(text):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == CELL_NAME
+            inside = len(words) > 1 and words[1] == cell
             continue
         if keyword == ".ends":
             inside = False
@@ -130,17 +131,23 @@ def read_sizes(text):
         if not inside:
             continue
         if not keyword.startswith("x") or len(words) < 6:
-            raise SizingError(f"unexpected line in {CELL_NAME}: {line.strip()}")
+            raise SizingError(f"unexpected line in {cell}: {line.strip()}")
         params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         if "w" not in params or "l" not in params:
             raise SizingError(f"{words[0]} has no w= or l=")
+        if words[0] in devices:
+            raise SizingError(f"{words[0]} appears twice in {cell}")
         devices[words[0]] = Device(words[0], words[5], parse_length(params["w"]), parse_length(params["l"]))
-    if set(devices) != set(DEVICES):
-        raise SizingError(f"{CELL_NAME} holds {sorted(devices)}, expected {sorted(DEVICES)}")
-    for name, model in DEVICES.items():
+    if set(devices) != set(expected):
+        raise SizingError(f"{cell} holds {sorted(devices)}, expected {sorted(expected)}")
+    for name, model in expected.items():
         if devices[name].model != model:
             raise SizingError(f"{name} is {devices[name].model}, expected {model}")
     return devices
+
+
+def read_sizes(text):
+    return read_cell_sizes(text, CELL_NAME, DEVICES)
 
 
 def on_grid(value):

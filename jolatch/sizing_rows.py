@@ -195,36 +195,7 @@ class PhaseFigures:
 # Schematic sizes
 
 def read_sizes(text, cell):
-    expected = DEVICES[cell]
-    devices = {}
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if not keyword.startswith("x") or len(words) < 6:
-            raise SizingError(f"unexpected line in {cell}: {line.strip()}")
-        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-        if "w" not in params or "l" not in params:
-            raise SizingError(f"{words[0]} has no w= or l=")
-        if words[0] in devices:
-            raise SizingError(f"{words[0]} appears twice in {cell}")
-        devices[words[0]] = Device(words[0], words[5], parse_length(params["w"]), parse_length(params["l"]))
-    if set(devices) != set(expected):
-        raise SizingError(f"{cell} holds {sorted(devices)}, expected {sorted(expected)}")
-    for name, model in expected.items():
-        if devices[name].model != model:
-            raise SizingError(f"{name} is {devices[name].model}, expected {model}")
-    return devices
+    return sizing.read_cell_sizes(text, cell, DEVICES[cell])
 
 
 def grid_problems(device):
