@@ -257,7 +257,8 @@ def parse_number(text, line):
         raise SizingError(f"not a number in {line!r}") from None
 
 
-def parse_output(bench, stdout, stderr, returncode=0):
+def check_log(stdout, stderr, returncode=0):
+    """Stop on a non-zero exit and on every error or warning that ngspice prints."""
     if returncode != 0:
         raise SizingError(f"ngspice exited with {returncode}")
 
@@ -274,6 +275,10 @@ def parse_output(bench, stdout, stderr, returncode=0):
                 raise SizingError(f"ngspice reported: {line.strip()}")
         if stepping:
             raise SizingError(f"ngspice reported: {stepping}, and no stepping completed")
+
+
+def parse_output(bench, stdout, stderr, returncode=0):
+    check_log(stdout, stderr, returncode)
 
     # collect the bench's own lines
     output = Output()

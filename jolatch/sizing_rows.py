@@ -12,8 +12,8 @@ from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 from jolatch import sizing
-from jolatch.sizing import (Corner, Device, SizingError, greatest_failed, least_margin, least_written,
-                            parse_length, parse_number, slowest_write, volts)
+from jolatch.sizing import (Corner, Device, SizingError, check_log, greatest_failed, least_margin,
+                            least_written, parse_length, parse_number, slowest_write, volts)
 
 ROOT = sizing.ROOT
 CELLS = ROOT / "cells"
@@ -270,25 +270,6 @@ def prepare_run(bench, corner, cells, folder, settings=None, deck=None):
         f".include {paths['stdcells']}\n"
     )
     return folder / f"{bench}.cir"
-
-
-def check_log(stdout, stderr, returncode):
-    if returncode != 0:
-        raise SizingError(f"ngspice exited with {returncode}")
-
-    # Reject every error or warning ngspice reports. A failed gmin stepping is let
-    # through only when a later stepping of the same operating point completes.
-    for text in (stdout, stderr):
-        stepping = None
-        for line in text.splitlines():
-            if re.fullmatch(r"Warning: (Dynamic|True) gmin stepping failed", line.strip()):
-                stepping = line.strip()
-            elif re.fullmatch(r"Note: (Dynamic gmin|True gmin|Source) stepping completed", line.strip()):
-                stepping = None
-            elif re.search(r"\berror\b|\bwarning\b|failed|abort", line, re.IGNORECASE):
-                raise SizingError(f"ngspice reported: {line.strip()}")
-        if stepping:
-            raise SizingError(f"ngspice reported: {stepping}, and no stepping completed")
 
 
 def parse_output(bench, stdout, stderr, returncode=0):
