@@ -25,7 +25,7 @@ extract: gds
 	signoff extract signoff/jolatch.toml
 	signoff extract signoff/jolatch.toml sg13g2_inv_1 sg13g2_dlhq_1 sg13g2_mux2_1 --out build/signoff/extract-kit
 
-# Characterise every row cell at typ, slow and fast into build/lib
+# Characterise every row cell and jl_slice4 at typ, slow and fast into build/lib
 lib: extract
 	$(PYTHON) -m jolatch.characterise
 

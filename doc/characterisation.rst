@@ -34,7 +34,26 @@ Every table of an arc is the slowest of the side states that the arc allows. For
 - **Minimum pulse width**: the shortest CLK high pulse that writes the new level.
 - **max_capacitance**: the largest grid load at which the output's own edges (read at the sharpest input slew) stay within 2.5074 ns. The selector's Y carries a first limit of 0.02 pF. The pass_sta bench found no load at which a limit meets its bar (``doc/pass_sta.rst``), so the item stays open (``plan:bench:pass_sta``).
 
-Verilog delays are read from the typical Liberty at the second slew (0.0966 ns) and the second load (0.0234 pF), and setup, hold and pulse width at the second constraint point. Setup and hold are written together as ``$setuphold``, which accepts the negative limits that the latches have.
+Block cells
+-----------
+
+jl_slice4 is characterised by the same code on a grid of its own, with these differences, which keep its runs within the time of a CI run.
+
+=========================  ==============================================================
+Item                       Block cells
+=========================  ==============================================================
+Delay and energy grid      3 x 3: slews 0.0186, 0.174, 0.6408 ns, loads 0.001, 0.0234, 0.108 pF
+Constraint grid            2 x 2: slews 0.0186 and 0.6408 ns
+Prelude                    0.5 ns for each step that stores a word, then 2 ns and 40 ns/pF of load before the measured edge
+Time step                  at most 100 ps, growing with the load as for the row cells
+Bisection                  9 steps after the two bracket checks, to 2 to 6 ps, with ``reltol=1e-3``
+Pin capacitance            two states of the other inputs: all low, and all high (their complements opposite)
+Leakage                    the mean of four stored patterns (all 0, all 1, and both alternations), with every word closed and word 0 addressed
+=========================  ==============================================================
+
+The tables keep the row cells' ``reltol=1e-4``, since a slew of 30 to 40 ps at a light load must be right within 2 ps: with ``reltol=1e-3`` and a 40 ps step the slice's slews came out 2 to 3 ps high. Their longest time step is 100 ps, which moved no delay or slew of the slice's read by more than 0.7 ps against 10 ps and took 30 % less time. The bisections take ``reltol=1e-3``, the value of signoff's own simulations. On the slice's setup at one point it moved the figure by 3 ps (1 %) and took 35 % less time than 1e-4. Each arc's side states and the words that each constraint covers are listed in ``doc/slice_array.rst``. A block's Liberty gives only the mean leakage, since its states differ in stored bits that no ``when`` condition can name.
+
+Verilog delays are read from the typical Liberty at the second slew (0.0966 ns) and the second load (0.0234 pF), and setup, hold and pulse width at the second constraint point. A block's second points are 0.174 ns, 0.0234 pF and 0.6408 ns. Setup and hold are written together as ``$setuphold``, which accepts the negative limits that the latches have. Icarus takes no single bit of a bus in a path, so a path from a bus bit is written for the whole bus (``(RS *> Q)``) with the slowest of its bits' delays.
 
 Cost of a run
 -------------

@@ -58,6 +58,47 @@ The write clocks and read selects run as full-height Metal2 lines over the pins 
 
 The schematics of the slices of 2, 8 and 32 words are written by ``jolatch.slice`` from the same plan as the layout, never read from it, into ``build/cells``. ``cells/jl_slice4.spice`` is written by hand, and a unit test holds it to the generated one.
 
+Timing view of the slice
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+jl_slice4 is in the library's three Liberty files beside the row cells. Its four words are a ``latch_bank`` of four bits (IQ[3:0]), each enabled by its WCK bit with WD as data, and Q is the bit that RS addresses. WCK, WCKN, RS and RSN are buses, as in the Verilog model and the LEF.
+
+You must open one word at a time: at most one WCK bit may be high. Every figure of the view is measured that way, and ``legal`` in ``signoff/jolatch.toml`` says so to signoff. With every word open, the data buffer drives four latches at once and WD to Q rises twice as slowly (745 ps against 381 ps at typ, 0.0186 ns and 1 fF, in the first characterisation run of 2026-12-20), so the view does not cover that use. The array writes one word at a time, since WSEL is one-hot.
+
+.. list-table:: Arcs of jl_slice4
+   :header-rows: 1
+
+   * - Arc
+     - Kind
+     - Condition
+     - Side states taken
+   * - RS[k] to Q
+     - combinational, non_unate
+     - none
+     - the other address bit at both levels, both directions of RS[k], both edges of Q, the new word open, and for RS[0] the other first-stage selector switching the other way
+   * - WD to Q
+     - combinational, positive_unate
+     - the addressed word is open
+     - each of the four words open alone
+   * - WCK[w] to Q
+     - rising_edge
+     - RS addresses word w
+     - the other level stored before the opening edge
+   * - setup and hold of WD
+     - against WCK[w] falling, for each word
+     - none
+     - RS addressing word w, every other word closed, Q judged 3 ns after the last edge
+   * - shortest WCK[w] high pulse
+     - min_pulse_width
+     - none
+     - as setup
+
+A read is slowest when the other selector of the first stage switches the other way, since its link runs beside the path's link on Metal3 and couples to it (0.45 fF in the extraction). At typ, 0.0186 ns and 1 fF, RS[0] to Q falling takes 147 ps in that state and 129 ps when both selectors switch the same way, in signoff's own trials of 2026-12-20. The Liberty gives the slower.
+
+The slice is characterised on the block grid (slews 0.0186, 0.174 and 0.6408 ns, loads 0.001, 0.0234 and 0.108 pF, constraints at 0.0186 and 0.6408 ns), so its inputs allow a slew of at most 0.6408 ns. Q's ``max_capacitance`` is the largest grid load at which its own edges stay within that slew. It is 0.108 pF at typ and fast, and 0.0234 pF at slow, where 0.108 pF gives a 0.657 ns rising edge. ``doc/characterisation.rst`` describes how the block runs differ from those of the row cells.
+
+.. include:: cells/tables/jl_slice4.rst
+
 Array
 -----
 
@@ -108,4 +149,4 @@ Results
      - 1000 alternating reads of a stored 0 and a stored 1 in jl_slice4 (``benches/read_disturb.sp``)
      - no word flips and both last reads right, at typ, slow and fast and at the six skew corners
 
-The slice and the array have no Liberty yet, and the read_access bench, which compares RA to Q with that Liberty's arc, waits for it. Both are open items in ``signoff/pending``, as is the write row of sizes other than 4 x 8 and 2 x 1, which runs out of Metal3 tracks.
+The array has no Liberty yet, and the read_access bench, which compares RA to Q with that Liberty's arc, waits for it. Both are open items in ``signoff/pending``, as is the write row of sizes other than 4 x 8 and 2 x 1, which runs out of Metal3 tracks.

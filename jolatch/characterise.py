@@ -1,4 +1,4 @@
-# Row-cell characterisation in ngspice
+# Cell characterisation in ngspice
 
 import argparse
 import os
@@ -12,8 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from statistics import mean
 
-from .arcs import (CELL_ARCS, INPUT_THRESHOLD, LOADS_PF, OUTPUT_THRESHOLD, SLEW_HIGH, SLEW_LOW,
-                   SLEWS_NS)
+from .arcs import CELL_ARCS, INPUT_THRESHOLD, OUTPUT_THRESHOLD, SLEW_HIGH, SLEW_LOW
 
 
 @dataclass(frozen=True)
@@ -48,14 +47,14 @@ def kit_root():
     return Path(root) / "ihp-sg13g2"
 
 
-def header(corner, netlist, title):
+def header(corner, netlist, title, reltol=1e-4):
     models = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     return [
         f"* {title}",
         f".lib {models} mos_{corner.process}",
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temp}",
-        TRAN_OPTIONS,
+        TRAN_OPTIONS.replace("reltol=1e-4", f"reltol={reltol:g}"),
         f"VVDD VDD 0 {corner.vdd}",
         "VVSS VSS 0 0",
     ]
@@ -69,8 +68,16 @@ def ports_of(netlist, cell):
     return match.group(1).split()
 
 
-def waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, step_ns=PRELUDE_STEP_NS):
-    """PWL points of every input for one scenario; returns (points by pin, t0 in ns)."""
+def source(pin):
+    """Name of the voltage source that drives a pin; bus brackets are not allowed in it."""
+    return "V" + re.sub(r"\W", "_", pin)
+
+
+def waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, step_ns=PRELUDE_STEP_NS, last_ns=None):
+    """PWL points of every input for one scenario; returns (points by pin, t0 in ns).
+
+    Each prelude step is given step_ns, and the last one last_ns where it is set.
+    """
     levels = {pin: 0 for pin in cell_arcs.inputs}
     levels.update({pin: level for pin, level in scenario.held.items()})
     if arc_related is not None:
@@ -95,7 +102,7 @@ def waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, step_ns=PRELUDE_STE
         time_ns += step_ns
         settle(pin, level, time_ns, PRELUDE_EDGE_NS)
         levels[pin] = level
-    t0 = time_ns + step_ns
+    t0 = time_ns + (step_ns if last_ns is None else last_ns)
     if arc_related is not None:
         if levels[arc_related] != scenario.related_start:
             raise CharacteriseError(f"{arc_related} ends its prelude away from its start level")
@@ -117,9 +124,9 @@ def related_edge(start):
     return "rise" if start == 0 else "fall"
 
 
-def max_step(load):
-    """Largest time step in ps: 10 ps at light loads, longer where the output edge is slow."""
-    return 10.0 * (1 + load / 0.05)
+def max_step(load, base_ps=10.0):
+    """Largest time step in ps: base_ps at light loads, longer where the output edge is slow."""
+    return base_ps * (1 + load / 0.05)
 
 
 def prelude_step(load, per_pf):
@@ -127,21 +134,31 @@ def prelude_step(load, per_pf):
     return PRELUDE_STEP_NS + per_pf * load
 
 
+def scenario_waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, load):
+    """waveform() with the step times of the cell: a block spends the long settle on the last step only."""
+    settle = prelude_step(load, cell_arcs.settle_ns_per_pf)
+    if cell_arcs.prelude_step_ns == PRELUDE_STEP_NS:
+        return waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, settle)
+    return waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, cell_arcs.prelude_step_ns, settle)
+
+
 def window(t0, ramp, load, per_pf):
     """Start and stop of a measured edge's run, in ns."""
     return t0 - 0.01, t0 + ramp + SETTLE_NS + per_pf * load
 
 
-def table_deck(cell, corner, netlist, arc_index, slews=SLEWS_NS, loads=LOADS_PF):
+def table_deck(cell, corner, netlist, arc_index, slews=None, loads=None):
     """One deck that measures every scenario of one arc over the whole grid."""
     cell_arcs = CELL_ARCS[cell]
+    slews = slews or cell_arcs.grid.slews
+    loads = loads or cell_arcs.grid.loads
     arc = cell_arcs.arcs[arc_index]
     ports = ports_of(netlist, cell)
     vdd = corner.vdd
     lines = header(corner, netlist, f"{cell} {arc.related} to {arc.output} at {corner.name}")
     lines.append(f"Xdut {' '.join(ports)} {cell}")
     for pin in cell_arcs.inputs:
-        lines.append(f"V{pin} {pin} 0 PWL(0 0 1 0)")
+        lines.append(f"{source(pin)} {pin} 0 PWL(0 0 1 0)")
     lines.append(f"CL {arc.output} 0 1f")
     lines += [".control", "set num_threads=1"]
     middle = INPUT_THRESHOLD * vdd
@@ -154,14 +171,13 @@ def table_deck(cell, corner, netlist, arc_index, slews=SLEWS_NS, loads=LOADS_PF)
             out = scenario.output_edge
             slew_trig, slew_targ = (low, high) if out == "rise" else (high, low)
             for load_index, load in enumerate(loads):
-                step = prelude_step(load, cell_arcs.settle_ns_per_pf)
-                points, t0 = waveform(scenario, arc.related, cell_arcs, vdd, ramp, step)
+                points, t0 = scenario_waveform(scenario, arc.related, cell_arcs, vdd, ramp, load)
                 for pin in cell_arcs.inputs:
-                    lines.append(f"alter @V{pin}[pwl] = [ {pwl(points[pin])} ]")
+                    lines.append(f"alter @{source(pin)}[pwl] = [ {pwl(points[pin])} ]")
                 start, stop = window(t0, ramp, load, cell_arcs.settle_ns_per_pf)
                 lines += [
                     f"alter CL = {load}e-12",
-                    f"tran {max_step(load):.6g}p {stop:.6g}n",
+                    f"tran {max_step(load, cell_arcs.step_ps):.6g}p {stop:.6g}n",
                     f"meas tran d trig v({arc.related}) val={middle} {edge}=1 td={start:.6g}n "
                     f"targ v({arc.output}) val={out_middle} {out}=1 td={start:.6g}n",
                     f"meas tran t trig v({arc.output}) val={slew_trig} {out}=1 td={start:.6g}n "
@@ -181,11 +197,20 @@ PIN_STOP_NS = 5.15
 
 
 def legal_states(cell_arcs):
-    """Input levels the cell may see, complements following their partners."""
+    """Input levels the cell may see, complements following their partners.
+
+    A block names a few states of its own, since it has too many to take each.
+    """
     free = [pin for pin in cell_arcs.inputs if pin not in cell_arcs.complements]
+    if cell_arcs.pin_states:
+        chosen = [dict(state) for state in cell_arcs.pin_states]
+    else:
+        chosen = [{pin: (number >> index) & 1 for index, pin in enumerate(free)}
+                  for number in range(2 ** len(free))]
     states = []
-    for number in range(2 ** len(free)):
-        state = {pin: (number >> index) & 1 for index, pin in enumerate(free)}
+    for state in chosen:
+        if sorted(state) != sorted(free):
+            raise CharacteriseError(f"a pin state names {sorted(state)}, not the free inputs {sorted(free)}")
         for pin, partner in cell_arcs.complements.items():
             state[pin] = 1 - state[partner]
         states.append(state)
@@ -200,7 +225,7 @@ def pin_deck(cell, corner, netlist):
     lines = header(corner, netlist, f"{cell} pin capacitance at {corner.name}")
     lines.append(f"Xdut {' '.join(ports)} {cell}")
     for pin in cell_arcs.inputs:
-        lines.append(f"V{pin} {pin} 0 PWL(0 0 1 0)")
+        lines.append(f"{source(pin)} {pin} 0 PWL(0 0 1 0)")
     lines += [".control", "set num_threads=1"]
     ramp = PIN_SLEW_NS / (SLEW_HIGH - SLEW_LOW)
     pairs = dict(cell_arcs.complements)
@@ -216,11 +241,11 @@ def pin_deck(cell, corner, netlist):
                               (HOLD_NS, (1 - level) * vdd)]
                 else:
                     points = [(0, level * vdd), (HOLD_NS, level * vdd)]
-                lines.append(f"alter @V{other}[pwl] = [ {pwl(points)} ]")
+                lines.append(f"alter @{source(other)}[pwl] = [ {pwl(points)} ]")
             lines += [
-                f"tran 10p {stop:.6g}n",
-                f"meas tran q integ i(V{pin}) from={t0 - 0.01:.6g}n to={stop - 0.01:.6g}n",
-                f"meas tran il find i(V{pin}) at={stop - 0.01:.6g}n",
+                f"tran {cell_arcs.step_ps:.6g}p {stop:.6g}n",
+                f"meas tran q integ i({source(pin)}) from={t0 - 0.01:.6g}n to={stop - 0.01:.6g}n",
+                f"meas tran il find i({source(pin)}) at={stop - 0.01:.6g}n",
                 f"echo RESULT {pin_index} {state_index} {state[pin]} $&q $&il",
                 "destroy all",
             ]
@@ -242,19 +267,21 @@ def leakage_deck(cell, corner, netlist):
             levels[pin] = 1 - levels[partner]
         lines += [f".subckt state{number}", f"Xdut {' '.join(ports)} {cell}",
                   f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
-        lines += [f"V{pin} {pin} 0 {levels[pin] * vdd}" for pin in cell_arcs.inputs]
+        lines += [f"{source(pin)} {pin} 0 {levels[pin] * vdd}" for pin in cell_arcs.inputs]
         lines += [".ends", f"X{number} state{number}"]
         if "stored" in state:
             stored = state["stored"] * vdd
             lines.append(f".nodeset v(X{number}.Xdut.{cell_arcs.latch.node})={stored}")
             lines.append(f".nodeset v(X{number}.QN)={vdd - stored}")
+        for node, level in state.get("nodes", {}).items():
+            lines.append(f".nodeset v(X{number}.Xdut.{node})={level * vdd}")
     lines += [".control", "set num_threads=1", "op"]
     for number, state in enumerate(cell_arcs.states):
         levels = {pin: state.get(pin, 0) for pin in cell_arcs.inputs}
         for pin, partner in cell_arcs.complements.items():
             levels[pin] = 1 - levels[partner]
         terms = [f"- {vdd} * i(v.x{number}.vvdd)"]
-        terms += [f"- {levels[pin] * vdd} * i(v.x{number}.v{pin.lower()})" for pin in cell_arcs.inputs]
+        terms += [f"- {levels[pin] * vdd} * i(v.x{number}.{source(pin).lower()})" for pin in cell_arcs.inputs]
         lines += [f"let power{number} = {' '.join(terms)}",
                   f"echo RESULT {number} 0 0 $&power{number}"]
     lines += ["quit", ".endc", ".end"]
@@ -314,9 +341,9 @@ class Job:
     arc_index: int = -1
 
 
-def expected_table(arc):
+def expected_table(arc, grid):
     return [(s, i, j) for s in range(len(arc.scenarios))
-            for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF))]
+            for i in range(len(grid.slews)) for j in range(len(grid.loads))]
 
 
 def run_job(job):
@@ -327,7 +354,7 @@ def run_job(job):
     if job.kind == "table":
         arc = cell_arcs.arcs[job.arc_index]
         output = run_deck(table_deck(job.cell, corner, job.netlist, job.arc_index), job.folder)
-        expected = expected_table(arc)
+        expected = expected_table(arc, cell_arcs.grid)
         rows = parse_results(output, 4, expected)
         what = f"{arc.related}->{arc.output} {arc.when or arc.kind}"
     elif job.kind == "pins":
@@ -383,11 +410,10 @@ def table_windows(cell, corner, arc):
     cell_arcs = CELL_ARCS[cell]
     windows = {}
     for number, scenario in enumerate(arc.scenarios):
-        for i, slew in enumerate(SLEWS_NS):
+        for i, slew in enumerate(cell_arcs.grid.slews):
             ramp = slew / (SLEW_HIGH - SLEW_LOW)
-            for j, load in enumerate(LOADS_PF):
-                step = prelude_step(load, cell_arcs.settle_ns_per_pf)
-                _points, t0 = waveform(scenario, arc.related, cell_arcs, corner.vdd, ramp, step)
+            for j, load in enumerate(cell_arcs.grid.loads):
+                _points, t0 = scenario_waveform(scenario, arc.related, cell_arcs, corner.vdd, ramp, load)
                 windows[(number, i, j)] = window(t0, ramp, load, cell_arcs.settle_ns_per_pf)
     return windows
 
@@ -414,13 +440,14 @@ def assemble(cell, corner_name, results):
                 rows[(number + offset, i, j)] = values
                 windows[(number + offset, i, j)] = part_windows[(number, i, j)]
             scenarios += list(part_arc.scenarios)
+        grid = (cell_arcs.grid.slews, cell_arcs.grid.loads)
         tables[index] = {
-            "cell_rise": worst_grid(rows, scenarios, "rise", 0) * 1e9,
-            "rise_transition": worst_grid(rows, scenarios, "rise", 1) * 1e9,
-            "cell_fall": worst_grid(rows, scenarios, "fall", 0) * 1e9,
-            "fall_transition": worst_grid(rows, scenarios, "fall", 1) * 1e9,
-            "rise_power": energy_grid(rows, scenarios, "rise", windows, corner.vdd),
-            "fall_power": energy_grid(rows, scenarios, "fall", windows, corner.vdd),
+            "cell_rise": worst_grid(rows, scenarios, "rise", 0, *grid) * 1e9,
+            "rise_transition": worst_grid(rows, scenarios, "rise", 1, *grid) * 1e9,
+            "cell_fall": worst_grid(rows, scenarios, "fall", 0, *grid) * 1e9,
+            "fall_transition": worst_grid(rows, scenarios, "fall", 1, *grid) * 1e9,
+            "rise_power": energy_grid(rows, scenarios, "rise", windows, corner.vdd, *grid),
+            "fall_power": energy_grid(rows, scenarios, "fall", windows, corner.vdd, *grid),
         }
 
     # Average charge over swing for each input and edge, less the source's leakage
@@ -458,7 +485,7 @@ def write_libraries(cells, corners, results, out_folder, gds_folder="build/gds")
         for cell in cells:
             mine = [(job, rows) for job, rows in results if job.cell == cell and job.corner == corner_name]
             data = assemble(cell, corner_name, [(job, rows) for job, rows in mine if isinstance(job, Job)])
-            constraints = build_constraint_groups(cell, corner_name, mine) if CELL_ARCS[cell].latch else None
+            constraints = build_constraint_groups(cell, corner_name, mine) if CELL_ARCS[cell].stored_bits() else None
             library.groups.append(cell_group(cell, cell_area(cell, gds_folder), data, constraints))
         path = out / f"{LIBRARY_NAMES[corner_name]}.lib"
         path.write_text(f"/* {LIBRARY_NAMES[corner_name]}: generated by jolatch.characterise; do not edit */\n"
@@ -468,16 +495,15 @@ def write_libraries(cells, corners, results, out_folder, gds_folder="build/gds")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="characterise jolatch row cells in ngspice")
-    parser.add_argument("cells", nargs="*", help="cells (default: all with arcs)")
+    parser = argparse.ArgumentParser(description="characterise jolatch row and block cells in ngspice")
+    parser.add_argument("cells", nargs="*", help="cells (default: every cell with arcs, row and block)")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--runs", default="build/char")
     parser.add_argument("--lib", default="build/lib")
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
-    from .cells import CELLS
-    cells = args.cells or [cell for cell in CELL_ARCS if cell in CELLS]
+    cells = args.cells or list(CELL_ARCS)
     corners = args.corner or list(CORNERS)
     netlists = {cell: Path(args.netlists) / f"{cell}.spice" for cell in cells}
     for cell, path in netlists.items():
@@ -495,13 +521,13 @@ def main(argv=None):
     except (CharacteriseError, LibertyError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
-    from .constraints import STEPS
     runs = sum(len(rows) for job, rows in results if isinstance(job, Job))
     bisections = sum(len(rows) for job, rows in results if not isinstance(job, Job))
+    trials = sum(len(rows) * (CELL_ARCS[job.cell].steps + 2) for job, rows in results if not isinstance(job, Job))
     for path in written:
         print(f"char: wrote {path}")
     print(f"char: {len(jobs)} decks, {runs} table runs and {bisections} bisections "
-          f"({bisections * (STEPS + 2)} runs) in {time.monotonic() - started:.1f} s")
+          f"({trials} runs) in {time.monotonic() - started:.1f} s")
     return 0
 
 

@@ -13,8 +13,7 @@ import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
 from .arcs import CELL_ARCS, CONSTRAINT_SLEWS_NS, SLEW_HIGH, SLEW_LOW
-from .characterise import CORNERS, CharacteriseError, header, parse_results, ports_of, run_deck
-from .liberty import CONSTRAINT_TEMPLATE, PULSE_TEMPLATE
+from .characterise import CORNERS, CharacteriseError, header, parse_results, ports_of, run_deck, source
 
 KINDS = ("setup", "hold", "pulse")
 STEPS = 12                 # bisection steps after the two bracket checks
@@ -45,23 +44,42 @@ class Trial:
     verdict: int           # 0 fails, 1 passes, 2 could not be judged
 
 
-def _drivers(cell):
-    """Enable, data and any complement of the enable of a latch cell."""
+def _drivers(cell, bit=0):
+    """The stored bit's pins, and the complements of its enable."""
     cell_arcs = CELL_ARCS[cell]
-    if not cell_arcs.latch:
+    writes = cell_arcs.stored_bits()
+    if not writes:
         raise CharacteriseError(f"{cell} is no latch")
-    enable, data = cell_arcs.latch.enable, cell_arcs.latch.data
-    complements = [pin for pin, partner in cell_arcs.complements.items() if partner == enable]
-    return enable, data, complements
+    if not 0 <= bit < len(writes):
+        raise CharacteriseError(f"{cell} has no stored bit {bit}")
+    write = writes[bit]
+    complements = [pin for pin, partner in cell_arcs.complements.items() if partner == write.enable]
+    return write, complements
 
 
-def _clock_lines(cell, points):
+def _clock_lines(cell, points, bit=0):
     """alter lines for CLK and its complements from (time, level, complement level) vectors."""
-    enable, _data, complements = _drivers(cell)
-    lines = [f"alter @V{enable}[pwl] = [ " + " ".join(f"$&{t} $&{v}" for t, v, _n in points) + " ]"]
+    write, complements = _drivers(cell, bit)
+    lines = [f"alter @{source(write.enable)}[pwl] = [ " + " ".join(f"$&{t} $&{v}" for t, v, _n in points) + " ]"]
     for pin in complements:
-        lines.append(f"alter @V{pin}[pwl] = [ " + " ".join(f"$&{t} $&{n}" for t, _v, n in points) + " ]")
+        lines.append(f"alter @{source(pin)}[pwl] = [ " + " ".join(f"$&{t} $&{n}" for t, _v, n in points) + " ]")
     return lines
+
+
+def _held_lines(cell, bit):
+    """Fixed levels of the inputs that a bit's runs do not move: its held pins, and every other low."""
+    cell_arcs = CELL_ARCS[cell]
+    write, complements = _drivers(cell, bit)
+    moved = {write.enable, write.data, *complements}
+    levels = {}
+    for pin in cell_arcs.inputs:
+        if pin not in moved and pin not in cell_arcs.complements:
+            levels[pin] = write.held.get(pin, 0)
+    for pin, partner in cell_arcs.complements.items():
+        if partner in levels:
+            levels[pin] = 1 - levels[partner]
+    value = {0: "0", 1: "$&up"}
+    return [f"alter @{source(pin)}[pwl] = [ 0 {value[level]} $&tlast {value[level]} ]" for pin, level in levels.items()]
 
 
 def _larger(a, b):
@@ -73,23 +91,24 @@ def _vectors(name, values_ns):
     return f"compose {name} values " + " ".join(f"{value * 1e-9:.6g}" for value in values_ns) + " 0"
 
 
-def _trial_lines(level_var, stop_var, stand_from=None):
-    """Run one transient and judge QN against the new level held in level_var.
+def _trial_lines(level_var, stop_var, stand_from=None, output="QN", inverted=True):
+    """Run one transient and judge the output against the new level held in level_var.
 
-    With stand_from, QN must also stay within half its swing of that level from
+    With stand_from, the output must also stay within half its swing of that level from
     then on, as an output that holds must not glitch.
     """
+    shown = f"(1 - {level_var})" if inverted else level_var
     # The sentinel stays when meas fails, and vectors are kept off the node names (v(qn) is the vector qn).
     lines = [
         f"tran {TRAN_STEP_NS}n $&{stop_var}",
         "let qnend = -1",
         f"let tjudge = {stop_var} - {TRAN_STEP_NS * 1e-9:.6g}",
-        "meas tran qnend find v(QN) at=$&tjudge",
+        f"meas tran qnend find v({output}) at=$&tjudge",
         "set verdict = 0",
         "if qnend < -0.5",
         "  set verdict = 2",
         "else",
-        f"  if abs(qnend - (1 - {level_var}) * up) < {BAND} * up",
+        f"  if abs(qnend - {shown} * up) < {BAND} * up",
         "    set verdict = 1",
         "  end",
         "end",
@@ -98,12 +117,12 @@ def _trial_lines(level_var, stop_var, stand_from=None):
         lines += [
             "let qnlow = -1",
             "let qnhigh = -1",
-            f"meas tran qnlow min v(QN) from=$&{stand_from} to=$&tjudge",
-            f"meas tran qnhigh max v(QN) from=$&{stand_from} to=$&tjudge",
+            f"meas tran qnlow min v({output}) from=$&{stand_from} to=$&tjudge",
+            f"meas tran qnhigh max v({output}) from=$&{stand_from} to=$&tjudge",
             "if qnlow < -0.5",
             "  set verdict = 2",
             "end",
-            f"if {level_var} = 1",
+            f"if {shown} = 0",
             f"  if qnhigh > {STAND} * up",
             "    set verdict = 0",
             "  end",
@@ -173,12 +192,12 @@ def _bisection_lines(body, pass_end, fail_end, steps):
     return lines
 
 
-def _deck_start(cell, corner, netlist, title):
+def _deck_start(cell, corner, netlist, title, bit=0):
     cell_arcs = CELL_ARCS[cell]
-    lines = header(corner, netlist, title)
+    lines = header(corner, netlist, title, cell_arcs.constraint_reltol)
     lines.append(f"Xdut {' '.join(ports_of(netlist, cell))} {cell}")
     for pin in cell_arcs.inputs:
-        lines.append(f"V{pin} {pin} 0 PWL(0 0 1 0)")
+        lines.append(f"{source(pin)} {pin} 0 PWL(0 0 1 0)")
     lines += [
         ".control",
         "set num_threads=1",
@@ -189,11 +208,11 @@ def _deck_start(cell, corner, netlist, title):
         f"let lead = {LEAD_NS * 1e-9:.6g}",
         f"let settle = {SETTLE_NS * 1e-9:.6g}",
     ]
-    return lines
+    return lines + _held_lines(cell, bit)
 
 
-def edge_deck(cell, corner, netlist, kind, data_slews=CONSTRAINT_SLEWS_NS,
-              clock_slews=CONSTRAINT_SLEWS_NS, bracket=None, steps=STEPS):
+def edge_deck(cell, corner, netlist, kind, data_slews=None, clock_slews=None, bracket=None, steps=STEPS,
+              bit=0):
     """Setup or hold of D against CLK falling over a slew grid, bisected inside ngspice.
 
     Each grid point's bracket reaches past both ramps; bracket, in ns
@@ -201,8 +220,12 @@ def edge_deck(cell, corner, netlist, kind, data_slews=CONSTRAINT_SLEWS_NS,
     """
     if kind not in ("setup", "hold"):
         raise CharacteriseError(f"unknown edge constraint {kind}")
-    _enable, data, _complements = _drivers(cell)
-    lines = _deck_start(cell, corner, netlist, f"{cell} {kind} of {data} at {corner.name}")
+    write, _complements = _drivers(cell, bit)
+    data = write.data
+    data_slews = data_slews or CELL_ARCS[cell].grid.constraint_slews
+    clock_slews = clock_slews or CELL_ARCS[cell].grid.constraint_slews
+    lines = _deck_start(cell, corner, netlist, f"{cell} {kind} of {data} against {write.enable} at {corner.name}",
+                        bit)
     lines += [_vectors("dslews", data_slews), _vectors("cslews", clock_slews)]
     if bracket:
         pass_end, fail_end = (f"{value * 1e-9:.6g}" for value in bracket)
@@ -239,16 +262,16 @@ def edge_deck(cell, corner, netlist, kind, data_slews=CONSTRAINT_SLEWS_NS,
         f"let dto = {new} * up",
     ]
     body += _clock_lines(cell, (("tzero", "up", "down"), ("cstart", "up", "down"),
-                                ("cstop", "down", "up"), ("tlast", "down", "up")))
-    body += [f"alter @V{data}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]"]
-    body += _trial_lines("newlevel", "tstop", "dstart" if kind == "hold" else None)
+                                ("cstop", "down", "up"), ("tlast", "down", "up")), bit)
+    body += [f"alter @{source(data)}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]"]
+    body += _trial_lines("newlevel", "tstop", "dstart" if kind == "hold" else None, write.output, write.inverted)
     lines += _bisection_lines(body, pass_end, fail_end, steps)
     lines += ["let edge = edge + 1", "end", "let col = col + 1", "end", "let row = row + 1", "end"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def pulse_deck(cell, corner, netlist, clock_slews=CONSTRAINT_SLEWS_NS, bracket=None, steps=STEPS):
+def pulse_deck(cell, corner, netlist, clock_slews=None, bracket=None, steps=STEPS, bit=0):
     """Shortest CLK high pulse that writes the new level over a D stored the other way.
 
     A pulse narrower than its ramp is a triangle that peaks below VDD.
@@ -257,8 +280,10 @@ def pulse_deck(cell, corner, netlist, clock_slews=CONSTRAINT_SLEWS_NS, bracket=N
     out negative. bracket, in ns as (passing end, failing end),
     replaces the default.
     """
-    enable, data, _complements = _drivers(cell)
-    lines = _deck_start(cell, corner, netlist, f"{cell} {enable} pulse width at {corner.name}")
+    write, _complements = _drivers(cell, bit)
+    enable, data = write.enable, write.data
+    clock_slews = clock_slews or CELL_ARCS[cell].grid.constraint_slews
+    lines = _deck_start(cell, corner, netlist, f"{cell} {enable} pulse width at {corner.name}", bit)
     lines += [
         _vectors("cslews", clock_slews),
         f"let pstart = {PULSE_START_NS * 1e-9:.6g}",
@@ -283,16 +308,16 @@ def pulse_deck(cell, corner, netlist, clock_slews=CONSTRAINT_SLEWS_NS, bracket=N
         "let newlevel = 1 - edge",
         "let dfrom = (1 - newlevel) * up",
         "let dto = newlevel * up",
-        f"alter @V{data}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]",
+        f"alter @{source(data)}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]",
     ]
 
     # Shape the pulse from its 50 % width and its ramps
     full = _clock_lines(cell, (("tzero", "up", "down"), ("lead", "up", "down"), ("sfall", "down", "up"),
                                ("pstart", "down", "up"), ("ptop", "up", "down"),
-                               ("pdrop", "up", "down"), ("pend", "down", "up"), ("tlast", "down", "up")))
+                               ("pdrop", "up", "down"), ("pend", "down", "up"), ("tlast", "down", "up")), bit)
     peaked = _clock_lines(cell, (("tzero", "up", "down"), ("lead", "up", "down"), ("sfall", "down", "up"),
                                  ("pstart", "down", "up"), ("ptop", "vpeak", "vpeakn"),
-                                 ("pend", "down", "up"), ("tlast", "down", "up")))
+                                 ("pend", "down", "up"), ("tlast", "down", "up")), bit)
     body = [
         "let ptop = pstart + rampc",
         "let pdrop = pstart + value",
@@ -309,7 +334,7 @@ def pulse_deck(cell, corner, netlist, clock_slews=CONSTRAINT_SLEWS_NS, bracket=N
     ]
     body += ["  " + line for line in peaked]
     body += ["end"]
-    body += _trial_lines("newlevel", "tstop")
+    body += _trial_lines("newlevel", "tstop", output=write.output, inverted=write.inverted)
     lines += _bisection_lines(body, pass_end, fail_end, steps)
     lines += ["let edge = edge + 1", "end", "let col = col + 1", "end"]
     lines += ["quit", ".endc", ".end"]
@@ -413,17 +438,18 @@ class ConstraintJob:
     corner: str
     netlist: str
     folder: str
+    bit: int = 0                   # stored bit of a block
 
 
 def constraint_jobs(cells, corners, netlists, root):
     jobs = []
     for corner in corners:
         for cell in cells:
-            if not CELL_ARCS[cell].latch:
-                continue
-            for kind in KINDS:
-                folder = Path(root) / corner / cell / kind
-                jobs.append(ConstraintJob(kind, cell, corner, str(netlists[cell]), str(folder)))
+            writes = CELL_ARCS[cell].stored_bits()
+            for bit in range(len(writes)):
+                for kind in KINDS:
+                    folder = Path(root) / corner / cell / (kind if len(writes) == 1 else f"{kind}{bit}")
+                    jobs.append(ConstraintJob(kind, cell, corner, str(netlists[cell]), str(folder), bit))
     return jobs
 
 
@@ -434,9 +460,15 @@ def child_cpu():
 
 def constraint_deck(job):
     corner = CORNERS[job.corner]
+    steps = CELL_ARCS[job.cell].steps
     if job.kind == "pulse":
-        return pulse_deck(job.cell, corner, job.netlist)
-    return edge_deck(job.cell, corner, job.netlist, job.kind)
+        return pulse_deck(job.cell, corner, job.netlist, steps=steps, bit=job.bit)
+    return edge_deck(job.cell, corner, job.netlist, job.kind, steps=steps, bit=job.bit)
+
+
+def job_keys(job):
+    points = len(CELL_ARCS[job.cell].grid.constraint_slews)
+    return expected_keys(job.kind, points, points)
 
 
 def run_constraint_job(job):
@@ -444,10 +476,12 @@ def run_constraint_job(job):
     started = time.monotonic()
     used = child_cpu()
     output = run_deck(constraint_deck(job), job.folder)
-    values = read_constraints(output, job.kind)
-    runs = len(values) * (STEPS + 2)
+    steps = CELL_ARCS[job.cell].steps
+    values = read_constraints(output, job.kind, job_keys(job), steps)
+    runs = len(values) * (steps + 2)
     cpu = child_cpu() - used
-    print(f"char: {job.cell} {job.corner} {job.kind}: {len(values)} bisections, {runs} runs in "
+    what = job.kind if len(CELL_ARCS[job.cell].stored_bits()) == 1 else f"{job.kind} of bit {job.bit}"
+    print(f"char: {job.cell} {job.corner} {what}: {len(values)} bisections, {runs} runs in "
           f"{time.monotonic() - started:.1f} s ({cpu:.1f} s CPU)", flush=True)
     return job, values
 
@@ -471,26 +505,31 @@ def _constraint_table(name, template, grid):
 
 
 def build_constraint_groups(cell, corner_name, results):
-    """Setup and hold timing groups for D and a pulse width group for CLK, by pin name."""
-    enable, data, _complements = _drivers(cell)
-    runs = {job.kind: values for job, values in results
-            if isinstance(job, ConstraintJob) and job.cell == cell and job.corner == corner_name}
-    missing = [kind for kind in KINDS if kind not in runs]
-    if missing:
-        raise CharacteriseError(f"{cell} at {corner_name} has no {', '.join(missing)} results")
-    groups = {data: [], enable: []}
-    for kind in ("setup", "hold"):
-        timing = Group("timing")
-        timing.attributes += [Attribute("related_pin", EscapedString(enable)),
-                              Attribute("timing_type", f"{kind}_falling")]
-        for edge, name in enumerate(CONSTRAINT_TABLES[kind]):
-            timing.groups.append(_constraint_table(name, CONSTRAINT_TEMPLATE, constraint_grid(runs[kind], edge)))
-        groups[data].append(timing)
-    pulses = constraint_grid(runs["pulse"], 0, rows=1)[0]
-    pulses = np.maximum(pulses, constraint_grid(runs["pulse"], 1, rows=1)[0])
-    width = Group("min_pulse_width")
-    width.groups.append(_constraint_table("constraint_high", PULSE_TEMPLATE, pulses))
-    groups[enable].append(width)
+    """Setup and hold timing groups for each data pin and a pulse width group for each enable, by pin name."""
+    grid = CELL_ARCS[cell].grid
+    points = len(grid.constraint_slews)
+    groups = {}
+    for bit, write in enumerate(CELL_ARCS[cell].stored_bits()):
+        runs = {job.kind: values for job, values in results
+                if isinstance(job, ConstraintJob) and job.cell == cell and job.corner == corner_name
+                and job.bit == bit}
+        missing = [kind for kind in KINDS if kind not in runs]
+        if missing:
+            raise CharacteriseError(f"{cell} at {corner_name} has no {', '.join(missing)} results"
+                                    + f" for bit {bit}" * (bit > 0))
+        for kind in ("setup", "hold"):
+            timing = Group("timing")
+            timing.attributes += [Attribute("related_pin", EscapedString(write.enable)),
+                                  Attribute("timing_type", f"{kind}_falling")]
+            for edge, name in enumerate(CONSTRAINT_TABLES[kind]):
+                table = constraint_grid(runs[kind], edge, points, points)
+                timing.groups.append(_constraint_table(name, grid.constraint_template, table))
+            groups.setdefault(write.data, []).append(timing)
+        pulses = constraint_grid(runs["pulse"], 0, rows=1, cols=points)[0]
+        pulses = np.maximum(pulses, constraint_grid(runs["pulse"], 1, rows=1, cols=points)[0])
+        width = Group("min_pulse_width")
+        width.groups.append(_constraint_table("constraint_high", grid.pulse_template, pulses))
+        groups.setdefault(write.enable, []).append(width)
     return groups
 
 
@@ -502,7 +541,7 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/char")
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
-    cells = args.cells or [cell for cell, cell_arcs in CELL_ARCS.items() if cell_arcs.latch]
+    cells = args.cells or [cell for cell, cell_arcs in CELL_ARCS.items() if cell_arcs.stored_bits()]
     corners = args.corner or list(CORNERS)
     netlists = {cell: Path(args.netlists) / f"{cell}.spice" for cell in cells}
     for path in netlists.values():

@@ -1,4 +1,4 @@
-# Datasheet tables of the row cells
+# Datasheet tables of the row and block cells
 
 import argparse
 import csv
@@ -12,7 +12,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .sizing import parse_length, rst_table
-from .specify import _text, _value
+from .specify import _text, _value, pins_of
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "doc" / "cells" / "tables"
@@ -28,6 +28,9 @@ PULSE_POINT = 0
 
 WEAKEST_DRIVER = "sg13g2_inv_1"
 PASS_INPUTS = {"jl_latch4t_1": "D", "jl_tglatch_1": "D", "jl_tglatchr_1": "D", "jl_tgsel_1": "A0, A1"}
+
+# Block cells, whose pages give their Liberty figures alone
+BLOCKS = ("jl_slice4",)
 
 # Rows of each configuration that each cell's page shows
 ROWS = {
@@ -85,7 +88,7 @@ def liberty_rows(groups):
     rows = [("Area (um2)", *(f"{float(groups[c]['area']):.2f}" for c in LIBERTY)),
             ("Leakage, mean over states (nW)",
              *(f"{float(groups[c]['cell_leakage_power']) / 1000:.3f}" for c in LIBERTY))]
-    pins = {c: {pin.args[0]: pin for pin in groups[c].get_groups("pin")} for c in LIBERTY}
+    pins = {c: {str(pin.args[0]): pin for pin in pins_of(groups[c])} for c in LIBERTY}
     for name, pin in pins["typ"].items():
         if _text(pin["direction"]) == "input":
             rows.append((f"{name} capacitance (fF)", *(f"{float(pins[c][name]['capacitance']) * 1000:.2f}"
@@ -287,19 +290,32 @@ def cell_page(cell, groups, now):
     return "\n".join(parts)
 
 
+def block_page(cell, groups, now):
+    parts = [f".. Made by {COMMAND} on {now}. Do not edit by hand.", "",
+             f"From ``lib/`` at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), read by ``{COMMAND}``. "
+             "Delays are at an input slew of 0.174 ns and a load of 0.0234 pF, the middle of the block grid, "
+             "setup and hold at slews of 0.6408 ns on both pins, and the shortest pulse at a clock slew of "
+             "0.0186 ns.", ""]
+    parts.append(rst_table([("Figure", "typ", "slow")] + liberty_rows(groups)))
+    return "\n".join(parts)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="write the datasheet tables of the row cells")
-    parser.add_argument("cells", nargs="*", help="cells (default: every row cell)")
+    parser = argparse.ArgumentParser(prog=COMMAND, description="write the datasheet tables of the row and block cells")
+    parser.add_argument("cells", nargs="*", help="cells (default: every row and block cell)")
     args = parser.parse_args(argv)
     now = datetime.date.today().isoformat()
     try:
         liberty = liberty_cells()
         OUT.mkdir(parents=True, exist_ok=True)
-        for cell in args.cells or list(ROWS):
+        for cell in args.cells or list(ROWS) + list(BLOCKS):
             if cell not in liberty or set(liberty[cell]) != set(LIBERTY):
                 raise DatasheetError(f"{cell} is not in every Liberty file")
+            if cell not in ROWS and cell not in BLOCKS:
+                raise DatasheetError(f"{cell} is neither a row cell nor a block cell of the datasheets")
             path = OUT / f"{cell}.rst"
-            path.write_text(cell_page(cell, liberty[cell], now))
+            page = block_page if cell in BLOCKS else cell_page
+            path.write_text(page(cell, liberty[cell], now))
             print(f"datasheet: wrote {path.relative_to(ROOT)}")
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -5,15 +5,16 @@ from statistics import mean
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from .arcs import (CELL_ARCS, CONSTRAINT_SLEWS_NS, INPUT_THRESHOLD, LOADS_PF, OUTPUT_THRESHOLD,
-                   SLEW_HIGH, SLEW_LOW, SLEWS_NS)
+from .arcs import (BLOCK_GRID, CELL_ARCS, INPUT_THRESHOLD, KIT_GRID, LOADS_PF, OUTPUT_THRESHOLD, SLEW_HIGH,
+                   SLEW_LOW, SLEWS_NS)
 
-DELAY_TEMPLATE = "delay_7x7"
-POWER_TEMPLATE = "energy_7x7"
-CONSTRAINT_TEMPLATE = "constraint_4x4"
-PULSE_TEMPLATE = "pulse_4"
+DELAY_TEMPLATE = KIT_GRID.delay_template
+POWER_TEMPLATE = KIT_GRID.power_template
+CONSTRAINT_TEMPLATE = KIT_GRID.constraint_template
+PULSE_TEMPLATE = KIT_GRID.pulse_template
 MAX_TRANSITION_NS = SLEWS_NS[-1]
 MAX_CAPACITANCE_PF = LOADS_PF[-1]
+BUS_WIDTHS = (2, 4, 8)
 
 LIBRARY_NAMES = {
     "typ": "jolatch_typ_1p20V_25C",
@@ -124,27 +125,45 @@ def header(corner, library_name):
         Attribute("voltage", corner.vdd)]))
     library.attributes.append(Attribute("default_operating_conditions", library_name))
 
-    # State the index grids once
-    delay = Group("lu_table_template", [DELAY_TEMPLATE])
+    # State the index grids once: the kit's for row cells, three points for block cells
+    for grid in (KIT_GRID, BLOCK_GRID):
+        library.groups += templates(grid)
+
+    # Declare the buses of block pins
+    for width in BUS_WIDTHS:
+        bus = Group("type", [bus_type(width)])
+        bus.attributes += [Attribute("base_type", "array"), Attribute("data_type", "bit"),
+                           Attribute("bit_width", width), Attribute("bit_from", width - 1),
+                           Attribute("bit_to", 0), Attribute("downto", "true")]
+        library.groups.append(bus)
+    return library
+
+
+def bus_type(width):
+    return f"jl_bus{width}"
+
+
+def templates(grid):
+    """Delay, energy, constraint and pulse templates of one index grid."""
+    delay = Group("lu_table_template", [grid.delay_template])
     delay.attributes += [Attribute("variable_1", "input_net_transition"),
                          Attribute("variable_2", "total_output_net_capacitance"),
-                         Attribute("index_1", [_quoted(_list(SLEWS_NS))]),
-                         Attribute("index_2", [_quoted(_list(LOADS_PF))])]
-    power = Group("power_lut_template", [POWER_TEMPLATE])
+                         Attribute("index_1", [_quoted(_list(grid.slews))]),
+                         Attribute("index_2", [_quoted(_list(grid.loads))])]
+    power = Group("power_lut_template", [grid.power_template])
     power.attributes += [Attribute("variable_1", "input_transition_time"),
                          Attribute("variable_2", "total_output_net_capacitance"),
-                         Attribute("index_1", [_quoted(_list(SLEWS_NS))]),
-                         Attribute("index_2", [_quoted(_list(LOADS_PF))])]
-    constraint = Group("lu_table_template", [CONSTRAINT_TEMPLATE])
+                         Attribute("index_1", [_quoted(_list(grid.slews))]),
+                         Attribute("index_2", [_quoted(_list(grid.loads))])]
+    constraint = Group("lu_table_template", [grid.constraint_template])
     constraint.attributes += [Attribute("variable_1", "constrained_pin_transition"),
                               Attribute("variable_2", "related_pin_transition"),
-                              Attribute("index_1", [_quoted(_list(CONSTRAINT_SLEWS_NS))]),
-                              Attribute("index_2", [_quoted(_list(CONSTRAINT_SLEWS_NS))])]
-    pulse = Group("lu_table_template", [PULSE_TEMPLATE])
+                              Attribute("index_1", [_quoted(_list(grid.constraint_slews))]),
+                              Attribute("index_2", [_quoted(_list(grid.constraint_slews))])]
+    pulse = Group("lu_table_template", [grid.pulse_template])
     pulse.attributes += [Attribute("variable_1", "related_pin_transition"),
-                         Attribute("index_1", [_quoted(_list(CONSTRAINT_SLEWS_NS))])]
-    library.groups += [delay, power, constraint, pulse]
-    return library
+                         Attribute("index_1", [_quoted(_list(grid.constraint_slews))])]
+    return [delay, power, constraint, pulse]
 
 
 def leakage_when(cell_arcs, state):
@@ -168,15 +187,15 @@ PASS_OUTPUT_LIMIT_PF = {
 }
 
 
-def output_limit(cell, output, tables, arcs):
+def output_limit(cell, output, tables, arcs, grid=KIT_GRID):
     """Largest grid load at which the output's own edges stay within max_transition.
 
     The edges are read at the sharpest input slew: a pass gate's output follows a slow input,
     whatever its load.
     """
     limit = None
-    for j, load in enumerate(LOADS_PF):
-        ok = all(tables[index][name][0, j] <= MAX_TRANSITION_NS + 1e-9
+    for j, load in enumerate(grid.loads):
+        ok = all(tables[index][name][0, j] <= grid.slews[-1] + 1e-9
                  for index, arc in enumerate(arcs) if arc.output == output
                  for name in ("rise_transition", "fall_transition"))
         if not ok:
@@ -188,14 +207,21 @@ def output_limit(cell, output, tables, arcs):
 
 
 def cell_group(cell, area, data, constraints=None):
-    """One cell: pins with capacitance, timing and energy, and leakage by state."""
+    """One cell: pins with capacitance, timing and energy, and leakage by state.
+
+    A block's leakage is the mean of its states alone, since they differ in stored bits that no
+    condition can name.
+    """
     cell_arcs = CELL_ARCS[cell]
+    grid = cell_arcs.grid
     group = Group("cell", [cell])
     group.attributes.append(Attribute("area", round(area, 4)))
     leakage = data["leakage"]
     group.attributes.append(Attribute("cell_leakage_power", round(mean(leakage.values()), 4)))
     for state_index, value in sorted(leakage.items()):
         state = cell_arcs.states[state_index]
+        if "nodes" in state:
+            continue
         group.groups.append(Group("leakage_power", attributes=[
             Attribute("value", round(value, 4)),
             Attribute("when", _quoted(leakage_when(cell_arcs, state)))]))
@@ -204,6 +230,12 @@ def cell_group(cell, area, data, constraints=None):
         latch.attributes += [Attribute("enable", _quoted(cell_arcs.latch.enable)),
                              Attribute("data_in", _quoted(cell_arcs.latch.data))]
         group.groups.append(latch)
+    if cell_arcs.bank:
+        bank = cell_arcs.bank
+        latch = Group("latch_bank", [bank.state, bank.state_n, bank.width])
+        latch.attributes += [Attribute("enable", _quoted(bank.enable)),
+                             Attribute("data_in", _quoted(bank.data))]
+        group.groups.append(latch)
 
     # Describe the outputs with their arcs and energies
     for output, function in cell_arcs.outputs.items():
@@ -211,7 +243,7 @@ def cell_group(cell, area, data, constraints=None):
         pin.attributes += [Attribute("direction", "output"),
                            Attribute("function", _quoted(function)),
                            Attribute("max_capacitance",
-                                     output_limit(cell, output, data["tables"], cell_arcs.arcs))]
+                                     output_limit(cell, output, data["tables"], cell_arcs.arcs, grid))]
         for index, arc in enumerate(cell_arcs.arcs):
             if arc.output != output:
                 continue
@@ -223,17 +255,19 @@ def cell_group(cell, area, data, constraints=None):
             if arc.when:
                 timing.attributes.append(Attribute("when", _quoted(arc.when)))
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                timing.groups.append(_table(name, DELAY_TEMPLATE, tables[name]))
+                timing.groups.append(_table(name, grid.delay_template, tables[name]))
             pin.groups.append(timing)
             if not arc.when:
                 power = Group("internal_power")
                 power.attributes.append(Attribute("related_pin", _quoted(arc.related)))
                 for name in ("rise_power", "fall_power"):
-                    power.groups.append(_table(name, POWER_TEMPLATE, tables[name]))
+                    power.groups.append(_table(name, grid.power_template, tables[name]))
                 pin.groups.append(power)
         group.groups.append(pin)
 
-    # Describe the inputs with their capacitance and constraints
+    # Describe the inputs with their capacitance and constraints, bus bits inside their bus
+    enables = {write.enable for write in cell_arcs.stored_bits()}
+    buses = {}
     for name in cell_arcs.inputs:
         pin = Group("pin", [name])
         rise, fall = data["pins"][name]
@@ -241,10 +275,26 @@ def cell_group(cell, area, data, constraints=None):
                            Attribute("capacitance", round((rise + fall) / 2, 6)),
                            Attribute("rise_capacitance", round(rise, 6)),
                            Attribute("fall_capacitance", round(fall, 6)),
-                           Attribute("max_transition", MAX_TRANSITION_NS)]
-        if cell_arcs.latch and name == cell_arcs.latch.enable:
+                           Attribute("max_transition", grid.slews[-1])]
+        if name in enables:
             pin.attributes.append(Attribute("clock", "true"))
         for timing in (constraints or {}).get(name, []):
             pin.groups.append(timing)
-        group.groups.append(pin)
+        bus_name = name.split("[")[0]
+        if bus_name not in cell_arcs.buses:
+            group.groups.append(pin)
+            continue
+        if bus_name not in buses:
+            width = cell_arcs.buses[bus_name]
+            if width not in BUS_WIDTHS:
+                raise LibertyError(f"{cell} has a bus {bus_name} of {width} bits, and the library declares "
+                                   f"{', '.join(map(str, BUS_WIDTHS))}")
+            buses[bus_name] = Group("bus", [bus_name])
+            buses[bus_name].attributes += [Attribute("bus_type", bus_type(width)),
+                                           Attribute("direction", "input")]
+            group.groups.append(buses[bus_name])
+        buses[bus_name].groups.append(pin)
+    for bus_name, bus in buses.items():
+        if len(bus.groups) != cell_arcs.buses[bus_name]:
+            raise LibertyError(f"{cell} names {len(bus.groups)} bits of its {cell_arcs.buses[bus_name]}-bit bus {bus_name}")
     return group

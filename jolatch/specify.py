@@ -40,11 +40,29 @@ def _condition(when):
     return when.replace("&", " & ").replace("|", " | ")
 
 
+def pins_of(cell_group):
+    """Pin groups of a cell, with the bits of every bus in their place."""
+    for group in cell_group.groups:
+        if group.group_name == "pin":
+            yield group
+        elif group.group_name == "bus":
+            yield from group.get_groups("pin")
+
+
+def _path_ends(related, name):
+    """Ends and operator of a path. Icarus takes no bit of a bus in a path, so a bus bit
+    becomes its whole bus in a full path, which keeps the slowest of its bits' delays."""
+    if "[" in related or "[" in name:
+        return related.split("[")[0], "*>", name.split("[")[0]
+    return related, "=>", name
+
+
 def specify_lines(cell_group):
     """Specify lines of one Liberty cell: paths, setup, hold and pulse width."""
     lines = []
     checks = {}
-    for pin in cell_group.get_groups("pin"):
+    paths = {}
+    for pin in pins_of(cell_group):
         name = pin.args[0]
         for timing in pin.get_groups("timing"):
             related = _text(timing["related_pin"])
@@ -53,8 +71,9 @@ def specify_lines(cell_group):
             if kind in ("combinational", "rising_edge", "falling_edge"):
                 rise = _value(timing, "cell_rise", (SLEW_INDEX, LOAD_INDEX))
                 fall = _value(timing, "cell_fall", (SLEW_INDEX, LOAD_INDEX))
-                path = f"({related} => {name}) = ({rise:.4f}, {fall:.4f});"
-                lines.append(f"if ({_condition(_text(when))}) {path}" if when else path)
+                key = (_condition(_text(when)) if when else "", *_path_ends(related, name))
+                old_rise, old_fall = paths.get(key, (rise, fall))
+                paths[key] = (max(rise, old_rise), max(fall, old_fall))
             elif kind in ("setup_falling", "hold_falling", "setup_rising", "hold_rising"):
                 edge = "negedge" if kind.endswith("falling") else "posedge"
                 point = (CONSTRAINT_INDEX, CONSTRAINT_INDEX)
@@ -65,6 +84,11 @@ def specify_lines(cell_group):
         for pulse in pin.get_groups("min_pulse_width"):
             high = _value(pulse, "constraint_high", CONSTRAINT_INDEX)
             lines.append(f"$width(posedge {name}, {max(high, 0.0):.4f});")
+
+    for (condition, source, operator, target), (rise, fall) in paths.items():
+        path = f"({source} {operator} {target}) = ({rise:.4f}, {fall:.4f});"
+        lines.insert(len([line for line in lines if line.startswith(("(", "if"))]),
+                     f"if ({condition}) {path}" if condition else path)
 
     # Write setup and hold together: $setuphold takes the negative limits a latch can have
     for (name, edge, related), limits in sorted(checks.items()):

@@ -1,0 +1,258 @@
+# Block-cell arcs, constraints and Liberty
+
+import re
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from jolatch import characterise as ch
+from jolatch import constraints
+from jolatch.arcs import BLOCK_GRID, CELL_ARCS
+from jolatch.liberty import LibertyError, cell_group, header
+from jolatch.specify import specify_lines
+
+SLICE = "jl_slice4"
+ARCS = CELL_ARCS[SLICE]
+
+
+def word_of(levels):
+    return levels["RS[0]"] + 2 * levels["RS[1]"]
+
+
+def replay(scenario, related, start):
+    """Stored words and Q before and after the related pin's edge, by the slice's logic."""
+    levels = {pin: 0 for pin in ARCS.inputs}
+    levels.update(scenario.held)
+    levels[related] = start
+    words = [None] * 4
+    for pin, level in scenario.prelude:
+        levels[pin] = level
+        for word in range(4):
+            if levels[f"WCK[{word}]"]:
+                words[word] = levels["WD"]
+    opened = [word for word in range(4) if levels[f"WCK[{word}]"]]
+    before = levels["WD"] if word_of(levels) in opened else words[word_of(levels)]
+    levels[related] = 1 - start
+    for word in opened:
+        words[word] = levels["WD"]
+    opened = [word for word in range(4) if levels[f"WCK[{word}]"]]
+    after = levels["WD"] if word_of(levels) in opened else words[word_of(levels)]
+    return before, after, levels
+
+
+# Scenarios make the edge they claim
+
+@pytest.mark.parametrize("index", range(len(ARCS.arcs)))
+def test_every_scenario_moves_q_the_stated_way(index):
+    arc = ARCS.arcs[index]
+    for scenario in arc.scenarios:
+        before, after, levels = replay(scenario, arc.related, scenario.related_start)
+        wanted = (0, 1) if scenario.output_edge == "rise" else (1, 0)
+        print(arc.related, scenario.held, scenario.output_edge, before, after)
+        assert (before, after) == wanted
+        assert sum(levels[f"WCK[{word}]"] for word in range(4)) <= 1
+
+
+def test_first_stage_reads_switch_the_other_selector_the_other_way():
+    arc = ARCS.arcs[0]
+    for scenario in arc.scenarios:
+        _before, _after, levels = replay(scenario, arc.related, scenario.related_start)
+        stored = replay_words(scenario)
+        other = 2 if levels["RS[1]"] == 0 else 0
+        was, now = stored[other + scenario.related_start], stored[other + 1 - scenario.related_start]
+        path_was = stored[2 - other + scenario.related_start]
+        print(scenario.output_edge, stored, was, now)
+        assert was != now and was != path_was
+
+
+def replay_words(scenario):
+    """Levels each word holds at the end of a scenario's prelude."""
+    levels, words = {"WD": 0}, [None] * 4
+    for pin, level in scenario.prelude:
+        levels[pin] = level
+        for word in range(4):
+            if levels.get(f"WCK[{word}]"):
+                words[word] = levels["WD"]
+    return words
+
+
+def test_read_scenarios_cover_both_edges_from_both_levels():
+    for arc in ARCS.arcs[:2]:
+        seen = {(scenario.related_start, scenario.output_edge) for scenario in arc.scenarios}
+        print(arc.related, sorted(seen))
+        assert seen == {(0, "rise"), (0, "fall"), (1, "rise"), (1, "fall")}
+
+
+def test_write_through_condition_names_the_open_addressed_word():
+    arc = next(arc for arc in ARCS.arcs if arc.related == "WD")
+    terms = arc.when.split("|")
+    print(terms)
+    assert terms[0] == "(WCK[0]&!RS[1]&!RS[0])" and terms[3] == "(WCK[3]&RS[1]&RS[0])"
+
+
+# Pin states of a block
+
+def test_pin_states_take_the_block_own_and_follow_complements():
+    states = ch.legal_states(ARCS)
+    print(states)
+    assert len(states) == 2
+    assert states[0]["WCKN[2]"] == 1 and states[1]["WCKN[2]"] == 0
+    assert states[1]["RSN[1]"] == 0
+
+
+def test_pin_states_that_miss_a_free_input_fail():
+    from dataclasses import replace
+    broken = replace(ARCS, pin_states=({"WD": 0},))
+    with pytest.raises(ch.CharacteriseError, match="free inputs"):
+        ch.legal_states(broken)
+
+
+def test_sources_of_bus_bits_have_plain_names():
+    assert ch.source("WCK[3]") == "VWCK_3_"
+    assert ch.source("CLK") == "VCLK"
+
+
+# Constraint decks of each word
+
+def test_held_lines_address_the_word_and_close_the_others():
+    lines = constraints._held_lines(SLICE, 2)
+    text = "\n".join(lines)
+    print(text)
+    assert "@VRS_1_[pwl] = [ 0 $&up $&tlast $&up ]" in text
+    assert "@VRS_0_[pwl] = [ 0 0 $&tlast 0 ]" in text
+    assert "@VRSN_1_[pwl] = [ 0 0 $&tlast 0 ]" in text
+    assert "@VWCK_0_[pwl] = [ 0 0 $&tlast 0 ]" in text
+    assert "@VWCKN_0_[pwl] = [ 0 $&up $&tlast $&up ]" in text
+    assert "VWCK_2_" not in text and "VWD" not in text
+
+
+def test_held_lines_of_a_row_latch_are_none():
+    assert constraints._held_lines("jl_tglatchr_1", 0) == []
+
+
+def test_edge_deck_judges_q_uninverted_and_moves_its_own_clock(tmp_path):
+    deck = constraints.edge_deck(SLICE, ch.CORNERS["typ"], "build/extracted/jl_slice4.spice", "hold", bit=3)
+    print(deck[deck.index(".control"):][:1500])
+    assert "meas tran qnend find v(Q)" in deck
+    assert "abs(qnend - newlevel * up)" in deck
+    assert "alter @VWCK_3_[pwl] = [ $&tzero $&up" in deck
+    assert "alter @VWCKN_3_[pwl] = [ $&tzero $&down" in deck
+
+
+def test_a_bit_out_of_range_fails():
+    with pytest.raises(ch.CharacteriseError, match="no stored bit 4"):
+        constraints.pulse_deck(SLICE, ch.CORNERS["typ"], "build/extracted/jl_slice4.spice", bit=4)
+
+
+def test_jobs_take_every_word_and_kind(tmp_path):
+    jobs = constraints.constraint_jobs([SLICE], ["typ"], {SLICE: "x.spice"}, tmp_path)
+    print([(job.kind, job.bit) for job in jobs])
+    assert len(jobs) == 4 * 3
+    assert {job.bit for job in jobs} == {0, 1, 2, 3}
+    assert len({job.folder for job in jobs}) == len(jobs)
+
+
+def fake_results(skip=None):
+    results = []
+    points = len(BLOCK_GRID.constraint_slews)
+    for bit in range(4):
+        for kind, base in (("setup", 3e-10), ("hold", -2e-10), ("pulse", 2e-10)):
+            if (kind, bit) == skip:
+                continue
+            keys = constraints.expected_keys(kind, points, points)
+            values = {key: base + 1e-11 * bit + 1e-12 * key[1] for key in keys}
+            results.append((constraints.ConstraintJob(kind, SLICE, "typ", "", "", bit), values))
+    return results
+
+
+def test_groups_give_each_word_its_own_limits():
+    groups = constraints.build_constraint_groups(SLICE, "typ", fake_results())
+    related = [re.search(r'related_pin : "(.*?)"', str(group)).group(1) for group in groups["WD"]]
+    print(related)
+    assert related == [f"WCK[{bit}]" for bit in range(4) for _kind in range(2)]
+    assert "0.230000" in str(groups["WCK[3]"][0]) and "0.230000" not in str(groups["WCK[2]"][0])
+    assert "constraint_2x2" in str(groups["WD"][0])
+
+
+def test_groups_fail_when_a_word_lacks_results():
+    with pytest.raises(ch.CharacteriseError, match="no hold results for bit 2"):
+        constraints.build_constraint_groups(SLICE, "typ", fake_results(skip=("hold", 2)))
+
+
+# Liberty of a block
+
+def block_data():
+    grid = (len(BLOCK_GRID.slews), len(BLOCK_GRID.loads))
+    tables = {}
+    for index, _arc in enumerate(ARCS.arcs):
+        table = np.full(grid, 0.1 + 0.01 * index)
+        tables[index] = {name: table for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                                                   "rise_power", "fall_power")}
+    pins = {pin: (0.002, 0.003) for pin in ARCS.inputs}
+    return {"tables": tables, "pins": pins, "leakage": {0: 100.0, 1: 300.0}}
+
+
+def slice_group():
+    groups = constraints.build_constraint_groups(SLICE, "typ", fake_results())
+    return cell_group(SLICE, 107.0496, block_data(), groups)
+
+
+def test_block_pins_sit_in_their_buses():
+    text = str(slice_group())
+    print(text[:3000])
+    assert "latch_bank (IQ, IQN, 4)" in text
+    assert re.search(r"bus \(WCK\) \{\s*bus_type : jl_bus4;", text)
+    assert re.search(r"bus \(RSN\) \{\s*bus_type : jl_bus2;", text)
+    assert "leakage_power (" not in text and "cell_leakage_power : 200.0;" in text
+    assert text.count("clock : true;") == 4
+
+
+def test_library_declares_the_bus_types_and_block_templates():
+    text = str(header(ch.CORNERS["typ"], "jolatch_typ_1p20V_25C"))
+    for name in ("type (jl_bus2)", "type (jl_bus4)", "type (jl_bus8)", "lu_table_template (delay_3x3)",
+                 "power_lut_template (energy_3x3)", "lu_table_template (constraint_2x2)",
+                 "lu_table_template (pulse_2)", "lu_table_template (delay_7x7)"):
+        assert name in text, name
+
+
+def test_a_bus_of_an_undeclared_width_fails():
+    from dataclasses import replace
+    from unittest import mock
+    odd = replace(ARCS, buses=dict(ARCS.buses, WCK=3))
+    with mock.patch.dict(CELL_ARCS, {SLICE: odd}):
+        with pytest.raises(LibertyError, match="bus WCK of 3 bits"):
+            cell_group(SLICE, 107.0, block_data(), {})
+
+
+def test_a_bus_with_a_missing_bit_fails():
+    from dataclasses import replace
+    from unittest import mock
+    short = replace(ARCS, inputs=tuple(pin for pin in ARCS.inputs if pin != "WCKN[1]"),
+                    complements={pin: partner for pin, partner in ARCS.complements.items() if pin != "WCKN[1]"})
+    with mock.patch.dict(CELL_ARCS, {SLICE: short}):
+        with pytest.raises(LibertyError, match="names 3 bits of its 4-bit bus WCKN"):
+            cell_group(SLICE, 107.0, block_data(), {})
+
+
+# Verilog paths of bus bits
+
+def specify_of(first, second):
+    """Specify lines of a slice whose RS[0] and RS[1] arcs have the given middle delays."""
+    data = block_data()
+    data["tables"][0] = dict(data["tables"][0], cell_rise=np.full((3, 3), first))
+    data["tables"][1] = dict(data["tables"][1], cell_rise=np.full((3, 3), second))
+    groups = constraints.build_constraint_groups(SLICE, "typ", fake_results())
+    library = parse_liberty("library (x) {\n" + str(cell_group(SLICE, 107.0, data, groups)) + "\n}\n")
+    return specify_lines(library.get_groups("cell")[0])
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_bus_paths_keep_the_slowest_bit(first, second):
+    lines = specify_of(first, second)
+    print("\n".join(lines))
+    paths = [line for line in lines if line.startswith("(RS *> Q)")]
+    assert paths == ["(RS *> Q) = (0.3000, 0.1100);"]
+    assert any(line.startswith("if (!RS[1] & !RS[0]) (WCK *> Q)") for line in lines)
+    assert "$setuphold(negedge WCK[2], WD, 0.3210, -0.1790);" in lines
+    assert "$width(posedge WCK[1], 0.2110);" in lines

@@ -17,7 +17,7 @@ Every row cell fits the kit's CoreSite (0.48 x 3.78 um). VDD and VSS run on Meta
 
 CLK and CLKN, and S and SN, must switch together. Drive each pair from one jl_clkbuf, never from two separate gates. jl_latch4t_1 keeps a stored 0 only by leakage and jl_tglatch_1 keeps both levels only on a gate capacitance, so both are meant for clocked pipelines and have a minimum clock rate. jl_tglatchr_1 holds its state statically and is the storage of the bit slice.
 
-From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 is the library's, 28.32 x 3.78 um) and register-file arrays (jl_array4x8, eight slices of four words with a write row and a read row, 33.60 x 37.80 um). Both are block cells with their wells tied inside. The page `doc/slice_array.rst` gives their ports and results.
+From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 is the library's, 28.32 x 3.78 um) and register-file arrays (jl_array4x8, eight slices of four words with a write row and a read row, 33.60 x 37.80 um). Both are block cells with their wells tied inside, and jl_slice4 has a Liberty view beside the row cells. The page `doc/slice_array.rst` gives their ports, timing and results.
 
 ## Views
 
@@ -27,7 +27,7 @@ From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 i
 | schematic | `cells/CELL.spice` | written by hand, never from the layout |
 | Verilog model | `cells/CELL.v` | written by hand, with a specify block that `make update-lib` writes from the typical Liberty |
 | LEF | `lef/CELL.lef` | `make lef` writes `build/lef/`, and `make update-lef` copies it to `lef/` |
-| Liberty | `lib/jolatch_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib` characterises every row cell into `build/lib/`, and `make update-lib` copies it to `lib/` and renews the Verilog delays |
+| Liberty | `lib/jolatch_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib` characterises every row cell and jl_slice4 into `build/lib/`, and `make update-lib` copies it to `lib/` and renews the Verilog delays |
 
 To use the PCells in KLayout, import `jolatch.library` and create `JolatchLibrary()`. The library registers as `jolatch` with one PCell for each cell, and every device size is a parameter in micrometres. A parameter off the 0.005 um grid, outside what the row can hold or with an unknown name stops the build with an error that names it, and nothing is written.
 
@@ -43,7 +43,7 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 | `make pass-sta` | compares OpenSTA with ngspice for a kit inv_1 driving the selector's pass inputs |
 | `make test` | runs the 4:1 multiplexer's flow and the unit tests, then `signoff run` on `signoff/jolatch.toml`, `signoff/jolatch-skew.toml` and `signoff/jolatch-sizes.toml`, each whole, fails when any fails, and prints the open items |
 | `make compare` | compares jl_latch4t_1, jl_tglatchr_1 and jl_tgsel_1 with the kit's sg13g2_dlhq_1 and sg13g2_mux2_1, and renews `doc/comparison_table.rst` |
-| `python3 -m jolatch.datasheet` | renews the tables of the datasheets in `doc/cells/tables/` from `lib/` and the last runs of both configurations |
+| `python3 -m jolatch.datasheet` | renews the tables of the datasheets in `doc/cells/tables/` (row cells and jl_slice4) from `lib/` and the last runs of both configurations |
 
 ## Sign-off
 
