@@ -5,7 +5,8 @@ export PDK ?= ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views gds lef extract lib update-lef update-lib block pass-sta compare setup test pytest signoff pending clean
+.PHONY: all views gds lef extract lib lib-array update-lef update-lib block pass-sta compare setup test pytest signoff \
+	signoff-array pending clean
 
 all: views
 
@@ -29,6 +30,11 @@ extract: gds
 lib: extract
 	$(PYTHON) -m jolatch.characterise
 
+# Characterise jl_array4x8 into its own Liberty files in build/lib. It takes about an hour of CPU
+# time, so CI leaves it out, and signoff-array holds the committed files to this rebuilt copy.
+lib-array: extract
+	$(PYTHON) -m jolatch.characterise jl_array4x8
+
 # Copy the rebuilt LEF over the committed views
 update-lef: lef
 	cp build/lef/*.lef lef/
@@ -37,6 +43,7 @@ update-lef: lef
 update-lib:
 	cp build/lib/*.lib lib/
 	$(PYTHON) -m jolatch.specify lib/jolatch_typ_1p20V_25C.lib --models cells
+	$(PYTHON) -m jolatch.specify lib/jl_array4x8_typ_1p20V_25C.lib --models cells
 
 # Place and route the 4:1 multiplexer, time it and write its SDF into build/mux41
 block: gds
@@ -58,14 +65,19 @@ test: block pytest signoff pending
 pytest: views
 	$(PYTHON) -m pytest -q tests
 
-# Run every configuration whole, and fail when any fails
+# Run every configuration whole, and fail when any fails. The array's own configuration runs its
+# Liberty checks here, and whole in signoff-array, after make lib-array.
 signoff: views
 	signoff lock
 	status=0; \
 	signoff run signoff/jolatch.toml || status=1; \
 	signoff run signoff/jolatch-skew.toml || status=1; \
 	signoff run signoff/jolatch-sizes.toml || status=1; \
+	signoff run signoff/jolatch-array.toml --only lock,liberty || status=1; \
 	exit $$status
+
+signoff-array: lib-array
+	signoff run signoff/jolatch-array.toml
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -40,6 +40,11 @@ The benches
      - Runs CK at 250 MHz (the rate at which the demultiplexer paper shows the buffer) with edges of 0.0966 ns, loads CKP and CKN each with ``{cload}``, and reads the third cycle.
      - ``duty_pct`` of CKP and CKN, ``skew_ps`` of both edges, ``crossing_pct`` of both edges, each for both cells
      - clkbuf_duty, clkbuf_skew, clkbuf_crossing
+   * - read_access
+     - jl_array4x8
+     - Writes 1, 0 and 0 into words 2, 3 and 0, opens word 1 with 1, and moves RA[0] up with a slew of 0.174 ns and every Q loaded with 23.4 fF, so that Q rises. It then opens word 0 with 0 and moves RA[0] down, so that Q falls. Both reads are in the state that the Liberty's tables take, the other first-stage selector switching against the path. The post step reads the array's Liberty of the corner from ``lib/`` and compares each bit's delay with the table at the same point.
+     - ``error_pct``, the largest gap over the eight bits and both edges as a share of the bench's delay, and ``rise_ps`` and ``fall_ps``, the slowest bit
+     - read_access
 
 The rows and their corners are these.
 
@@ -67,6 +72,10 @@ The rows and their corners are these.
      - jolatch-skew
      - at most 10 %
      - 30 samples at every skew corner
+   * - read_access
+     - jolatch
+     - at most 5 %
+     - typ, slow and fast
    * - clkbuf_duty, clkbuf_skew, clkbuf_crossing
      - jolatch
      - 48 to 52 %, at most 10 ps, 40 to 60 %
@@ -89,7 +98,7 @@ signoff simulates every figure again in each run, but nothing else computes them
 - **Retention**: at sf_hot, a plain operating point with nodesets and a hold started from ``.ic`` must give each of the four droops within 10 %.
 - **Comparison energy**: see "Comparison with the kit's latch and mux2".
 
-The same file tests the parsers: missing, repeated and garbled lines fail, values just past 10 % of VDD count as lost, and the worst case is found in either order.
+The same file tests the parsers: missing, repeated and garbled lines fail, values just past 10 % of VDD count as lost, and the worst case is found in either order. ``tests/test_block_liberty.py`` does the same for read_access's gap, with a case just past 5 %. read_access is itself a second simulation of the array's Liberty at one point, so it needs no other.
 
 Running them
 ------------

@@ -133,6 +133,53 @@ The read selects sit in a row of their own at the top, because the clock buffers
 
 The array is 33.60 x 37.80 um. Its LEF obstructs Metal1 to Metal4 everywhere outside its pins, so a block's router keeps to Metal5 and above over it and reaches the supplies on the Metal5 rails.
 
+Timing view of the array
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+jl_array4x8 has Liberty files of its own, ``lib/jl_array4x8_typ_1p20V_25C.lib``, ``..._slow_1p08V_125C.lib`` and ``..._fast_1p32V_m40C.lib``, which you read beside the library's files. WD, WSEL, RA and Q are buses. The words are four ``latch_bank`` groups of eight bits (W0 to W3), word w enabled by ``WPH&WSEL[w]`` with WD as data, and Q[b] is bit b of the word that RA addresses.
+
+You must select one word at a time: at most one WSEL bit may be high. ``legal`` in both configurations that list the array says so to signoff.
+
+.. list-table:: Arcs of jl_array4x8, each for every bit of Q
+   :header-rows: 1
+
+   * - Arc
+     - Kind
+     - Condition
+     - Side states taken
+   * - RA[k] to Q[b]
+     - combinational, non_unate
+     - none
+     - as for the slice's RS[k]: the other address bit at both levels, both directions, both edges, the new word open, and for RA[0] the other first-stage selector switching the other way
+   * - WD[b] to Q[b]
+     - combinational, positive_unate
+     - WPH high and the addressed word selected
+     - each of the four words open
+   * - WPH to Q[b]
+     - rising_edge
+     - the addressed word selected
+     - the other level stored in that word
+   * - WSEL[w] to Q[b]
+     - rising_edge
+     - WPH high and RA addressing word w
+     - the other level stored in that word
+   * - setup and hold of WD
+     - against WPH falling
+     - none
+     - each word written in turn with all eight bits moving together and every Q judged; the tables take the largest limit of the four words
+   * - shortest WPH high pulse
+     - min_pulse_width
+     - none
+     - as setup
+
+Every run of an arc times all eight bits of Q at once, each loaded by the grid's capacitance, and gives each bit its own tables. Instead of writing the stored words at the start of every run, the characteriser sets each latch's inner node with ``.ic``, so that a run lasts a few nanoseconds. ``doc/characterisation.rst`` gives the grid, which is the block grid of the slice.
+
+The array's characterisation takes about an hour of CPU time, and signoff's arcs check simulates the array again from power-up for every arc of every bit. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, together with the read_access bench of the main configuration, which compares the Liberty's RA[0] to Q delays with a simulation of the array at every corner. ``make signoff-array`` characterises the array and runs its configuration whole.
+
+Where the bits of Q differ, the table below gives the slowest bit, and the smallest ``max_capacitance``.
+
+.. include:: cells/tables/jl_array4x8.rst
+
 Results
 -------
 

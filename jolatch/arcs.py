@@ -57,6 +57,7 @@ class Scenario:
     related_start: int
     output_edge: str               # "rise" or "fall" of the output
     supplied: bool = True          # the output is charged from VDD, not from an input
+    stored: dict = field(default_factory=dict)    # inner node -> level, set by .ic instead of a prelude
 
 
 @dataclass(frozen=True)
@@ -68,6 +69,7 @@ class Arc:
     when: str = ""
     scenarios: tuple = ()
     union: tuple = ()              # arcs whose runs make this one, instead of runs of its own
+    runs_with: int = -1            # arc whose runs measure this one too, its related pin moving alongside
 
 
 @dataclass(frozen=True)
@@ -79,18 +81,28 @@ class Latch:
 
 @dataclass(frozen=True)
 class Write:
-    """One stored bit seen from the pins, for the setup, hold and pulse-width runs."""
+    """One stored bit, or a word written at once, seen from the pins, for the setup, hold and
+    pulse-width runs. A word's data pins move together and every output must show it."""
 
     enable: str                    # transparent while high, closed by its falling edge
-    data: str
-    output: str                    # output that shows the bit
+    data: object                   # a pin, or a tuple of pins that move together
+    output: object                 # output that shows the bit, or a tuple of them
     inverted: bool                 # the output shows the bit inverted
     held: dict = field(default_factory=dict)   # other inputs during those runs
+    bus: str = ""                  # bus whose Liberty group takes the data pins' constraints
+
+    @property
+    def data_pins(self):
+        return (self.data,) if isinstance(self.data, str) else tuple(self.data)
+
+    @property
+    def outputs(self):
+        return (self.output,) if isinstance(self.output, str) else tuple(self.output)
 
 
 @dataclass(frozen=True)
 class Bank:
-    """Liberty latch_bank of a block: one bit for each bit of the enable bus."""
+    """Liberty latch_bank of a block: one bit for each bit of the buses that its pins name."""
 
     state: str
     state_n: str
@@ -110,12 +122,13 @@ class CellArcs:
     settle_ns_per_pf: float = 40.0  # run time after the edge per pF of load
     grid: Grid = KIT_GRID
     writes: tuple = ()             # stored bits of a block; a row latch has one from its latch
-    bank: Bank = None
+    banks: tuple = ()
     buses: dict = field(default_factory=dict)         # bus -> width, bits numbered from width - 1 down
     pin_states: tuple = ()         # input levels for pin capacitance (default: every legal state)
     prelude_step_ns: float = 2.0   # time each prelude step is given, before the last
     step_ps: float = 10.0          # longest time step at no load
     steps: int = 12                # bisection steps of each setup, hold and pulse width
+    library: str = "jolatch"       # Liberty files that hold the cell
     constraint_reltol: float = 1e-4   # ngspice's reltol in the setup, hold and pulse-width runs
 
     def stored_bits(self):
@@ -288,13 +301,116 @@ def _slice_arcs(words=4):
         states=states,
         grid=BLOCK_GRID,
         writes=writes,
-        bank=Bank("IQ", "IQN", words, "WCK", "WD"),
+        banks=(Bank("IQ", "IQN", words, "WCK", "WD"),),
         buses={"WCK": words, "WCKN": words, "RS": stages, "RSN": stages},
         pin_states=pin_states,
         prelude_step_ns=0.5,
         step_ps=100.0,
         steps=9,
         constraint_reltol=1e-3,
+    )
+
+
+def _array_arcs(words=4, bits=8):
+    """jl_array4x8: word w is open while WPH and WSEL[w] are high, and Q shows the word that RA addresses.
+
+    Every arc's runs time all Q bits at once: the arc of Q[0] leads, and the other bits' arcs run
+    with it. Stored words are set with .ic on each latch's inner node rather than by writes, which
+    would take most of every run.
+    """
+    stages = words.bit_length() - 1
+    wd = tuple(f"WD[{b}]" for b in range(bits))
+    wsel = [f"WSEL[{w}]" for w in range(words)]
+    ra = [f"RA[{k}]" for k in range(stages)]
+    inputs = (*wd, *wsel, "WPH", *ra)
+
+    def address(word):
+        return {ra[k]: (word >> k) & 1 for k in range(stages)}
+
+    def selected(word):
+        return "&".join(f"{'' if (word >> k) & 1 else '!'}{ra[k]}" for k in reversed(range(stages)))
+
+    def stored(values):
+        return {f"xbit{b}_xword{w}_x": level for w, level in values.items() for b in range(bits)}
+
+    def written(level):
+        return {pin: level for pin in wd}
+
+    arcs = []
+
+    def every_bit(related, sense, kind, when, scenarios):
+        leader = len(arcs)
+        for bit in range(bits):
+            pin = related(bit)
+            arcs.append(Arc(pin, f"Q[{bit}]", sense, kind, when, scenarios, runs_with=-1 if bit == 0 else leader))
+
+    # Read: the new word open with the new level, and the first stage's other selectors the other way
+    for stage in range(stages):
+        scenarios = []
+        for rest in range(words):
+            if (rest >> stage) & 1:
+                continue
+            for start in (0, 1):
+                for edge, new in (("rise", 1), ("fall", 0)):
+                    old_word, new_word = rest | (start << stage), rest | ((1 - start) << stage)
+                    values = {}
+                    if stage == 0:
+                        for other in range(words):
+                            if other >> 1 != old_word >> 1:
+                                values[other] = new if (other & 1) == start else 1 - new
+                    values.update({old_word: 1 - new, new_word: new})
+                    held = {pin: level for pin, level in address(old_word).items() if pin != ra[stage]}
+                    held.update(written(new), WPH=1, **{wsel[new_word]: 1})
+                    scenarios.append(Scenario(held, (), start, edge, stored=stored(values)))
+        every_bit(lambda bit, pin=ra[stage]: pin, "non_unate", "combinational", "", tuple(scenarios))
+
+    # Write through: WD reaches Q while the addressed word is open
+    scenarios = []
+    for word in range(words):
+        held = dict(address(word), WPH=1, **{wsel[word]: 1})
+        scenarios += [Scenario(held, (), start, edge, stored=stored({word: start}))
+                      for start, edge in ((0, "rise"), (1, "fall"))]
+    through = "|".join(f"(WPH&{wsel[word]}&{selected(word)})" for word in range(words))
+    every_bit(lambda bit: wd[bit], "positive_unate", "combinational", through, tuple(scenarios))
+
+    # Opening edges: WPH with the word selected, and each word's select with WPH high
+    scenarios = []
+    for word in range(words):
+        held = dict(address(word), **written(1), **{wsel[word]: 1})
+        scenarios.append(Scenario(held, (), 0, "rise", stored=stored({word: 0})))
+        held = dict(address(word), **written(0), **{wsel[word]: 1})
+        scenarios.append(Scenario(held, (), 0, "fall", stored=stored({word: 1})))
+    opened = "|".join(f"({wsel[word]}&{selected(word)})" for word in range(words))
+    every_bit(lambda bit: "WPH", "non_unate", "rising_edge", opened, tuple(scenarios))
+    for word in range(words):
+        scenarios = tuple(Scenario(dict(address(word), WPH=1, **written(new)), (), 0, edge, stored=stored({word: 1 - new}))
+                          for edge, new in (("rise", 1), ("fall", 0)))
+        every_bit(lambda bit, pin=wsel[word]: pin, "non_unate", "rising_edge", f"WPH&{selected(word)}", scenarios)
+
+    # Write each word with all its bits and judge every Q; the Liberty takes the largest of the four
+    outputs = tuple(f"Q[{b}]" for b in range(bits))
+    writes = tuple(Write("WPH", wd, outputs, False, dict(address(word), **{wsel[word]: 1}), bus="WD")
+                   for word in range(words))
+    base = {pin: 0 for pin in inputs}
+    patterns = ((0,) * words, (1,) * words, tuple(w % 2 for w in range(words)), tuple(1 - w % 2 for w in range(words)))
+    states = tuple(dict(base, nodes=stored(dict(enumerate(pattern)))) for pattern in patterns)
+    functions = {f"Q[{b}]": "|".join(f"({selected(word)}&W{word}[{b}])" for word in range(words)) for b in range(bits)}
+    return CellArcs(
+        inputs=inputs,
+        outputs=functions,
+        arcs=tuple(arcs),
+        states=states,
+        grid=BLOCK_GRID,
+        writes=writes,
+        banks=tuple(Bank(f"W{word}", f"W{word}N", bits, f"WPH&{wsel[word]}", "WD") for word in range(words)),
+        buses={"WD": bits, "WSEL": words, "RA": stages, "Q": bits},
+        pin_states=(dict(base), dict({pin: 1 for pin in base}, WPH=0), dict(base, WPH=1)),
+        settle_ns_per_pf=10.0,
+        prelude_step_ns=0.5,
+        step_ps=100.0,
+        steps=9,
+        constraint_reltol=1e-3,
+        library="jl_array4x8",
     )
 
 
@@ -307,4 +423,5 @@ CELL_ARCS = {
     "jl_clkbuf_1": _clkbuf(),
     "jl_clkbuf_4": _clkbuf(),
     "jl_slice4": _slice_arcs(4),
+    "jl_array4x8": _array_arcs(4, 8),
 }

@@ -39,11 +39,15 @@ def number(text, what):
     return value
 
 
-def read_values(text, names):
-    """The value of each named 'name = number' line, which must be printed exactly once."""
+def read_values(text, names, measured=False):
+    """The value of each named 'name = number' line, which must be printed exactly once.
+
+    measured takes ngspice's .meas lines, which follow the number with trig and targ times.
+    """
     values = {}
+    tail = r"(?:\s+targ=.*)?" if measured else ""
     for name in names:
-        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=[ \t]*(.*?)\s*$", text)
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=[ \t]*(.*?){tail}\s*$", text)
         if not found:
             raise BenchError(f"no line '{name} = number'")
         if len(found) > 1:
@@ -111,6 +115,64 @@ def write_figures(text):
     return {"pulse_ns": high * 1e9, "written": 1}
 
 
+# read_access: the bits of Q, and the Liberty point that the deck runs at (0.174 ns, 0.0234 pF)
+ACCESS_BITS = 8
+ACCESS_POINT = (1, 1)
+ACCESS_ARRAY = "jl_array4x8"
+
+
+def access_tables(liberty_text, related="RA[0]"):
+    """Liberty delay of each Q bit and edge from related, in seconds, at the deck's grid point."""
+    from liberty.parser import parse_liberty
+
+    from .specify import _text, _value, pins_of
+    cells = [cell for cell in parse_liberty(liberty_text).get_groups("cell") if cell.args[0] == ACCESS_ARRAY]
+    if len(cells) != 1:
+        raise BenchError(f"the Liberty holds {len(cells)} cells {ACCESS_ARRAY}")
+    found = {}
+    for pin in pins_of(cells[0]):
+        name = str(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            if _text(timing["related_pin"]) != related:
+                continue
+            for edge in ("rise", "fall"):
+                if (edge, name) in found:
+                    raise BenchError(f"{related} to {name} has two timing groups")
+                found[(edge, name)] = _value(timing, f"cell_{edge}", ACCESS_POINT) * 1e-9
+    wanted = [(edge, f"Q[{bit}]") for edge in ("rise", "fall") for bit in range(ACCESS_BITS)]
+    missing = [key for key in wanted if key not in found]
+    if missing:
+        raise BenchError(f"the Liberty has no {missing[0][0]} delay from {related} to {missing[0][1]}")
+    return found
+
+
+def access_figures(text, liberty_text):
+    """Largest gap between the Liberty's RA[0] to Q delays and the bench's, as a share of the bench's."""
+    names = [f"{edge}{bit}" for edge in ("rise", "fall") for bit in range(ACCESS_BITS)]
+    values = read_values(text, names, measured=True)
+    tables = access_tables(liberty_text)
+    errors = {}
+    for edge in ("rise", "fall"):
+        for bit in range(ACCESS_BITS):
+            measured = values[f"{edge}{bit}"]
+            if measured <= 0:
+                raise BenchError(f"{edge}{bit} is {measured:g} s")
+            errors[(edge, bit)] = 100 * (tables[(edge, f"Q[{bit}]")] - measured) / measured
+    worst = max(errors, key=lambda key: abs(errors[key]))
+    return worst, {"error_pct": abs(errors[worst]),
+                   "rise_ps": max(values[f"rise{bit}"] for bit in range(ACCESS_BITS)) * 1e12,
+                   "fall_ps": max(values[f"fall{bit}"] for bit in range(ACCESS_BITS)) * 1e12}
+
+
+def access_liberty(corner):
+    """The array's committed Liberty at a corner of signoff's configuration."""
+    from .liberty import library_name
+    path = Path("lib") / f"{library_name(ACCESS_ARRAY, corner)}.lib"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return path.read_text()
+
+
 TROUBLE = re.compile(r"^[ \t]*error\b|failed!|simulation interrupted|timestep too small", re.IGNORECASE | re.MULTILINE)
 
 
@@ -151,6 +213,13 @@ def figures(bench, text):
         return retention_figures(text)
     if bench == "latch4t_write1":
         return write_figures(text)
+    if bench == "read_access":
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if corner not in ("typ", "slow", "fast"):
+            raise BenchError(f"SIGNOFF_CORNER is {corner!r}, not a corner with the array's Liberty")
+        (edge, bit), found = access_figures(text, access_liberty(corner))
+        print(f"{bench}: largest gap at the {edge} of Q[{bit}]")
+        return found
     raise BenchError(f"no figures are known for bench {bench}")
 
 

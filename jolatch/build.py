@@ -38,6 +38,19 @@ def write_gds(cell_name, out_dir, **values):
     return path
 
 
+# Hand-written schematics under an array, for a configuration that lists the array alone
+ARRAY_PARTS = ("jl_slice4", "jl_tglatchr_1", "jl_tgsel_1", "jl_clkbuf_1", "jl_clkbuf_4")
+
+
+def whole_schematic(cell_name):
+    """The array's schematic followed by those of the cells it instantiates, each as written in cells/."""
+    folder = Path(__file__).resolve().parents[1] / "cells"
+    parts = [f"* {cell_name} with its parts, joined by jolatch.build from cells/; do not edit", ""]
+    for name in (cell_name, *ARRAY_PARTS):
+        parts += [(folder / f"{name}.spice").read_text(), ""]
+    return "\n".join(parts)
+
+
 def pins_of(cell_name):
     """LEF directions of a cell's pins."""
     if cell_name in CELLS:
@@ -74,6 +87,11 @@ def main(argv=None):
                 folder = Path(args.schematics)
                 folder.mkdir(parents=True, exist_ok=True)
                 (folder / f"{name}.spice").write_text(slice_schematic(SLICE_SIZES[name], with_row_cells=True))
+                print(f"schematic: wrote {folder / name}.spice")
+            if name in ARRAYS:
+                folder = Path(args.schematics)
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / f"{name}.spice").write_text(whole_schematic(name))
                 print(f"schematic: wrote {folder / name}.spice")
             elif args.lef:
                 lef_dir = Path(args.lef)

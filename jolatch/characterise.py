@@ -33,6 +33,7 @@ HOLD_NS = 1000.0           # last PWL point, past every run
 PRELUDE_STEP_NS = 2.0      # time each prelude step is given to settle
 PRELUDE_EDGE_NS = 0.05     # edge of prelude steps
 SETTLE_NS = 2.0            # time after the measured edge at no load
+STORED_LEAD_NS = 0.2       # time before the edge where .ic has set the stored nodes and nothing moves
 TRAN_OPTIONS = ".option noinit klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
 
 
@@ -78,10 +79,11 @@ def waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, step_ns=PRELUDE_STE
 
     Each prelude step is given step_ns, and the last one last_ns where it is set.
     """
+    related = () if arc_related is None else (arc_related,) if isinstance(arc_related, str) else tuple(arc_related)
     levels = {pin: 0 for pin in cell_arcs.inputs}
     levels.update({pin: level for pin, level in scenario.held.items()})
-    if arc_related is not None:
-        levels[arc_related] = scenario.related_start
+    for pin in related:
+        levels[pin] = scenario.related_start
     points = {pin: [] for pin in cell_arcs.inputs}
     time_ns = 0.0
 
@@ -96,17 +98,20 @@ def waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, step_ns=PRELUDE_STE
 
     for pin in cell_arcs.inputs:
         settle(pin, levels[pin], 0.0, 0.0)
-    for pin, level in scenario.prelude:
-        if levels[pin] == level:
+    # A step moves one pin or a tuple of pins together
+    for step_pins, level in scenario.prelude:
+        step_pins = (step_pins,) if isinstance(step_pins, str) else step_pins
+        if all(levels[pin] == level for pin in step_pins):
             continue
         time_ns += step_ns
-        settle(pin, level, time_ns, PRELUDE_EDGE_NS)
-        levels[pin] = level
+        for pin in step_pins:
+            settle(pin, level, time_ns, PRELUDE_EDGE_NS)
+            levels[pin] = level
     t0 = time_ns + (step_ns if last_ns is None else last_ns)
-    if arc_related is not None:
-        if levels[arc_related] != scenario.related_start:
-            raise CharacteriseError(f"{arc_related} ends its prelude away from its start level")
-        settle(arc_related, 1 - scenario.related_start, t0, ramp_ns)
+    for pin in related:
+        if levels[pin] != scenario.related_start:
+            raise CharacteriseError(f"{pin} ends its prelude away from its start level")
+        settle(pin, 1 - scenario.related_start, t0, ramp_ns)
 
     # Hold every level to the end and move complements against their partners
     for pin in cell_arcs.inputs:
@@ -137,6 +142,8 @@ def prelude_step(load, per_pf):
 def scenario_waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, load):
     """waveform() with the step times of the cell: a block spends the long settle on the last step only."""
     settle = prelude_step(load, cell_arcs.settle_ns_per_pf)
+    if scenario.stored and not scenario.prelude:
+        return waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, STORED_LEAD_NS)
     if cell_arcs.prelude_step_ns == PRELUDE_STEP_NS:
         return waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, settle)
     return waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, cell_arcs.prelude_step_ns, settle)
@@ -147,46 +154,73 @@ def window(t0, ramp, load, per_pf):
     return t0 - 0.01, t0 + ramp + SETTLE_NS + per_pf * load
 
 
-def table_deck(cell, corner, netlist, arc_index, slews=None, loads=None):
-    """One deck that measures every scenario of one arc over the whole grid."""
+def members(cell_arcs, arc_index):
+    """Indexes of the arcs that the runs of one arc measure: itself and those that run with it."""
+    return [arc_index] + [index for index, arc in enumerate(cell_arcs.arcs) if arc.runs_with == arc_index]
+
+
+def table_deck(cell, corner, netlist, arc_index, slews=None, loads=None, scenario=None):
+    """One deck that measures scenarios of one arc, and of the arcs that run with it, over the whole grid.
+
+    With scenario, the deck runs that one alone and sets its stored nodes with .ic. A result's number
+    is the scenario's, plus the count of scenarios times the arc's place among those measured.
+    """
     cell_arcs = CELL_ARCS[cell]
     slews = slews or cell_arcs.grid.slews
     loads = loads or cell_arcs.grid.loads
     arc = cell_arcs.arcs[arc_index]
+    measured = [cell_arcs.arcs[index] for index in members(cell_arcs, arc_index)]
+    related = tuple(dict.fromkeys(other.related for other in measured))
+    outputs = list(dict.fromkeys(other.output for other in measured))
+    chosen = range(len(arc.scenarios)) if scenario is None else [scenario]
+    stored = [number for number in chosen if arc.scenarios[number].stored]
+    if stored and scenario is None:
+        raise CharacteriseError(f"{cell} {arc.related}: a scenario with stored nodes needs a deck of its own")
     ports = ports_of(netlist, cell)
     vdd = corner.vdd
     lines = header(corner, netlist, f"{cell} {arc.related} to {arc.output} at {corner.name}")
     lines.append(f"Xdut {' '.join(ports)} {cell}")
     for pin in cell_arcs.inputs:
         lines.append(f"{source(pin)} {pin} 0 PWL(0 0 1 0)")
-    lines.append(f"CL {arc.output} 0 1f")
+    for number, output in enumerate(outputs):
+        lines.append(f"CL{number} {output} 0 1f")
+    for node, level in (arc.scenarios[scenario].stored.items() if scenario is not None else ()):
+        lines.append(f".ic v(Xdut.{node})={level * vdd}")
     lines += [".control", "set num_threads=1"]
     middle = INPUT_THRESHOLD * vdd
     out_middle = OUTPUT_THRESHOLD * vdd
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
-    for number, scenario in enumerate(arc.scenarios):
+    count = len(arc.scenarios)
+    for number in chosen:
+        case = arc.scenarios[number]
         for slew_index, slew in enumerate(slews):
             ramp = slew / (SLEW_HIGH - SLEW_LOW)
-            edge = related_edge(scenario.related_start)
-            out = scenario.output_edge
+            edge = related_edge(case.related_start)
+            out = case.output_edge
             slew_trig, slew_targ = (low, high) if out == "rise" else (high, low)
             for load_index, load in enumerate(loads):
-                points, t0 = scenario_waveform(scenario, arc.related, cell_arcs, vdd, ramp, load)
+                points, t0 = scenario_waveform(case, related, cell_arcs, vdd, ramp, load)
                 for pin in cell_arcs.inputs:
                     lines.append(f"alter @{source(pin)}[pwl] = [ {pwl(points[pin])} ]")
                 start, stop = window(t0, ramp, load, cell_arcs.settle_ns_per_pf)
+                lines += [f"alter CL{index} = {load}e-12" for index in range(len(outputs))]
                 lines += [
-                    f"alter CL = {load}e-12",
                     f"tran {max_step(load, cell_arcs.step_ps):.6g}p {stop:.6g}n",
-                    f"meas tran d trig v({arc.related}) val={middle} {edge}=1 td={start:.6g}n "
-                    f"targ v({arc.output}) val={out_middle} {out}=1 td={start:.6g}n",
-                    f"meas tran t trig v({arc.output}) val={slew_trig} {out}=1 td={start:.6g}n "
-                    f"targ v({arc.output}) val={slew_targ} {out}=1 td={start:.6g}n",
                     f"meas tran q integ i(VVDD) from={start:.6g}n to={stop:.6g}n",
                     f"meas tran il find i(VVDD) at={stop - 0.01:.6g}n",
-                    f"echo RESULT {number} {slew_index} {load_index} $&d $&t $&q $&il",
-                    "destroy all",
+                    f"let q = q / {len(measured)}",
+                    f"let il = il / {len(measured)}",
                 ]
+                # Name each arc's figures apart, so that a failed measure cannot print another's
+                for place, other in enumerate(measured):
+                    lines += [
+                        f"meas tran d{place} trig v({other.related}) val={middle} {edge}=1 td={start:.6g}n "
+                        f"targ v({other.output}) val={out_middle} {out}=1 td={start:.6g}n",
+                        f"meas tran t{place} trig v({other.output}) val={slew_trig} {out}=1 td={start:.6g}n "
+                        f"targ v({other.output}) val={slew_targ} {out}=1 td={start:.6g}n",
+                        f"echo RESULT {number + place * count} {slew_index} {load_index} $&d{place} $&t{place} $&q $&il",
+                    ]
+                lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -339,10 +373,14 @@ class Job:
     netlist: str
     folder: str
     arc_index: int = -1
+    scenario: int = -1             # a table job of one scenario, whose stored nodes need a deck of their own
 
 
-def expected_table(arc, grid):
-    return [(s, i, j) for s in range(len(arc.scenarios))
+def expected_table(arc, grid, measured=1, scenario=-1):
+    """Result keys of a table job: every scenario, or the one, for each arc measured."""
+    count = len(arc.scenarios)
+    chosen = range(count) if scenario < 0 else [scenario]
+    return [(number + place * count, i, j) for place in range(measured) for number in chosen
             for i in range(len(grid.slews)) for j in range(len(grid.loads))]
 
 
@@ -353,10 +391,13 @@ def run_job(job):
     started = time.monotonic()
     if job.kind == "table":
         arc = cell_arcs.arcs[job.arc_index]
-        output = run_deck(table_deck(job.cell, corner, job.netlist, job.arc_index), job.folder)
-        expected = expected_table(arc, cell_arcs.grid)
+        scenario = None if job.scenario < 0 else job.scenario
+        output = run_deck(table_deck(job.cell, corner, job.netlist, job.arc_index, scenario=scenario), job.folder)
+        measured = len(members(cell_arcs, job.arc_index))
+        expected = expected_table(arc, cell_arcs.grid, measured, job.scenario)
         rows = parse_results(output, 4, expected)
         what = f"{arc.related}->{arc.output} {arc.when or arc.kind}"
+        what += f", {measured} outputs" * (measured > 1) + f", scenario {job.scenario}" * (job.scenario >= 0)
     elif job.kind == "pins":
         deck, _window = pin_deck(job.cell, corner, job.netlist)
         output = run_deck(deck, job.folder)
@@ -384,7 +425,12 @@ def make_jobs(cells, corners, netlists, root):
             base = Path(root) / corner / cell
             netlist = str(netlists[cell])
             for index, arc in enumerate(CELL_ARCS[cell].arcs):
-                if not arc.union:
+                if arc.union or arc.runs_with >= 0:
+                    continue
+                if any(scenario.stored for scenario in arc.scenarios):
+                    jobs += [Job("table", cell, corner, netlist, str(base / f"arc{index}s{number}"), index, number)
+                             for number in range(len(arc.scenarios))]
+                else:
                     jobs.append(Job("table", cell, corner, netlist, str(base / f"arc{index}"), index))
             jobs.append(Job("pins", cell, corner, netlist, str(base / "pins")))
             jobs.append(Job("leakage", cell, corner, netlist, str(base / "leakage")))
@@ -424,7 +470,16 @@ def assemble(cell, corner_name, results):
     corner = CORNERS[corner_name]
     cell_arcs = CELL_ARCS[cell]
     tables, pins, leakage = {}, {}, {}
-    runs = {job.arc_index: rows for job, rows in results if job.kind == "table"}
+    measured = {}
+    for job, rows in results:
+        if job.kind == "table":
+            measured.setdefault(job.arc_index, {}).update(rows)
+    runs = {}
+    for leader, rows in measured.items():
+        count = len(cell_arcs.arcs[leader].scenarios)
+        for place, index in enumerate(members(cell_arcs, leader)):
+            runs[index] = {(number - place * count, i, j): values for (number, i, j), values in rows.items()
+                           if place * count <= number < (place + 1) * count}
     pin_rows = next(rows for job, rows in results if job.kind == "pins")
     leak_rows = next(rows for job, rows in results if job.kind == "leakage")
 
@@ -476,34 +531,47 @@ def cell_area(cell, gds_folder="build/gds"):
 
 def write_libraries(cells, corners, results, out_folder, gds_folder="build/gds"):
     from .constraints import build_constraint_groups
-    from .liberty import LIBRARY_NAMES, cell_group, header
+    from .liberty import cell_group, header, library_name
     written = []
     out = Path(out_folder)
     out.mkdir(parents=True, exist_ok=True)
-    for corner_name in corners:
-        library = header(CORNERS[corner_name], LIBRARY_NAMES[corner_name])
-        for cell in cells:
-            mine = [(job, rows) for job, rows in results if job.cell == cell and job.corner == corner_name]
-            data = assemble(cell, corner_name, [(job, rows) for job, rows in mine if isinstance(job, Job)])
-            constraints = build_constraint_groups(cell, corner_name, mine) if CELL_ARCS[cell].stored_bits() else None
-            library.groups.append(cell_group(cell, cell_area(cell, gds_folder), data, constraints))
-        path = out / f"{LIBRARY_NAMES[corner_name]}.lib"
-        path.write_text(f"/* {LIBRARY_NAMES[corner_name]}: generated by jolatch.characterise; do not edit */\n"
-                        + str(library) + "\n")
-        written.append(path)
+    for library_cells in libraries_of(cells).values():
+        for corner_name in corners:
+            name = library_name(CELL_ARCS[library_cells[0]].library, corner_name)
+            library = header(CORNERS[corner_name], name)
+            for cell in library_cells:
+                mine = [(job, rows) for job, rows in results if job.cell == cell and job.corner == corner_name]
+                data = assemble(cell, corner_name, [(job, rows) for job, rows in mine if isinstance(job, Job)])
+                constraints = build_constraint_groups(cell, corner_name, mine) if CELL_ARCS[cell].stored_bits() else None
+                library.groups.append(cell_group(cell, cell_area(cell, gds_folder), data, constraints))
+            path = out / f"{name}.lib"
+            path.write_text(f"/* {name}: generated by jolatch.characterise; do not edit */\n" + str(library) + "\n")
+            written.append(path)
     return written
+
+
+def libraries_of(cells):
+    """Cells grouped by the Liberty files that hold them, in the order given."""
+    found = {}
+    for cell in cells:
+        found.setdefault(CELL_ARCS[cell].library, []).append(cell)
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="characterise jolatch row and block cells in ngspice")
-    parser.add_argument("cells", nargs="*", help="cells (default: every cell with arcs, row and block)")
+    parser.add_argument("cells", nargs="*", help="cells (default: every cell of the jolatch files)")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--runs", default="build/char")
     parser.add_argument("--lib", default="build/lib")
     parser.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
-    cells = args.cells or list(CELL_ARCS)
+    cells = args.cells or [cell for cell, cell_arcs in CELL_ARCS.items() if cell_arcs.library == "jolatch"]
+    unknown = [cell for cell in cells if cell not in CELL_ARCS]
+    if unknown:
+        print(f"char: no arcs are described for {', '.join(unknown)}", file=sys.stderr)
+        return 2
     corners = args.corner or list(CORNERS)
     netlists = {cell: Path(args.netlists) / f"{cell}.spice" for cell in cells}
     for cell, path in netlists.items():

@@ -70,7 +70,7 @@ def _held_lines(cell, bit):
     """Fixed levels of the inputs that a bit's runs do not move: its held pins, and every other low."""
     cell_arcs = CELL_ARCS[cell]
     write, complements = _drivers(cell, bit)
-    moved = {write.enable, write.data, *complements}
+    moved = {write.enable, *write.data_pins, *complements}
     levels = {}
     for pin in cell_arcs.inputs:
         if pin not in moved and pin not in cell_arcs.complements:
@@ -91,48 +91,60 @@ def _vectors(name, values_ns):
     return f"compose {name} values " + " ".join(f"{value * 1e-9:.6g}" for value in values_ns) + " 0"
 
 
-def _trial_lines(level_var, stop_var, stand_from=None, output="QN", inverted=True):
-    """Run one transient and judge the output against the new level held in level_var.
+def _trial_lines(level_var, stop_var, stand_from=None, outputs=("QN",), inverted=True):
+    """Run one transient and judge every output against the new level held in level_var.
 
-    With stand_from, the output must also stay within half its swing of that level from
-    then on, as an output that holds must not glitch.
+    With stand_from, each output must also stay within half its swing of that level from
+    then on, as an output that holds must not glitch. An output that cannot be measured
+    makes the trial unjudged.
     """
     shown = f"(1 - {level_var})" if inverted else level_var
     # The sentinel stays when meas fails, and vectors are kept off the node names (v(qn) is the vector qn).
     lines = [
         f"tran {TRAN_STEP_NS}n $&{stop_var}",
-        "let qnend = -1",
         f"let tjudge = {stop_var} - {TRAN_STEP_NS * 1e-9:.6g}",
-        f"meas tran qnend find v({output}) at=$&tjudge",
-        "set verdict = 0",
-        "if qnend < -0.5",
-        "  set verdict = 2",
-        "else",
-        f"  if abs(qnend - {shown} * up) < {BAND} * up",
-        "    set verdict = 1",
-        "  end",
-        "end",
+        "let missed = 0",
+        "let unjudged = 0",
     ]
-    if stand_from:
+    for output in outputs:
         lines += [
-            "let qnlow = -1",
-            "let qnhigh = -1",
-            f"meas tran qnlow min v({output}) from=$&{stand_from} to=$&tjudge",
-            f"meas tran qnhigh max v({output}) from=$&{stand_from} to=$&tjudge",
-            "if qnlow < -0.5",
-            "  set verdict = 2",
-            "end",
-            f"if {shown} = 0",
-            f"  if qnhigh > {STAND} * up",
-            "    set verdict = 0",
-            "  end",
+            "let qnend = -1",
+            f"meas tran qnend find v({output}) at=$&tjudge",
+            "if qnend < -0.5",
+            "  let unjudged = 1",
             "else",
-            f"  if qnlow < (1 - {STAND}) * up",
-            "    set verdict = 0",
+            f"  if abs(qnend - {shown} * up) >= {BAND} * up",
+            "    let missed = 1",
             "  end",
             "end",
         ]
+        if stand_from:
+            lines += [
+                "let qnlow = -1",
+                "let qnhigh = -1",
+                f"meas tran qnlow min v({output}) from=$&{stand_from} to=$&tjudge",
+                f"meas tran qnhigh max v({output}) from=$&{stand_from} to=$&tjudge",
+                "if qnlow < -0.5",
+                "  let unjudged = 1",
+                "end",
+                f"if {shown} = 0",
+                f"  if qnhigh > {STAND} * up",
+                "    let missed = 1",
+                "  end",
+                "else",
+                f"  if qnlow < (1 - {STAND}) * up",
+                "    let missed = 1",
+                "  end",
+                "end",
+            ]
     return lines + [
+        "set verdict = 1",
+        "if missed = 1",
+        "  set verdict = 0",
+        "end",
+        "if unjudged = 1",
+        "  set verdict = 2",
+        "end",
         "echo TRIAL $&row $&col $&edge $&trial $&value $&qnend $verdict",
         "destroy all",
     ]
@@ -221,7 +233,7 @@ def edge_deck(cell, corner, netlist, kind, data_slews=None, clock_slews=None, br
     if kind not in ("setup", "hold"):
         raise CharacteriseError(f"unknown edge constraint {kind}")
     write, _complements = _drivers(cell, bit)
-    data = write.data
+    data = write.bus or write.data_pins[0]
     data_slews = data_slews or CELL_ARCS[cell].grid.constraint_slews
     clock_slews = clock_slews or CELL_ARCS[cell].grid.constraint_slews
     lines = _deck_start(cell, corner, netlist, f"{cell} {kind} of {data} against {write.enable} at {corner.name}",
@@ -263,8 +275,9 @@ def edge_deck(cell, corner, netlist, kind, data_slews=None, clock_slews=None, br
     ]
     body += _clock_lines(cell, (("tzero", "up", "down"), ("cstart", "up", "down"),
                                 ("cstop", "down", "up"), ("tlast", "down", "up")), bit)
-    body += [f"alter @{source(data)}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]"]
-    body += _trial_lines("newlevel", "tstop", "dstart" if kind == "hold" else None, write.output, write.inverted)
+    body += [f"alter @{source(pin)}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]"
+             for pin in write.data_pins]
+    body += _trial_lines("newlevel", "tstop", "dstart" if kind == "hold" else None, write.outputs, write.inverted)
     lines += _bisection_lines(body, pass_end, fail_end, steps)
     lines += ["let edge = edge + 1", "end", "let col = col + 1", "end", "let row = row + 1", "end"]
     lines += ["quit", ".endc", ".end"]
@@ -281,7 +294,7 @@ def pulse_deck(cell, corner, netlist, clock_slews=None, bracket=None, steps=STEP
     replaces the default.
     """
     write, _complements = _drivers(cell, bit)
-    enable, data = write.enable, write.data
+    enable = write.enable
     clock_slews = clock_slews or CELL_ARCS[cell].grid.constraint_slews
     lines = _deck_start(cell, corner, netlist, f"{cell} {enable} pulse width at {corner.name}", bit)
     lines += [
@@ -308,8 +321,9 @@ def pulse_deck(cell, corner, netlist, clock_slews=None, bracket=None, steps=STEP
         "let newlevel = 1 - edge",
         "let dfrom = (1 - newlevel) * up",
         "let dto = newlevel * up",
-        f"alter @{source(data)}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]",
     ]
+    lines += [f"alter @{source(pin)}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]"
+              for pin in write.data_pins]
 
     # Shape the pulse from its 50 % width and its ramps
     full = _clock_lines(cell, (("tzero", "up", "down"), ("lead", "up", "down"), ("sfall", "down", "up"),
@@ -334,7 +348,7 @@ def pulse_deck(cell, corner, netlist, clock_slews=None, bracket=None, steps=STEP
     ]
     body += ["  " + line for line in peaked]
     body += ["end"]
-    body += _trial_lines("newlevel", "tstop", output=write.output, inverted=write.inverted)
+    body += _trial_lines("newlevel", "tstop", outputs=write.outputs, inverted=write.inverted)
     lines += _bisection_lines(body, pass_end, fail_end, steps)
     lines += ["let edge = edge + 1", "end", "let col = col + 1", "end"]
     lines += ["quit", ".endc", ".end"]
@@ -505,10 +519,13 @@ def _constraint_table(name, template, grid):
 
 
 def build_constraint_groups(cell, corner_name, results):
-    """Setup and hold timing groups for each data pin and a pulse width group for each enable, by pin name."""
+    """Setup and hold timing groups for each data pin and a pulse width group for each enable, by pin name.
+
+    Words that share their data pins and enable share one group, which takes the largest limit of them.
+    """
     grid = CELL_ARCS[cell].grid
     points = len(grid.constraint_slews)
-    groups = {}
+    tables = {}
     for bit, write in enumerate(CELL_ARCS[cell].stored_bits()):
         runs = {job.kind: values for job, values in results
                 if isinstance(job, ConstraintJob) and job.cell == cell and job.corner == corner_name
@@ -518,18 +535,30 @@ def build_constraint_groups(cell, corner_name, results):
             raise CharacteriseError(f"{cell} at {corner_name} has no {', '.join(missing)} results"
                                     + f" for bit {bit}" * (bit > 0))
         for kind in ("setup", "hold"):
-            timing = Group("timing")
-            timing.attributes += [Attribute("related_pin", EscapedString(write.enable)),
-                                  Attribute("timing_type", f"{kind}_falling")]
-            for edge, name in enumerate(CONSTRAINT_TABLES[kind]):
+            for edge in range(len(EDGES)):
+                key = (write.bus or write.data, write.enable, kind, edge)
                 table = constraint_grid(runs[kind], edge, points, points)
-                timing.groups.append(_constraint_table(name, grid.constraint_template, table))
-            groups.setdefault(write.data, []).append(timing)
+                tables[key] = np.maximum(tables[key], table) if key in tables else table
         pulses = constraint_grid(runs["pulse"], 0, rows=1, cols=points)[0]
         pulses = np.maximum(pulses, constraint_grid(runs["pulse"], 1, rows=1, cols=points)[0])
-        width = Group("min_pulse_width")
-        width.groups.append(_constraint_table("constraint_high", grid.pulse_template, pulses))
-        groups.setdefault(write.enable, []).append(width)
+        key = (write.enable, write.enable, "pulse", 0)
+        tables[key] = np.maximum(tables[key], pulses) if key in tables else pulses
+
+    # Write each data pin's timing groups and each enable's pulse width once
+    groups = {}
+    for (pin, enable, kind, edge), table in tables.items():
+        if kind == "pulse":
+            width = Group("min_pulse_width")
+            width.groups.append(_constraint_table("constraint_high", grid.pulse_template, table))
+            groups.setdefault(pin, []).append(width)
+        elif edge == 0:
+            timing = Group("timing")
+            timing.attributes += [Attribute("related_pin", EscapedString(enable)),
+                                  Attribute("timing_type", f"{kind}_falling")]
+            for number, name in enumerate(CONSTRAINT_TABLES[kind]):
+                timing.groups.append(_constraint_table(name, grid.constraint_template,
+                                                       tables[(pin, enable, kind, number)]))
+            groups.setdefault(pin, []).append(timing)
     return groups
 
 

@@ -7,16 +7,20 @@ import json
 import re
 import sys
 import tomllib
+from collections import Counter
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
 from .sizing import parse_length, rst_table
-from .specify import _text, _value, pins_of
+from .specify import _text, _value, pins_of, timed_groups
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "doc" / "cells" / "tables"
 LIBERTY = {"typ": ROOT / "lib" / "jolatch_typ_1p20V_25C.lib", "slow": ROOT / "lib" / "jolatch_slow_1p08V_125C.lib"}
+# Liberty files of their own, for the cells that have them
+OWN_LIBERTY = {"jl_array4x8": {"typ": ROOT / "lib" / "jl_array4x8_typ_1p20V_25C.lib",
+                               "slow": ROOT / "lib" / "jl_array4x8_slow_1p08V_125C.lib"}}
 RUNS = {"jolatch": ROOT / "build" / "signoff" / "jolatch", "jolatch-skew": ROOT / "build" / "signoff" / "jolatch-skew"}
 COMMAND = "python3 -m jolatch.datasheet"
 
@@ -30,7 +34,7 @@ WEAKEST_DRIVER = "sg13g2_inv_1"
 PASS_INPUTS = {"jl_latch4t_1": "D", "jl_tglatch_1": "D", "jl_tglatchr_1": "D", "jl_tgsel_1": "A0, A1"}
 
 # Block cells, whose pages give their Liberty figures alone
-BLOCKS = ("jl_slice4",)
+BLOCKS = ("jl_slice4", "jl_array4x8")
 
 # Rows of each configuration that each cell's page shows
 ROWS = {
@@ -73,13 +77,16 @@ def schematic_devices(cell):
     return devices
 
 
-def liberty_cells():
+def liberty_cells(own=()):
+    """{cell: {corner: its Liberty group}} of the library's files, and of the own files of the cells named."""
     cells = {}
-    for corner, path in LIBERTY.items():
-        if not path.is_file():
-            raise DatasheetError(f"{path} is missing")
-        for group in parse_liberty(path.read_text()).get_groups("cell"):
-            cells.setdefault(group.args[0], {})[corner] = group
+    files = [LIBERTY] + [OWN_LIBERTY[cell] for cell in own if cell in OWN_LIBERTY]
+    for paths in files:
+        for corner, path in paths.items():
+            if not path.is_file():
+                raise DatasheetError(f"{path} is missing")
+            for group in parse_liberty(path.read_text()).get_groups("cell"):
+                cells.setdefault(str(group.args[0]), {})[corner] = group
     return cells
 
 
@@ -93,20 +100,33 @@ def liberty_rows(groups):
         if _text(pin["direction"]) == "input":
             rows.append((f"{name} capacitance (fF)", *(f"{float(pins[c][name]['capacitance']) * 1000:.2f}"
                                                        for c in LIBERTY)))
+    # Give a bus's bits one row, at the slowest bit; a related bus as wide is read bit to bit
+    widths = Counter(re.sub(r"\[\d+\]$", "", name) for name in pins["typ"] if name.endswith("]"))
+    slowest = {}
     for name, pin in pins["typ"].items():
         if _text(pin["direction"]) != "output":
             continue
-        rows.append((f"{name} max_capacitance (pF)", *(f"{float(pins[c][name]['max_capacitance']):.4f}"
-                                                       for c in LIBERTY)))
+        bus = re.sub(r"\[\d+\]$", "", name)
+        limits = [float(pins[c][name]["max_capacitance"]) for c in LIBERTY]
+        slowest.setdefault(f"{bus} max_capacitance (pF)", []).append(limits)
         for number, timing in enumerate(pin.get_groups("timing")):
             kind = _text(timing["timing_type"] or "combinational")
             related, when = _text(timing["related_pin"]), timing["when"]
+            related_bus = re.sub(r"\[\d+\]$", "", related)
+            if bus != name and related_bus != related and widths[related_bus] == widths[bus]:
+                related = related_bus
             start = f"{related} rising" if kind == "rising_edge" else related
             for table, edge in (("cell_rise", "rising"), ("cell_fall", "falling")):
-                label = f"{start} to {name} {edge}" + (f" when {_text(when)}" if when else "")
+                label = f"{start} to {bus} {edge}" + (f" when {_text(when)}" if when else "")
                 values = [_value(pins[c][name].get_groups("timing")[number], table, DELAY_POINT) * 1000
                           for c in LIBERTY]
-                rows.append((f"{label} (ps)", *(f"{value:.1f}" for value in values)))
+                slowest.setdefault(f"{label} (ps)", []).append(values)
+    for label, found in slowest.items():
+        if "max_capacitance" in label:
+            rows.append((label, *(f"{min(values[c] for values in found):.4f}" for c in range(len(LIBERTY)))))
+        else:
+            rows.append((label, *(f"{max(values[c] for values in found):.1f}" for c in range(len(LIBERTY)))))
+    pins = {c: dict(timed_groups(groups[c])) for c in LIBERTY}
     for name, pin in pins["typ"].items():
         for number, timing in enumerate(pin.get_groups("timing")):
             kind = _text(timing["timing_type"] or "")
@@ -306,7 +326,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     now = datetime.date.today().isoformat()
     try:
-        liberty = liberty_cells()
+        liberty = liberty_cells(own=args.cells or BLOCKS)
         OUT.mkdir(parents=True, exist_ok=True)
         for cell in args.cells or list(ROWS) + list(BLOCKS):
             if cell not in liberty or set(liberty[cell]) != set(LIBERTY):

@@ -16,11 +16,17 @@ MAX_TRANSITION_NS = SLEWS_NS[-1]
 MAX_CAPACITANCE_PF = LOADS_PF[-1]
 BUS_WIDTHS = (2, 4, 8)
 
-LIBRARY_NAMES = {
-    "typ": "jolatch_typ_1p20V_25C",
-    "slow": "jolatch_slow_1p08V_125C",
-    "fast": "jolatch_fast_1p32V_m40C",
+CORNER_NAMES = {
+    "typ": "typ_1p20V_25C",
+    "slow": "slow_1p08V_125C",
+    "fast": "fast_1p32V_m40C",
 }
+LIBRARY_NAMES = {corner: f"jolatch_{name}" for corner, name in CORNER_NAMES.items()}
+
+
+def library_name(library, corner):
+    """Liberty library of a set of cells at a corner, as the kit names its own."""
+    return f"{library}_{CORNER_NAMES[corner]}"
 
 
 class LibertyError(ValueError):
@@ -206,6 +212,23 @@ def output_limit(cell, output, tables, arcs, grid=KIT_GRID):
     return min(limit, PASS_OUTPUT_LIMIT_PF.get((cell, output), limit))
 
 
+def _place(group, buses, cell, cell_arcs, pin, name, direction):
+    """Add a pin to the cell, or to its bus group, which is made at the bus's first bit."""
+    bus_name = name.split("[")[0]
+    if bus_name not in cell_arcs.buses:
+        group.groups.append(pin)
+        return
+    if bus_name not in buses:
+        width = cell_arcs.buses[bus_name]
+        if width not in BUS_WIDTHS:
+            raise LibertyError(f"{cell} has a bus {bus_name} of {width} bits, and the library declares "
+                               f"{', '.join(map(str, BUS_WIDTHS))}")
+        buses[bus_name] = Group("bus", [bus_name])
+        buses[bus_name].attributes += [Attribute("bus_type", bus_type(width)), Attribute("direction", direction)]
+        group.groups.append(buses[bus_name])
+    buses[bus_name].groups.append(pin)
+
+
 def cell_group(cell, area, data, constraints=None):
     """One cell: pins with capacitance, timing and energy, and leakage by state.
 
@@ -230,14 +253,14 @@ def cell_group(cell, area, data, constraints=None):
         latch.attributes += [Attribute("enable", _quoted(cell_arcs.latch.enable)),
                              Attribute("data_in", _quoted(cell_arcs.latch.data))]
         group.groups.append(latch)
-    if cell_arcs.bank:
-        bank = cell_arcs.bank
+    for bank in cell_arcs.banks:
         latch = Group("latch_bank", [bank.state, bank.state_n, bank.width])
         latch.attributes += [Attribute("enable", _quoted(bank.enable)),
                              Attribute("data_in", _quoted(bank.data))]
         group.groups.append(latch)
 
-    # Describe the outputs with their arcs and energies
+    # Describe the outputs with their arcs and energies, bus bits inside their bus
+    buses = {}
     for output, function in cell_arcs.outputs.items():
         pin = Group("pin", [output])
         pin.attributes += [Attribute("direction", "output"),
@@ -263,11 +286,10 @@ def cell_group(cell, area, data, constraints=None):
                 for name in ("rise_power", "fall_power"):
                     power.groups.append(_table(name, grid.power_template, tables[name]))
                 pin.groups.append(power)
-        group.groups.append(pin)
+        _place(group, buses, cell, cell_arcs, pin, output, "output")
 
-    # Describe the inputs with their capacitance and constraints, bus bits inside their bus
+    # Describe the inputs with their capacitance and constraints
     enables = {write.enable for write in cell_arcs.stored_bits()}
-    buses = {}
     for name in cell_arcs.inputs:
         pin = Group("pin", [name])
         rise, fall = data["pins"][name]
@@ -280,21 +302,18 @@ def cell_group(cell, area, data, constraints=None):
             pin.attributes.append(Attribute("clock", "true"))
         for timing in (constraints or {}).get(name, []):
             pin.groups.append(timing)
-        bus_name = name.split("[")[0]
-        if bus_name not in cell_arcs.buses:
-            group.groups.append(pin)
-            continue
-        if bus_name not in buses:
-            width = cell_arcs.buses[bus_name]
-            if width not in BUS_WIDTHS:
-                raise LibertyError(f"{cell} has a bus {bus_name} of {width} bits, and the library declares "
-                                   f"{', '.join(map(str, BUS_WIDTHS))}")
-            buses[bus_name] = Group("bus", [bus_name])
-            buses[bus_name].attributes += [Attribute("bus_type", bus_type(width)),
-                                           Attribute("direction", "input")]
-            group.groups.append(buses[bus_name])
-        buses[bus_name].groups.append(pin)
+        _place(group, buses, cell, cell_arcs, pin, name, "input")
+
+    # Put the constraints of a whole bus in its bus group, for every bit alike
+    for name, timings in (constraints or {}).items():
+        if name in cell_arcs.buses:
+            if name not in buses:
+                raise LibertyError(f"{cell} has constraints of bus {name}, which has no pins")
+            buses[name].groups += timings
+        elif name not in cell_arcs.inputs:
+            raise LibertyError(f"{cell} has constraints of {name}, which is no input")
     for bus_name, bus in buses.items():
-        if len(bus.groups) != cell_arcs.buses[bus_name]:
-            raise LibertyError(f"{cell} names {len(bus.groups)} bits of its {cell_arcs.buses[bus_name]}-bit bus {bus_name}")
+        bits = len(bus.get_groups("pin"))
+        if bits != cell_arcs.buses[bus_name]:
+            raise LibertyError(f"{cell} names {bits} bits of its {cell_arcs.buses[bus_name]}-bit bus {bus_name}")
     return group

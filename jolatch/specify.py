@@ -49,6 +49,17 @@ def pins_of(cell_group):
             yield from group.get_groups("pin")
 
 
+def timed_groups(cell_group):
+    """(name, group) of every pin, and of every bus, whose own timing holds for each of its bits."""
+    for group in cell_group.groups:
+        if group.group_name == "pin":
+            yield str(group.args[0]), group
+        elif group.group_name == "bus":
+            yield str(group.args[0]), group
+            for pin in group.get_groups("pin"):
+                yield str(pin.args[0]), pin
+
+
 def _path_ends(related, name):
     """Ends and operator of a path. Icarus takes no bit of a bus in a path, so a bus bit
     becomes its whole bus in a full path, which keeps the slowest of its bits' delays."""
@@ -62,8 +73,7 @@ def specify_lines(cell_group):
     lines = []
     checks = {}
     paths = {}
-    for pin in pins_of(cell_group):
-        name = pin.args[0]
+    for name, pin in timed_groups(cell_group):
         for timing in pin.get_groups("timing"):
             related = _text(timing["related_pin"])
             kind = _text(timing["timing_type"] or "combinational")

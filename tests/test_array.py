@@ -65,13 +65,14 @@ def test_paper_bench_is_current():
     assert committed == paper_bench.bench_text(), "run python3 -m jolatch.paper_bench"
 
 
-def test_configuration_holds_the_current_vectors():
+@pytest.mark.parametrize("name", ["jolatch", "jolatch-array"])
+def test_configuration_holds_the_current_vectors(name):
     import tomllib
     from pathlib import Path
     from jolatch.array_vectors import PATTERNS, vectors
-    config = tomllib.loads(Path(__file__).resolve().parents[1].joinpath("signoff", "jolatch.toml").read_text())
+    config = tomllib.loads(Path(__file__).resolve().parents[1].joinpath("signoff", f"{name}.toml").read_text())
     cell = next(cell for cell in config["cell"] if cell["name"] == "jl_array4x8")
-    print(f"{len(cell['vectors'])} vectors")
+    print(f"{name}: {len(cell['vectors'])} vectors")
     assert cell["vectors"] == vectors()
     for bit in range(8):
         assert {pattern[word][bit] for pattern in PATTERNS for word in range(4)} == {"0", "1"}

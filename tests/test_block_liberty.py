@@ -256,3 +256,152 @@ def test_bus_paths_keep_the_slowest_bit(first, second):
     assert any(line.startswith("if (!RS[1] & !RS[0]) (WCK *> Q)") for line in lines)
     assert "$setuphold(negedge WCK[2], WD, 0.3210, -0.1790);" in lines
     assert "$width(posedge WCK[1], 0.2110);" in lines
+
+
+# Array: runs that time every Q bit, stored words set by .ic
+
+ARRAY = "jl_array4x8"
+ARRAY_ARCS = CELL_ARCS[ARRAY]
+
+
+def test_every_bit_runs_with_the_bit_zero_arc():
+    leaders = [index for index, arc in enumerate(ARRAY_ARCS.arcs) if arc.runs_with < 0]
+    print([(ARRAY_ARCS.arcs[index].related, len(ch.members(ARRAY_ARCS, index))) for index in leaders])
+    assert len(leaders) == 8
+    for index in leaders:
+        group = ch.members(ARRAY_ARCS, index)
+        assert [ARRAY_ARCS.arcs[member].output for member in group] == [f"Q[{bit}]" for bit in range(8)]
+        assert all(ARRAY_ARCS.arcs[member].scenarios is ARRAY_ARCS.arcs[index].scenarios for member in group)
+
+
+def test_a_stored_scenario_gets_a_deck_of_its_own(tmp_path):
+    jobs = ch.make_jobs([ARRAY], ["typ"], {ARRAY: "x.spice"}, tmp_path)
+    tables = [job for job in jobs if job.kind == "table"]
+    print(len(tables), "table jobs")
+    assert len(tables) == sum(len(arc.scenarios) for arc in ARRAY_ARCS.arcs if arc.runs_with < 0)
+    assert all(job.scenario >= 0 for job in tables)
+    assert len({job.folder for job in jobs}) == len(jobs)
+
+
+def test_deck_sets_the_stored_words_and_measures_every_bit():
+    deck = ch.table_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", 0, scenario=1)
+    print(deck[:1500])
+    scenario = ARRAY_ARCS.arcs[0].scenarios[1]
+    for node, level in scenario.stored.items():
+        assert f".ic v(Xdut.{node})={level * 1.2}" in deck
+    assert deck.count("meas tran d7 trig v(RA[0])") == 9
+    assert "echo RESULT 57 2 2 $&d7 $&t7 $&q $&il" in deck
+    assert "let q = q / 8" in deck
+
+
+def test_deck_refuses_stored_scenarios_together():
+    with pytest.raises(ch.CharacteriseError, match="deck of its own"):
+        ch.table_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", 0)
+
+
+def test_grouped_rows_go_to_each_bit_arc():
+    count = len(ARRAY_ARCS.arcs[0].scenarios)
+    results = []
+    for number in range(count):
+        job = ch.Job("table", ARRAY, "typ", "", "", 0, number)
+        rows = {(number + place * count, i, j): (1e-10 * (place + 1), 2e-11, -1e-15, 0.0)
+                for place in range(8) for i in range(3) for j in range(3)}
+        results.append((job, rows))
+    measured = {}
+    for job, rows in results:
+        measured.setdefault(job.arc_index, {}).update(rows)
+    print(len(measured[0]), "rows")
+    assert len(measured[0]) == count * 8 * 9
+    assert ch.expected_table(ARRAY_ARCS.arcs[0], BLOCK_GRID, 8, 3)[-1] == (3 + 7 * count, 2, 2)
+
+
+def test_words_sharing_an_enable_take_the_largest_limit():
+    def results(order):
+        found = []
+        for bit in range(4):
+            for kind, base in (("setup", 3e-10), ("hold", -2e-10), ("pulse", 2e-10)):
+                keys = constraints.expected_keys(kind, 2, 2)
+                value = base + 1e-11 * order[bit]
+                found.append((constraints.ConstraintJob(kind, ARRAY, "typ", "", "", bit), dict.fromkeys(keys, value)))
+        return found
+
+    for order in ((0, 1, 2, 3), (3, 2, 1, 0)):
+        groups = constraints.build_constraint_groups(ARRAY, "typ", results(order))
+        text = "\n".join(str(group) for group in groups["WD"])
+        print(order, list(groups), text[:300])
+        assert sorted(groups) == ["WD", "WPH"]
+        assert len(groups["WD"]) == 2 and len(groups["WPH"]) == 1
+        assert "0.330000" in text and "-0.170000" in text and "0.300000" not in text
+        assert "0.230000" in str(groups["WPH"][0])
+
+
+# read_access figures
+
+def access_liberty(rise_ns, fall_ns):
+    """A Liberty text with the array's RA[0] arcs at the bench's grid point."""
+    pins = []
+    for bit in range(8):
+        tables = "".join(
+            f'{name} (delay_3x3) {{ values ("0, 0, 0", "0, {value[bit]}, 0", "0, 0, 0"); }}\n'
+            for name, value in (("cell_rise", rise_ns), ("cell_fall", fall_ns)))
+        pins.append(f'pin (Q[{bit}]) {{ direction : output; timing () {{ related_pin : "RA[0]";\n{tables}}} }}')
+    return "library (x) { cell (jl_array4x8) { bus (Q) { " + "\n".join(pins) + " } } }"
+
+
+def access_log(rise_s, fall_s):
+    return "\n".join([f"rise{bit} = {rise_s[bit]:.6e}" for bit in range(8)]
+                     + [f"fall{bit} = {fall_s[bit]:.6e}" for bit in range(8)]) + "\n"
+
+
+def test_access_gap_takes_the_largest_in_either_order():
+    from jolatch.benches import access_figures
+    rise, fall = [0.25e-9] * 8, [0.28e-9] * 8
+    for first, second in ((3, 6), (6, 3)):
+        table_rise = [0.25] * 8
+        table_rise[first] = 0.25 * 1.04
+        table_rise[second] = 0.25 * 0.97
+        worst, found = access_figures(access_log(rise, fall), access_liberty(table_rise, [0.28] * 8))
+        print(first, second, worst, found)
+        assert worst == ("rise", first) and found["error_pct"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_access_gap_just_past_five_percent_shows():
+    from jolatch.benches import access_figures
+    rise, fall = [0.25e-9] * 8, [0.28e-9] * 8
+    table_fall = [0.28] * 8
+    table_fall[7] = 0.28 * 0.949
+    worst, found = access_figures(access_log(rise, fall), access_liberty([0.25] * 8, table_fall))
+    print(worst, found)
+    assert worst == ("fall", 7) and found["error_pct"] == pytest.approx(5.1, abs=1e-6)
+
+
+def test_access_fails_on_a_missing_bit_or_arc():
+    from jolatch.benches import BenchError, access_figures
+    log = access_log([0.25e-9] * 8, [0.28e-9] * 8)
+    with pytest.raises(BenchError, match="fall5"):
+        access_figures(log.replace("fall5 =", "fall5x ="), access_liberty([0.25] * 8, [0.28] * 8))
+    with pytest.raises(BenchError, match="not a number"):
+        access_figures(log.replace("rise2 = 2.500000e-10", "rise2 = abc"), access_liberty([0.25] * 8, [0.28] * 8))
+    broken = access_liberty([0.25] * 8, [0.28] * 8).replace('pin (Q[4])', 'pin (Q[9])')
+    with pytest.raises(BenchError, match="Q\\[4\\]"):
+        access_figures(log, broken)
+
+
+def test_access_needs_a_corner_with_the_array_liberty(monkeypatch, tmp_path):
+    from jolatch import benches
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    with pytest.raises(benches.BenchError, match="ss_cold"):
+        benches.figures("read_access", access_log([0.25e-9] * 8, [0.28e-9] * 8))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(benches.BenchError, match="missing"):
+        benches.figures("read_access", access_log([0.25e-9] * 8, [0.28e-9] * 8))
+
+
+def test_whole_schematic_holds_every_part():
+    from jolatch.build import whole_schematic
+    text = whole_schematic(ARRAY)
+    subcircuits = re.findall(r"^\.subckt (\S+)", text, re.M)
+    print(subcircuits)
+    for name in (ARRAY, "jl_slice4", "jl_tglatchr_1", "jl_tgsel_1", "jl_clkbuf_1", "jl_clkbuf_4"):
+        assert subcircuits.count(name) == 1, name

@@ -96,3 +96,31 @@ def test_sizes_come_from_the_schematic():
     print(devices)
     assert [device[0] for device in devices] == ["XMPASS", "XMN", "XMP", "XMREST"]
     assert devices[3][5:] == (0.30, 1.00)
+
+
+# Block tables: one row for the bits of a bus, at the slowest bit
+
+def bus_cell(delays_ns, limits_pf):
+    """A block with Q[0] and Q[1] from RA[0] and from WD[0] and WD[1], bit to bit."""
+    from liberty.parser import parse_liberty
+    pins = []
+    for bit, (delay, limit) in enumerate(zip(delays_ns, limits_pf)):
+        table = f'values ("0, 0, 0", "0, {delay}, 0", "0, 0, 0");'
+        timings = "".join(f'timing () {{ related_pin : "{related}"; cell_rise (t) {{ {table} }} cell_fall (t) {{ {table} }} }}\n'
+                          for related in ("RA[0]", f"WD[{bit}]"))
+        pins.append(f"pin (Q[{bit}]) {{ direction : output; max_capacitance : {limit}; {timings} }}")
+    inputs = "".join(f"pin ({name}) {{ direction : input; capacitance : 0.002; }}\n" for name in ("WD[0]", "WD[1]", "RA[0]"))
+    text = ("library (x) { cell (b) { area : 10; cell_leakage_power : 1000; bus (WD) { " + inputs +
+            " } bus (Q) { " + "\n".join(pins) + " } } }")
+    return parse_liberty(text).get_groups("cell")[0]
+
+
+@pytest.mark.parametrize("delays", [(0.2, 0.3), (0.3, 0.2)])
+def test_bus_rows_take_the_slowest_bit_and_the_smallest_limit(delays):
+    cell = bus_cell(delays, (0.1, 0.05) if delays[0] < delays[1] else (0.05, 0.1))
+    rows = {row[0]: row[1:] for row in datasheet.liberty_rows({"typ": cell, "slow": cell})}
+    print(rows)
+    assert rows["RA[0] to Q rising (ps)"] == ("300.0", "300.0")
+    assert rows["WD to Q falling (ps)"] == ("300.0", "300.0")
+    assert rows["Q max_capacitance (pF)"] == ("0.0500", "0.0500")
+    assert "RA to Q rising (ps)" not in rows

@@ -1,4 +1,4 @@
-.. Made by python3 -m jolatch.datasheet on 2026-12-19. Do not edit by hand.
+.. Made by python3 -m jolatch.datasheet on 2026-12-20. Do not edit by hand.
 
 Sizes
 -----
@@ -46,7 +46,7 @@ CK to CKN falling (ps)          138.2   199.2
 Bench results
 -------------
 
-From the clkbuf_phase runs of ``signoff run signoff/jolatch.toml`` of 2026-12-19 (signoff 1.6c, SIGNOFF OPEN), read by ``python3 -m jolatch.datasheet``. CK runs at 250 MHz, and CKP and CKN each carry the load. Duty is given for CKP and CKN, skew for the rising and the falling edge of CKP, and crossing for the same two edges.
+From the clkbuf_phase runs of ``signoff run signoff/jolatch.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF OPEN), read by ``python3 -m jolatch.datasheet``. CK runs at 250 MHz, and CKP and CKN each carry the load. Duty is given for CKP and CKN, skew for the rising and the falling edge of CKP, and crossing for the same two edges.
 
 ======  =========  =============  =============  ===================  ======
 Corner  Load (fF)  Duty (%)       Skew (ps)      Crossing (% of VDD)  Limits

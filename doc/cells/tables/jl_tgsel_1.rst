@@ -1,4 +1,4 @@
-.. Made by python3 -m jolatch.datasheet on 2026-12-19. Do not edit by hand.
+.. Made by python3 -m jolatch.datasheet on 2026-12-20. Do not edit by hand.
 
 Sizes
 -----

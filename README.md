@@ -28,6 +28,7 @@ From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 i
 | Verilog model | `cells/CELL.v` | written by hand, with a specify block that `make update-lib` writes from the typical Liberty |
 | LEF | `lef/CELL.lef` | `make lef` writes `build/lef/`, and `make update-lef` copies it to `lef/` |
 | Liberty | `lib/jolatch_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib` characterises every row cell and jl_slice4 into `build/lib/`, and `make update-lib` copies it to `lib/` and renews the Verilog delays |
+| Liberty of the array | `lib/jl_array4x8_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib-array` characterises jl_array4x8 into `build/lib/` (about an hour of CPU time), and `make update-lib` copies it |
 
 To use the PCells in KLayout, import `jolatch.library` and create `JolatchLibrary()`. The library registers as `jolatch` with one PCell for each cell, and every device size is a parameter in micrometres. A parameter off the 0.005 um grid, outside what the row can hold or with an unknown name stops the build with an error that names it, and nothing is written.
 
@@ -41,13 +42,14 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 | `make` | builds every view of the library into `build/`: layouts, LEF, extracted netlists and Liberty |
 | `make -C blocks/mux41` | places and routes the 4:1 multiplexer into `build/mux41`, times it at each corner and writes its typical SDF (`make block` from here) |
 | `make pass-sta` | compares OpenSTA with ngspice for a kit inv_1 driving the selector's pass inputs |
-| `make test` | runs the 4:1 multiplexer's flow and the unit tests, then `signoff run` on `signoff/jolatch.toml`, `signoff/jolatch-skew.toml` and `signoff/jolatch-sizes.toml`, each whole, fails when any fails, and prints the open items |
+| `make test` | runs the 4:1 multiplexer's flow and the unit tests, then `signoff run` on `signoff/jolatch.toml`, `signoff/jolatch-skew.toml` and `signoff/jolatch-sizes.toml`, each whole, and the lock and Liberty checks of `signoff/jolatch-array.toml`, fails when any fails, and prints the open items |
+| `make signoff-array` | characterises jl_array4x8 and runs `signoff/jolatch-array.toml` whole, which CI leaves out for its time |
 | `make compare` | compares jl_latch4t_1, jl_tglatchr_1 and jl_tgsel_1 with the kit's sg13g2_dlhq_1 and sg13g2_mux2_1, and renews `doc/comparison_table.rst` |
 | `python3 -m jolatch.datasheet` | renews the tables of the datasheets in `doc/cells/tables/` (row cells and jl_slice4) from `lib/` and the last runs of both configurations |
 
 ## Sign-off
 
-The project needs the `signoff` command of the chip machine. It judges the layouts, schematics, LEF and models against the kit's DRC and LVS and fresh ngspice runs, and runs the project's benches in `benches/` on the extracted netlists. Its configuration is `signoff/jolatch.toml`, which includes the locked specification `signoff/jolatch.limits.toml`. Its `[routed]` section names the final database and GDS of the 4:1 multiplexer in `build/mux41`, so run `make -C blocks/mux41` before sign-off. `signoff/jolatch-skew.toml` runs the hold, write and retention benches at the skew corners tt, ss_cold, sf_cold, sf_hot, fs_hot and ff_hot, where they are decided, and `signoff/jolatch-sizes.toml` judges the slices of 2, 8 and 32 words. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and a release is not cut while that list holds a row.
+The project needs the `signoff` command of the chip machine. It judges the layouts, schematics, LEF and models against the kit's DRC and LVS and fresh ngspice runs, and runs the project's benches in `benches/` on the extracted netlists. Its configuration is `signoff/jolatch.toml`, which includes the locked specification `signoff/jolatch.limits.toml`. Its `[routed]` section names the final database and GDS of the 4:1 multiplexer in `build/mux41`, so run `make -C blocks/mux41` before sign-off. `signoff/jolatch-skew.toml` runs the hold, write and retention benches at the skew corners tt, ss_cold, sf_cold, sf_hot, fs_hot and ff_hot, where they are decided, and `signoff/jolatch-sizes.toml` judges the slices of 2, 8 and 32 words. `signoff/jolatch-array.toml` judges jl_array4x8 with its own Liberty files. Its arcs check simulates the array again for each arc, so CI runs only its lock and Liberty checks (a partial run, which prints `SIGNOFF PARTIAL`) and you run it whole with `make signoff-array`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and a release is not cut while that list holds a row.
 
 ## Documents
 
