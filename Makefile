@@ -5,8 +5,8 @@ export PDK ?= ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views gds lef extract lib lib-array update-lef update-lib block pass-sta compare setup test pytest signoff \
-	signoff-array pending clean
+.PHONY: all views gds lef extract lib lib-array update-lef update-lib block study pass-sta compare setup test pytest \
+	signoff signoff-array pending clean
 
 all: views
 
@@ -48,6 +48,11 @@ update-lib:
 # Place and route the 4:1 multiplexer, time it and write its SDF into build/mux41
 block: gds
 	$(MAKE) -C blocks/mux41
+
+# Build the register file with the array and with the kit's cells alone, check both, and renew
+# doc/study_table.rst (outside CI)
+study: gds
+	$(MAKE) -C blocks/regfile study
 
 # Compare OpenSTA with ngspice for a kit inv_1 driving the selector's pass inputs
 pass-sta: extract

@@ -32,6 +32,10 @@ module jl_array4x8 (WD, WSEL, WPH, RA, Q);
     if (WPH & RA[1] & RA[0]) (WSEL *> Q) = (0.6545, 0.6359);
     $width(posedge WPH, 0.4173);
     $setuphold(negedge WPH, WD, 0.0490, 0.0367);
+    $setuphold(negedge WPH, WSEL[0], 0.4532, -0.4471);
+    $setuphold(negedge WPH, WSEL[1], 0.4532, -0.4471);
+    $setuphold(negedge WPH, WSEL[2], 0.4655, -0.4594);
+    $setuphold(negedge WPH, WSEL[3], 0.4594, -0.4532);
   endspecify
   // End of the delays from the typical Liberty
 endmodule

@@ -167,10 +167,14 @@ You must select one word at a time: at most one WSEL bit may be high. ``legal`` 
      - against WPH falling
      - none
      - each word written in turn with all eight bits moving together and every Q judged; the tables take the largest limit of the four words
+   * - setup and hold of a rising WSEL[w]
+     - against WPH falling
+     - none
+     - word w holding 0 while WD is 1 and RA addresses it: a select that rises by the setup before WPH falls writes the word, and one that rises after the hold (which is negative) leaves it with no glitch on Q. A select that falls, before or after WPH, leaves what the word holds, so the tables hold the rising edge alone.
    * - shortest WPH high pulse
      - min_pulse_width
      - none
-     - as setup
+     - as the setup of WD
 
 Every run of an arc times all eight bits of Q at once, each loaded by the grid's capacitance, and gives each bit its own tables. Instead of writing the stored words at the start of every run, the characteriser sets each latch's inner node with ``.ic``, so that a run lasts a few nanoseconds. ``doc/characterisation.rst`` gives the grid, which is the block grid of the slice.
 

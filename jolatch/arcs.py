@@ -90,6 +90,9 @@ class Write:
     inverted: bool                 # the output shows the bit inverted
     held: dict = field(default_factory=dict)   # other inputs during those runs
     bus: str = ""                  # bus whose Liberty group takes the data pins' constraints
+    stored: dict = field(default_factory=dict)  # inner node -> level, set by .ic, where no edge stores it
+    kinds: tuple = ("setup", "hold", "pulse")
+    edges: dict = field(default_factory=dict)   # kind -> edges of the data pin to run (default both)
 
     @property
     def data_pins(self):
@@ -391,6 +394,13 @@ def _array_arcs(words=4, bits=8):
     outputs = tuple(f"Q[{b}]" for b in range(bits))
     writes = tuple(Write("WPH", wd, outputs, False, dict(address(word), **{wsel[word]: 1}), bus="WD")
                    for word in range(words))
+
+    # Select a word that holds 0 while WPH is high and WD is 1: it must be written when WSEL rises
+    # before WPH falls, and keep its 0 with no glitch on Q when WSEL rises after. A select that
+    # falls, before or after WPH, leaves what the word holds.
+    writes += tuple(Write("WPH", wsel[word], outputs, False, dict(address(word), **written(1)),
+                          stored=stored({word: 0}), kinds=("setup", "hold"), edges={"setup": (0,), "hold": (1,)})
+                    for word in range(words))
     base = {pin: 0 for pin in inputs}
     patterns = ((0,) * words, (1,) * words, tuple(w % 2 for w in range(words)), tuple(1 - w % 2 for w in range(words)))
     states = tuple(dict(base, nodes=stored(dict(enumerate(pattern)))) for pattern in patterns)

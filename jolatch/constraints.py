@@ -86,9 +86,13 @@ def _larger(a, b):
     return f"(({a}) + ({b}) + abs(({a}) - ({b}))) / 2"
 
 
-def _vectors(name, values_ns):
+def _list(name, values):
     # Add an unused last element, because ngspice will not index a vector of one
-    return f"compose {name} values " + " ".join(f"{value * 1e-9:.6g}" for value in values_ns) + " 0"
+    return f"compose {name} values " + " ".join(str(value) for value in values) + " 0"
+
+
+def _vectors(name, values_ns):
+    return _list(name, [f"{value * 1e-9:.6g}" for value in values_ns])
 
 
 def _trial_lines(level_var, stop_var, stand_from=None, outputs=("QN",), inverted=True):
@@ -206,10 +210,12 @@ def _bisection_lines(body, pass_end, fail_end, steps):
 
 def _deck_start(cell, corner, netlist, title, bit=0):
     cell_arcs = CELL_ARCS[cell]
+    write, _complements = _drivers(cell, bit)
     lines = header(corner, netlist, title, cell_arcs.constraint_reltol)
     lines.append(f"Xdut {' '.join(ports_of(netlist, cell))} {cell}")
     for pin in cell_arcs.inputs:
         lines.append(f"{source(pin)} {pin} 0 PWL(0 0 1 0)")
+    lines += [f".ic v(Xdut.{node})={level * corner.vdd}" for node, level in write.stored.items()]
     lines += [
         ".control",
         "set num_threads=1",
@@ -238,20 +244,22 @@ def edge_deck(cell, corner, netlist, kind, data_slews=None, clock_slews=None, br
     clock_slews = clock_slews or CELL_ARCS[cell].grid.constraint_slews
     lines = _deck_start(cell, corner, netlist, f"{cell} {kind} of {data} against {write.enable} at {corner.name}",
                         bit)
-    lines += [_vectors("dslews", data_slews), _vectors("cslews", clock_slews)]
+    edges = write.edges.get(kind, (0, 1))
+    lines += [_vectors("dslews", data_slews), _vectors("cslews", clock_slews), _list("edges", edges)]
     if bracket:
         pass_end, fail_end = (f"{value * 1e-9:.6g}" for value in bracket)
     else:
         pass_end, fail_end = "reach", "-reach"
 
-    # Walk the grid and both edges of D
+    # Walk the grid and the edges of D
     lines += [
         "let row = 0",
         f"while row < {len(data_slews)}",
         "let col = 0",
         f"while col < {len(clock_slews)}",
-        "let edge = 0",
-        "while edge < 2",
+        "let place = 0",
+        f"while place < {len(edges)}",
+        "let edge = edges[place]",
         f"let rampd = dslews[row] / {SLEW_HIGH - SLEW_LOW:.6g}",
         f"let rampc = cslews[col] / {SLEW_HIGH - SLEW_LOW:.6g}",
         f"let reach = (rampd + rampc) / 2 + {MARGIN_NS * 1e-9:.6g}",
@@ -279,7 +287,7 @@ def edge_deck(cell, corner, netlist, kind, data_slews=None, clock_slews=None, br
              for pin in write.data_pins]
     body += _trial_lines("newlevel", "tstop", "dstart" if kind == "hold" else None, write.outputs, write.inverted)
     lines += _bisection_lines(body, pass_end, fail_end, steps)
-    lines += ["let edge = edge + 1", "end", "let col = col + 1", "end", "let row = row + 1", "end"]
+    lines += ["let place = place + 1", "end", "let col = col + 1", "end", "let row = row + 1", "end"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -424,9 +432,9 @@ def replay(trials, steps=STEPS):
     return pass_end
 
 
-def expected_keys(kind, rows=len(CONSTRAINT_SLEWS_NS), cols=len(CONSTRAINT_SLEWS_NS)):
+def expected_keys(kind, rows=len(CONSTRAINT_SLEWS_NS), cols=len(CONSTRAINT_SLEWS_NS), edges=(0, 1)):
     rows = 1 if kind == "pulse" else rows
-    return [(row, col, edge) for row in range(rows) for col in range(cols) for edge in range(len(EDGES))]
+    return [(row, col, edge) for row in range(rows) for col in range(cols) for edge in edges]
 
 
 def read_constraints(text, kind, expected=None, steps=STEPS):
@@ -461,7 +469,7 @@ def constraint_jobs(cells, corners, netlists, root):
         for cell in cells:
             writes = CELL_ARCS[cell].stored_bits()
             for bit in range(len(writes)):
-                for kind in KINDS:
+                for kind in writes[bit].kinds:
                     folder = Path(root) / corner / cell / (kind if len(writes) == 1 else f"{kind}{bit}")
                     jobs.append(ConstraintJob(kind, cell, corner, str(netlists[cell]), str(folder), bit))
     return jobs
@@ -482,7 +490,8 @@ def constraint_deck(job):
 
 def job_keys(job):
     points = len(CELL_ARCS[job.cell].grid.constraint_slews)
-    return expected_keys(job.kind, points, points)
+    write, _complements = _drivers(job.cell, job.bit)
+    return expected_keys(job.kind, points, points, write.edges.get(job.kind, (0, 1)))
 
 
 def run_constraint_job(job):
@@ -530,35 +539,36 @@ def build_constraint_groups(cell, corner_name, results):
         runs = {job.kind: values for job, values in results
                 if isinstance(job, ConstraintJob) and job.cell == cell and job.corner == corner_name
                 and job.bit == bit}
-        missing = [kind for kind in KINDS if kind not in runs]
+        missing = [kind for kind in write.kinds if kind not in runs]
         if missing:
             raise CharacteriseError(f"{cell} at {corner_name} has no {', '.join(missing)} results"
                                     + f" for bit {bit}" * (bit > 0))
         for kind in ("setup", "hold"):
-            for edge in range(len(EDGES)):
+            for edge in write.edges.get(kind, (0, 1)) if kind in write.kinds else ():
                 key = (write.bus or write.data, write.enable, kind, edge)
                 table = constraint_grid(runs[kind], edge, points, points)
                 tables[key] = np.maximum(tables[key], table) if key in tables else table
-        pulses = constraint_grid(runs["pulse"], 0, rows=1, cols=points)[0]
-        pulses = np.maximum(pulses, constraint_grid(runs["pulse"], 1, rows=1, cols=points)[0])
-        key = (write.enable, write.enable, "pulse", 0)
-        tables[key] = np.maximum(tables[key], pulses) if key in tables else pulses
+        if "pulse" in write.kinds:
+            pulses = constraint_grid(runs["pulse"], 0, rows=1, cols=points)[0]
+            pulses = np.maximum(pulses, constraint_grid(runs["pulse"], 1, rows=1, cols=points)[0])
+            key = (write.enable, write.enable, "pulse", 0)
+            tables[key] = np.maximum(tables[key], pulses) if key in tables else pulses
 
-    # Write each data pin's timing groups and each enable's pulse width once
-    groups = {}
+    # Write each data pin's timing groups, with the edges it was run for, and each enable's pulse width once
+    groups, timings = {}, {}
     for (pin, enable, kind, edge), table in tables.items():
         if kind == "pulse":
             width = Group("min_pulse_width")
             width.groups.append(_constraint_table("constraint_high", grid.pulse_template, table))
             groups.setdefault(pin, []).append(width)
-        elif edge == 0:
-            timing = Group("timing")
+            continue
+        if (pin, enable, kind) not in timings:
+            timing = timings[(pin, enable, kind)] = Group("timing")
             timing.attributes += [Attribute("related_pin", EscapedString(enable)),
                                   Attribute("timing_type", f"{kind}_falling")]
-            for number, name in enumerate(CONSTRAINT_TABLES[kind]):
-                timing.groups.append(_constraint_table(name, grid.constraint_template,
-                                                       tables[(pin, enable, kind, number)]))
             groups.setdefault(pin, []).append(timing)
+        timings[(pin, enable, kind)].groups.append(
+            _constraint_table(CONSTRAINT_TABLES[kind][edge], grid.constraint_template, table))
     return groups
 
 

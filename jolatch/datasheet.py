@@ -13,7 +13,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .sizing import parse_length, rst_table
-from .specify import _text, _value, pins_of, timed_groups
+from .specify import _text, _value, constraint_limit, pins_of, timed_groups
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "doc" / "cells" / "tables"
@@ -135,8 +135,7 @@ def liberty_rows(groups):
             values = []
             for c in LIBERTY:
                 group = pins[c][name].get_groups("timing")[number]
-                values.append(max(_value(group, "rise_constraint", CONSTRAINT_POINT),
-                                  _value(group, "fall_constraint", CONSTRAINT_POINT)) * 1000)
+                values.append(constraint_limit(group, CONSTRAINT_POINT) * 1000)
             rows.append((f"{kind.split('_')[0].capitalize()} of {name} to {_text(timing['related_pin'])} falling (ps)",
                          *(f"{value:.1f}" for value in values)))
         if pin.get_groups("min_pulse_width"):

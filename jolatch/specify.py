@@ -36,6 +36,14 @@ def _value(group, name, indexes):
         raise SpecifyError(f"{name} table is smaller than the grid point {indexes}") from None
 
 
+def constraint_limit(timing, point):
+    """The larger of a constraint group's tables at a point; a group may hold one edge alone."""
+    names = [name for name in ("rise_constraint", "fall_constraint") if timing.get_groups(name)]
+    if not names:
+        raise SpecifyError(f"timing of {_text(timing['related_pin'])} has no constraint table")
+    return max(_value(timing, name, point) for name in names)
+
+
 def _condition(when):
     return when.replace("&", " & ").replace("|", " | ")
 
@@ -87,7 +95,7 @@ def specify_lines(cell_group):
             elif kind in ("setup_falling", "hold_falling", "setup_rising", "hold_rising"):
                 edge = "negedge" if kind.endswith("falling") else "posedge"
                 point = (CONSTRAINT_INDEX, CONSTRAINT_INDEX)
-                limit = max(_value(timing, "rise_constraint", point), _value(timing, "fall_constraint", point))
+                limit = constraint_limit(timing, point)
                 checks.setdefault((name, edge, related), {})[kind.split("_")[0]] = limit
             else:
                 raise SpecifyError(f"timing type {kind} of {name} has no specify form here")

@@ -316,23 +316,52 @@ def test_grouped_rows_go_to_each_bit_arc():
 
 
 def test_words_sharing_an_enable_take_the_largest_limit():
-    def results(order):
-        found = []
-        for bit in range(4):
-            for kind, base in (("setup", 3e-10), ("hold", -2e-10), ("pulse", 2e-10)):
-                keys = constraints.expected_keys(kind, 2, 2)
-                value = base + 1e-11 * order[bit]
-                found.append((constraints.ConstraintJob(kind, ARRAY, "typ", "", "", bit), dict.fromkeys(keys, value)))
-        return found
-
     for order in ((0, 1, 2, 3), (3, 2, 1, 0)):
-        groups = constraints.build_constraint_groups(ARRAY, "typ", results(order))
+        groups = constraints.build_constraint_groups(ARRAY, "typ", array_results(order))
         text = "\n".join(str(group) for group in groups["WD"])
         print(order, list(groups), text[:300])
-        assert sorted(groups) == ["WD", "WPH"]
+        assert sorted(groups) == ["WD", "WPH", "WSEL[0]", "WSEL[1]", "WSEL[2]", "WSEL[3]"]
         assert len(groups["WD"]) == 2 and len(groups["WPH"]) == 1
         assert "0.330000" in text and "-0.170000" in text and "0.300000" not in text
         assert "0.230000" in str(groups["WPH"][0])
+
+
+def array_results(order=(0, 1, 2, 3), skip=None):
+    """Fake bisection results of every stored bit of the array, WSEL's with their one edge."""
+    found = []
+    for bit, write in enumerate(ARRAY_ARCS.stored_bits()):
+        for kind, base in (("setup", 3e-10), ("hold", -2e-10), ("pulse", 2e-10)):
+            if kind not in write.kinds or (kind, bit) == skip:
+                continue
+            keys = constraints.expected_keys(kind, 2, 2, write.edges.get(kind, (0, 1)))
+            value = base + 1e-11 * order[bit % 4]
+            found.append((constraints.ConstraintJob(kind, ARRAY, "typ", "", "", bit), dict.fromkeys(keys, value)))
+    return found
+
+
+def test_selects_have_one_edge_of_each_kind():
+    groups = constraints.build_constraint_groups(ARRAY, "typ", array_results())
+    text = "\n".join(str(group) for group in groups["WSEL[2]"])
+    print(text)
+    assert "setup_falling" in text and "hold_falling" in text
+    assert text.count("rise_constraint") == 2 and "fall_constraint" not in text
+    with pytest.raises(ch.CharacteriseError, match="no hold results for bit 6"):
+        constraints.build_constraint_groups(ARRAY, "typ", array_results(skip=("hold", 6)))
+
+
+def test_select_decks_set_the_word_and_run_one_edge():
+    setup = constraints.edge_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", "setup", bit=5)
+    hold = constraints.edge_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", "hold", bit=5)
+    print(setup[:2500])
+    assert ".ic v(Xdut.xbit3_xword1_x)=0" in setup
+    assert "compose edges values 0 0" in setup and "compose edges values 1 0" in hold
+    assert "alter @VWSEL_1_[pwl] = [ 0 $&dfrom" in setup
+    assert "alter @VWD_4_[pwl] = [ 0 $&up $&tlast $&up ]" in setup
+    jobs = constraints.constraint_jobs([ARRAY], ["typ"], {ARRAY: "x.spice"}, "/tmp")
+    assert sorted((job.kind, job.bit) for job in jobs if job.bit >= 4) == sorted(
+        (kind, bit) for bit in range(4, 8) for kind in ("hold", "setup"))
+    print([key for key in constraints.job_keys(jobs[-1])])
+    assert all(key[2] == 1 for key in constraints.job_keys(next(job for job in jobs if job.bit == 6 and job.kind == "hold")))
 
 
 # read_access figures

@@ -41,5 +41,13 @@ WSEL[3] rising to Q rising when WPH&RA[1]&RA[0] (ps)                            
 WSEL[3] rising to Q falling when WPH&RA[1]&RA[0] (ps)                                                                                  635.9    999.8
 Setup of WD to WPH falling (ps)                                                                                                        49.0     79.6
 Hold of WD to WPH falling (ps)                                                                                                         36.8     24.5
+Setup of WSEL[0] to WPH falling (ps)                                                                                                   453.2    612.5
+Hold of WSEL[0] to WPH falling (ps)                                                                                                    -447.1   -606.4
+Setup of WSEL[1] to WPH falling (ps)                                                                                                   453.2    612.5
+Hold of WSEL[1] to WPH falling (ps)                                                                                                    -447.1   -606.4
+Setup of WSEL[2] to WPH falling (ps)                                                                                                   465.5    630.9
+Hold of WSEL[2] to WPH falling (ps)                                                                                                    -459.4   -624.8
+Setup of WSEL[3] to WPH falling (ps)                                                                                                   459.4    612.5
+Hold of WSEL[3] to WPH falling (ps)                                                                                                    -453.2   -606.4
 Shortest WPH high pulse (ps)                                                                                                           230.6    371.3
 =====================================================================================================================================  =======  =======

@@ -1,0 +1,52 @@
+Register-file study
+===================
+
+The study builds one register file twice at the same clock period and with the same floorplan rules: once with jl_array4x8 as a macro and once with sg13g2_stdcell alone. It shows what the array costs and saves in a real block, routed by OpenROAD-flow-scripts on the ihp-sg13g2 platform and checked with the kit's DRC and LVS.
+
+The design
+----------
+
+``blocks/regfile/regfile.v`` is a register file of four 8-bit words with one write port and one read port. The write port (``we``, ``waddr``, ``wdata``) is registered on the rising edge of ``clk``, and ``rdata`` follows ``raddr`` combinationally.
+
+.. list-table:: Ports of regfile
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - clk
+     - input
+     - clock, 4 ns in both builds
+   * - we
+     - input
+     - write enable, sampled at the rising edge
+   * - waddr[1:0], wdata[7:0]
+     - input
+     - word and data of the write, sampled with we
+   * - raddr[1:0]
+     - input
+     - word to read
+   * - rdata[7:0]
+     - output
+     - the addressed word
+
+The stdcell build keeps the words in flip-flops, which Yosys maps to the kit's cells, with the read mux as a tree of the kit's cells. The macro build, selected by the define ``JOLATCH_ARRAY``, registers the write port in flip-flops and keeps the words in jl_array4x8. Its write phase WPH comes from the kit's clock gate sg13g2_lgcp_1 on the inverted clock, enabled by the registered ``we``, so the selected word is open for the low half of the cycle after the edge that registered the write and closes at the next rising edge. WSEL is the one-hot decode of the registered ``waddr``, and RA is ``raddr``. A word written in one cycle reads back at the next rising edge in both builds.
+
+The closing edge is where the macro build needs care. At the rising edge WPH falls while the registers change WD and WSEL, so the array's hold of WD and its hold of a rising WSEL against WPH falling, both in its Liberty, decide whether the word keeps its value. The flow's hold repair sees both at the fast corner.
+
+Floorplan and power
+-------------------
+
+Both builds size the core by a utilisation of 35 % with an aspect ratio of 1 and a margin of 4.8 um, and place at a density of 0.55 (``blocks/regfile/common.mk``). The macro halo is 3.78 um on every side, one row, which is the array's own keep-out: its LEF obstructs Metal1 to Metal4 inside its outline, and a cell row may start right outside it. The platform's own default halo is 40 um.
+
+The grid joins the rows' Metal1 rails with TopMetal1 straps at a 19.2 um pitch, which carry the block's supply pins. In the macro build a second grid drops the straps onto the array's Metal5 rails wherever they cross it (``blocks/regfile/pdn.tcl``).
+
+Running it
+----------
+
+``make study`` draws the layouts, runs both flows one after the other from empty folders in ``build/regfile/``, runs ``signoff run signoff/regfile-macro.toml --only decks`` and ``signoff run signoff/regfile-std.toml --only decks``, and only then writes ``doc/study_table.rst`` with ``python3 -m jolatch.study --update-doc``. That script times each routed build in its own OpenSTA session at slow and at fast with the extracted parasitics, and refuses to write the table unless DRC and LVS passed for both. The study runs outside CI. CI runs the script's tests, and a test that fails when the hashes in the committed table no longer match the committed LEF and Liberty of the array or the geometry of its GDS, so the study is run again whenever one of them changes.
+
+Results
+-------
+
+.. include:: study_table.rst

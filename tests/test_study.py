@@ -1,0 +1,119 @@
+# Register-file study report
+
+import json
+
+import pytest
+
+from jolatch import study
+
+ROOT = study.ROOT
+
+
+# The committed table was made from the committed views
+
+def test_table_hashes_match_the_views():
+    if not study.TABLE.is_file():
+        pytest.fail(f"{study.TABLE} is missing: run make study")
+    stated = study.table_hashes(study.TABLE.read_text())
+    current = study.view_hashes()
+    print(json.dumps(stated, indent=1))
+    assert stated == current, "a view changed since the study ran: run make study"
+
+
+# Parsers
+
+def test_pairs_are_read():
+    found = study.read_pairs("setup_slack_ns 0.1234\nhold_slack_ns -0.0100\n", ("setup_slack_ns", "hold_slack_ns"), "x")
+    print(found)
+    assert found == {"setup_slack_ns": 0.1234, "hold_slack_ns": -0.01}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("setup_slack_ns 0.1\n", "no hold_slack_ns"),
+    ("setup_slack_ns 0.1\nhold_slack_ns abc\n", "not a number"),
+    ("setup_slack_ns 0.1\nhold_slack_ns 0.2\nhold_slack_ns 0.3\n", "twice"),
+    ("setup_slack_ns 0.1 ns\nhold_slack_ns 0.2\n", "cannot read"),
+    ("", "no setup_slack_ns"),
+])
+def test_pairs_fail_on_damage(text, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.read_pairs(text, ("setup_slack_ns", "hold_slack_ns"), "x")
+
+
+@pytest.mark.parametrize("slacks, expected", [
+    ({"slow": 0.2, "fast": 0.5}, (0.2, "slow")),
+    ({"slow": 0.5, "fast": 0.2}, (0.2, "fast")),
+    ({"fast": -0.1, "slow": 0.3}, (-0.1, "fast")),
+])
+def test_worst_slack_in_either_order(slacks, expected):
+    print(slacks, study.worst(slacks))
+    assert study.worst(slacks) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(study.StudyError, match="no slack"):
+        study.worst({})
+
+
+@pytest.mark.parametrize("value, words", [(0.0, "0.000 (met)"), (-0.0005, "-0.001 (violated)"), (0.001, "0.001 (met)")])
+def test_slack_just_past_zero_is_violated(value, words):
+    assert study.slack_words(value) == words
+
+
+def signoff_report(tmp_path, drc="pass", lvs="pass", drop=None):
+    checks = {"drc": {"status": drc}, "lvs": {"status": lvs}}
+    checks.pop(drop, None)
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": checks}))
+    return path
+
+
+def test_clean_decks_pass(tmp_path):
+    assert study.decks_status(signoff_report(tmp_path)) == {"drc": "pass", "lvs": "pass"}
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"drc": "fail"}, "drc is fail"),
+    ({"lvs": "error"}, "lvs is error"),
+    ({"drop": "lvs"}, "no lvs check"),
+])
+def test_a_build_that_is_not_clean_is_refused(tmp_path, kwargs, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.decks_status(signoff_report(tmp_path, **kwargs))
+
+
+def test_missing_or_garbled_report_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="missing"):
+        study.decks_status(tmp_path / "none.json")
+    (tmp_path / "bad.json").write_text("{")
+    with pytest.raises(study.StudyError, match="not a signoff report"):
+        study.decks_status(tmp_path / "bad.json")
+
+
+def test_build_figures_need_every_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "WORK", tmp_path)
+    timing = tmp_path / "macro" / "timing"
+    timing.mkdir(parents=True)
+    (timing / "slow.slack").write_text("setup_slack_ns 1.5\nhold_slack_ns 0.1\n")
+    with pytest.raises(study.StudyError, match="fast.slack is missing"):
+        study.read_build("macro")
+    (timing / "fast.slack").write_text("setup_slack_ns 2.5\nhold_slack_ns 0.05\n")
+    (timing / "area.txt").write_text("core_area_um2 5000\ncell_area_um2 2000\ncells 120\n")
+    with pytest.raises(study.StudyError, match="wall_seconds is missing"):
+        study.read_build("macro")
+    (tmp_path / "macro" / "wall_seconds").write_text("95\n")
+    figures = study.read_build("macro")
+    print(figures)
+    assert figures["hold_fast"] == 0.05 and figures["cells"] == 120 and figures["wall_s"] == 95
+
+
+def test_table_states_the_hashes_it_was_given():
+    figures = {build: {"core_area_um2": 5000.0, "cell_area_um2": 2000.0, "cells": 120, "wall_s": 90,
+                       "setup_slow": 1.0, "setup_fast": 2.0, "hold_slow": 0.2, "hold_fast": -0.01}
+               for build in study.BUILDS}
+    hashes = {"lef/jl_array4x8.lef": "a" * 64, "build/gds/jl_array4x8.gds (geometry)": "b" * 64}
+    decks = {build: {"drc": "pass", "lvs": "pass"} for build in study.BUILDS}
+    text = study.table_text(figures, hashes, decks, "a test")
+    print(text)
+    assert study.table_hashes(text) == hashes
+    assert "-0.010 (violated) at fast" in text

@@ -44,6 +44,7 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 | `make pass-sta` | compares OpenSTA with ngspice for a kit inv_1 driving the selector's pass inputs |
 | `make test` | runs the 4:1 multiplexer's flow and the unit tests, then `signoff run` on `signoff/jolatch.toml`, `signoff/jolatch-skew.toml` and `signoff/jolatch-sizes.toml`, each whole, and the lock and Liberty checks of `signoff/jolatch-array.toml`, fails when any fails, and prints the open items |
 | `make signoff-array` | characterises jl_array4x8 and runs `signoff/jolatch-array.toml` whole, which CI leaves out for its time |
+| `make study` | builds the register file of `blocks/regfile` with jl_array4x8 and with sg13g2_stdcell only, runs the kit's DRC and LVS on both through signoff, and renews `doc/study_table.rst` (outside CI) |
 | `make compare` | compares jl_latch4t_1, jl_tglatchr_1 and jl_tgsel_1 with the kit's sg13g2_dlhq_1 and sg13g2_mux2_1, and renews `doc/comparison_table.rst` |
 | `python3 -m jolatch.datasheet` | renews the tables of the datasheets in `doc/cells/tables/` (row cells and jl_slice4) from `lib/` and the last runs of both configurations |
 
@@ -61,6 +62,7 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 | `doc/characterisation.rst` | how the Liberty views are made, and what a characterisation run costs |
 | `doc/slice_array.rst` | the bit slice and the register-file array: structure, ports and results |
 | `doc/mux41.rst` | the routed 4:1 multiplexer block: design, flow, area, timing and gate-level simulation |
+| `doc/study.rst` | the register file built with the array and with the kit's cells alone: area, slack and checks |
 | `doc/pass_sta.rst` | OpenSTA against ngspice for a pass input of the selector |
 | `doc/benches.rst` | the benches in `benches/`, their rows and corners, and how their figures are checked |
 | `doc/cells/CELL.rst` | the datasheet of each row cell: ports, function, sizes, Liberty figures, bench results and usage limits |
