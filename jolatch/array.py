@@ -18,7 +18,8 @@ HEIGHT = TEMPLATE.height
 GATE_CELL = "sg13g2_nand2_1"          # the kit's NAND2 makes each word's write clock from WPH and WSEL
 BIT_SIZES = range(1, 65)
 STRAP_WIDTH = 0.80                    # Metal4 supply straps
-RAIL5_WIDTH = 0.60                    # Metal5 supply rails, one over each Metal1 rail
+# Metal5 supply rails, one over each Metal1 rail, wide enough for the kit's TopVia1 (0.62 um of Metal5)
+RAIL5_WIDTH = 0.80
 PAD = 0.40                            # square metal around one via of the supply stacks, for Mn.d
 # Pin capacitance of the lines' loads and Metal2 per um, for choosing a drive before extraction
 LINE_FF_PER_UM = 0.12
@@ -310,11 +311,13 @@ def _supplies(canvas, layout, cell, plan, bits):
                 canvas.box(via, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
                 canvas.box(metal, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
-    # Run a Metal5 rail over every Metal1 rail, joined to its net's strap
+    # Run a Metal5 rail over every Metal1 rail, joined to its net's strap. The rails of the top
+    # and bottom edges lie wholly inside, so that a block's grid can drop a TopVia1 on them too.
     for row in range(bits + 3):
         y = HEIGHT * row
         net = "VDD" if row % 2 == 0 else "VSS"
-        low, high = max(0.0, y - RAIL5_WIDTH / 2), min(top, y + RAIL5_WIDTH / 2)
+        low = min(max(0.0, y - RAIL5_WIDTH / 2), top - RAIL5_WIDTH)
+        high = low + RAIL5_WIDTH
         canvas.pin(net, 0, low, plan.width, high, metal="Metal5")
         x = straps[net]
         mid = (low + high) / 2

@@ -83,17 +83,13 @@ def main(argv=None):
                 raise ParameterError(f"unknown cell '{name}'")
             path = write_gds(name, Path(args.gds))
             print(f"gds: wrote {path}")
-            if name in SLICE_SIZES:
+            if name in SLICE_SIZES or name in ARRAYS:
                 folder = Path(args.schematics)
                 folder.mkdir(parents=True, exist_ok=True)
-                (folder / f"{name}.spice").write_text(slice_schematic(SLICE_SIZES[name], with_row_cells=True))
+                text = whole_schematic(name) if name in ARRAYS else slice_schematic(SLICE_SIZES[name], with_row_cells=True)
+                (folder / f"{name}.spice").write_text(text)
                 print(f"schematic: wrote {folder / name}.spice")
-            if name in ARRAYS:
-                folder = Path(args.schematics)
-                folder.mkdir(parents=True, exist_ok=True)
-                (folder / f"{name}.spice").write_text(whole_schematic(name))
-                print(f"schematic: wrote {folder / name}.spice")
-            elif args.lef:
+            if args.lef and name not in SLICE_SIZES:
                 lef_dir = Path(args.lef)
                 lef_dir.mkdir(parents=True, exist_ok=True)
                 out = lef_dir / f"{name}.lef"
