@@ -16,7 +16,7 @@ The design
      - Meaning
    * - clk
      - input
-     - clock, 4 ns in both builds
+     - clock, 6.5 ns in both builds
    * - we
      - input
      - write enable, sampled at the rising edge
@@ -50,3 +50,5 @@ Results
 -------
 
 .. include:: study_table.rst
+
+The macro build takes 27 % less core and 22 % less cell area than the stdcell build, with half the cells, and both builds meet setup and hold at slow and fast and pass the kit's DRC and LVS. The macro build has the smaller setup slack: its worst path runs from WPH opening the written word at the falling edge of clk, through the array from WPH to Q (0.94 ns at slow), to ``rdata``, which must arrive a fifth of the period before the next rising edge. It is this write-through, half a cycle long, that sets the period of the study. At 4 ns it missed by 0.53 ns at slow, so both builds run at 6.5 ns.

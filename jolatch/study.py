@@ -184,7 +184,7 @@ def table_text(figures, hashes, decks, run_words):
     rows.append(("Flow wall time (s)", lambda f: f"{f['wall_s']:.0f}"))
     lines = [f".. Made by {COMMAND} on {datetime.date.today().isoformat()}. Do not edit by hand.", "",
              f"From {run_words}, read by ``{COMMAND}``.", "",
-             ".. list-table:: Both builds at a 4 ns clock",
+             ".. list-table:: Both builds at a 6.5 ns clock",
              "   :header-rows: 1", "", "   * - Figure", "     - jl_array4x8 macro", "     - sg13g2_stdcell only"]
     for label, value in rows:
         lines += [f"   * - {label}"] + [f"     - {value(figures[build])}" for build in BUILDS]

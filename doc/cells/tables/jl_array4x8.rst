@@ -7,38 +7,38 @@ Figure                                                                          
 =====================================================================================================================================  =======  =======
 Area (um2)                                                                                                                             1270.08  1270.08
 Leakage, mean over states (nW)                                                                                                         12.767   60.748
-WD[0] capacitance (fF)                                                                                                                 3.08     2.98
+WD[0] capacitance (fF)                                                                                                                 3.09     2.99
 WD[1] capacitance (fF)                                                                                                                 3.10     3.00
 WD[2] capacitance (fF)                                                                                                                 3.10     3.00
 WD[3] capacitance (fF)                                                                                                                 3.10     3.00
 WD[4] capacitance (fF)                                                                                                                 3.10     3.00
 WD[5] capacitance (fF)                                                                                                                 3.10     3.00
 WD[6] capacitance (fF)                                                                                                                 3.10     3.00
-WD[7] capacitance (fF)                                                                                                                 3.08     2.98
+WD[7] capacitance (fF)                                                                                                                 3.09     2.99
 WSEL[0] capacitance (fF)                                                                                                               3.19     3.08
-WSEL[1] capacitance (fF)                                                                                                               3.21     3.10
-WSEL[2] capacitance (fF)                                                                                                               3.08     2.97
-WSEL[3] capacitance (fF)                                                                                                               3.20     3.09
-WPH capacitance (fF)                                                                                                                   17.76    17.46
-RA[0] capacitance (fF)                                                                                                                 25.09    24.47
-RA[1] capacitance (fF)                                                                                                                 9.62     9.44
+WSEL[1] capacitance (fF)                                                                                                               3.22     3.11
+WSEL[2] capacitance (fF)                                                                                                               3.09     2.98
+WSEL[3] capacitance (fF)                                                                                                               3.21     3.10
+WPH capacitance (fF)                                                                                                                   17.81    17.51
+RA[0] capacitance (fF)                                                                                                                 25.11    24.50
+RA[1] capacitance (fF)                                                                                                                 9.63     9.46
 Q max_capacitance (pF)                                                                                                                 0.1080   0.0234
-RA[0] to Q rising (ps)                                                                                                                 404.3    614.6
-RA[0] to Q falling (ps)                                                                                                                429.2    653.0
-RA[1] to Q rising (ps)                                                                                                                 401.2    606.8
-RA[1] to Q falling (ps)                                                                                                                410.2    622.8
-WD to Q rising when (WPH&WSEL[0]&!RA[1]&!RA[0])|(WPH&WSEL[1]&!RA[1]&RA[0])|(WPH&WSEL[2]&RA[1]&!RA[0])|(WPH&WSEL[3]&RA[1]&RA[0]) (ps)   522.2    806.5
-WD to Q falling when (WPH&WSEL[0]&!RA[1]&!RA[0])|(WPH&WSEL[1]&!RA[1]&RA[0])|(WPH&WSEL[2]&RA[1]&!RA[0])|(WPH&WSEL[3]&RA[1]&RA[0]) (ps)  491.6    773.0
-WPH rising to Q rising when (WSEL[0]&!RA[1]&!RA[0])|(WSEL[1]&!RA[1]&RA[0])|(WSEL[2]&RA[1]&!RA[0])|(WSEL[3]&RA[1]&RA[0]) (ps)           664.9    1030.8
-WPH rising to Q falling when (WSEL[0]&!RA[1]&!RA[0])|(WSEL[1]&!RA[1]&RA[0])|(WSEL[2]&RA[1]&!RA[0])|(WSEL[3]&RA[1]&RA[0]) (ps)          644.9    1007.4
-WSEL[0] rising to Q rising when WPH&!RA[1]&!RA[0] (ps)                                                                                 659.4    1028.9
-WSEL[0] rising to Q falling when WPH&!RA[1]&!RA[0] (ps)                                                                                639.5    1004.2
-WSEL[1] rising to Q rising when WPH&!RA[1]&RA[0] (ps)                                                                                  650.2    1013.9
-WSEL[1] rising to Q falling when WPH&!RA[1]&RA[0] (ps)                                                                                 633.0    995.1
-WSEL[2] rising to Q rising when WPH&RA[1]&!RA[0] (ps)                                                                                  657.4    1025.0
-WSEL[2] rising to Q falling when WPH&RA[1]&!RA[0] (ps)                                                                                 638.0    1003.3
-WSEL[3] rising to Q rising when WPH&RA[1]&RA[0] (ps)                                                                                   654.5    1020.5
-WSEL[3] rising to Q falling when WPH&RA[1]&RA[0] (ps)                                                                                  635.9    999.8
+RA[0] to Q rising (ps)                                                                                                                 404.6    615.0
+RA[0] to Q falling (ps)                                                                                                                429.5    653.5
+RA[1] to Q rising (ps)                                                                                                                 401.4    607.2
+RA[1] to Q falling (ps)                                                                                                                410.5    623.2
+WD to Q rising when (WPH&WSEL[0]&!RA[1]&!RA[0])|(WPH&WSEL[1]&!RA[1]&RA[0])|(WPH&WSEL[2]&RA[1]&!RA[0])|(WPH&WSEL[3]&RA[1]&RA[0]) (ps)   522.6    807.3
+WD to Q falling when (WPH&WSEL[0]&!RA[1]&!RA[0])|(WPH&WSEL[1]&!RA[1]&RA[0])|(WPH&WSEL[2]&RA[1]&!RA[0])|(WPH&WSEL[3]&RA[1]&RA[0]) (ps)  492.1    773.7
+WPH rising to Q rising when (WSEL[0]&!RA[1]&!RA[0])|(WSEL[1]&!RA[1]&RA[0])|(WSEL[2]&RA[1]&!RA[0])|(WSEL[3]&RA[1]&RA[0]) (ps)           665.4    1031.8
+WPH rising to Q falling when (WSEL[0]&!RA[1]&!RA[0])|(WSEL[1]&!RA[1]&RA[0])|(WSEL[2]&RA[1]&!RA[0])|(WSEL[3]&RA[1]&RA[0]) (ps)          645.5    1008.4
+WSEL[0] rising to Q rising when WPH&!RA[1]&!RA[0] (ps)                                                                                 660.0    1029.8
+WSEL[0] rising to Q falling when WPH&!RA[1]&!RA[0] (ps)                                                                                640.1    1005.2
+WSEL[1] rising to Q rising when WPH&!RA[1]&RA[0] (ps)                                                                                  650.9    1014.9
+WSEL[1] rising to Q falling when WPH&!RA[1]&RA[0] (ps)                                                                                 633.7    996.3
+WSEL[2] rising to Q rising when WPH&RA[1]&!RA[0] (ps)                                                                                  657.8    1025.8
+WSEL[2] rising to Q falling when WPH&RA[1]&!RA[0] (ps)                                                                                 638.5    1004.1
+WSEL[3] rising to Q rising when WPH&RA[1]&RA[0] (ps)                                                                                   655.1    1021.5
+WSEL[3] rising to Q falling when WPH&RA[1]&RA[0] (ps)                                                                                  636.4    1000.7
 Setup of WD to WPH falling (ps)                                                                                                        49.0     79.6
 Hold of WD to WPH falling (ps)                                                                                                         36.8     24.5
 Setup of WSEL[0] to WPH falling (ps)                                                                                                   453.2    612.5
@@ -47,7 +47,7 @@ Setup of WSEL[1] to WPH falling (ps)                                            
 Hold of WSEL[1] to WPH falling (ps)                                                                                                    -447.1   -606.4
 Setup of WSEL[2] to WPH falling (ps)                                                                                                   465.5    630.9
 Hold of WSEL[2] to WPH falling (ps)                                                                                                    -459.4   -624.8
-Setup of WSEL[3] to WPH falling (ps)                                                                                                   459.4    612.5
-Hold of WSEL[3] to WPH falling (ps)                                                                                                    -453.2   -606.4
-Shortest WPH high pulse (ps)                                                                                                           230.6    371.3
+Setup of WSEL[3] to WPH falling (ps)                                                                                                   459.4    618.6
+Hold of WSEL[3] to WPH falling (ps)                                                                                                    -453.2   -612.5
+Shortest WPH high pulse (ps)                                                                                                           232.7    371.3
 =====================================================================================================================================  =======  =======
