@@ -103,11 +103,11 @@ The same file tests the parsers: missing, repeated and garbled lines fail, value
 Running them
 ------------
 
-``make test`` runs both configurations whole after the unit tests and fails when either fails. To run one bench while you work, use ``signoff sim``, which prints every figure at every corner and sample.
+``make test`` runs ``signoff/jolatch.toml``, ``signoff/jolatch-skew.toml`` and ``signoff/jolatch-sizes.toml`` whole after the unit tests, with the lock and Liberty checks of ``signoff/jolatch-array.toml``, and fails when any fails. To run one bench while you work, use ``signoff sim``, which prints every figure at every corner and sample.
 
 .. code-block:: sh
 
    signoff sim signoff/jolatch.toml tglatch_hold
    signoff sim signoff/jolatch-skew.toml latch4t_write1 --corner ss_cold
 
-Each run keeps its deck and ``run.log`` under ``build/signoff/NAME/spec/BENCH/POINT/``. Measured with ``-j 2`` on an 8-core machine in two runs each, the whole run of ``signoff/jolatch.toml`` took 147 to 183 s and that of ``signoff/jolatch-skew.toml`` took 174 to 223 s. The skew configuration makes 278 bench runs, most of them the 180 retention samples and the 90 samples of latch4t_fmin.
+Each run keeps its deck and ``run.log`` under ``build/signoff/NAME/spec/BENCH/POINT/``. In the run of 2026-12-20 the main configuration made 123 bench runs before read_access was added, which adds three, and the skew configuration made 290: 180 retention samples, 90 of latch4t_hold, 6 each of tglatch_hold, read_disturb and paper_words, and 2 of latch4t_write1. In the CI run of that day on two cores, the spec check took 1,098 s in the main configuration and 405 s in the skew configuration, while other simulations shared the machine.

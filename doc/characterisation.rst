@@ -32,7 +32,7 @@ Every table of an arc is the slowest of the side states that the arc allows. For
 - **Leakage**: the power of all sources at the DC operating point of each state, started from the stored level where the cell holds one.
 - **Setup and hold**: D against CLK falling, found by bisection inside one ngspice process per cell, corner and kind. Setup is the smallest time before CLK falls at which the new level is stored. Hold is the smallest time after CLK falls at which D may return to the old level while QN stays within half of its swing and ends at the stored level. Hold is negative where D may leave before CLK has fallen.
 - **Minimum pulse width**: the shortest CLK high pulse that writes the new level.
-- **max_capacitance**: the largest grid load at which the output's own edges (read at the sharpest input slew) stay within 2.5074 ns. The selector's Y carries a first limit of 0.02 pF. The pass_sta bench found no load at which a limit meets its bar (``doc/pass_sta.rst``), so the item stays open (``plan:bench:pass_sta``).
+- **max_capacitance**: the largest grid load at which the output's own edges (read at the sharpest input slew) stay within 2.5074 ns. The selector's Y carries a first limit of 0.02 pF. The pass_sta bench found no load at which a limit meets its bar (the page "The pass_sta bench"), so the item stays open (``plan:bench:pass_sta``).
 
 Block cells
 -----------
@@ -51,7 +51,7 @@ Pin capacitance            two states of the other inputs: all low, and all high
 Leakage                    the mean of four stored patterns (all 0, all 1, and both alternations), with every word closed and word 0 addressed
 =========================  ==============================================================
 
-The tables keep the row cells' ``reltol=1e-4``, since a slew of 30 to 40 ps at a light load must be right within 2 ps: with ``reltol=1e-3`` and a 40 ps step the slice's slews came out 2 to 3 ps high. Their longest time step is 100 ps, which moved no delay or slew of the slice's read by more than 0.7 ps against 10 ps and took 30 % less time. The bisections take ``reltol=1e-3``, the value of signoff's own simulations. On the slice's setup at one point it moved the figure by 3 ps (1 %) and took 35 % less time than 1e-4. Each arc's side states and the words that each constraint covers are listed in ``doc/slice_array.rst``. A block's Liberty gives only the mean leakage, since its states differ in stored bits that no ``when`` condition can name.
+The tables keep the row cells' ``reltol=1e-4``, since a slew of 30 to 40 ps at a light load must be right within 2 ps: with ``reltol=1e-3`` and a 40 ps step the slice's slews came out 2 to 3 ps high. Their longest time step is 100 ps, which moved no delay or slew of the slice's read by more than 0.7 ps against 10 ps and took 30 % less time. The bisections take ``reltol=1e-3``, the value of signoff's own simulations. On the slice's setup at one point it moved the figure by 3 ps (1 %) and took 35 % less time than 1e-4. Each arc's side states and the words that each constraint covers are listed in the page "Bit slice and array". A block's Liberty gives only the mean leakage, since its states differ in stored bits that no ``when`` condition can name.
 
 jl_array4x8 is characterised on the same grid by ``make lib-array``, into Liberty files of its own. Each run of an arc measures all eight bits of Q, each with its own load capacitor, and the energy drawn from VDD is shared equally among the eight outputs that switch. Instead of a prelude that writes the stored words, each scenario sets the inner node of all 32 latches with ``.ic`` and runs in a deck of its own, with the edge 0.2 ns into the run and 10 ns/pF of load after it. Setup, hold and pulse width are bisected for each of the four words with all eight data bits moving together, and a run passes only when every bit of Q ends at its new level. The Liberty takes the largest limit of the four words, since they share WPH. Each word's select is bisected against WPH falling with its word set to 0 by ``.ic`` and WD at 1, for the rising edge alone. On 2026-12-20 the whole run (186 decks: 8,787 table runs and 336 bisections of 11 runs) took 2,389 s on eight workers and 303 min of CPU time, so CI leaves it out (``plan:ci:jolatch-array`` in ``signoff/pending``).
 

@@ -37,7 +37,7 @@ Where the coverage belongs to a later part of the project, the row gives the key
      - high
      - At ss, 1.08 V, -40 C the inner node reaches 0.55 V after 1 ns against a switching point of 0.51 V, and a 2 ns write pulse fails with the node stuck at 0.48 V. The shortest pulse that writes a 1 is 0.8 ns at ss, 125 C but 4 ns at ss, -40 C and 2.5 ns at sf, -40 C, so the pulse width in the slow Liberty would be about five times too short at those corners.
      - The skew corners ss_cold and sf_cold are added, and the 4T latch is sized there with its shortest write pulse stated (the architecture, section "Corners"). The slice writes through a transmission gate, which passes a full 1 at every corner.
-     - The first sizing is done on the schematic by the sizing bench (the page "First sizing of jl_latch4t_1", run with ``python3 -m jolatch.sizing``). The row latch4t_write1 runs on extracted netlists at ss_cold and sf_cold in the skew configuration, and it passes there after the NMOS devices were lengthened to 0.50 um (0.358 ns at ss_cold against 0.405 ns). paper_words runs in the skew configuration too and reads every bit right at all six corners.
+     - The first sizing is done on the schematic by the sizing bench (the page "First sizing of jl_latch4t_1", run with ``python3 -m jolatch.sizing``). The row latch4t_write1 runs on extracted netlists at ss_cold and sf_cold in the skew configuration, and it passes there after the NMOS devices were lengthened to 0.50 um (0.358 ns at ss_cold against 0.405 ns). Its limit is twice the slow Liberty's shortest CLK pulse, and the resize raised that pulse too, so the limit moved from 0.349 to 0.405 ns with it. paper_words runs in the skew configuration too and reads every bit right at all six corners.
    * - 4
      - Repeated reads through the selector tree flip a stored 0 in the 4T latch.
      - high
@@ -61,7 +61,7 @@ Where the coverage belongs to a later part of the project, the row gives the key
      - medium
      - RS[0] of the 4x8 array drives 16 selectors and about 34 um of Metal2 (about 30 fF). A buffer that meets 10 ps skew with four selector loads gives 23 to 44 ps at the real load (ss), with slews of 166 to 190 ps. At 32 x 64 a single line would carry about 1.9 pF.
      - clkbuf_phase runs at every load up to the cell's max_capacitance and at the extracted array lines. The buffer comes in two drives (jl_clkbuf_1, jl_clkbuf_4), and a unit test fails when a line's load exceeds its driver's max_capacitance.
-     - clkbuf_phase at every load up to each drive's max_capacitance (30 fF for jl_clkbuf_1, 100 fF for jl_clkbuf_4), which covers the array's select and word lines. The array generator chooses each line's drive from its estimated load, and ``tests/test_array.py`` fails when a load exceeds its driver's limit. jl_clkbuf_4 misses the skew limit at slow and is open as ``jolatch:spec:clkbuf_skew``
+     - clkbuf_phase at every load up to each drive's max_capacitance (30 fF for jl_clkbuf_1, 100 fF for jl_clkbuf_4). It has not been run at the array's extracted select and word lines yet, which is the work of the clock-buffer issue. The array generator chooses each line's drive from an estimate of its load made before extraction, and ``tests/test_array.py`` fails when an estimated load exceeds its driver's limit. jl_clkbuf_4 misses the skew limit at slow and is open as ``jolatch:spec:clkbuf_skew``
    * - 8
      - The register-file study does not fit the macro with the platform's defaults.
      - medium

@@ -143,7 +143,7 @@ The figures below come from the run of 19 December 2026 (22:22 UTC, with the res
 
 The worst setup path at every corner runs from the high-speed unit through its selector to Y, The worst hold path at fast is the hand-off from the input register to the first latch of a low-speed unit. The flow's own antenna check finds no violation. Signoff's ``routed`` check does not judge the block's timing, antennas or metal density.
 
-The period leaves margin beyond the slow Liberty. It also keeps the divided clock high for 5 ns, longer than the 4 ns that jl_latch4t_1 needs to write a 1 at ss, 1.08 V, -40 C (design review, finding 3).
+The period leaves margin beyond the slow Liberty. It also keeps the divided clock high for 5 ns, far longer than the 0.358 ns that the extracted jl_latch4t_1 needs to write a 1 at ss, 1.08 V, -40 C in the latch4t_write1 row of the skew configuration. The first-cut cell of the design review (finding 3) needed about 4 ns there.
 
 Gate-level simulation
 ---------------------

@@ -15,7 +15,7 @@ XMP     inverter pull-up           sg13_lv_pmos  0.30    0.13    0.30 / 0.13
 XMREST  restorer, gate QN, to X    sg13_lv_pmos  0.30    1.00    0.30 / 0.50
 ======  =========================  ============  ======  ======  ===========
 
-In the kit's models a longer sg13_lv channel has a lower threshold voltage, and the write of a 1 when cold is decided by thresholds rather than by drive. Lengthening the pass gate from 0.13 to 0.30 um raises X 1 ns after the CLK edge at ss_cold from 0.561 to 0.639 V, and lengthening XMN to 0.30 um moves the switching threshold VM there from 0.505 to 0.448 V. Together they bring the shortest write pulse at ss_cold from 2.8 ns with the first-cut sizes down to 0.36 ns. The latch4t_write1 bench of the skew configuration, on the extracted cell with the same driver, then gave 0.477 ns at ss_cold against its limit of 0.349 ns, so both devices were lengthened to 0.50 um, which brings the schematic's figure down to 0.279 ns. Longer still gave no more (0.279 ns at 0.60 um), and a 0.80 um pass gate was slower (0.328 ns). Both NMOS devices are at the widest the layout generator accepts. XMP stays at its minimum size, because a longer XMP made the write of a 1 slower at both cold corners. The restorer is 1.00 um long, the longest length the sizing bench tried, which costs about 20 ps of write pulse at ss_cold and halves the level that X reaches while the restorer fights a write of 0.
+In the kit's models a longer sg13_lv channel has a lower threshold voltage, and the write of a 1 when cold is decided by thresholds rather than by drive. Lengthening the pass gate from 0.13 to 0.30 um raises X 1 ns after the CLK edge at ss_cold from 0.561 to 0.639 V, and lengthening XMN to 0.30 um moves the switching threshold VM there from 0.505 to 0.448 V. Together they bring the shortest write pulse at ss_cold from 2.8 ns with the first-cut sizes down to 0.36 ns. The latch4t_write1 bench of the skew configuration, on the extracted cell with the same driver, then gave 0.477 ns at ss_cold against its limit of 0.349 ns, so both devices were lengthened to 0.50 um, which brings the schematic's figure down to 0.279 ns and the extracted one to 0.358 ns. The limit is twice the slow Liberty's shortest CLK pulse, and the resize also raised that pulse, so the limit moved with it from 0.349 to 0.405 ns. Longer still gave no more (0.279 ns at 0.60 um), and a 0.80 um pass gate was slower (0.328 ns). Both NMOS devices are at the widest the layout generator accepts. XMP stays at its minimum size, because a longer XMP made the write of a 1 slower at both cold corners. The restorer is 1.00 um long, the longest length the sizing bench tried, which costs about 20 ps of write pulse at ss_cold and halves the level that X reaches while the restorer fights a write of 0.
 
 A longer XMN also gives QN a weaker pull-down than the first cut, and a longer pass gate loads CLK with more gate area. Neither is characterised here.
 
@@ -75,7 +75,7 @@ To try other sizes without editing the schematic, give them in micrometres, for 
 What was not run
 ----------------
 
-Every figure on this page comes from the schematic. No layout was drawn with these sizes, and nothing was run on an extracted netlist, so wiring and diffusion parasitics are missing. The following were not run either:
+Every figure in the tables on this page comes from the schematic, so wiring and diffusion parasitics are missing from them. The one result from an extracted netlist is the latch4t_write1 bench of the skew configuration, quoted in the sizing section above. The following were not run on the schematic:
 
 - mismatch, so every figure is for nominal devices,
 - retention of a stored 0 and the minimum clock rate (latch4t_fmin),

@@ -95,7 +95,7 @@ You must open one word at a time: at most one WCK bit may be high. Every figure 
 
 A read is slowest when the other selector of the first stage switches the other way, since its link runs beside the path's link on Metal3 and couples to it (0.45 fF in the extraction). At typ, 0.0186 ns and 1 fF, RS[0] to Q falling takes 147 ps in that state and 129 ps when both selectors switch the same way, in signoff's own trials of 2026-12-20. The Liberty gives the slower.
 
-The slice is characterised on the block grid (slews 0.0186, 0.174 and 0.6408 ns, loads 0.001, 0.0234 and 0.108 pF, constraints at 0.0186 and 0.6408 ns), so its inputs allow a slew of at most 0.6408 ns. Q's ``max_capacitance`` is the largest grid load at which its own edges stay within that slew. It is 0.108 pF at typ and fast, and 0.0234 pF at slow, where 0.108 pF gives a 0.657 ns rising edge. ``doc/characterisation.rst`` describes how the block runs differ from those of the row cells.
+The slice is characterised on the block grid (slews 0.0186, 0.174 and 0.6408 ns, loads 0.001, 0.0234 and 0.108 pF, constraints at 0.0186 and 0.6408 ns), so its inputs allow a slew of at most 0.6408 ns. Q's ``max_capacitance`` is the largest grid load at which its own edges stay within that slew. It is 0.108 pF at typ and fast, and 0.0234 pF at slow, where 0.108 pF gives a 0.657 ns rising edge. The page "Characterisation" describes how the block runs differ from those of the row cells.
 
 .. include:: cells/tables/jl_slice4.rst
 
@@ -176,7 +176,7 @@ You must select one word at a time: at most one WSEL bit may be high. ``legal`` 
      - none
      - as the setup of WD
 
-Every run of an arc times all eight bits of Q at once, each loaded by the grid's capacitance, and gives each bit its own tables. Instead of writing the stored words at the start of every run, the characteriser sets each latch's inner node with ``.ic``, so that a run lasts a few nanoseconds. ``doc/characterisation.rst`` gives the grid, which is the block grid of the slice.
+Every run of an arc times all eight bits of Q at once, each loaded by the grid's capacitance, and gives each bit its own tables. Instead of writing the stored words at the start of every run, the characteriser sets each latch's inner node with ``.ic``, so that a run lasts a few nanoseconds. The page "Characterisation" gives the grid, which is the block grid of the slice.
 
 The array's characterisation takes about an hour of CPU time, and signoff's arcs check simulates the array again from power-up for every arc of every bit. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, together with the read_access bench of the main configuration, which compares the Liberty's RA[0] to Q delays with a simulation of the array at every corner. ``make signoff-array`` characterises the array and runs its configuration whole.
 

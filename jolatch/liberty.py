@@ -185,7 +185,9 @@ def leakage_when(cell_arcs, state):
 
 
 # Output limits set by benches rather than by max_transition: the selector's Y a first value until
-# the pass_sta bench sets it, the clock buffers' outputs where the phase limits hold (doc/sizing_rows.rst)
+# the pass_sta bench sets it, and the clock buffers' outputs the loads up to which the schematic sizing
+# met the phase limits (the page "First sizing of jl_tglatchr_1 and the clock buffers"). On its
+# extracted netlist jl_clkbuf_4 misses the skew limit at slow at these loads, which signoff/pending lists.
 PASS_OUTPUT_LIMIT_PF = {
     ("jl_tgsel_1", "Y"): 0.02,
     ("jl_clkbuf_1", "CKP"): 0.03, ("jl_clkbuf_1", "CKN"): 0.03,

@@ -30,4 +30,4 @@ Drive D from a kit sg13g2_inv_1 or anything stronger, because D supplies the cha
 
 Clock the latch at least as fast as the lowest clock rate in the table above, with the clock high for about half the period. Below that rate a stored 0 can leak up to a 1 while CLK is low, most quickly with D held high at 125 C. The rate is the worst of 30 mismatch samples at each corner, for a 50 % duty. What matters is that CLK is never low for longer than half the period of that rate.
 
-When the chip may be cold, keep every CLK high pulse at least as long as the shortest cold pulse in the usage table. The NMOS pass gate lifts X only to about VDD less its threshold, which is highest at -40 C and 1.08 V, so at ss_cold the cell needs a longer pulse than the slow Liberty states. The row latch4t_write1 that checks this against twice the slow Liberty's pulse width is missed, and it stays in ``signoff/pending`` with its measured value.
+When the chip may be cold, keep every CLK high pulse at least as long as the shortest cold pulse in the usage table. The NMOS pass gate lifts X only to about VDD less its threshold, which is highest at -40 C and 1.08 V, so at ss_cold the cell needs a longer pulse than the slow Liberty states. The row latch4t_write1 checks this against twice the slow Liberty's pulse width, and it is met at ss_cold and sf_cold, as the bench table below gives.

@@ -28,6 +28,6 @@ Y = S ? A1 : A0. Liberty gives Y a ``max_capacitance`` of 0.02 pF, a first limit
 Using the cell
 --------------
 
-Drive S and SN from the CKP and CKN of one jl_clkbuf, never from two separate gates, so that the two gates are never both fully on. Drive A0 and A1 from a kit sg13g2_inv_1 or anything stronger. Because the driver's own resistance is in series with the transmission gate, OpenSTA's delay from the Liberty alone reads low by 17 to 25 % (design review finding 9). The pass_sta bench that will bound this is open in ``signoff/pending``, so until then keep Y's load within its ``max_capacitance``.
+Drive S and SN from the CKP and CKN of one jl_clkbuf, never from two separate gates, so that the two gates are never both fully on. Drive A0 and A1 from a kit sg13g2_inv_1 or anything stronger. Because the driver's own resistance is in series with the transmission gate, OpenSTA's delay from the Liberty alone reads low. The pass_sta bench (the page "The pass_sta bench") measures OpenSTA 13 % low at 1 fF and up to 37 % low at Y's ``max_capacitance`` for a kit sg13g2_inv_1 driving the selector, and no limit on Y meets its bar, so the item stays open in ``signoff/pending``. Keep Y's load within its ``max_capacitance`` and allow for that error.
 
 The selector has no bench row of its own yet. Its delays, energy and leakage beside sg13g2_mux2_1 are on the page "Comparison with the kit's latch and mux2".
