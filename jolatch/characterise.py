@@ -323,6 +323,16 @@ def leakage_deck(cell, corner, netlist):
 
 
 RESULT = re.compile(r"^RESULT\s+(.*)$")
+# ngspice output that voids a deck even where every RESULT line came out whole
+TROUBLE = re.compile(r"^\s*Error\b|failed!|Warning from checkvalid|non-increasing|timestep too small"
+                     r"|simulation interrupted", re.IGNORECASE | re.MULTILINE)
+
+
+def check_output(text):
+    match = TROUBLE.search(text)
+    if match:
+        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.start())]
+        raise CharacteriseError(f"ngspice reported trouble: {line.strip()}")
 
 
 def parse_results(text, fields, expected):
@@ -389,6 +399,7 @@ def run_job(job):
     corner = CORNERS[job.corner]
     cell_arcs = CELL_ARCS[job.cell]
     started = time.monotonic()
+    output = ""
     if job.kind == "table":
         arc = cell_arcs.arcs[job.arc_index]
         scenario = None if job.scenario < 0 else job.scenario
@@ -413,6 +424,7 @@ def run_job(job):
         what = "leakage"
     else:
         raise CharacteriseError(f"unknown job kind {job.kind}")
+    check_output(output)
     print(f"char: {job.cell} {job.corner} {what}: {len(expected)} runs in "
           f"{time.monotonic() - started:.1f} s", flush=True)
     return job, rows

@@ -13,7 +13,8 @@ import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
 from .arcs import CELL_ARCS, CONSTRAINT_SLEWS_NS, SLEW_HIGH, SLEW_LOW
-from .characterise import CORNERS, CharacteriseError, header, parse_results, ports_of, run_deck, source
+from .characterise import (CORNERS, CharacteriseError, check_output, header, parse_results, ports_of, run_deck,
+                           source)
 
 KINDS = ("setup", "hold", "pulse")
 STEPS = 12                 # bisection steps after the two bracket checks
@@ -363,17 +364,7 @@ def pulse_deck(cell, corner, netlist, clock_slews=None, bracket=None, steps=STEP
     return "\n".join(lines) + "\n"
 
 
-# ngspice output that voids a deck even where every RESULT line came out whole
-TROUBLE = re.compile(r"^\s*Error\b|failed!|Warning from checkvalid|non-increasing|timestep too small"
-                     r"|simulation interrupted", re.IGNORECASE | re.MULTILINE)
 TRIAL = re.compile(r"^TRIAL\s+(.*)$")
-
-
-def check_output(text):
-    match = TROUBLE.search(text)
-    if match:
-        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.start())]
-        raise CharacteriseError(f"ngspice reported trouble: {line.strip()}")
 
 
 def parse_trials(text):

@@ -209,8 +209,21 @@ def report_spec(config):
     return rows
 
 
-def clkbuf_points(cell):
-    """Per corner and load, the buffer's duty, skew and crossing from the clkbuf_phase run logs."""
+def clkbuf_expected():
+    """Every corner and load of the clkbuf_phase rows of the main configuration."""
+    rows = [row for row in report_spec("jolatch") if row["figure"].startswith("clkbuf_phase.")]
+    loads = {float(load) for row in rows for load in row.get("at", {}).get("cload", [])}
+    if not loads:
+        raise DatasheetError("the configuration gives no load of clkbuf_phase")
+    return {(corner, load) for corner in ("typ", "slow", "fast") for load in loads}
+
+
+def clkbuf_points(cell, expected=None):
+    """Per corner and load, the buffer's duty, skew and crossing from the clkbuf_phase run logs.
+
+    Every corner and load of the configuration must have its run.
+    """
+    expected = clkbuf_expected() if expected is None else expected
     folder = RUNS["jolatch"] / "spec" / "clkbuf_phase"
     points = {}
     for log in sorted(folder.glob("*/run.log")):
@@ -226,6 +239,10 @@ def clkbuf_points(cell):
             "duty": numbers[0:2], "skew": numbers[2:4], "crossing": numbers[4:6]}
     if not points:
         raise DatasheetError(f"no clkbuf_phase run in {folder.relative_to(ROOT)}")
+    missing = sorted(set(expected) - set(points))
+    if missing:
+        raise DatasheetError(f"clkbuf_phase has no run at {missing[0][0]} and {missing[0][1] * 1e15:g} fF"
+                             + f", and {len(missing) - 1} more" * (len(missing) > 1))
     return points
 
 
@@ -269,8 +286,21 @@ def usage_rows(cell, bench):
         value, where = max(pulses)
         rows.append(("Shortest CLK high pulse when cold", f"{value:.3g} ns", f"worst, at {where}"))
     if cell == "jl_tglatchr_1":
-        rows.append(("Lowest clock rate", "none (static)", "retention over 1 ms in every sample"))
+        rows.append(retention_row(bench))
     return rows
+
+
+def retention_row(bench):
+    """The static latch's lowest clock rate, from the retention rows of its bench table."""
+    kept = [(corner, float(value), status) for row, _c, corner, value, _l, status in bench if row == "retention"]
+    if not kept:
+        raise DatasheetError("the bench table has no retention row, so the lowest clock rate cannot be stated")
+    missed = [corner for corner, _value, status in kept if status != "met"]
+    if missed:
+        return ("Lowest clock rate", "not stated", f"retention missed at {', '.join(missed)}")
+    droop, corner = max((value, corner) for corner, value, _status in kept)
+    return ("Lowest clock rate", "none (static)",
+            f"retention over 1 ms and in DC at {len(kept)} corners, worst droop {droop:.3g} % at {corner}")
 
 
 def cell_page(cell, groups, now):

@@ -141,6 +141,8 @@ def parse_spice(text, expected):
             value = float(parts[4]) * 1e9
         except ValueError:
             raise PassStaError(f"garbled result: {line.strip()}") from None
+        if key in rows:
+            raise PassStaError(f"result {key} printed twice")
         rows[key] = value
     missing = [key for key in expected if key not in rows]
     if missing:
@@ -290,13 +292,20 @@ def write_csv(points, path):
                              f"{point.error * 100:.1f}", "yes" if point.holds else "no"])
 
 
+def most_optimistic(points):
+    """The point whose OpenSTA delay falls furthest below ngspice's."""
+    if not points:
+        raise PassStaError("no point to take the most optimistic of")
+    return min(points, key=lambda p: p.error)
+
+
 def print_table(points, loads):
     print(f"{'corner':6} {'load pF':>8} {'worst input and edge':>21} {'OpenSTA ps':>11} "
           f"{'ngspice ps':>11} {'error %':>8}  holds")
     for corner in dict.fromkeys(point.corner for point in points):
         for load in loads:
             here = [p for p in points if p.corner == corner and p.load_pf == load]
-            worst = min(here, key=lambda p: p.error)
+            worst = most_optimistic(here)
             print(f"{corner:6} {load:8.3f} {worst.pass_input + ' ' + worst.edge:>21} "
                   f"{worst.sta_ns * 1e3:11.1f} {worst.spice_ns * 1e3:11.1f} "
                   f"{worst.error * 100:8.1f}  {'yes' if all(p.holds for p in here) else 'no'}")
@@ -339,7 +348,7 @@ def main(argv=None):
     failed = []
     for corner in corners:
         at_limit = [p for p in points if p.corner == corner and p.load_pf == limits[corner]]
-        worst = min(at_limit, key=lambda p: p.error)
+        worst = most_optimistic(at_limit)
         print(f"pass_sta.{corner}_error_pct = {worst.error * 100:.2f}")
         if not all(p.holds for p in at_limit):
             failed.append(corner)

@@ -22,13 +22,18 @@ def test_array_4x8_draws_with_one_driver_per_line_pair():
     assert len(plan.drivers) == 4 * 2 + 2 * 2
 
 
-MISSED = pytest.mark.xfail(strict=True, reason="the write row runs out of Metal3 tracks (plan:array:sizes)")
+MISSED = pytest.mark.xfail(strict=True, raises=ParameterError,
+                           reason="the write row runs out of Metal3 tracks (plan:array:sizes)")
 
 
 @pytest.mark.parametrize("words, bits", [(4, 8), (2, 1), pytest.param(8, 4, marks=MISSED),
                                          pytest.param(4, 16, marks=MISSED)])
 def test_every_line_load_is_within_its_driver(words, bits):
-    plan = draw(words, bits)["plan"]
+    try:
+        plan = draw(words, bits)["plan"]
+    except ParameterError as error:
+        assert "no Metal3 track is free" in str(error), str(error)
+        raise
     for port, load in sorted(plan.loads_ff.items()):
         limit = array.DRIVE_LIMIT_FF[plan.drivers[port]]
         print(f"{words}x{bits} {port}: {load:.1f} fF on {plan.drivers[port]} (limit {limit} fF)")

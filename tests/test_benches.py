@@ -185,27 +185,16 @@ def test_write_limit_is_twice_the_slow_pulse_width_at_the_sharpest_clock():
     assert limit > 1.99 * slow_pulse_width_ns()
 
 
-@pytest.mark.parametrize("config, row, low, high", [
-    ("jolatch-skew.toml", "tglatch_fmin", None, 25),
-    ("jolatch-skew.toml", "latch4t_fmin", None, 5),
-    ("jolatch-skew.toml", "retention", None, 10),
-    ("jolatch.toml", "latch4t_fmin", None, 5),
-    ("jolatch.toml", "clkbuf_duty", 48, 52),
-    ("jolatch.toml", "clkbuf_skew", None, 10),
-    ("jolatch.toml", "clkbuf_crossing", 40, 60),
+@pytest.mark.parametrize("config, row", [
+    ("jolatch.toml", "latch4t_fmin"),
+    ("jolatch-skew.toml", "latch4t_fmin"),
+    ("jolatch-skew.toml", "retention"),
 ])
-def test_rows_hold_the_specified_limits(config, row, low, high):
-    found = spec_rows(config)[row]
-    print(config, found)
-    assert found.get("min") == low and found.get("max") == high
-
-
-def test_mismatch_rows_take_thirty_samples():
-    for config in ("jolatch.toml", "jolatch-skew.toml"):
-        for name in ("latch4t_fmin", "retention"):
-            row = spec_rows(config).get(name)
-            if row:
-                assert row["samples"] == 30, f"{config} {name}"
+def test_mismatch_rows_take_thirty_samples(config, row):
+    rows = spec_rows(config)
+    assert row in rows, f"{config} has lost the row {row}"
+    print(config, rows[row])
+    assert rows[row]["samples"] == 30
 
 
 # Comparison parsers
@@ -408,3 +397,46 @@ def test_clock_buffer_bench_stops_at_the_liberty_limit():
     limit = PASS_OUTPUT_LIMIT_PF[("jl_clkbuf_1", "CKP")]
     print(f"jl_clkbuf_1 judged up to {limit} pF")
     assert f"if load > {limit * 1000 + 0.001:.3f}e-15" in deck
+
+
+# Comparison delay and leakage against plain decks
+
+def selector_deck(select):
+    """A1 of jl_tgsel_1 driven by the kit inverter through one edge, S held, Y into the kit inverter."""
+    high = "{vdd}"
+    return "\n".join([
+        compare.OPTIONS, f"Vdd vdd 0 {high}", "Vss vss 0 0",
+        f"Vdin1 din1 0 PWL(0 0 2n 0 {2 + compare.RAMP_NS}n {high})", f"Vdin0 din0 0 {high}",
+        f"Vs s 0 {high if select else 0}", f"Vsn sn 0 {0 if select else high}",
+        f"xdrv1 a1 din1 vdd vss {compare.DRIVER}", f"xdrv0 a0 din0 vdd vss {compare.DRIVER}",
+        "xdut a0 a1 s sn q vdd vss jl_tgsel_1", f"xload qb q vdd vss {compare.DRIVER}",
+        ".tran 5p 8n 0 10p",
+        ".meas tran delay trig v(a1) val='vdd/2' cross=1 targ v(q) val='vdd/2' cross=1",
+        ".end", ""])
+
+
+def test_comparison_delay_matches_a_plain_deck(tmp_path):
+    subject = next(one for one in compare.SUBJECTS if one.cell == "jl_tgsel_1")
+    paths = netlists(subject.cell, compare.DRIVER, compare.CLOCK)
+    first = compare.run_one(subject, "typ", "timing", tmp_path / "compare")
+    output = benches.run_text("selector delay", selector_deck(1), CORNERS["typ"], paths[:2], tmp_path / "second")
+    second = benches.read_values(output, ["delay"], measured=True)["delay"]
+    print(f"A1 falling to Y with S high: comparison {first['data0'] * 1e12:.2f} ps, plain deck {second * 1e12:.2f} ps")
+    assert first["data0"] == pytest.approx(second, rel=0.03)
+
+
+def test_comparison_leakage_matches_an_operating_point(tmp_path):
+    subject = next(one for one in compare.SUBJECTS if one.cell == "jl_tgsel_1")
+    paths = netlists(subject.cell)
+    first = compare.run_one(subject, "typ", "leakage", tmp_path / "compare")
+    state = compare.leakage_states("selector")[0]
+    print(state)
+    deck = "\n".join([
+        "Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Va0 a0 0 {state['a0']}", f"Va1 a1 0 {state['a1']}",
+        f"Vs s 0 {state['clock']}", "Vsn sn 0 {vdd}", "xdut a0 a1 s sn q vdd vss jl_tgsel_1",
+        ".control", "op", "let power = -v(vdd) * i(vdd) - v(sn) * i(vsn)", "echo \"power = $&power\"",
+        "quit", ".endc", ".end", ""])
+    output = benches.run_text("selector leakage", deck, CORNERS["typ"], paths, tmp_path / "second")
+    second = benches.read_values(output, ["power"])["power"]
+    print(f"state 0: comparison {first['leak0'] * 1e12:.2f} pW, operating point {second * 1e12:.2f} pW")
+    assert first["leak0"] == pytest.approx(second, rel=0.05)

@@ -32,9 +32,25 @@ def test_every_pin_reaches_a_track(name, tmp_path):
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
 def test_layout_is_deterministic(name, tmp_path):
-    first = build.write_gds(name, tmp_path / "a").read_bytes()
-    second = build.write_gds(name, tmp_path / "b").read_bytes()
-    assert first[:200] != b"" and len(first) == len(second)
+    first, second = (read_layout(build.write_gds(name, tmp_path / folder)) for folder in ("a", "b"))
+    drawn = [index for index in first.layer_indexes() if not first.top_cell().begin_shapes_rec(index).at_end()]
+    print(f"{name}: {len(drawn)} layers with shapes")
+    assert len(drawn) > 5
+    assert db.LayoutDiff().compare(first, second, db.LayoutDiff.Verbose)
+
+    # The comparison sees a box that moved by one database unit
+    moved = read_layout(tmp_path / "b" / f"{name}.gds")
+    top = moved.top_cell()
+    layer = moved.layer(8, 0)
+    box = next(top.shapes(layer).each())
+    box.transform(db.Trans(1, 0))
+    assert not db.LayoutDiff().compare(first, moved)
+
+
+def read_layout(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
 
 
 @pytest.mark.parametrize("name, values, words", [

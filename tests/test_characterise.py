@@ -241,11 +241,17 @@ def test_output_limit_fails_when_no_load_passes():
         output_limit("jl_x", "Y", limit_tables([2.6] * 7), arcs)
 
 
-def test_selector_output_keeps_its_first_limit():
+@pytest.mark.parametrize("transitions, limit", [
+    ([0.1] * 7, "bench"),
+    ([0.1, 2.6, 2.6, 2.6, 2.6, 2.6, 2.6], "edges"),
+])
+def test_selector_output_takes_the_tighter_of_its_edges_and_its_bench(transitions, limit):
     from jolatch.arcs import Arc
-    from jolatch.liberty import output_limit
+    from jolatch.liberty import PASS_OUTPUT_LIMIT_PF, output_limit
     arcs = (Arc("A0", "Y", "positive_unate"),)
-    assert output_limit("jl_tgsel_1", "Y", limit_tables([0.1] * 7), arcs) == 0.02
+    found = output_limit("jl_tgsel_1", "Y", limit_tables(transitions), arcs)
+    print(transitions[:2], found)
+    assert found == (PASS_OUTPUT_LIMIT_PF[("jl_tgsel_1", "Y")] if limit == "bench" else LOADS_PF[0])
 
 
 # Committed Verilog delays come from the committed typical Liberty
@@ -265,3 +271,23 @@ def test_models_carry_the_delays_of_the_typical_liberty():
         expected = rewrite_model(model, specify_lines(cell))
         print(f"{name}: {len(specify_lines(cell))} specify lines")
         assert model == expected, f"cells/{name}.v is not up to date with lib/: run make update-lib"
+
+
+# ngspice's complaints void a deck, as in the constraint runs
+
+@pytest.mark.parametrize("text", ["Error: no such vector d0\n", "doAnalyses: TRAN:  Timestep too small\n",
+                                  "Warning from checkvalid: v(x) is not valid\n"])
+def test_trouble_in_the_output_fails(text):
+    with pytest.raises(ch.CharacteriseError, match="ngspice reported trouble"):
+        ch.check_output("Circuit: * deck\n" + text + "RESULT 0 0 0 1e-11 1e-11 0 0\n")
+
+
+def test_a_table_job_on_a_broken_netlist_fails(tmp_path):
+    netlist = EXTRACTED / "jl_tgsel_1.spice"
+    if not netlist.exists():
+        pytest.fail(f"{netlist} is missing: run make extract first")
+    broken = tmp_path / "jl_tgsel_1.spice"
+    broken.write_text(netlist.read_text().replace("sg13_lv_nmos", "nomodel"))
+    job = ch.Job("pins", "jl_tgsel_1", "typ", str(broken), str(tmp_path / "run"))
+    with pytest.raises(ch.CharacteriseError):
+        ch.run_job(job)

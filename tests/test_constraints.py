@@ -353,3 +353,14 @@ def test_tables_are_named_by_d_own_edge():
         print(group["timing_type"], rise_values[0][0], fall_values[0][0])
         assert rise_values[0][0] == pytest.approx(rise)
         assert fall_values[0][0] == pytest.approx(fall)
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+def test_pulse_width_takes_the_wider_edge_in_either_order(edge):
+    setup, hold, pulse = limits("setup"), limits("hold", -2e-10), limits("pulse", 1e-10)
+    pulse[(0, 2, edge)] = 9e-10
+    results = [(constraints.ConstraintJob(kind, CELL, "typ", "", ""), values)
+               for kind, values in (("setup", setup), ("hold", hold), ("pulse", pulse))]
+    text = str(constraints.build_constraint_groups(CELL, "typ", results)["CLK"][0])
+    print(edge, text)
+    assert "0.900000" in text

@@ -69,17 +69,28 @@ def test_clock_buffer_runs_must_hold_one_summary_of_each_cell(tmp_path, monkeypa
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     line = "jl_clkbuf_1: duty CKP 50.0 % CKN 49.9 %, skew 0.8 ps 1.3 ps, crossing 48.9 % 48.3 %\n"
     (folder / "run.log").write_text(line)
-    found = datasheet.clkbuf_points("jl_clkbuf_1")
+    only = {("typ", 1e-15)}
+    found = datasheet.clkbuf_points("jl_clkbuf_1", only)
     print(found)
     assert found[("typ", 1e-15)]["skew"] == [0.8, 1.3]
     with pytest.raises(datasheet.DatasheetError, match="0 summaries"):
-        datasheet.clkbuf_points("jl_clkbuf_4")
+        datasheet.clkbuf_points("jl_clkbuf_4", only)
     (folder / "run.log").write_text(line + line)
     with pytest.raises(datasheet.DatasheetError, match="2 summaries"):
-        datasheet.clkbuf_points("jl_clkbuf_1")
+        datasheet.clkbuf_points("jl_clkbuf_1", only)
     (folder / "run.log").write_text(line.replace("skew 0.8 ps", "skew ps"))
     with pytest.raises(datasheet.DatasheetError, match="0 summaries"):
-        datasheet.clkbuf_points("jl_clkbuf_1")
+        datasheet.clkbuf_points("jl_clkbuf_1", only)
+    (folder / "run.log").write_text(line)
+    with pytest.raises(datasheet.DatasheetError, match="no run at slow and 2 fF"):
+        datasheet.clkbuf_points("jl_clkbuf_1", only | {("slow", 2e-15)})
+
+
+def test_clock_buffer_points_expected_are_every_corner_and_load():
+    expected = datasheet.clkbuf_expected()
+    print(sorted(expected))
+    assert ("slow", 1e-13) in expected and ("fast", 1e-15) in expected
+    assert len(expected) == 3 * 8
 
 
 def test_a_missing_run_fails(tmp_path, monkeypatch):
@@ -124,3 +135,52 @@ def test_bus_rows_take_the_slowest_bit_and_the_smallest_limit(delays):
     assert rows["WD to Q falling (ps)"] == ("300.0", "300.0")
     assert rows["Q max_capacitance (pF)"] == ("0.0500", "0.0500")
     assert "RA to Q rising (ps)" not in rows
+
+
+# The static latch's clock rate comes from its retention rows
+
+def retention_rows(*statuses):
+    corners = ("sf_hot", "fs_hot", "ff_hot")
+    return [("retention", "jolatch-skew", corner, f"{1.5 + number}", "at most 10 %", status)
+            for number, (corner, status) in enumerate(zip(corners, statuses))]
+
+
+def test_retention_met_everywhere_states_no_rate():
+    row = datasheet.retention_row(retention_rows("met", "met", "met"))
+    print(row)
+    assert row[1] == "none (static)" and "worst droop 3.5 % at ff_hot" in row[2]
+
+
+def test_a_missed_retention_row_states_no_static_latch():
+    row = datasheet.retention_row(retention_rows("met", "missed", "met"))
+    print(row)
+    assert row[1] == "not stated" and "fs_hot" in row[2]
+
+
+def test_no_retention_row_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no retention row"):
+        datasheet.retention_row([("latch4t_fmin", "jolatch", "typ", "0.1", "at most 5 MHz", "met")])
+
+
+@pytest.mark.parametrize("rates", [("0.2", "0.9"), ("0.9", "0.2")])
+def test_usage_takes_the_highest_rate_and_longest_pulse_in_either_order(rates):
+    bench = [("latch4t_fmin", "jolatch", "typ", rates[0], "at most 5 MHz", "met"),
+             ("latch4t_fmin", "jolatch-skew", "ff_hot", rates[1], "at most 5 MHz", "met"),
+             ("latch4t_write1", "jolatch-skew", "ss_cold", rates[0], "at most 0.405 ns", "met"),
+             ("latch4t_write1", "jolatch-skew", "sf_cold", rates[1], "at most 0.405 ns", "met")]
+    rows = {row[0]: row[1:] for row in datasheet.usage_rows("jl_latch4t_1", bench)}
+    print(rows)
+    where = "ff_hot in jolatch-skew" if rates[1] == "0.9" else "typ in jolatch"
+    assert rows["Lowest clock rate (50 % duty)"] == ("0.9 MHz", f"worst, at {where}")
+    assert rows["Shortest CLK high pulse when cold"][0] == "0.9 ns"
+
+
+@pytest.mark.parametrize("rise, fall", [(0.3, 0.5), (0.5, 0.3)])
+def test_constraint_limit_takes_the_larger_edge_in_either_order(rise, fall):
+    from liberty.parser import parse_liberty
+    from jolatch.specify import constraint_limit
+    text = ('library (x) { cell (c) { pin (D) { timing () { related_pin : "CLK"; timing_type : setup_falling; '
+            f'rise_constraint (t) {{ values ("{rise}, {rise}", "{rise}, {rise}"); }} '
+            f'fall_constraint (t) {{ values ("{fall}, {fall}", "{fall}, {fall}"); }} }} }} }} }}')
+    timing = parse_liberty(text).get_groups("cell")[0].get_groups("pin")[0].get_groups("timing")[0]
+    assert constraint_limit(timing, (1, 1)) == pytest.approx(0.5)

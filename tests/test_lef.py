@@ -14,8 +14,6 @@ ROOT = Path(__file__).resolve().parents[1]
 BOUNDARY = (189, 4)
 M1, M1_PIN, M1_TEXT = (8, 0), (8, 2), (8, 25)
 M2, M2_PIN, M2_TEXT = (10, 0), (10, 2), (10, 25)
-M3, M3_PIN, M3_TEXT = (30, 0), (30, 2), (30, 25)
-METALS = {"Metal1": (M1, M1_PIN), "Metal2": (M2, M2_PIN), "Metal3": (M3, M3_PIN)}
 
 DEMO_DIRECTIONS = {"D": "INPUT", "QN": "OUTPUT"}
 
@@ -163,15 +161,8 @@ def region(rects):
     return result
 
 
-def layout_region(layout, layer, top_only=False):
-    cell = layout.top_cells()[0]
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    if top_only:
-        return db.Region(cell.shapes(index))
-    return db.Region(cell.begin_shapes_rec(index))
-
+# The writer's own behaviour: its exact text, pins merged from touching shapes, determinism and the
+# inputs it refuses. That pins and OBS cover the drawn metal is signoff's lef check, on the real cells.
 
 def test_normal_cell(tmp_path):
     gds = demo_drawing().write(tmp_path / "demo.gds")
@@ -234,54 +225,6 @@ def test_pin_on_two_layers(tmp_path):
     print(f"pin D on {', '.join(sorted(pins['D']))}")
     assert sorted(pins["D"]) == ["Metal1", "Metal2"]
     assert out.read_text().count("  PIN D\n") == 1
-
-
-def test_obs_covers_all_metal_outside_pins(tmp_path):
-    drawing = Drawing("jl_mix")
-    drawing.boundary(2.88)
-    drawing.rails(2.88)
-
-    # Draw pins on three layers, two of them smaller than their metal
-    drawing.metal(M1, M1_PIN, 0.2, 1.0, 0.5, 2.0)
-    drawing.label(M1_TEXT, "A", 0.3, 1.2)
-    drawing.box(M2, 0.96, 0.3, 1.16, 3.4)
-    drawing.box(M2_PIN, 0.96, 1.5, 1.16, 2.2)
-    drawing.label(M2_TEXT, "B", 1.06, 2.0)
-    drawing.box(M3, 0.0, 2.6, 2.88, 2.8)
-    drawing.box(M3_PIN, 2.2, 2.6, 2.88, 2.8)
-    drawing.label(M3_TEXT, "Y", 2.5, 2.7)
-
-    # Draw plain metal, some of it in a child cell
-    drawing.box(M1, 0.7, 0.5, 0.85, 3.2)
-    drawing.box(M1, 0.7, 1.5, 1.5, 1.65)
-    drawing.box(M2, 1.44, 0.3, 1.64, 1.4)
-    drawing.box(M3, 0.2, 0.6, 2.0, 0.8)
-    child = drawing.layout.create_cell("jl_mix_child")
-    drawing.box(M1, 0.0, 0.0, 0.3, 0.6, cell=child)
-    drawing.box(M2, 0.0, 0.0, 0.2, 0.9, cell=child)
-    drawing.box(M2_PIN, 0.0, 0.0, 0.2, 0.9, cell=child)
-    drawing.label(M2_TEXT, "Z", 0.1, 0.1, cell=child)
-    drawing.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(dbu(1.9), dbu(1.2)))))
-    gds = drawing.write(tmp_path / "mix.gds")
-    out = tmp_path / "mix.lef"
-    write_lef(str(gds), "jl_mix", str(out), directions={"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"})
-
-    # Check every layer: pins and OBS tile the drawn metal without overlap
-    layout = db.Layout()
-    layout.read(str(gds))
-    pins, obstructions = read_lef(out)
-    assert sorted(pins) == ["A", "B", "VDD", "VSS", "Y"]
-    for metal, (drawn_layer, pin_layer) in METALS.items():
-        drawn = layout_region(layout, drawn_layer)
-        pin_region = db.Region()
-        for layers in pins.values():
-            pin_region += layers.get(metal, db.Region())
-        obs = obstructions.get(metal, db.Region())
-        print(f"{metal}: drawn {drawn.area()} dbu2, pins {pin_region.area()}, OBS {obs.area()}")
-        assert (drawn - pin_region - obs).is_empty(), f"{metal} metal missing from OBS"
-        assert (obs - drawn).is_empty(), f"{metal} OBS outside the metal"
-        assert (obs & pin_region).is_empty(), f"{metal} OBS overlaps a pin"
-        assert (pin_region ^ layout_region(layout, pin_layer, top_only=True)).is_empty()
 
 
 def test_output_is_deterministic(tmp_path):

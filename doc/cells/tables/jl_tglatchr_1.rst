@@ -63,9 +63,9 @@ Usage limits
 
 Drawn from the tables above by ``python3 -m jolatch.datasheet``.
 
-===================  =============  ===================================
+===================  =============  ==========================================================================
 Limit                Value          Basis
-===================  =============  ===================================
+===================  =============  ==========================================================================
 Weakest driver of D  sg13g2_inv_1   stated; pass_sta is open
-Lowest clock rate    none (static)  retention over 1 ms in every sample
-===================  =============  ===================================
+Lowest clock rate    none (static)  retention over 1 ms and in DC at 6 corners, worst droop 0.223 % at ss_cold
+===================  =============  ==========================================================================
