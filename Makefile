@@ -5,12 +5,12 @@ export PDK ?= ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views gds lef extract lib lib-array update-lef update-lib block study pass-sta compare setup test pytest \
+.PHONY: all views gds lef extract lib lib-array generated update-lef update-lib block study pass-sta compare setup test pytest \
 	signoff signoff-array pending clean
 
 all: views
 
-views: gds lef lib
+views: gds lef lib generated
 
 # Draw every cell into build/gds
 gds:
@@ -35,6 +35,16 @@ lib: extract
 lib-array: extract
 	$(PYTHON) -m jolatch.characterise jl_array4x8
 
+# Write the generated sources into build/: Verilog delays from the committed typical Liberty, the
+# array and slice benches and the array's signoff table. signoff's rebuilt check holds the committed
+# files to these copies.
+generated:
+	$(PYTHON) -m jolatch.specify lib/jolatch_typ_1p20V_25C.lib lib/jl_array4x8_typ_1p20V_25C.lib --models cells \
+	  --out build/models
+	$(PYTHON) -m jolatch.paper_bench --out build/benches/paper_words.sp
+	$(PYTHON) -m jolatch.slice_bench --out build/benches
+	$(PYTHON) -m jolatch.array_vectors --out build/generated/jl_array4x8-cell.toml
+
 # Copy the rebuilt LEF over the committed views
 update-lef: lef
 	cp build/lef/*.lef lef/
@@ -42,8 +52,7 @@ update-lef: lef
 # Copy the rebuilt Liberty over the committed views and renew the Verilog delays
 update-lib:
 	cp build/lib/*.lib lib/
-	$(PYTHON) -m jolatch.specify lib/jolatch_typ_1p20V_25C.lib --models cells
-	$(PYTHON) -m jolatch.specify lib/jl_array4x8_typ_1p20V_25C.lib --models cells
+	$(PYTHON) -m jolatch.specify lib/jolatch_typ_1p20V_25C.lib lib/jl_array4x8_typ_1p20V_25C.lib --models cells
 
 # Place and route the 4:1 multiplexer, time it and write its SDF into build/mux41
 block: gds

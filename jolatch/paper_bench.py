@@ -73,6 +73,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write the paper_words bench of jl_array4x8")
     parser.add_argument("--out", default="benches/paper_words.sp")
     args = parser.parse_args(argv)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(bench_text())
     print(f"paper_bench: wrote {args.out}; expected columns {expected_columns()}")
     return 0 if expected_columns() == EXPECTED else 1

@@ -80,6 +80,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="write the slices' write-then-read benches")
     parser.add_argument("--out", default="benches")
     args = parser.parse_args(argv)
+    Path(args.out).mkdir(parents=True, exist_ok=True)
     for words in WORD_SIZES:
         path = Path(args.out) / f"slice_rw{words}.sp"
         path.write_text(bench_text(words))

@@ -129,7 +129,8 @@ def rewrite_model(text, lines):
     return text.replace("endmodule", "\n".join(block) + "\nendmodule", 1)
 
 
-def update_models(liberty_path, models_folder):
+def update_models(liberty_path, models_folder, out_folder=None):
+    """Renew the specify block of each Liberty cell's model, in place or into out_folder."""
     library = parse_liberty(Path(liberty_path).read_text())
     written = []
     for cell in library.get_groups("cell"):
@@ -137,19 +138,23 @@ def update_models(liberty_path, models_folder):
         path = Path(models_folder) / f"{name}.v"
         if not path.exists():
             raise SpecifyError(f"no Verilog model {path} for Liberty cell {name}")
-        path.write_text(rewrite_model(path.read_text(), specify_lines(cell)))
-        written.append(path)
+        target = Path(out_folder or models_folder) / f"{name}.v"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(rewrite_model(path.read_text(), specify_lines(cell)))
+        written.append(target)
     return written
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write specify blocks from a Liberty file")
-    parser.add_argument("liberty")
+    parser = argparse.ArgumentParser(description="write specify blocks from Liberty files")
+    parser.add_argument("liberty", nargs="+")
     parser.add_argument("--models", default="cells")
+    parser.add_argument("--out", help="write the models here instead of over --models")
     args = parser.parse_args(argv)
     try:
-        for path in update_models(args.liberty, args.models):
-            print(f"specify: updated {path}")
+        for liberty in args.liberty:
+            for path in update_models(liberty, args.models, args.out):
+                print(f"specify: wrote {path}")
     except SpecifyError as error:
         print(f"specify: {error}", file=sys.stderr)
         return 1

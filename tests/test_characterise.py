@@ -254,25 +254,6 @@ def test_selector_output_takes_the_tighter_of_its_edges_and_its_bench(transition
     assert found == (PASS_OUTPUT_LIMIT_PF[("jl_tgsel_1", "Y")] if limit == "bench" else LOADS_PF[0])
 
 
-# Committed Verilog delays come from the committed typical Liberty
-
-def test_models_carry_the_delays_of_the_typical_liberty():
-    from liberty.parser import parse_liberty
-    from jolatch.specify import specify_lines
-    path = ROOT / "lib" / "jolatch_typ_1p20V_25C.lib"
-    if not path.exists():
-        pytest.fail(f"{path} is missing")
-    library = parse_liberty(path.read_text())
-    cells = library.get_groups("cell")
-    assert cells, "the typical Liberty holds no cell"
-    for cell in cells:
-        name = cell.args[0]
-        model = (ROOT / "cells" / f"{name}.v").read_text()
-        expected = rewrite_model(model, specify_lines(cell))
-        print(f"{name}: {len(specify_lines(cell))} specify lines")
-        assert model == expected, f"cells/{name}.v is not up to date with lib/: run make update-lib"
-
-
 # ngspice's complaints void a deck, as in the constraint runs
 
 @pytest.mark.parametrize("text", ["Error: no such vector d0\n", "doAnalyses: TRAN:  Timestep too small\n",
