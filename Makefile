@@ -12,8 +12,8 @@ all: views
 
 views: gds lef lib generated
 
-# Draw every cell into build/gds
-gds:
+# Draw every cell into build/gds, after installing what the project uses
+gds: setup
 	$(PYTHON) -m jolatch.build --gds build/gds
 
 # Write LEF from the layouts into build/lef (compared with lef/ by signoff)

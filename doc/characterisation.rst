@@ -76,6 +76,6 @@ The step prints every deck as it ends, and at the end the count of decks and run
    * - 2 cores (``taskset -c 0,1``, ``--workers 2``)
      - 644 s
      - 940 s (user), 39 s (system)
-     - 140 MB (largest process, from ``/usr/bin/time -v``)
+     - 140 MB (largest process, from GNU time's ``-v``)
 
 The two runs wrote byte-identical Liberty files, so the views do not depend on the number of workers. Characterisation is the largest step of ``make test``, and it stays within the 15 minutes that the build plan gives it on two cores.

@@ -1,5 +1,10 @@
 # jolatch
 
+```sh
+make          # installs what it needs, then builds every view into build/
+make test     # also routes the 4:1 multiplexer, runs the unit tests and the sign-off, and prints the open items
+```
+
 jolatch is a library of latch-array cells for the IHP SG13G2 process. It takes the latch, selector and clock-buffer circuits of the multiplexer paper "Ultrahigh-speed low-power CMOS 4:1 multiplexer" (section 3), re-sizes them for the kit's sg13_lv devices at 1.2 V, and builds bit slices and N x M register-file arrays from them. Every layout is drawn by Python PCells written with klayout.db, so you can regenerate a cell with other device sizes and get the same row template.
 
 Every row cell fits the kit's CoreSite (0.48 x 3.78 um). VDD and VSS run on Metal1 along the top and bottom edges, 0.44 um wide and centred on the edge, and each cell ties its own substrate and N-well under them, so you need no tap cells. Every signal pin is a Metal1 shape that holds a Via1 landing on a 0.48 um Metal2 track.
@@ -38,7 +43,7 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 
 | Command | What it does |
 |---|---|
-| `make setup` | installs the Debian and Python packages the project uses (idempotent) |
+| `make setup` | installs the Debian and Python packages the project uses (idempotent); every command that draws, extracts or simulates runs it first |
 | `make` | builds every view of the library into `build/`: layouts, LEF, extracted netlists and Liberty |
 | `make -C blocks/mux41` | places and routes the 4:1 multiplexer into `build/mux41`, times it at each corner and writes its typical SDF (`make block` from here) |
 | `make pass-sta` | compares OpenSTA with ngspice for a kit inv_1 driving the selector's pass inputs |
