@@ -229,6 +229,28 @@ def _clkbuf():
     )
 
 
+def _reads(words, stage):
+    """Each read of a block whose address bit stage moves: (start, edge, new level, old word, new word,
+    levels stored in the old word and, on the first stage, in the other pairs of words).
+
+    On the first stage the other selectors switch the other way, since their links couple to the
+    path (up to 14 % slower than the same way).
+    """
+    for rest in range(words):
+        if (rest >> stage) & 1:
+            continue
+        for start in (0, 1):
+            for edge, new in (("rise", 1), ("fall", 0)):
+                old_word, new_word = rest | (start << stage), rest | ((1 - start) << stage)
+                values = {}
+                if stage == 0:
+                    for other in range(words):
+                        if other >> 1 != old_word >> 1:
+                            values[other] = new if (other & 1) == start else 1 - new
+                values[old_word] = 1 - new
+                yield start, edge, new, old_word, new_word, values
+
+
 def _slice_arcs(words=4):
     """jl_slice: Q shows the word that RS addresses; each word is transparent while its WCK is high."""
     stages = words.bit_length() - 1
@@ -254,25 +276,13 @@ def _slice_arcs(words=4):
     arcs = []
 
     # Read: one address bit moves between two words that differ. The new word is open, which is
-    # 1 to 2 % slower than stored, and the first stage's other selectors switch the other way,
-    # since their links couple to the path (up to 14 % slower than the same way).
+    # 1 to 2 % slower than stored.
     for stage in range(stages):
         scenarios = []
-        for rest in range(words):
-            if (rest >> stage) & 1:
-                continue
-            for start in (0, 1):
-                for edge, new in (("rise", 1), ("fall", 0)):
-                    old_word, new_word = rest | (start << stage), rest | ((1 - start) << stage)
-                    values = {}
-                    if stage == 0:
-                        for other in range(words):
-                            if other >> 1 != old_word >> 1:
-                                values[other] = new if (other & 1) == start else 1 - new
-                    values[old_word] = 1 - new
-                    held = {pin: level for pin, level in address(old_word).items() if pin != rs[stage]}
-                    steps = store(values) + (("WD", new), (wck[new_word], 1))
-                    scenarios.append(Scenario(held, steps, start, edge))
+        for start, edge, new, old_word, new_word, values in _reads(words, stage):
+            held = {pin: level for pin, level in address(old_word).items() if pin != rs[stage]}
+            steps = store(values) + (("WD", new), (wck[new_word], 1))
+            scenarios.append(Scenario(held, steps, start, edge))
         arcs.append(Arc(rs[stage], "Q", "non_unate", scenarios=tuple(scenarios)))
 
     # Write through: WD reaches Q while the addressed word is the one open
@@ -347,24 +357,13 @@ def _array_arcs(words=4, bits=8):
             pin = related(bit)
             arcs.append(Arc(pin, f"Q[{bit}]", sense, kind, when, scenarios, runs_with=-1 if bit == 0 else leader))
 
-    # Read: the new word open with the new level, and the first stage's other selectors the other way
+    # Read: as the slice's, with the new word open and holding the new level
     for stage in range(stages):
         scenarios = []
-        for rest in range(words):
-            if (rest >> stage) & 1:
-                continue
-            for start in (0, 1):
-                for edge, new in (("rise", 1), ("fall", 0)):
-                    old_word, new_word = rest | (start << stage), rest | ((1 - start) << stage)
-                    values = {}
-                    if stage == 0:
-                        for other in range(words):
-                            if other >> 1 != old_word >> 1:
-                                values[other] = new if (other & 1) == start else 1 - new
-                    values.update({old_word: 1 - new, new_word: new})
-                    held = {pin: level for pin, level in address(old_word).items() if pin != ra[stage]}
-                    held.update(written(new), WPH=1, **{wsel[new_word]: 1})
-                    scenarios.append(Scenario(held, (), start, edge, stored=stored(values)))
+        for start, edge, new, old_word, new_word, values in _reads(words, stage):
+            held = {pin: level for pin, level in address(old_word).items() if pin != ra[stage]}
+            held.update(written(new), WPH=1, **{wsel[new_word]: 1})
+            scenarios.append(Scenario(held, (), start, edge, stored=stored({**values, new_word: new})))
         every_bit(lambda bit, pin=ra[stage]: pin, "non_unate", "combinational", "", tuple(scenarios))
 
     # Write through: WD reaches Q while the addressed word is open

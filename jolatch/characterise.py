@@ -204,21 +204,23 @@ def table_deck(cell, corner, netlist, arc_index, slews=None, loads=None, scenari
                     lines.append(f"alter @{source(pin)}[pwl] = [ {pwl(points[pin])} ]")
                 start, stop = window(t0, ramp, load, cell_arcs.settle_ns_per_pf)
                 lines += [f"alter CL{index} = {load}e-12" for index in range(len(outputs))]
+                # Keep the figures' names off the node names: v(q) would read a vector q, not the output Q
                 lines += [
                     f"tran {max_step(load, cell_arcs.step_ps):.6g}p {stop:.6g}n",
-                    f"meas tran q integ i(VVDD) from={start:.6g}n to={stop:.6g}n",
-                    f"meas tran il find i(VVDD) at={stop - 0.01:.6g}n",
-                    f"let q = q / {len(measured)}",
-                    f"let il = il / {len(measured)}",
+                    f"meas tran m_charge integ i(VVDD) from={start:.6g}n to={stop:.6g}n",
+                    f"meas tran m_leak find i(VVDD) at={stop - 0.01:.6g}n",
+                    f"let m_charge = m_charge / {len(measured)}",
+                    f"let m_leak = m_leak / {len(measured)}",
                 ]
                 # Name each arc's figures apart, so that a failed measure cannot print another's
                 for place, other in enumerate(measured):
                     lines += [
-                        f"meas tran d{place} trig v({other.related}) val={middle} {edge}=1 td={start:.6g}n "
+                        f"meas tran m_delay{place} trig v({other.related}) val={middle} {edge}=1 td={start:.6g}n "
                         f"targ v({other.output}) val={out_middle} {out}=1 td={start:.6g}n",
-                        f"meas tran t{place} trig v({other.output}) val={slew_trig} {out}=1 td={start:.6g}n "
+                        f"meas tran m_slew{place} trig v({other.output}) val={slew_trig} {out}=1 td={start:.6g}n "
                         f"targ v({other.output}) val={slew_targ} {out}=1 td={start:.6g}n",
-                        f"echo RESULT {number + place * count} {slew_index} {load_index} $&d{place} $&t{place} $&q $&il",
+                        f"echo RESULT {number + place * count} {slew_index} {load_index} "
+                        f"$&m_delay{place} $&m_slew{place} $&m_charge $&m_leak",
                     ]
                 lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]

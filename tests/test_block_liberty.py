@@ -289,9 +289,9 @@ def test_deck_sets_the_stored_words_and_measures_every_bit():
     scenario = ARRAY_ARCS.arcs[0].scenarios[1]
     for node, level in scenario.stored.items():
         assert f".ic v(Xdut.{node})={level * 1.2}" in deck
-    assert deck.count("meas tran d7 trig v(RA[0])") == 9
-    assert "echo RESULT 57 2 2 $&d7 $&t7 $&q $&il" in deck
-    assert "let q = q / 8" in deck
+    assert deck.count("meas tran m_delay7 trig v(RA[0])") == 9
+    assert "echo RESULT 57 2 2 $&m_delay7 $&m_slew7 $&m_charge $&m_leak" in deck
+    assert "let m_charge = m_charge / 8" in deck
 
 
 def test_deck_refuses_stored_scenarios_together():
