@@ -204,8 +204,9 @@ def report_spec(config):
     path = ROOT / "signoff" / f"{config}.toml"
     settings = tomllib.loads(path.read_text())
     rows = list(settings.get("spec", []))
-    if "include" in settings:
-        rows += tomllib.loads((ROOT / settings["include"]).read_text()).get("spec", [])
+    included = settings.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     return rows
 
 
