@@ -24,7 +24,7 @@ lef:
 # and the comparison use. The kit cells log to a folder of their own, because extract empties its log folder.
 extract: gds
 	signoff extract signoff/jolatch.toml
-	signoff extract signoff/jolatch.toml sg13g2_inv_1 sg13g2_dlhq_1 sg13g2_mux2_1 --out build/signoff/extract-kit
+	signoff extract signoff/jolatch.toml sg13g2_inv_1 sg13g2_buf_4 sg13g2_dlhq_1 sg13g2_mux2_1 --out build/signoff/extract-kit
 
 # Characterise every row cell and jl_slice4 at typ, slow and fast into build/lib
 lib: extract
@@ -36,13 +36,14 @@ lib-array: extract
 	$(PYTHON) -m jolatch.characterise jl_array4x8
 
 # Write the generated sources into build/: Verilog delays from the committed typical Liberty, the
-# array and slice benches and the array's signoff table. signoff's rebuilt check holds the committed
+# array and slice benches, the cold write bench and the array's signoff table. signoff's rebuilt check holds the committed
 # files to these copies.
 generated:
 	$(PYTHON) -m jolatch.specify lib/jolatch_typ_1p20V_25C.lib lib/jl_array4x8_typ_1p20V_25C.lib --models cells \
 	  --out build/models
 	$(PYTHON) -m jolatch.paper_bench --out build/benches/paper_words.sp
 	$(PYTHON) -m jolatch.slice_bench --out build/benches
+	$(PYTHON) -m jolatch.cold_pulse --out build/benches/latch4t_cold_pulse.sp
 	$(PYTHON) -m jolatch.array_vectors --out build/generated/jl_array4x8-cell.toml
 
 # Copy the rebuilt LEF over the committed views

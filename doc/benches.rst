@@ -45,6 +45,16 @@ The benches
      - Writes 1, 0 and 0 into words 2, 3 and 0, opens word 1 with 1, and moves RA[0] up with a slew of 0.174 ns and every Q loaded with 23.4 fF, so that Q rises. It then opens word 0 with 0 and moves RA[0] down, so that Q falls. Both reads are in the state that the Liberty's tables take, the other first-stage selector switching against the path. The post step reads the array's Liberty of the corner from ``lib/`` and compares each bit's delay with the table at the same point.
      - ``error_pct``, the largest gap over the eight bits and both edges as a share of the bench's delay, and ``rise_ps`` and ``fall_ps``, the slowest bit
      - read_access
+   * - latch4t_cold_pulse
+     - jl_latch4t_1
+     - Stores a 0, raises D through a kit sg13g2_inv_1 and gives one CLK pulse of the shortest width that the views allow: the larger of the slow Liberty's min_pulse_width at the sharpest slew and ``lib/jolatch.sdc``'s cold pulse. ``python3 -m jolatch.cold_pulse`` writes the deck from those two files, and signoff's ``rebuilt`` check holds it to them.
+     - ``pulse_ns``, and ``settle_ns``, the time from the pulse's 50 % fall until QN last enters 10 % of VSS, or 20 where QN has not settled 20 ns after the pulse
+     - latch4t_cold_pulse
+   * - pass_sta
+     - jl_tgsel_1 and the three latches
+     - A command, not a deck: ``python3 -m jolatch.pass_sta --signoff`` times 64 paths into and through the pass inputs in OpenSTA (Liberty and ``lib/jolatch.sdc``) and in ngspice, at one corner (the page "The pass_sta bench and the usage constraints").
+     - ``inputs_error_pct`` and ``chains_error_pct``, the most optimistic gap of OpenSTA below ngspice
+     - pass_sta_inputs, pass_sta_chains
 
 The rows and their corners are these.
 
@@ -72,9 +82,17 @@ The rows and their corners are these.
      - jolatch-skew
      - at most 10 %
      - 30 samples at every skew corner
+   * - latch4t_cold_pulse
+     - jolatch-skew
+     - at most 1 ns
+     - ss_cold and sf_cold
    * - read_access
      - jolatch
      - at most 5 %
+     - typ, slow and fast
+   * - pass_sta_inputs, pass_sta_chains
+     - jolatch
+     - at least -10 % (within 10 %, or pessimistic)
      - typ, slow and fast
    * - clkbuf_duty, clkbuf_skew, clkbuf_crossing
      - jolatch
@@ -97,6 +115,7 @@ signoff simulates every figure again in each run, but nothing else computes them
 - **Write pulse**: at ss_cold, a separate deck with the same driver and load must write with a pulse 1.1 times the bench's figure and must not write with 0.9 times it.
 - **Retention**: at sf_hot, a plain operating point with nodesets and a hold started from ``.ic`` must give each of the four droops within 10 %.
 - **Comparison energy**: see "Comparison with the kit's latch and mux2".
+- **pass_sta**: ``tests/test_pass_sta.py`` times a kit inv_1 into A0 at typ and 1 fF in a separate plain deck, which must agree with the bench's ngspice delay within 3 % while the two edges differ by more than 5 %. It also runs OpenSTA on three of the bench's paths with and without ``lib/jolatch.sdc``: the inverter-and-selector path must grow by the derate, the inverter alone not at all, and the chain that ends in a kit buf_4 by less. The derate that ``--size`` prints is checked by hand on two made-up points.
 
 The same file tests the parsers: missing, repeated and garbled lines fail, values just past 10 % of VDD count as lost, and the worst case is found in either order. ``tests/test_block_liberty.py`` does the same for read_access's gap, with a case just past 5 %. read_access is itself a second simulation of the array's Liberty at one point, so it needs no other.
 

@@ -73,13 +73,59 @@ Where the coverage belongs to a later part of the project, the row gives the key
      - low
      - A kit inv_1 driving jl_tgsel_1 takes 81 ps in ngspice against 68 ps in OpenSTA at tt and 10 fF, and 196 ps against 146 ps at ss and 20 fF. OpenSTA is therefore 17 to 25% optimistic.
      - The max_capacitance of Y is set so that this path is within 10% of ngspice or pessimistic.
-     - pass_sta (``plan:bench:pass_sta``)
+     - Replaced in the second round (findings 11 to 13): no limit on Y meets the bar, so ``lib/jolatch.sdc`` carries a late derate of 1.75, and the rows pass_sta_inputs and pass_sta_chains of ``signoff/jolatch.toml`` judge every pass input and the mux41 chains with it at every corner; they pass (the page "The pass_sta bench and the usage constraints")
    * - 10
      - A planted fault is seen only if its layout is drawn again.
      - low
      - A patch to a PCell leaves the built GDS unchanged unless the layout is rebuilt. The selector with swapped phases is the original cell with A0 and A1 exchanged, so LVS sees it only through its port names, while the logic check catches it.
      - Every fault is drawn again before it is judged, and tgsel_swapped_phases is required to fail the logic check.
      - The ``[[fault]]`` entries latch4t_inner_cut and tgsel_swapped_phases in ``signoff/jolatch.toml``, each with ``build = "make gds"``
+
+Second round
+------------
+
+After the first measurements the plan changed: finding 9's fix (a smaller output limit) could not work, the array got two periphery rows, and a probe found the 4T latch undecided at ss, 1.08 V, -40 C for CLK pulses that the slow Liberty allows. One reviewer read the requirements and the changed plan and worked cases on the extracted cells with OpenSTA 3.1. The last column gives what the project built for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 7 32 24 18
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case as worked by the review
+     - Fix
+     - Covered by
+   * - 11
+     - A conducting-gate pin capacitance and a smaller output limit cannot both fit.
+     - high
+     - A0's charge over swing is 4.8 fF conducting, so signoff accepts at most 6.4 fF; with it, pass_sta holds only to 7 fF at typ and 5 fF at fast. A limit of 5 fF on Y is less than the D pin of jl_tglatchr_1 and jl_latch4t_1.
+     - Usage constraints (an SDC file) with a late derate on pass-input paths, sized from pass_sta.
+     - ``lib/jolatch.sdc`` (derate 1.75) and the row pass_sta_inputs, which passes at typ, slow and fast
+   * - 12
+     - CCS receiver capacitance does nothing here.
+     - high
+     - Receiver groups on the A0 and A1 arcs leave OpenSTA 3.1's path delay unchanged to 0.1 ps, since the kit's Liberty has no output current tables.
+     - Removed from the plan.
+     - none needed
+   * - 13
+     - The chain latch, selector, latch fails where the one-cell bench passes.
+     - high
+     - jl_latch4t_1 QN, selector A0, Y to a transparent jl_tglatch_1 D: OpenSTA 23 to 29 % low at every corner; Y's slew read about 30 % fast.
+     - pass_sta judges whole mux41 chains, and the derate is sized at the worst path.
+     - the row pass_sta_chains (26 to 36 % low without the constraints, 12 to 28 % long with them)
+   * - 14
+     - The widened pass_sta would break the CI budget.
+     - medium
+     - 20 driver and input pairs with loads in 1 fF steps: about 17,900 runs, at least 40 min on 2 cores.
+     - Only the loads that reach the driver, on the kit's 7-point grid; pass_sta gets its own CI budget line.
+     - 144 measurements a corner in two decks, about 75 s a corner on one core; the README gives its CI line
+   * - 15
+     - A cold-write row judged at the slow Liberty's pulse can never close.
+     - medium
+     - The slow Liberty's min_pulse_width is 0.203 ns; the cold write needs 0.358 ns at ss_cold and 0.270 ns at sf_cold.
+     - The usage constraints set the cold pulse on jl_latch4t_1's CLK, and a skew row writes with the shortest pulse that the views allow.
+     - ``set_min_pulse_width -high 0.50`` in ``lib/jolatch.sdc`` and the row latch4t_cold_pulse (QN settled in 0.64 ns at ss_cold and 0.15 ns at sf_cold; 20 ns, not settled, with the Liberty's 0.203 ns alone)
 
 Found sound
 -----------

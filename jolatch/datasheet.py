@@ -30,18 +30,21 @@ DELAY_POINT = (1, 1)
 CONSTRAINT_POINT = (1, 1)
 PULSE_POINT = 0
 
-WEAKEST_DRIVER = "sg13g2_inv_1"
+WEAKEST_DRIVERS = "sg13g2_inv_1, or the QN of jl_latch4t_1, jl_tglatch_1 or jl_tglatchr_1"
 PASS_INPUTS = {"jl_latch4t_1": "D", "jl_tglatch_1": "D", "jl_tglatchr_1": "D", "jl_tgsel_1": "A0, A1"}
+CONSTRAINTS = ROOT / "lib" / "jolatch.sdc"
+PASS_ROWS = [("jolatch", "pass_sta_inputs"), ("jolatch", "pass_sta_chains")]
 
 # Block cells, whose pages give their Liberty figures alone
 BLOCKS = ("jl_slice4", "jl_array4x8")
 
 # Rows of each configuration that each cell's page shows
 ROWS = {
-    "jl_latch4t_1": [("jolatch", "latch4t_fmin"), ("jolatch-skew", "latch4t_fmin"), ("jolatch-skew", "latch4t_write1")],
-    "jl_tglatch_1": [("jolatch", "tglatch_fmin"), ("jolatch-skew", "tglatch_fmin")],
-    "jl_tglatchr_1": [("jolatch-skew", "retention")],
-    "jl_tgsel_1": [],
+    "jl_latch4t_1": [("jolatch", "latch4t_fmin"), ("jolatch-skew", "latch4t_fmin"), ("jolatch-skew", "latch4t_write1"),
+                     ("jolatch-skew", "latch4t_cold_pulse")] + PASS_ROWS,
+    "jl_tglatch_1": [("jolatch", "tglatch_fmin"), ("jolatch-skew", "tglatch_fmin")] + PASS_ROWS,
+    "jl_tglatchr_1": [("jolatch-skew", "retention")] + PASS_ROWS,
+    "jl_tgsel_1": PASS_ROWS,
     "jl_clkbuf_1": [],
     "jl_clkbuf_4": [],
 }
@@ -163,14 +166,16 @@ def spec_values(config):
         return list(csv.DictReader(stream))
 
 
-def worst_by_point(values, row):
-    """Largest value of a row at each corner and condition, over mismatch samples, in the order of the run."""
+def worst_by_point(values, row, lowest=False):
+    """Worst value of a row at each corner and condition, over mismatch samples, in the order of the run:
+    the largest, or the lowest for a row bounded from below only."""
+    pick = min if lowest else max
     found = {}
     for entry in values:
         if entry["row"] != row:
             continue
         where, value = re.sub(r" sample \d+$", "", entry["where"]), float(entry["value"])
-        found[where] = max(found.get(where, value), value)
+        found[where] = pick(found.get(where, value), value)
     if not found:
         raise DatasheetError(f"the run has no value of {row}")
     return found
@@ -195,7 +200,8 @@ def bench_rows(cell):
         if words not in runs:
             runs.append(words)
         spec = {entry["name"]: entry for entry in report_spec(config)}[row]
-        for where, value in worst_by_point(spec_values(config), row).items():
+        lowest = "min" in spec and "max" not in spec
+        for where, value in worst_by_point(spec_values(config), row, lowest).items():
             rows.append((row, config, where, f"{value:.4g}", limit_words(spec), "met" if meets(value, spec) else "missed"))
     return rows, runs
 
@@ -274,10 +280,56 @@ def clkbuf_limit_load(points):
     return largest
 
 
-def usage_rows(cell, bench):
+def constraint_setting(name, text=None):
+    """A number that the usage constraints set with one `set` line."""
+    text = CONSTRAINTS.read_text() if text is None else text
+    found = re.findall(rf"^\s*set\s+{name}\s+(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise DatasheetError(f"lib/jolatch.sdc sets {name} {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise DatasheetError(f"lib/jolatch.sdc sets {name} to {found[0]}, not a number") from None
+
+
+def pass_rows(cell, bench, constraints=None):
+    """The weakest driver and the derate of a cell's pass inputs, from the pass_sta rows."""
+    kept = [(row, corner, float(value), status) for row, _c, corner, value, _l, status in bench
+            if row in ("pass_sta_inputs", "pass_sta_chains")]
+    inputs = [entry for entry in kept if entry[0] == "pass_sta_inputs"]
+    if not inputs:
+        raise DatasheetError("the bench table has no pass_sta_inputs row, so no driver can be stated")
+    missed = [f"{row} at {corner}" for row, corner, _value, status in kept if status != "met"]
+    worst, corner = min((value, corner) for _row, corner, value, _status in inputs)
+    basis = (f"not met: {', '.join(missed)}" if missed else
+             f"pass_sta within 10 % or pessimistic at {len(inputs)} corners with lib/jolatch.sdc, "
+             f"worst {worst:+.1f} % at {corner}")
+    derate = constraint_setting("jolatch_pass_derate", constraints)
+    return [(f"Weakest driver of {PASS_INPUTS[cell]}", WEAKEST_DRIVERS, basis),
+            ("Late derate on this cell and on its pass input's driver", f"{derate:g}",
+             "lib/jolatch.sdc; the page \"The pass_sta bench\" sizes it"),
+            ("Timing remedy relied on", "the derate of lib/jolatch.sdc",
+             "a restoring stage after the output is not required")]
+
+
+def cold_pulse_row(bench, constraints=None):
+    """jl_latch4t_1's cold pulse of the usage constraints, with the row that holds it."""
+    settles = [(float(value), corner, status) for row, _c, corner, value, _l, status in bench
+               if row == "latch4t_cold_pulse"]
+    if not settles:
+        raise DatasheetError("the bench table has no latch4t_cold_pulse row, so the cold pulse cannot be stated")
+    pulse = constraint_setting("jolatch_latch4t_cold_pulse", constraints)
+    missed = [corner for _value, corner, status in settles if status != "met"]
+    value, corner = max((value, corner) for value, corner, _status in settles)
+    basis = (f"latch4t_cold_pulse missed at {', '.join(missed)}" if missed else
+             f"QN settles within {value:.3g} ns of the pulse's end, worst at {corner}")
+    return ("Shortest CLK high pulse (lib/jolatch.sdc)", f"{pulse:g} ns", basis)
+
+
+def usage_rows(cell, bench, constraints=None):
     rows = []
     if cell in PASS_INPUTS:
-        rows.append((f"Weakest driver of {PASS_INPUTS[cell]}", WEAKEST_DRIVER, "stated; pass_sta is open"))
+        rows += pass_rows(cell, bench, constraints)
     if cell in ("jl_latch4t_1", "jl_tglatch_1"):
         rates = [(float(value), f"{corner} in {config}") for row, config, corner, value, _l, _s in bench if "fmin" in row]
         value, where = max(rates)
@@ -285,7 +337,8 @@ def usage_rows(cell, bench):
     if cell == "jl_latch4t_1":
         pulses = [(float(value), corner) for row, _c, corner, value, _l, _s in bench if row == "latch4t_write1"]
         value, where = max(pulses)
-        rows.append(("Shortest CLK high pulse when cold", f"{value:.3g} ns", f"worst, at {where}"))
+        rows.append(("Shortest CLK high pulse that writes a 1 when cold", f"{value:.3g} ns", f"worst, at {where}"))
+        rows.append(cold_pulse_row(bench, constraints))
     if cell == "jl_tglatchr_1":
         rows.append(retention_row(bench))
     return rows

@@ -184,8 +184,8 @@ def leakage_when(cell_arcs, state):
     return "&".join(terms)
 
 
-# Output limits set by benches rather than by max_transition: the selector's Y a first value until
-# the pass_sta bench sets it, and the clock buffers' outputs the loads up to which the schematic sizing
+# Output limits set by benches rather than by max_transition: the selector's Y the load up to which
+# the pass_sta bench judges it with lib/jolatch.sdc, and the clock buffers' outputs the loads up to which the schematic sizing
 # met the phase limits (the page "First sizing of jl_tglatchr_1 and the clock buffers"). On its
 # extracted netlist jl_clkbuf_4 misses the skew limit at slow at these loads, which signoff/pending lists.
 PASS_OUTPUT_LIMIT_PF = {

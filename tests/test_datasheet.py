@@ -162,17 +162,73 @@ def test_no_retention_row_fails():
         datasheet.retention_row([("latch4t_fmin", "jolatch", "typ", "0.1", "at most 5 MHz", "met")])
 
 
+def pass_bench(first="-8.5", second="-9.5", status="met"):
+    return [("pass_sta_inputs", "jolatch", "typ", first, "at least -10 %", "met"),
+            ("pass_sta_inputs", "jolatch", "fast", second, "at least -10 %", status),
+            ("pass_sta_chains", "jolatch", "typ", "21.2", "at least -10 %", "met")]
+
+
+def cold_bench(first="0.64", second="0.15", status="met"):
+    return [("latch4t_cold_pulse", "jolatch-skew", "ss_cold", first, "at most 1 ns", "met"),
+            ("latch4t_cold_pulse", "jolatch-skew", "sf_cold", second, "at most 1 ns", status)]
+
+
+SDC = "set jolatch_pass_derate 1.75\nset jolatch_latch4t_cold_pulse 0.50\n"
+
+
 @pytest.mark.parametrize("rates", [("0.2", "0.9"), ("0.9", "0.2")])
 def test_usage_takes_the_highest_rate_and_longest_pulse_in_either_order(rates):
     bench = [("latch4t_fmin", "jolatch", "typ", rates[0], "at most 5 MHz", "met"),
              ("latch4t_fmin", "jolatch-skew", "ff_hot", rates[1], "at most 5 MHz", "met"),
              ("latch4t_write1", "jolatch-skew", "ss_cold", rates[0], "at most 0.405 ns", "met"),
              ("latch4t_write1", "jolatch-skew", "sf_cold", rates[1], "at most 0.405 ns", "met")]
-    rows = {row[0]: row[1:] for row in datasheet.usage_rows("jl_latch4t_1", bench)}
+    bench += pass_bench() + cold_bench(*rates)
+    rows = {row[0]: row[1:] for row in datasheet.usage_rows("jl_latch4t_1", bench, SDC)}
     print(rows)
     where = "ff_hot in jolatch-skew" if rates[1] == "0.9" else "typ in jolatch"
     assert rows["Lowest clock rate (50 % duty)"] == ("0.9 MHz", f"worst, at {where}")
-    assert rows["Shortest CLK high pulse when cold"][0] == "0.9 ns"
+    assert rows["Shortest CLK high pulse that writes a 1 when cold"][0] == "0.9 ns"
+    corner = "sf_cold" if rates[1] == "0.9" else "ss_cold"
+    assert rows["Shortest CLK high pulse (lib/jolatch.sdc)"] == (
+        "0.5 ns", f"QN settles within 0.9 ns of the pulse's end, worst at {corner}")
+
+
+@pytest.mark.parametrize("errors", [("-8.5", "-9.5"), ("-9.5", "-8.5")])
+def test_pass_rows_take_the_most_optimistic_corner_in_either_order(errors):
+    rows = {row[0]: row[1:] for row in datasheet.pass_rows("jl_tgsel_1", pass_bench(*errors), SDC)}
+    print(rows)
+    corner = "fast" if errors[1] == "-9.5" else "typ"
+    assert rows["Weakest driver of A0, A1"][1].endswith(f"worst -9.5 % at {corner}")
+    assert rows["Late derate on this cell and on its pass input's driver"][0] == "1.75"
+
+
+def test_pass_rows_say_a_missed_row_and_fail_without_one():
+    rows = datasheet.pass_rows("jl_tglatch_1", pass_bench("-8.5", "-10.1", "missed"), SDC)
+    assert rows[0][2] == "not met: pass_sta_inputs at fast"
+    with pytest.raises(datasheet.DatasheetError, match="no pass_sta_inputs row"):
+        datasheet.pass_rows("jl_tglatch_1", pass_bench()[2:], SDC)
+
+
+def test_cold_pulse_row_says_a_miss_and_fails_without_the_row():
+    row = datasheet.cold_pulse_row(cold_bench("0.64", "20", "missed"), SDC)
+    assert row[2] == "latch4t_cold_pulse missed at sf_cold"
+    with pytest.raises(datasheet.DatasheetError, match="no latch4t_cold_pulse row"):
+        datasheet.cold_pulse_row(pass_bench(), SDC)
+
+
+@pytest.mark.parametrize("text, message", [("", "0 times"), (SDC + SDC, "2 times"),
+                                           ("set jolatch_pass_derate x1.75\n", "not a number")])
+def test_constraint_setting_fails_unless_set_once_to_a_number(text, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.constraint_setting("jolatch_pass_derate", text)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_by_point_takes_the_lowest_of_a_lower_bound_in_either_order(order):
+    values = [{"row": "r", "where": "typ sample 0", "value": "-3"}, {"row": "r", "where": "typ sample 1", "value": "-7"}]
+    if order:
+        values.reverse()
+    assert datasheet.worst_by_point(values, "r", lowest=True) == {"typ": -7.0}
 
 
 @pytest.mark.parametrize("rise, fall", [(0.3, 0.5), (0.5, 0.3)])

@@ -1,6 +1,9 @@
-# pass_sta bench: OpenSTA against ngspice through the selector's pass inputs
+# pass_sta bench: OpenSTA with the usage constraints against ngspice at the pass inputs
 
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,19 +12,20 @@ from jolatch import pass_sta as ps
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
+SDC = ROOT / "lib" / "jolatch.sdc"
 
-REPORT = """Startpoint: IN0 (input port clocked by virtual)
-Endpoint: Y0 (output port clocked by virtual)
+REPORT = """Startpoint: IN_0 (input port clocked by virtual)
+Endpoint: OUT_0 (output port clocked by virtual)
 Path Group: virtual
 Path Type: max
 
      Delay       Time   Description
 ---------------------------------------------------------------
    0.00000    0.00000   clock virtual (rise edge)
-   0.00000    0.00000 v IN0 (in)
-   0.04614    0.04614 ^ driver0/Y (sg13g2_inv_1)
-   0.01500    0.06114 ^ dut0/Y (jl_tgsel_1)
-   0.00000    0.06114 ^ Y0 (out)
+   0.00000    0.00000 v IN_0 (in)
+   0.04614    0.04614 ^ c0_s0/Y (sg13g2_inv_1)
+   0.01500    0.06114 ^ c0_s1/Y (jl_tgsel_1)
+   0.00000    0.06114 ^ OUT_0 (out)
               0.06114   data arrival time
 
  100.00000  100.00000   clock virtual (rise edge)
@@ -33,9 +37,11 @@ Path Type: max
              99.93886   slack (MET)
 """
 
+CASE = ps.Case("inv_1>tgsel.A0", "input", (ps.DRIVERS["inv_1"], ps.SINKS["tgsel.A0"]), True)
+
 
 def marked(reports):
-    return "".join(f"REPORT {p} {e} {l}\n{text}END\n" for (p, e, l), text in reports.items())
+    return "".join(f"REPORT {k} {e} {l}\n{text}END\n" for (k, e, l), text in reports.items())
 
 
 # Judge one point
@@ -50,7 +56,6 @@ def test_ten_percent_optimistic_holds():
 
 
 def test_pessimistic_holds_however_far():
-    print("OpenSTA 250 ps against ngspice 100 ps")
     assert ps.holds(0.250, 0.100)
 
 
@@ -59,10 +64,60 @@ def test_a_delay_that_is_not_positive_fails():
         ps.holds(0.05, 0.0)
 
 
+# Describe the paths
+
+def test_cases_cover_every_driver_and_pass_input_and_the_mux41_chains():
+    cases = ps.all_cases()
+    kinds = [case.kind for case in cases]
+    print({kind: kinds.count(kind) for kind in set(kinds)})
+    assert kinds.count("input") == 20 and kinds.count("driver") == 20 and kinds.count("chain") == 4
+    assert len({case.name for case in cases}) == len(cases)
+
+
+@pytest.mark.parametrize("name, edge, start", [
+    ("inv_1>tgsel.A0", "rise", "fall"),             # one inversion
+    ("inv_1>tglatch.D", "rise", "rise"),            # two
+    ("tglatchr>latch4t.D", "fall", "fall"),
+])
+def test_start_edge_follows_the_inversions(name, edge, start):
+    case = next(case for case in ps.all_cases() if case.name == name)
+    assert ps.start_edge(case, edge) == start
+
+
+def test_a_chain_starts_at_its_clock_and_ends_at_its_port():
+    cases = ps.chain_cases()
+    parts = ps.build_circuit(cases)
+    text = ps.verilog(parts)
+    print(text)
+    for part in parts:
+        assert part.launch_pin.endswith("/CLK") and part.end.startswith("OUT_") and len(part.wires) == 2
+    assert "sg13g2_buf_4" in text and text.count("jl_tgsel_1") == 4
+
+
+def test_swept_loads_stop_at_the_limit():
+    assert ps.swept_loads(0.02) == (0.001, 0.02)
+    assert ps.swept_loads(0.0234) == (0.001, 0.0234)
+    assert ps.swept_loads(0.0235) == (0.001, 0.0234, 0.0235)
+    with pytest.raises(ps.PassStaError, match="not positive"):
+        ps.swept_loads(0.0)
+
+
+def test_liberty_pins_are_read_and_a_missing_one_fails():
+    cells = ps.liberty_groups(ROOT / "lib" / "jolatch_typ_1p20V_25C.lib")
+    assert 0.001 < ps.pin_capacitance(cells, "jl_tgsel_1", "A0") < 0.02
+    assert ps.max_capacitance(cells, "jl_tgsel_1", "Y") == pytest.approx(0.02)
+    with pytest.raises(ps.PassStaError, match="no pin"):
+        ps.pin_capacitance(cells, "jl_tgsel_1", "B")
+    with pytest.raises(ps.PassStaError, match="not in the Liberty"):
+        ps.pin_capacitance(cells, "jl_tgsel_2", "A0")
+    with pytest.raises(ps.PassStaError, match="missing"):
+        ps.liberty_groups(ROOT / "lib" / "nokit.lib")
+
+
 # Read OpenSTA's reports
 
 def test_parse_arrival_reads_the_path():
-    assert ps.parse_arrival(REPORT) == pytest.approx(0.06114)
+    assert ps.parse_arrival(REPORT, "IN_0", "OUT_0") == pytest.approx(0.06114)
 
 
 @pytest.mark.parametrize("report", [
@@ -70,23 +125,27 @@ def test_parse_arrival_reads_the_path():
     "Error: no paths found\n",
     REPORT.replace("0.06114   data arrival time", "0.061x4   data arrival time"),
     REPORT.replace("-0.06114   data arrival time", "-0.07114   data arrival time"),
-    REPORT.replace("Startpoint: IN0", "Startpoint: driver0/A"),
+    REPORT.replace("Startpoint: IN_0", "Startpoint: c0_s0/A"),
+    REPORT.replace("Endpoint: OUT_0", "Endpoint: OUT_1"),
 ])
-def test_parse_arrival_fails_on_a_garbled_report(report):
+def test_parse_arrival_fails_on_a_garbled_or_other_report(report):
     with pytest.raises(ps.PassStaError):
-        ps.parse_arrival(report)
+        ps.parse_arrival(report, "IN_0", "OUT_0")
 
 
-def test_parse_sta_fails_on_a_missing_report():
-    loads = (0.001, 0.002)
-    reports = {(p, e, l): REPORT for p in ps.PASS_INPUTS for e in ps.EDGES for l in loads}
-    assert len(ps.parse_sta(marked(reports), loads)) == 8
-    del reports[("A1", "fall", 0.002)]
+def test_parse_sta_fails_on_a_missing_or_repeated_report():
+    cases, loads = [CASE], (0.001, 0.02)
+    parts = ps.build_circuit(cases)
+    reports = {(0, e, l): REPORT for e in ps.EDGES for l in range(2)}
+    assert len(ps.parse_sta(marked(reports), cases, parts, loads)) == 4
+    with pytest.raises(ps.PassStaError, match="twice"):
+        ps.parse_sta(marked(reports) + marked({(0, "rise", 0): REPORT}), cases, parts, loads)
+    del reports[(0, "fall", 1)]
     with pytest.raises(ps.PassStaError, match="missing"):
-        ps.parse_sta(marked(reports), loads)
+        ps.parse_sta(marked(reports), cases, parts, loads)
 
 
-def test_parse_spice_fails_on_a_failed_measurement():
+def test_parse_spice_fails_on_a_failed_repeated_or_missing_measurement():
     expected = [(0, 0, 0, 0), (1, 0, 0, 0)]
     rows = ps.parse_spice("RESULT 0 0 0 0 7.0e-11\nRESULT 1 0 0 0 7.2e-11\n", expected)
     assert rows[(1, 0, 0, 0)] == pytest.approx(0.072)
@@ -94,67 +153,34 @@ def test_parse_spice_fails_on_a_failed_measurement():
         ps.parse_spice("RESULT 0 0 0 0\nRESULT 1 0 0 0 7.2e-11\n", expected)
     with pytest.raises(ps.PassStaError, match="missing"):
         ps.parse_spice("RESULT 0 0 0 0 7.0e-11\n", expected)
-
-
-# Find the largest load
-
-def point(load, sta, spice):
-    return ps.Point("typ", "A0", "rise", load, sta, spice)
-
-
-def test_largest_load_stops_at_the_first_load_that_fails():
-    points = [point(0.001, 0.095, 0.100), point(0.002, 0.091, 0.100),
-              point(0.003, 0.089, 0.100), point(0.004, 0.120, 0.100)]
-    assert ps.largest_load(points) == 0.002
-
-
-def test_largest_load_is_none_when_the_lightest_fails():
-    assert ps.largest_load([point(0.001, 0.080, 0.100), point(0.002, 0.120, 0.100)]) is None
-
-
-def test_liberty_limit_reads_the_selector():
-    for corner in ps.CORNERS:
-        limit = ps.liberty_limit(ROOT / "lib", corner)
-        print(f"{corner}: Y max_capacitance {limit} pF")
-        assert 0 < limit <= 0.3
-
-
-# Run the bench at the Liberty's limit
-
-def test_bench_runs_and_reports_every_corner(tmp_path):
-    for name in (ps.DRIVER, ps.CELL):
-        assert (EXTRACTED / f"{name}.spice").exists(), \
-            f"no {name} netlist; run signoff extract signoff/jolatch.toml {name}"
-    assert shutil.which("ngspice") and shutil.which("sta")
-    netlists = {name: EXTRACTED / f"{name}.spice" for name in (ps.DRIVER, ps.CELL)}
-    for corner in ps.CORNERS:
-        load = ps.liberty_limit(ROOT / "lib", corner)
-        points = ps.run_corner(corner, netlists, ROOT / "lib", tmp_path / corner, (0.001, load))
-        assert len(points) == 2 * len(ps.PASS_INPUTS) * len(ps.EDGES)
-        for p in points:
-            print(f"{corner} {p.pass_input} {p.edge} {p.load_pf} pF: OpenSTA {p.sta_ns * 1e3:.1f} ps, "
-                  f"ngspice {p.spice_ns * 1e3:.1f} ps, {p.error * 100:+.1f} %")
-            assert 0.005 < p.spice_ns < 1.0 and 0.005 < p.sta_ns < 1.0
+    with pytest.raises(ps.PassStaError, match="twice"):
+        ps.parse_spice("RESULT 0 0 0 0 7.0e-11\nRESULT 0 0 0 0 7.1e-11\n", [(0, 0, 0, 0)])
+    with pytest.raises(ps.PassStaError, match="garbled"):
+        ps.parse_spice("RESULT 0 0 0 0 seven\n", [(0, 0, 0, 0)])
+    with pytest.raises(ps.PassStaError, match="not a positive"):
+        ps.parse_spice("RESULT 0 0 0 0 -7.0e-11\n", [(0, 0, 0, 0)])
 
 
 # Picks, in either order
 
 @pytest.mark.parametrize("levels", [(0.070, 0.075), (0.075, 0.070)])
 def test_slowest_side_takes_the_slower_level_in_either_order(levels):
-    loads = (0.001,)
-    rows = {(p, level, e, 0): 0.05 for p in range(len(ps.PASS_INPUTS)) for level in (0, 1) for e in range(2)}
+    cases, loads = [CASE], (0.001,)
+    parts = ps.build_circuit(cases)
+    rows = {(0, level, e, 0): 0.05 for level in (0, 1) for e in range(2)}
     rows[(0, 0, 1, 0)], rows[(0, 1, 1, 0)] = levels
-    found = ps.slowest_side(rows, loads)
-    print(levels, found[("A0", "fall", 0.001)])
-    assert found[("A0", "fall", 0.001)] == 0.075
-    assert found[("A0", "rise", 0.001)] == 0.05
+    found = ps.slowest_side(rows, cases, parts, loads)
+    assert found[(0, "fall", 0)] == 0.075
+    assert found[(0, "rise", 0)] == 0.05
+
+
+def point(error, kind="input", case="inv_1>tgsel.A0", corner="typ", sta=None, spice=0.100):
+    return ps.Point(corner, case, kind, "rise", 0.001, sta if sta is not None else spice * (1 + error), spice)
 
 
 @pytest.mark.parametrize("errors", [(-0.13, -0.05), (-0.05, -0.13)])
 def test_most_optimistic_point_in_either_order(errors):
-    points = [point(0.001, 0.100 * (1 + error), 0.100) for error in errors]
-    worst = ps.most_optimistic(points)
-    print(errors, worst.error)
+    worst = ps.most_optimistic([point(error) for error in errors])
     assert worst.error == pytest.approx(-0.13)
 
 
@@ -163,9 +189,88 @@ def test_no_point_fails():
         ps.most_optimistic([])
 
 
-def test_parse_spice_rejects_a_repeated_result():
-    with pytest.raises(ps.PassStaError, match="printed twice"):
-        ps.parse_spice("RESULT 0 0 0 0 7.0e-11\nRESULT 0 0 0 0 7.1e-11\n", [(0, 0, 0, 0)])
+@pytest.mark.parametrize("order", [0, 1])
+def test_figures_take_the_worst_of_each_kind_in_either_order(order):
+    points = [point(-0.02), point(-0.09), point(0.30, "chain"), point(-0.04, "chain"), point(-0.60, "driver")]
+    if order:
+        points.reverse()
+    found = ps.figures(points)
+    print(found)
+    assert found == pytest.approx({"inputs_error_pct": -9.0, "chains_error_pct": -4.0})
+    with pytest.raises(ps.PassStaError, match="no point"):
+        ps.figures([p for p in points if p.kind != "chain"])
+
+
+def test_needed_derate_by_hand():
+    # OpenSTA 60 ps at derate 1 and 110 ps at 2: 10 ps not derated and 50 ps derated. Holding
+    # 90 % of ngspice's 100 ps needs 10 + 50 d >= 90, so d = 1.6.
+    plain = [point(0, sta=0.060)]
+    probe = [point(0, sta=0.110)]
+    assert ps.needed_derate(plain, probe) == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_needed_derate_takes_the_larger_in_either_order(order):
+    plain = [point(0, sta=0.060), point(0, case="inv_1>tglatch.D", sta=0.080)]
+    probe = [point(0, sta=0.110), point(0, case="inv_1>tglatch.D", sta=0.160)]
+    if order:
+        plain.reverse(), probe.reverse()
+    assert ps.needed_derate(plain, probe) == pytest.approx(1.6)
+
+
+def test_needed_derate_fails_where_the_derate_does_not_reach():
+    with pytest.raises(ps.PassStaError, match="does not reach"):
+        ps.needed_derate([point(0, sta=0.060)], [point(0, sta=0.060)])
+    with pytest.raises(ps.PassStaError, match="differ"):
+        ps.needed_derate([point(0, sta=0.060)], [point(0, case="x", sta=0.120)])
+    with pytest.raises(ps.PassStaError, match="same points"):
+        ps.needed_derate([point(0, sta=0.060)], [])
+
+
+# Run as signoff's command
+
+def test_signoff_mode_refuses_an_unknown_corner_or_supply(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    assert ps.main(["--signoff"]) == 2
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    assert ps.main(["--signoff"]) == 2
+    print(capsys.readouterr().err)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(ps.PassStaError, match="no extracted netlist"):
+        ps.netlist_paths(tmp_path, [CASE])
+
+
+# Run OpenSTA on the bench's netlist with and without the usage constraints
+
+def sta_arrivals(tmp_path, cases, constraints, derate=None):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    loads, capacitances = ps.corner_setup("typ", ROOT / "lib", cases)
+    parts = ps.build_circuit(cases)
+    netlist = tmp_path / "pass_sta.v"
+    netlist.write_text(ps.verilog(parts))
+    label = "plain" if constraints is None else "sdc"
+    script = ps.sta_script("typ", ROOT / "lib", netlist, cases, parts, loads, capacitances, constraints, derate)
+    return ps.parse_sta(ps.run_sta(script, tmp_path / label), cases, parts, loads)
+
+
+def test_constraints_derate_the_pass_paths_and_nothing_else(tmp_path):
+    derate = float(next(line.split()[2] for line in SDC.read_text().splitlines()
+                        if line.startswith("set jolatch_pass_derate ")))
+    cases = [CASE, next(c for c in ps.driver_cases() if c.name == "inv_1>C(tgsel.A0)"),
+             next(c for c in ps.chain_cases() if c.name.endswith("buf_4"))]
+    plain = sta_arrivals(tmp_path, cases, None)
+    judged = sta_arrivals(tmp_path, cases, SDC)
+    for key in plain:
+        print(cases[key[0]].name, key[1:], f"{plain[key] * 1e3:.2f} ps -> {judged[key] * 1e3:.2f} ps, "
+              f"ratio {judged[key] / plain[key]:.3f}")
+    # The inverter and the selector are both derated, the lone inverter not at all, and the
+    # chain's kit buf_4 not, so its ratio lies between
+    assert judged[(0, "rise", 0)] / plain[(0, "rise", 0)] == pytest.approx(derate, rel=1e-3)
+    assert judged[(1, "rise", 0)] == pytest.approx(plain[(1, "rise", 0)], rel=1e-6)
+    assert 1.05 < judged[(2, "rise", 0)] / plain[(2, "rise", 0)] < derate - 0.02
 
 
 # One point against a separate deck
@@ -173,8 +278,6 @@ def test_parse_spice_rejects_a_repeated_result():
 def separate_deck(tmp_path, side):
     """A plain deck: the kit inverter drives A0 of a selector held open, with A1 at the side level.
     The subcircuits take the port order of their extracted netlists."""
-    import os
-    import subprocess
     root = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     deck = f"""* pass_sta second simulation
 .lib {root / 'models' / 'cornerMOSlv.lib'} mos_tt
@@ -207,12 +310,11 @@ CL Y 0 1f
 def test_one_point_agrees_with_a_separate_deck(tmp_path):
     for name in ("sg13g2_inv_1.spice", "jl_tgsel_1.spice"):
         assert (EXTRACTED / name).exists(), f"no {name}; run make extract"
-    from jolatch.characterise import CORNERS, run_deck
-    netlists = (EXTRACTED / "sg13g2_inv_1.spice", EXTRACTED / "jl_tgsel_1.spice")
-    deck, expected = ps.spice_deck(CORNERS["typ"], *netlists, loads=(0.001,))
-    rows = ps.parse_spice(run_deck(deck, tmp_path / "bench"), expected)
-    rise = ps.slowest_side(rows, (0.001,))[("A0", "rise", 0.001)]
-    fall = ps.slowest_side(rows, (0.001,))[("A0", "fall", 0.001)]
+    cases = [CASE]
+    netlists = ps.netlist_paths(EXTRACTED, cases)
+    points = ps.run_corner("typ", netlists, ROOT / "lib", tmp_path / "bench", cases)["sdc"]
+    rise = next(p for p in points if p.edge == "rise" and p.load_pf == 0.001).spice_ns
+    fall = next(p for p in points if p.edge == "fall" and p.load_pf == 0.001).spice_ns
     second = max(separate_deck(tmp_path, side) for side in (0, 1))
     print(f"A0 rise at 1 fF: bench {rise * 1e3:.2f} ps, separate deck {second * 1e3:.2f} ps, fall {fall * 1e3:.2f} ps")
     assert rise == pytest.approx(second, rel=0.03)

@@ -36,7 +36,7 @@ timing:
 	rm -rf $(WORK)/timing
 	mkdir -p $(WORK)/timing
 	@for corner in typ slow fast; do \
-	  CORNER=$$corner RESULTS=$(RESULTS) OUT=$(WORK)/timing ROOT=$(ROOT) \
+	  CORNER=$$corner RESULTS=$(RESULTS) OUT=$(WORK)/timing ROOT=$(ROOT) JOLATCH_SDC=$(ROOT)/lib/jolatch.sdc \
 	  PLATFORM_DIR=$(FLOW_HOME)/platforms/ihp-sg13g2 \
 	  openroad -no_init -no_splash -exit report.tcl > $(WORK)/timing/$$corner.log 2>&1 \
 	    || { echo "mux41: timing at $$corner failed, see build/mux41/timing/$$corner.log"; exit 1; }; \

@@ -8,6 +8,7 @@ export DESIGN_NICKNAME = mux41
 
 export VERILOG_FILES = $(BLOCK)/mux41.v
 export SDC_FILE = $(BLOCK)/mux41.sdc
+export JOLATCH_SDC = $(ROOT)/lib/jolatch.sdc
 
 # Read the row cells from the project's views
 ROW_CELLS = jl_latch4t_1 jl_tglatch_1 jl_tglatchr_1 jl_tgsel_1 jl_clkbuf_1 jl_clkbuf_4

@@ -31,3 +31,7 @@ set_output_delay -clock clk -clock_fall -add_delay -min 0 [get_ports Y]
 # Drive the inputs and load the output as neighbouring kit cells would
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
+
+# Apply the library's usage constraints: the late derate at pass inputs and the cold write pulse.
+# The flow copies this file into its results, so the path comes from config.mk and the Makefile.
+source $::env(JOLATCH_SDC)

@@ -26,8 +26,8 @@ While CLK is high, QN is the inverse of D. When CLK falls, the level of D is sto
 Using the cell
 --------------
 
-Drive D from a kit sg13g2_inv_1 or anything stronger, because D supplies the charge of X through the pass gate. The write bench uses that driver. The pass_sta bench that holds the Liberty to it is still open in ``signoff/pending``.
+Drive D from a kit sg13g2_inv_1, the QN of a jolatch latch, or anything stronger, because D supplies the charge of X through the pass gate. The write benches use the kit inv_1. Source ``lib/jolatch.sdc`` in your block: OpenSTA reads the paths into and through D short (up to 48 % with this cell's QN as the driver), and the late derate of 1.75 that the constraints put on the latch and on D's driver brings them within 10 % or above ngspice at every corner, as the pass_sta rows in the tables below give.
 
 Clock the latch at least as fast as the lowest clock rate in the table above, with the clock high for about half the period. Below that rate a stored 0 can leak up to a 1 while CLK is low, most quickly with D held high at 125 C. The rate is the worst of 30 mismatch samples at each corner, for a 50 % duty. What matters is that CLK is never low for longer than half the period of that rate.
 
-When the chip may be cold, keep every CLK high pulse at least as long as the shortest cold pulse in the usage table. The NMOS pass gate lifts X only to about VDD less its threshold, which is highest at -40 C and 1.08 V, so at ss_cold the cell needs a longer pulse than the slow Liberty states. The row latch4t_write1 checks this against twice the slow Liberty's pulse width, and it is met at ss_cold and sf_cold, as the bench table below gives.
+When the chip may be cold, keep every CLK high pulse at least 0.50 ns long. ``lib/jolatch.sdc`` sets that with ``set_min_pulse_width -high`` on every jl_latch4t_1 CLK, because the slow Liberty (ss, 1.08 V, 125 C) states 0.203 ns and signoff holds that value tight at its own corner. The NMOS pass gate lifts X only to about VDD less its threshold, which is highest at -40 C and 1.08 V. Below the cold pulse the latch is undecided: at ss_cold a pulse of 0.20 to 0.30 ns does not write the 1 at all (QN still above 0.73 V 30 ns later), 0.32 ns leaves QN between the rails for 13.7 ns before it falls, and QN first settles within 1 ns of the pulse's end at about 0.45 ns (a sweep of the extracted cell on 20 December 2026, between 0.445 ns, 1.011 ns, and 0.45 ns, 0.967 ns). The row latch4t_cold_pulse of the skew configuration writes with the shortest pulse that the views allow, the larger of the Liberty's and the constraints', and requires QN settled within 1 ns; with 0.50 ns it settles in 0.64 ns at ss_cold and 0.15 ns at sf_cold. The row latch4t_write1 still checks the bare write (QN low 3 ns after the pulse) against twice the slow Liberty's pulse width.

@@ -27,6 +27,6 @@ While CLK is high and CLKN low, QN is the inverse of D. When CLK falls and CLKN 
 Using the cell
 --------------
 
-Drive CLK and CLKN from the CKP and CKN of one jl_clkbuf, and drive D from a kit sg13g2_inv_1 or anything stronger, as for jl_tglatch_1. The pass_sta bench that holds the Liberty to that driver is still open in ``signoff/pending``.
+Drive CLK and CLKN from the CKP and CKN of one jl_clkbuf, and drive D from a kit sg13g2_inv_1 or anything stronger, or the QN of a jolatch latch, as for jl_tglatch_1, and source ``lib/jolatch.sdc`` in your block. Its late derate of 1.75 on the latch and on D's driver is what the pass_sta rows in the tables below judge.
 
 The cell has no lowest clock rate. The retention bench holds a 0 and a 1 with D at the other level, once in DC and once over 1 ms after a write, in 30 mismatch samples at each skew corner, and the row passes when QN stays within 10 % of its rail in every case. The DC case lets go of X step by step through a DC sweep, because a plain operating point at -40 C needs gmin stepping, which can settle the latch in either state.

@@ -1,0 +1,57 @@
+# jolatch usage constraints
+#
+# Source this file in every block that uses jolatch cells, after the design is linked and its
+# clocks are made (read_sdc lib/jolatch.sdc, or append it to the block's SDC). It sets what the
+# Liberty views cannot carry:
+#   - a late derate on each pass cell (jl_tgsel_1, jl_tglatch_1, jl_tglatchr_1, jl_latch4t_1) and
+#     on each cell that drives one of their pass inputs, sized by the pass_sta bench
+#   - the shortest CLK high pulse of jl_latch4t_1 that writes at ss, 1.08 V, -40 C, from the skew
+#     configuration's latch4t_write1 and latch4t_cold_pulse rows
+# doc/pass_sta.rst names the runs behind both values. A pass input driven straight from a port
+# has no cell to derate: give such a port a driving cell and budget its delay yourself.
+
+# Late derate of cell delays on the paths into and through a pass input
+set jolatch_pass_derate 1.75
+
+# Shortest CLK high pulse of jl_latch4t_1 in ns, at every corner
+set jolatch_latch4t_cold_pulse 0.50
+
+# Pass inputs of the library, cell by cell
+set jolatch_pass_pins {jl_tgsel_1 {A0 A1} jl_tglatch_1 D jl_tglatchr_1 D jl_latch4t_1 D}
+
+# Find the pass cells and the cells that drive their pass inputs
+proc jolatch_pass_instances {} {
+  global jolatch_pass_pins
+  set found [dict create]
+  foreach {cell pins} $jolatch_pass_pins {
+    foreach inst [get_cells -hierarchical -quiet -filter "ref_name == $cell"] {
+      dict set found [get_full_name $inst] $inst
+      foreach pin $pins {
+        foreach net [get_nets -quiet -of_objects [get_pins [get_full_name $inst]/$pin]] {
+          foreach driver [get_pins -quiet -of_objects $net -filter "direction == output"] {
+            set owner [get_cells -of_objects $driver]
+            dict set found [get_full_name $owner] $owner
+          }
+        }
+      }
+    }
+  }
+  return [dict values $found]
+}
+
+# Derate the pass cells and their drivers
+set jolatch_derated [jolatch_pass_instances]
+if {[llength $jolatch_derated]} {
+  set_timing_derate -late -cell_delay $jolatch_pass_derate $jolatch_derated
+}
+puts "jolatch.sdc: late derate $jolatch_pass_derate on [llength $jolatch_derated] pass cells and drivers"
+
+# Require the cold write pulse on every jl_latch4t_1
+set jolatch_cold_pins {}
+foreach inst [get_cells -hierarchical -quiet -filter "ref_name == jl_latch4t_1"] {
+  lappend jolatch_cold_pins [get_pins [get_full_name $inst]/CLK]
+}
+if {[llength $jolatch_cold_pins]} {
+  set_min_pulse_width -high $jolatch_latch4t_cold_pulse $jolatch_cold_pins
+}
+puts "jolatch.sdc: CLK high pulse of $jolatch_latch4t_cold_pulse ns on [llength $jolatch_cold_pins] jl_latch4t_1"

@@ -22,6 +22,8 @@ Every row cell fits the kit's CoreSite (0.48 x 3.78 um). VDD and VSS run on Meta
 
 CLK and CLKN, and S and SN, must switch together. Drive each pair from one jl_clkbuf, never from two separate gates. jl_latch4t_1 keeps a stored 0 only by leakage and jl_tglatch_1 keeps both levels only on a gate capacitance, so both are meant for clocked pipelines and have a minimum clock rate. jl_tglatchr_1 holds its state statically and is the storage of the bit slice.
 
+Source the usage constraints `lib/jolatch.sdc` in every block that uses the row cells, after its clocks. OpenSTA reads the paths into and through a pass input (A0 and A1 of jl_tgsel_1, D of the three latches) up to 48 % short with the Liberty alone, and no Liberty value can say so; the constraints put a late derate of 1.75 on those cells and on their drivers, and require a CLK high pulse of 0.50 ns on jl_latch4t_1, which a cold chip needs and the slow Liberty does not state. The page `doc/pass_sta.rst` gives both and the runs behind them.
+
 From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 is the library's, 28.32 x 3.78 um) and register-file arrays (jl_array4x8, eight slices of four words with a write row and a read row, 33.60 x 37.80 um). Both are block cells with their wells tied inside, and jl_slice4 has a Liberty view beside the row cells. The page `doc/slice_array.rst` gives their ports, timing and results.
 
 ## Views
@@ -33,6 +35,7 @@ From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 i
 | Verilog model | `cells/CELL.v` | written by hand, with a specify block that `make update-lib` writes from the typical Liberty |
 | LEF | `lef/CELL.lef` | `make lef` writes `build/lef/`, and `make update-lef` copies it to `lef/` |
 | Liberty | `lib/jolatch_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib` characterises every row cell and jl_slice4 into `build/lib/`, and `make update-lib` copies it to `lib/` and renews the Verilog delays |
+| usage constraints | `lib/jolatch.sdc` | written by hand from the pass_sta and latch4t_cold_pulse runs; `python3 -m jolatch.pass_sta --size` prints the least derate that holds |
 | Liberty of the array | `lib/jl_array4x8_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib-array` characterises jl_array4x8 into `build/lib/` (about an hour of CPU time), and `make update-lib` copies it |
 
 To use the PCells in KLayout, import `jolatch.library` and create `JolatchLibrary()`. The library registers as `jolatch` with one PCell for each cell, and every device size is a parameter in micrometres. A parameter off the 0.005 um grid, outside what the row can hold or with an unknown name stops the build with an error that names it, and nothing is written.
@@ -46,7 +49,7 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 | `make setup` | installs the Debian and Python packages the project uses (idempotent); every command that draws, extracts or simulates runs it first |
 | `make` | builds every view of the library into `build/`: layouts, LEF, extracted netlists and Liberty |
 | `make -C blocks/mux41` | places and routes the 4:1 multiplexer into `build/mux41`, times it at each corner and writes its typical SDF (`make block` from here) |
-| `make pass-sta` | compares OpenSTA with ngspice for a kit inv_1 driving the selector's pass inputs |
+| `make pass-sta` | compares OpenSTA (Liberty and `lib/jolatch.sdc`) with ngspice at every pass input and on the mux41 chains, at typ, slow and fast |
 | `make test` | runs the 4:1 multiplexer's flow and the unit tests, then `signoff run` on `signoff/jolatch.toml`, `signoff/jolatch-skew.toml` and `signoff/jolatch-sizes.toml`, each whole, and the lock and Liberty checks of `signoff/jolatch-array.toml`, fails when any fails, and prints the open items |
 | `make signoff-array` | characterises jl_array4x8 and runs `signoff/jolatch-array.toml` whole, which CI leaves out for its time |
 | `make study` | builds the register file of `blocks/regfile` with jl_array4x8 and with sg13g2_stdcell only, runs the kit's DRC and LVS on both through signoff, and renews `doc/study_table.rst` (outside CI) |
@@ -68,7 +71,7 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 | `doc/slice_array.rst` | the bit slice and the register-file array: structure, ports and results |
 | `doc/mux41.rst` | the routed 4:1 multiplexer block: design, flow, area, timing and gate-level simulation |
 | `doc/study.rst` | the register file built with the array and with the kit's cells alone: area, slack and checks |
-| `doc/pass_sta.rst` | OpenSTA against ngspice for a pass input of the selector |
+| `doc/pass_sta.rst` | the usage constraints, and OpenSTA against ngspice at the pass inputs |
 | `doc/benches.rst` | the benches in `benches/`, their rows and corners, and how their figures are checked |
 | `doc/cells/CELL.rst` | the datasheet of each row cell: ports, function, sizes, Liberty figures, bench results and usage limits |
 | `doc/comparison.rst` | the latches and the selector beside the kit's sg13g2_dlhq_1 and sg13g2_mux2_1 |
