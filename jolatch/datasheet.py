@@ -307,7 +307,11 @@ def pass_rows(cell, bench, constraints=None):
     derate = constraint_setting("jolatch_pass_derate", constraints)
     return [(f"Weakest driver of {PASS_INPUTS[cell]}", WEAKEST_DRIVERS, basis),
             ("Late derate on this cell and on its pass input's driver", f"{derate:g}",
-             "lib/jolatch.sdc; the page \"The pass_sta bench\" sizes it"),
+             "lib/jolatch.sdc; the page \"The pass_sta bench and the usage constraints\" sizes it"),
+            ("Loads at which pass_sta judges the paths",
+             "Y: 0.001 pF up to its max_capacitance" if cell == "jl_tgsel_1" else "QN: 0.001 pF",
+             "the kit grid's loads up to Y's limit, and the limit" if cell == "jl_tgsel_1" else
+             "D reaches QN through the latch's inverter, so the bench fixes QN's load at the grid's lightest"),
             ("Timing remedy relied on", "the derate of lib/jolatch.sdc",
              "a restoring stage after the output is not required")]
 

@@ -44,19 +44,25 @@ Bench results
 
 From ``signoff run signoff/jolatch.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF OPEN) and ``signoff run signoff/jolatch-skew.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF PASS), read by ``python3 -m jolatch.datasheet``. Each value is the worst at its corner, over mismatch samples where the row takes them.
 
-============  =============  =============  ========  ==============  ======
-Row           Configuration  Corner         Worst     Limit           Status
-============  =============  =============  ========  ==============  ======
-tglatch_fmin  jolatch        typ temp=125   0.5461    at most 25 MHz  met
-tglatch_fmin  jolatch        slow temp=125  0.08678   at most 25 MHz  met
-tglatch_fmin  jolatch        fast temp=125  2.983     at most 25 MHz  met
-tglatch_fmin  jolatch-skew   tt             0.008915  at most 25 MHz  met
-tglatch_fmin  jolatch-skew   ss_cold        0.0005    at most 25 MHz  met
-tglatch_fmin  jolatch-skew   sf_cold        0.001452  at most 25 MHz  met
-tglatch_fmin  jolatch-skew   sf_hot         1.18      at most 25 MHz  met
-tglatch_fmin  jolatch-skew   fs_hot         0.3517    at most 25 MHz  met
-tglatch_fmin  jolatch-skew   ff_hot         2.983     at most 25 MHz  met
-============  =============  =============  ========  ==============  ======
+===============  =============  =============  ========  ==============  ======
+Row              Configuration  Corner         Worst     Limit           Status
+===============  =============  =============  ========  ==============  ======
+tglatch_fmin     jolatch        typ temp=125   0.5461    at most 25 MHz  met
+tglatch_fmin     jolatch        slow temp=125  0.08678   at most 25 MHz  met
+tglatch_fmin     jolatch        fast temp=125  2.983     at most 25 MHz  met
+tglatch_fmin     jolatch-skew   tt             0.008915  at most 25 MHz  met
+tglatch_fmin     jolatch-skew   ss_cold        0.0005    at most 25 MHz  met
+tglatch_fmin     jolatch-skew   sf_cold        0.001452  at most 25 MHz  met
+tglatch_fmin     jolatch-skew   sf_hot         1.18      at most 25 MHz  met
+tglatch_fmin     jolatch-skew   fs_hot         0.3517    at most 25 MHz  met
+tglatch_fmin     jolatch-skew   ff_hot         2.983     at most 25 MHz  met
+pass_sta_inputs  jolatch        typ            -8.53     at least -10 %  met
+pass_sta_inputs  jolatch        slow           -8.66     at least -10 %  met
+pass_sta_inputs  jolatch        fast           -9.51     at least -10 %  met
+pass_sta_chains  jolatch        typ            21.18     at least -10 %  met
+pass_sta_chains  jolatch        slow           12.06     at least -10 %  met
+pass_sta_chains  jolatch        fast           28.43     at least -10 %  met
+===============  =============  =============  ========  ==============  ======
 
 
 Usage limits
@@ -64,9 +70,12 @@ Usage limits
 
 Drawn from the tables above by ``python3 -m jolatch.datasheet``.
 
-=============================  ============  ================================
-Limit                          Value         Basis
-=============================  ============  ================================
-Weakest driver of D            sg13g2_inv_1  stated; pass_sta is open
-Lowest clock rate (50 % duty)  2.98 MHz      worst, at ff_hot in jolatch-skew
-=============================  ============  ================================
+=======================================================  ======================================================================  ==============================================================================================
+Limit                                                    Value                                                                   Basis
+=======================================================  ======================================================================  ==============================================================================================
+Weakest driver of D                                      sg13g2_inv_1, or the QN of jl_latch4t_1, jl_tglatch_1 or jl_tglatchr_1  pass_sta within 10 % or pessimistic at 3 corners with lib/jolatch.sdc, worst -9.5 % at fast
+Late derate on this cell and on its pass input's driver  1.75                                                                    lib/jolatch.sdc; the page "The pass_sta bench and the usage constraints" sizes it
+Loads at which pass_sta judges the paths                 QN: 0.001 pF                                                            D reaches QN through the latch's inverter, so the bench fixes QN's load at the grid's lightest
+Timing remedy relied on                                  the derate of lib/jolatch.sdc                                           a restoring stage after the output is not required
+Lowest clock rate (50 % duty)                            2.98 MHz                                                                worst, at ff_hot in jolatch-skew
+=======================================================  ======================================================================  ==============================================================================================

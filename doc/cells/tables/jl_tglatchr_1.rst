@@ -44,18 +44,24 @@ Shortest CLK high pulse (ps)    63.4    85.8
 Bench results
 -------------
 
-From ``signoff run signoff/jolatch-skew.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF PASS), read by ``python3 -m jolatch.datasheet``. Each value is the worst at its corner, over mismatch samples where the row takes them.
+From ``signoff run signoff/jolatch-skew.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF PASS) and ``signoff run signoff/jolatch.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF OPEN), read by ``python3 -m jolatch.datasheet``. Each value is the worst at its corner, over mismatch samples where the row takes them.
 
-=========  =============  =======  ======  ============  ======
-Row        Configuration  Corner   Worst   Limit         Status
-=========  =============  =======  ======  ============  ======
-retention  jolatch-skew   tt       0.1975  at most 10 %  met
-retention  jolatch-skew   ss_cold  0.2229  at most 10 %  met
-retention  jolatch-skew   sf_cold  0.19    at most 10 %  met
-retention  jolatch-skew   sf_hot   0.1581  at most 10 %  met
-retention  jolatch-skew   fs_hot   0.1827  at most 10 %  met
-retention  jolatch-skew   ff_hot   0.1408  at most 10 %  met
-=========  =============  =======  ======  ============  ======
+===============  =============  =======  ======  ==============  ======
+Row              Configuration  Corner   Worst   Limit           Status
+===============  =============  =======  ======  ==============  ======
+retention        jolatch-skew   tt       0.1975  at most 10 %    met
+retention        jolatch-skew   ss_cold  0.2229  at most 10 %    met
+retention        jolatch-skew   sf_cold  0.19    at most 10 %    met
+retention        jolatch-skew   sf_hot   0.1581  at most 10 %    met
+retention        jolatch-skew   fs_hot   0.1827  at most 10 %    met
+retention        jolatch-skew   ff_hot   0.1408  at most 10 %    met
+pass_sta_inputs  jolatch        typ      -8.53   at least -10 %  met
+pass_sta_inputs  jolatch        slow     -8.66   at least -10 %  met
+pass_sta_inputs  jolatch        fast     -9.51   at least -10 %  met
+pass_sta_chains  jolatch        typ      21.18   at least -10 %  met
+pass_sta_chains  jolatch        slow     12.06   at least -10 %  met
+pass_sta_chains  jolatch        fast     28.43   at least -10 %  met
+===============  =============  =======  ======  ==============  ======
 
 
 Usage limits
@@ -63,9 +69,12 @@ Usage limits
 
 Drawn from the tables above by ``python3 -m jolatch.datasheet``.
 
-===================  =============  ==========================================================================
-Limit                Value          Basis
-===================  =============  ==========================================================================
-Weakest driver of D  sg13g2_inv_1   stated; pass_sta is open
-Lowest clock rate    none (static)  retention over 1 ms and in DC at 6 corners, worst droop 0.223 % at ss_cold
-===================  =============  ==========================================================================
+=======================================================  ======================================================================  ==============================================================================================
+Limit                                                    Value                                                                   Basis
+=======================================================  ======================================================================  ==============================================================================================
+Weakest driver of D                                      sg13g2_inv_1, or the QN of jl_latch4t_1, jl_tglatch_1 or jl_tglatchr_1  pass_sta within 10 % or pessimistic at 3 corners with lib/jolatch.sdc, worst -9.5 % at fast
+Late derate on this cell and on its pass input's driver  1.75                                                                    lib/jolatch.sdc; the page "The pass_sta bench and the usage constraints" sizes it
+Loads at which pass_sta judges the paths                 QN: 0.001 pF                                                            D reaches QN through the latch's inverter, so the bench fixes QN's load at the grid's lightest
+Timing remedy relied on                                  the derate of lib/jolatch.sdc                                           a restoring stage after the output is not required
+Lowest clock rate                                        none (static)                                                           retention over 1 ms and in DC at 6 corners, worst droop 0.223 % at ss_cold
+=======================================================  ======================================================================  ==============================================================================================

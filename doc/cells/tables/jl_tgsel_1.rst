@@ -43,13 +43,33 @@ S to Y falling (ps)              101.3   139.6
 ===============================  ======  ======
 
 
+Bench results
+-------------
+
+From ``signoff run signoff/jolatch.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF OPEN), read by ``python3 -m jolatch.datasheet``. Each value is the worst at its corner, over mismatch samples where the row takes them.
+
+===============  =============  ======  =====  ==============  ======
+Row              Configuration  Corner  Worst  Limit           Status
+===============  =============  ======  =====  ==============  ======
+pass_sta_inputs  jolatch        typ     -8.53  at least -10 %  met
+pass_sta_inputs  jolatch        slow    -8.66  at least -10 %  met
+pass_sta_inputs  jolatch        fast    -9.51  at least -10 %  met
+pass_sta_chains  jolatch        typ     21.18  at least -10 %  met
+pass_sta_chains  jolatch        slow    12.06  at least -10 %  met
+pass_sta_chains  jolatch        fast    28.43  at least -10 %  met
+===============  =============  ======  =====  ==============  ======
+
+
 Usage limits
 ------------
 
 Drawn from the tables above by ``python3 -m jolatch.datasheet``.
 
-========================  ============  ========================
-Limit                     Value         Basis
-========================  ============  ========================
-Weakest driver of A0, A1  sg13g2_inv_1  stated; pass_sta is open
-========================  ============  ========================
+=======================================================  ======================================================================  ===========================================================================================
+Limit                                                    Value                                                                   Basis
+=======================================================  ======================================================================  ===========================================================================================
+Weakest driver of A0, A1                                 sg13g2_inv_1, or the QN of jl_latch4t_1, jl_tglatch_1 or jl_tglatchr_1  pass_sta within 10 % or pessimistic at 3 corners with lib/jolatch.sdc, worst -9.5 % at fast
+Late derate on this cell and on its pass input's driver  1.75                                                                    lib/jolatch.sdc; the page "The pass_sta bench and the usage constraints" sizes it
+Loads at which pass_sta judges the paths                 Y: 0.001 pF up to its max_capacitance                                   the kit grid's loads up to Y's limit, and the limit
+Timing remedy relied on                                  the derate of lib/jolatch.sdc                                           a restoring stage after the output is not required
+=======================================================  ======================================================================  ===========================================================================================
