@@ -143,7 +143,7 @@ The area and flow figures below come from the run of 19 December 2026 (22:22 UTC
 
 The worst setup path at every corner runs from the high-speed unit through its selector to Y, The worst hold path at fast is the hand-off from the input register to the first latch of a low-speed unit. The flow's own antenna check finds no violation. Signoff's ``routed`` check does not judge the block's timing, antennas or metal density.
 
-The usage constraints put a late derate of 1.75 on 31 cells (every row cell but the clock buffers, the two kit inverters before the low-speed units and the buffers that the flow put before the input register) and cost 63 to 103 ps of setup slack; hold slack is unchanged, because the derate is a late one. They also require a CLK high pulse of 0.50 ns on the ten jl_latch4t_1. The divided clock keeps CLK high for 5 ns, so the worst pulse-width check at every corner stays the kit flip-flop's (slack 2.23 ns at slow). The first-cut cell of the design review (finding 3) needed about 4 ns there.
+The usage constraints put a late derate of 1.75 on 31 cells: the 22 row cells other than the clock buffers, the two kit inverters before the low-speed units, the four input buffers that the flow put before the input register and the three hold buffers (sg13g2_dlygate4sd3_1) that it put before latches of the high-speed unit. They cost 40 to 103 ps of setup slack; hold slack is unchanged, because the derate is a late one. They also require a CLK high pulse of 0.50 ns on the ten jl_latch4t_1. The divided clock keeps CLK high for 5 ns, so the worst pulse-width check at every corner stays the kit flip-flop's (slack 2.23 ns at slow). The first-cut cell of the design review (finding 3) needed a cold pulse of about 4 ns.
 
 The derate only lengthens late delays and the pulse check only adds a requirement, so OpenSTA with the constraints is at least as strict as without them. A probe found the routed block correct in gate-level simulation up to a 0.98 ns clock at typ and 1.54 ns at slow with OpenSTA already stricter at every corner; the constraints do not change that order. The shortest period at which OpenSTA passes was not searched in this run.
 
