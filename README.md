@@ -60,6 +60,22 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 
 The project needs the `signoff` command of the chip machine. It judges the layouts, schematics, LEF and models against the kit's DRC and LVS and fresh ngspice runs, and runs the project's benches in `benches/` on the extracted netlists. Its configuration is `signoff/jolatch.toml`, which includes the locked specification `signoff/jolatch.limits.toml`. Its `[routed]` section names the final database and GDS of the 4:1 multiplexer in `build/mux41`, so run `make -C blocks/mux41` before sign-off. `signoff/jolatch-skew.toml` runs the hold, write and retention benches at the skew corners tt, ss_cold, sf_cold, sf_hot, fs_hot and ff_hot, where they are decided, and `signoff/jolatch-sizes.toml` judges the slices of 2, 8 and 32 words. `signoff/jolatch-array.toml` judges jl_array4x8 with its own Liberty files. Its arcs check simulates the array again for each arc, so CI runs only its lock and Liberty checks (a partial run, which prints `SIGNOFF PARTIAL`) and you run it whole with `make signoff-array`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and a release is not cut while that list holds a row.
 
+## CI budget
+
+`.ci/run` runs `make setup` and `make test` and must end within 60 minutes on two cores. The clean clone of commit 4b97112 took 2,368 s with `taskset -c 6,7` and an empty HOME on 20 December 2026:
+
+| Step | Wall time (s) |
+|---|---|
+| setup, layouts, LEF and extraction | 14 |
+| 4:1 multiplexer flow and its timing at three corners | 76 |
+| characterisation of the row cells and jl_slice4 | 761 |
+| generated sources and unit tests (638 passed, 2 expected failures) | 93 |
+| `signoff/jolatch.toml` whole | 952 |
+| of which pass_sta, the rows pass_sta_inputs and pass_sta_chains (one ngspice thread per corner: 65 s typ, 77 s slow, 67 s fast, run beside the other benches) | 209 of CPU time |
+| `signoff/jolatch-skew.toml` whole | 336 |
+| `signoff/jolatch-sizes.toml` whole | 49 |
+| `signoff/jolatch-array.toml`, lock and Liberty checks | 85 |
+
 ## Documents
 
 | Page | Contents |
