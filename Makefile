@@ -36,14 +36,16 @@ lib-array: extract
 	$(PYTHON) -m jolatch.characterise jl_array4x8
 
 # Write the generated sources into build/: Verilog delays from the committed typical Liberty, the
-# array and slice benches, the cold write bench and the array's signoff table. signoff's rebuilt check holds the committed
+# array and slice benches, the cold write bench, the array's line bench (from the extracted netlists)
+# and the array's signoff table. signoff's rebuilt check holds the committed
 # files to these copies.
-generated:
+generated: extract
 	$(PYTHON) -m jolatch.specify lib/jolatch_typ_1p20V_25C.lib lib/jl_array4x8_typ_1p20V_25C.lib --models cells \
 	  --out build/models
 	$(PYTHON) -m jolatch.paper_bench --out build/benches/paper_words.sp
 	$(PYTHON) -m jolatch.slice_bench --out build/benches
 	$(PYTHON) -m jolatch.cold_pulse --out build/benches/latch4t_cold_pulse.sp
+	$(PYTHON) -m jolatch.array_lines --out build/benches/clkbuf_lines.sp
 	$(PYTHON) -m jolatch.array_vectors --out build/generated/jl_array4x8-cell.toml
 
 # Copy the rebuilt LEF over the committed views

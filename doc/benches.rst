@@ -40,6 +40,11 @@ The benches
      - Runs CK at 250 MHz (the rate at which the demultiplexer paper shows the buffer) with edges of 0.0966 ns, loads CKP and CKN each with ``{cload}``, and reads the third cycle.
      - ``duty_pct`` of CKP and CKN, ``skew_ps`` of both edges, ``crossing_pct`` of both edges, each for both cells
      - clkbuf_duty, clkbuf_skew, clkbuf_crossing
+   * - clkbuf_lines
+     - jl_clkbuf_1, jl_clkbuf_4
+     - The same clock and reading, for each of jl_array4x8's six clock buffers, with CKP and CKN each loaded by its own line's extracted load. ``python3 -m jolatch.array_lines`` writes the deck from the extracted array and slice, and signoff's ``rebuilt`` check holds it to them.
+     - ``duty_pct``, ``skew_ps`` and ``crossing_pct`` of each buffer, as clkbuf_phase
+     - clkbuf_lines_duty, clkbuf_lines_skew, clkbuf_lines_crossing
    * - read_access
      - jl_array4x8
      - Writes 1, 0 and 0 into words 2, 3 and 0, opens word 1 with 1, and moves RA[0] up with a slew of 0.174 ns and every Q loaded with 23.4 fF, so that Q rises. It then opens word 0 with 0 and moves RA[0] down, so that Q falls. Both reads are in the state that the Liberty's tables take, the other first-stage selector switching against the path. The post step reads the array's Liberty of the corner from ``lib/`` and compares each bit's delay with the table at the same point.
@@ -93,6 +98,10 @@ The rows and their corners are these.
    * - pass_sta_inputs, pass_sta_chains
      - jolatch
      - at least -10 % (within 10 %, or pessimistic)
+     - typ, slow and fast
+   * - clkbuf_lines_duty, clkbuf_lines_skew, clkbuf_lines_crossing
+     - jolatch
+     - 48 to 52 %, at most 10 ps, 40 to 60 %
      - typ, slow and fast
    * - clkbuf_duty, clkbuf_skew, clkbuf_crossing
      - jolatch

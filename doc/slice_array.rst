@@ -104,6 +104,34 @@ Array
 
 jl_array4x8 stacks eight jl_slice4 slices. The write row under them holds, for each word, a kit sg13g2_nand2_1 that gates WPH with WSEL[w] and a clock buffer whose CKN is WCK[w] and whose CKP is WCKN[w]. The read row over them holds a clock buffer for each read-address bit, whose CKP is RS[k] and whose CKN is RSN[k]. The generator chooses each buffer's drive from the estimated load of its lines (the pins it reaches and 0.12 fF/um of Metal2) against the loads at which each drive keeps its phases (30 fF for jl_clkbuf_1, 100 fF for jl_clkbuf_4), and stops when no drive holds a line. A periphery cell moves right until none of its pins has to land on the track of a slice line.
 
+After extraction, ``python3 -m jolatch.array_lines`` takes each line's load as the eight slices' Liberty pin capacitance (which holds each slice's own wiring of the line, the largest of the three corners) and the array's wiring of the line beyond the slices', from ``build/extracted/jl_array4x8.spice`` and ``jl_slice4.spice``. It writes ``benches/clkbuf_lines.sp``, in which each buffer drives its own lines. The run of 20 December 2026 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Extracted (fF)
+     - Generator's estimate (fF)
+     - Driver
+   * - WCK[0] to WCK[3]
+     - 17.5 to 20.1
+     - 19.6 (-3 to +12 %)
+     - jl_clkbuf_1, CKN
+   * - WCKN[0] to WCKN[3]
+     - 18.5 to 20.7
+     - 19.6 (-5 to +6 %)
+     - jl_clkbuf_1, CKP
+   * - RS[0], RSN[0]
+     - 57.1, 61.3
+     - 44.1, 42.5 (-23 %, -31 %)
+     - jl_clkbuf_4
+   * - RS[1], RSN[1]
+     - 26.9, 25.0
+     - 22.0, 21.2 (-18 %, -15 %)
+     - jl_clkbuf_1
+
+Every extracted load lies within its driver's max_capacitance, which ``tests/test_array_lines.py`` checks; RS[1] comes within 3.1 fF of jl_clkbuf_1's 30 fF. The estimate is low on the read lines, whose Metal2 runs the slice's height several times. At these loads the skew of three buffers misses its 10 ps limit at typ or slow (``jolatch:spec:clkbuf_lines_skew`` in ``signoff/pending``).
+
 The read selects sit in a row of their own at the top, because the clock buffers of both rows do not fit under the slices in one row: one row would have made the array about 40 um wide for slices of 28 um.
 
 .. list-table:: Ports of jl_array4x8

@@ -27,3 +27,5 @@ Using the cell
 --------------
 
 The clkbuf_phase bench loads CKP and CKN with the same capacitance, at the loads 1, 2, 5, 10, 20, 30, 50 and 100 fF up to the cell's ``max_capacitance`` (30 fF for jl_clkbuf_1, 100 fF for jl_clkbuf_4), and checks that the duty of each output is 48 to 52 %, that CKP and CKN cross their 50 % points within 10 ps of each other, and that they cross between 40 and 60 % of VDD. The usage table gives the largest load at which every one of these held at all three corners. The rows that are missed are listed in ``signoff/pending`` with their measured values, so check the table before you rely on the phases at a given load.
+
+Unequal loads on CKP and CKN cost skew. In jl_array4x8 each buffer drives two lines whose extracted loads differ by up to 2 fF, and the clkbuf_lines rows, which load each output with its own line, find jl_clkbuf_1 at 11.0 to 11.7 ps on the read line RS[1] at typ and slow and at 11.1 ps on word 0's lines at slow, where equal loads of 30 fF stay within 10 ps (``jolatch:spec:clkbuf_lines_skew``).

@@ -1,0 +1,168 @@
+# Extracted loads of the array's clock and select lines, and their clkbuf_lines bench
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+from liberty.parser import parse_liberty
+
+from . import array
+
+ROOT = Path(__file__).resolve().parent.parent
+ARRAY_NETLIST = ROOT / "build" / "extracted" / "jl_array4x8.spice"
+SLICE_NETLIST = ROOT / "build" / "extracted" / "jl_slice4.spice"
+LIBERTY = [ROOT / "lib" / f"jolatch_{corner}.lib" for corner in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")]
+WORDS, BITS = 4, 8
+SLICE = "jl_slice4"
+
+
+class LinesError(RuntimeError):
+    """A load that cannot be read: a netlist or a pin is missing or garbled."""
+
+
+def wiring(text):
+    """Wiring capacitance in F touching each net (lower case) of an extracted netlist; a capacitor
+    between two nets counts fully on both, as a lumped load does."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if not parts or not parts[0].upper().startswith("C"):
+            continue
+        if len(parts) < 4:
+            raise LinesError(f"garbled capacitor: {line.strip()}")
+        try:
+            value = float(parts[3])
+        except ValueError:
+            raise LinesError(f"garbled capacitor: {line.strip()}") from None
+        for net in {parts[1].lower(), parts[2].lower()}:
+            found[net] = found.get(net, 0.0) + value
+    return found
+
+
+def pin_capacitances(texts, cell=SLICE):
+    """The largest capacitance in pF of each pin of a cell over the Liberty texts."""
+    found = {}
+    for text in texts:
+        groups = [g for g in parse_liberty(text).get_groups("cell") if str(g.args[0]).strip('"') == cell]
+        if not groups:
+            raise LinesError(f"{cell} is not in a Liberty file")
+        pins = [pin for bus in groups[0].get_groups("bus") for pin in bus.get_groups("pin")]
+        pins += groups[0].get_groups("pin")
+        for pin in pins:
+            name, value = str(pin.args[0]).strip('"'), pin["capacitance"]
+            if value is not None:
+                found[name] = max(found.get(name, 0.0), float(value))
+    return found
+
+
+def line_ports(words=WORDS):
+    stages = words.bit_length() - 1
+    return [f"WCK[{w}]" for w in range(words)] + [f"WCKN[{w}]" for w in range(words)] + \
+        [f"RS[{k}]" for k in range(stages)] + [f"RSN[{k}]" for k in range(stages)]
+
+
+def line_loads(array_text, slice_text, pins, ports=None, bits=BITS):
+    """Load in fF of each line: each slice's pin capacitance from the Liberty, which holds the
+    slice's own wiring of the line, and the array's wiring of the line beyond the slices'."""
+    whole, one = wiring(array_text), wiring(slice_text)
+    loads = {}
+    for port in ports or line_ports():
+        net = port.lower()
+        if net not in whole:
+            raise LinesError(f"the array netlist has no wiring on {net}")
+        if net not in one:
+            raise LinesError(f"the slice netlist has no wiring on {net}")
+        if port not in pins:
+            raise LinesError(f"the Liberty gives {SLICE} no capacitance of {port}")
+        outside = whole[net] - bits * one[net]
+        if outside < 0:
+            raise LinesError(f"{net}: the array holds less wiring ({whole[net] * 1e15:.2f} fF) than its "
+                             f"{bits} slices ({bits * one[net] * 1e15:.2f} fF)")
+        loads[port] = (bits * pins[port] * 1e-12 + outside) * 1e15
+    return loads
+
+
+def buffers(plan, words=WORDS):
+    """(name, cell, CKP line, CKN line) of each clock buffer of the array, as the schematic wires them."""
+    stages = words.bit_length() - 1
+    found = [(f"xwck{w}", plan.drivers[f"WCK[{w}]"], f"WCKN[{w}]", f"WCK[{w}]") for w in range(words)]
+    found += [(f"xrs{k}", plan.drivers[f"RS[{k}]"], f"RS[{k}]", f"RSN[{k}]") for k in range(stages)]
+    return found
+
+
+def array_plan(words=WORDS, bits=BITS):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(f"jl_array{words}x{bits}")
+    return array.draw_array(layout, top, words, bits)["plan"]
+
+
+def deck(parts, loads):
+    lines = ["jl_array4x8's clock buffers, each driving its own lines' extracted loads",
+             "* Written by python3 -m jolatch.array_lines from build/extracted/jl_array4x8.spice,",
+             "* build/extracted/jl_slice4.spice and the Liberty's jl_slice4 pin capacitances.",
+             ".option method=gear reltol=1e-4", "", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
+             "* Run CK at 250 MHz with a 50 % duty and edges of 0.0966 ns from 20 to 80 %, as clkbuf_phase",
+             "Vck ck 0 PULSE(0 {vdd} 1n 0.161n 0.161n 1.839n 4n)", ""]
+    for name, cell, ckp, ckn in parts:
+        lines += [f"* {name}: {cell}, CKP drives {ckp} ({loads[ckp]:.2f} fF), CKN drives {ckn} ({loads[ckn]:.2f} fF)",
+                  f"{name} ck p_{name} n_{name} vdd vss {cell}",
+                  f"Cp_{name} p_{name} 0 {loads[ckp]:.3f}f",
+                  f"Cn_{name} n_{name} 0 {loads[ckn]:.3f}f"]
+    lines += ["", ".control", "set num_threads = 1", "tran 2p 18n 0 10p", "let half = v(vdd)[0] / 2",
+              "let up = v(vdd)[0]", "", "* judge the third cycle of each buffer, once its outputs have settled",
+              f"foreach name {' '.join(name for name, _c, _p, _n in parts)}"]
+    lines += ["  meas tran m_prise when v(p_$name)=$&half rise=3",
+              "  meas tran m_pfall when v(p_$name)=$&half fall=3",
+              "  meas tran m_pnext when v(p_$name)=$&half rise=4",
+              "  meas tran m_nfall when v(n_$name)=$&half fall=3",
+              "  meas tran m_nrise when v(n_$name)=$&half rise=3",
+              "  meas tran m_nnext when v(n_$name)=$&half fall=4",
+              "  meas tran m_xrise when v(p_$name)=v(n_$name) rise=3",
+              "  meas tran m_xfall when v(p_$name)=v(n_$name) fall=3",
+              "  meas tran m_vrise find v(p_$name) at=m_xrise",
+              "  meas tran m_vfall find v(p_$name) at=m_xfall",
+              "  let dutyp = 100 * (m_pfall - m_prise) / (m_pnext - m_prise)",
+              "  let dutyn = 100 * (m_nnext - m_nrise) / (m_pnext - m_prise)",
+              "  let skewr = 1e12 * abs(m_prise - m_nfall)",
+              "  let skewf = 1e12 * abs(m_pfall - m_nrise)",
+              "  let crossr = 100 * m_vrise / up",
+              "  let crossf = 100 * m_vfall / up",
+              '  echo "$name: duty CKP $&dutyp % CKN $&dutyn %, skew $&skewr ps $&skewf ps, '
+              'crossing $&crossr % $&crossf %"',
+              '  echo "duty_pct = $&dutyp"', '  echo "duty_pct = $&dutyn"',
+              '  echo "skew_ps = $&skewr"', '  echo "skew_ps = $&skewf"',
+              '  echo "crossing_pct = $&crossr"', '  echo "crossing_pct = $&crossf"',
+              "end", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Extracted loads of jl_array4x8's lines, and the clkbuf_lines bench")
+    parser.add_argument("--out", default=str(ROOT / "benches" / "clkbuf_lines.sp"))
+    args = parser.parse_args(argv)
+    try:
+        for path in (ARRAY_NETLIST, SLICE_NETLIST, *LIBERTY):
+            if not path.is_file():
+                raise LinesError(f"{path} is missing; run make extract")
+        pins = pin_capacitances([path.read_text() for path in LIBERTY])
+        loads = line_loads(ARRAY_NETLIST.read_text(), SLICE_NETLIST.read_text(), pins)
+        plan = array_plan()
+    except (LinesError, OSError) as error:
+        print(f"array_lines: {error}", file=sys.stderr)
+        return 1
+    for port in line_ports():
+        estimate = plan.loads_ff[port]
+        print(f"array_lines: {port:8} extracted {loads[port]:6.2f} fF, generator's estimate {estimate:6.2f} fF "
+              f"({(estimate - loads[port]) / loads[port] * 100:+.0f} %), driven by {plan.drivers[port]}")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(deck(buffers(plan), loads))
+    print(f"array_lines: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
