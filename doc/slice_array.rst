@@ -206,7 +206,7 @@ You must select one word at a time: at most one WSEL bit may be high. ``legal`` 
 
 Every run of an arc times all eight bits of Q at once, each loaded by the grid's capacitance, and gives each bit its own tables. Instead of writing the stored words at the start of every run, the characteriser sets each latch's inner node with ``.ic``, so that a run lasts a few nanoseconds. The page "Characterisation" gives the grid, which is the block grid of the slice.
 
-The array's characterisation takes about an hour of CPU time, and signoff's arcs check simulates the array again from power-up for every arc of every bit. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, together with the read_access bench of the main configuration, which compares the Liberty's RA[0] to Q delays with a simulation of the array at every corner. ``make signoff-array`` characterises the array and runs its configuration whole.
+The array's characterisation takes about an hour of CPU time, and signoff's arcs check simulates the array again from power-up for every arc of every bit. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, together with the read_access bench of the main configuration, which compares the Liberty's RA[0] to Q delays with a simulation of the array at every corner. ``make signoff-array`` characterises the array and runs its configuration whole. Its arcs check, run alone on 20 December 2026 (``signoff run signoff/jolatch-array.toml --only arcs``, 3,848 s on six cores), passes 325 of 348 items and fails 23, all on the read path: eleven RA to Q delays lie 5.0 to 6.5 % from ngspice (the worst, RA[1] to Q[7] falling at typ, reads 343.9 ps against 367.9 ps), five slews 5.3 to 6.5 %, and seven bits' RA energy is 28 to 56 fJ against 407 to 726 fJ from the supplies. The read arcs are therefore open in ``signoff/pending`` (``plan:array:arcs``); do not rely on the array's Liberty read delays beyond about 7 % until they are characterised again. The check leaves the WD, WSEL and WPH arcs and the constraints unsimulated, because no allowed input sequence shows them and constraints need vectors.
 
 Where the bits of Q differ, the table below gives the slowest bit, and the smallest ``max_capacitance``.
 
