@@ -37,8 +37,7 @@ lib-array: extract
 
 # Write the generated sources into build/: Verilog delays from the committed typical Liberty, the
 # array and slice benches, the cold write bench, the array's line bench (from the extracted netlists)
-# and the array's signoff table. signoff's rebuilt check holds the committed
-# files to these copies.
+# and the array's signoff table. signoff's rebuilt check holds the committed files to these copies.
 generated: extract
 	$(PYTHON) -m jolatch.specify lib/jolatch_typ_1p20V_25C.lib lib/jl_array4x8_typ_1p20V_25C.lib --models cells \
 	  --out build/models

@@ -9,6 +9,7 @@ import klayout.db as db
 from liberty.parser import parse_liberty
 
 from . import array
+from .specify import pins_of
 
 ROOT = Path(__file__).resolve().parent.parent
 ARRAY_NETLIST = ROOT / "build" / "extracted" / "jl_array4x8.spice"
@@ -48,9 +49,7 @@ def pin_capacitances(texts, cell=SLICE):
         groups = [g for g in parse_liberty(text).get_groups("cell") if str(g.args[0]).strip('"') == cell]
         if not groups:
             raise LinesError(f"{cell} is not in a Liberty file")
-        pins = [pin for bus in groups[0].get_groups("bus") for pin in bus.get_groups("pin")]
-        pins += groups[0].get_groups("pin")
-        for pin in pins:
+        for pin in pins_of(groups[0]):
             name, value = str(pin.args[0]).strip('"'), pin["capacitance"]
             if value is not None:
                 found[name] = max(found.get(name, 0.0), float(value))

@@ -1,15 +1,16 @@
 # Cold write bench of jl_latch4t_1 at the shortest pulse the views allow
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from . import usage
+
 ROOT = Path(__file__).resolve().parent.parent
 SLOW_LIBERTY = ROOT / "lib" / "jolatch_slow_1p08V_125C.lib"
-CONSTRAINTS = ROOT / "lib" / "jolatch.sdc"
+CONSTRAINTS = usage.PATH
 CELL = "jl_latch4t_1"
 SDC_VARIABLE = "jolatch_latch4t_cold_pulse"
 RAMP_NS = 0.031                 # 0 to 100 %: the Liberty's sharpest slew of 0.0186 ns from 20 to 80 %
@@ -45,13 +46,10 @@ def liberty_pulse(text, cell=CELL, pin="CLK"):
 
 def constraint_pulse(text, variable=SDC_VARIABLE):
     """The cold pulse in ns that the usage constraints set, from its one `set` line."""
-    found = re.findall(rf"^\s*set\s+{variable}\s+(\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise ColdPulseError(f"the usage constraints set {variable} {len(found)} times, not once")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise ColdPulseError(f"{variable} is not a number: {found[0]}") from None
+        value = usage.setting(variable, text)
+    except usage.UsageError as error:
+        raise ColdPulseError(str(error)) from None
     if value <= 0:
         raise ColdPulseError(f"{variable} is not positive: {value}")
     return value

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from . import usage
 from .sizing import parse_length, rst_table
 from .specify import _text, _value, constraint_limit, pins_of, timed_groups
 
@@ -32,7 +33,6 @@ PULSE_POINT = 0
 
 WEAKEST_DRIVERS = "sg13g2_inv_1, or the QN of jl_latch4t_1, jl_tglatch_1 or jl_tglatchr_1"
 PASS_INPUTS = {"jl_latch4t_1": "D", "jl_tglatch_1": "D", "jl_tglatchr_1": "D", "jl_tgsel_1": "A0, A1"}
-CONSTRAINTS = ROOT / "lib" / "jolatch.sdc"
 PASS_ROWS = [("jolatch", "pass_sta_inputs"), ("jolatch", "pass_sta_chains")]
 
 # Block cells, whose pages give their Liberty figures alone
@@ -282,14 +282,10 @@ def clkbuf_limit_load(points):
 
 def constraint_setting(name, text=None):
     """A number that the usage constraints set with one `set` line."""
-    text = CONSTRAINTS.read_text() if text is None else text
-    found = re.findall(rf"^\s*set\s+{name}\s+(\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise DatasheetError(f"lib/jolatch.sdc sets {name} {len(found)} times, not once")
     try:
-        return float(found[0])
-    except ValueError:
-        raise DatasheetError(f"lib/jolatch.sdc sets {name} to {found[0]}, not a number") from None
+        return usage.setting(name, text)
+    except usage.UsageError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def pass_rows(cell, bench, constraints=None):

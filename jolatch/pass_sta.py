@@ -18,9 +18,10 @@ from .arcs import INPUT_THRESHOLD, OUTPUT_THRESHOLD, SLEW_HIGH, SLEW_LOW
 from .characterise import (CORNERS, TRAN_OPTIONS, CharacteriseError, check_output, kit_root, ports_of, pwl,
                            run_deck)
 from .liberty import LIBRARY_NAMES
+from . import usage
 
 ROOT = Path(__file__).resolve().parent.parent
-CONSTRAINTS = ROOT / "lib" / "jolatch.sdc"
+CONSTRAINTS = usage.PATH
 KIT_LIBERTY = {
     "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
@@ -724,12 +725,12 @@ def main(argv=None):
             timed = [future.result() for future in futures]
         # Judge the constraints, or when sizing show the paths without them
         points = [p for result in timed for p in result[variants[0][0]]]
-        derates = []
+        derates, split = [], []
         if args.size:
             for corner, result in zip(corners, timed):
                 judged = [[p for p in result[label] if p.kind != "driver"] for label in ("derate_1", "derate_probe")]
                 derates.append((needed_derate(*judged), corner))
-        split = split_rows(points)
+            split = split_rows(points)
     except PassStaError as error:
         print(f"pass_sta: {error}", file=sys.stderr)
         return 1
@@ -738,7 +739,7 @@ def main(argv=None):
     if args.size:
         print("pass_sta: without the constraints, the path's error and the driver's own error into the pass "
               "input's Liberty capacitance")
-    for path, own in split if args.size else ():
+    for path, own in split:
         share = (path.sta_ns - path.spice_ns) - (own.sta_ns - own.spice_ns)
         print(f"  {path.corner:5} {path.case:22} {path.edge:4} path {path.error * 100:+6.1f} %  "
               f"driver {own.error * 100:+6.1f} % ({(own.sta_ns - own.spice_ns) * 1e3:+6.1f} ps)  "

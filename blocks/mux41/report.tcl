@@ -29,13 +29,12 @@ report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -f
   -digits 3 > $out/$corner.hold.rpt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/$corner.electrical.rpt
 # Report the worst pulse width, with the cold write pulse of lib/jolatch.sdc on every jl_latch4t_1 CLK
-report_check_types -min_pulse_width -verbose > $out/$corner.pulse.rpt
-report_check_types -min_pulse_width > $out/$corner.pulse_worst.rpt
-set handle [open $out/$corner.pulse_worst.rpt]
+report_check_types -min_pulse_width > $out/$corner.pulse.rpt
+set handle [open $out/$corner.pulse.rpt]
 set worst [regexp -all -inline -line {^\S+ \((?:high|low)\)\s+\S+\s+\S+\s+\S+ \((?:MET|VIOLATED)\)$} [read $handle]]
 close $handle
 if { [llength $worst] != 1 } {
-  error "mux41: no single worst pulse width in $out/$corner.pulse_worst.rpt"
+  error "mux41: no single worst pulse width in $out/$corner.pulse.rpt"
 }
 puts "mux41: $corner worst pulse width [lindex $worst 0]"
 puts [format "mux41: %s setup slack %.3f ns, hold slack %.3f ns" $corner $setup $hold]
