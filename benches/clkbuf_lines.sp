@@ -25,13 +25,13 @@ Cn_xwck2 n_xwck2 0 20.139f
 xwck3 ck p_xwck3 n_xwck3 vdd vss jl_clkbuf_1
 Cp_xwck3 p_xwck3 0 20.688f
 Cn_xwck3 n_xwck3 0 19.628f
-* xrs0: jl_clkbuf_4, CKP drives RS[0] (57.09 fF), CKN drives RSN[0] (61.26 fF)
+* xrs0: jl_clkbuf_4, CKP drives RS[0] (57.06 fF), CKN drives RSN[0] (61.23 fF)
 xrs0 ck p_xrs0 n_xrs0 vdd vss jl_clkbuf_4
-Cp_xrs0 p_xrs0 0 57.091f
-Cn_xrs0 n_xrs0 0 61.257f
-* xrs1: jl_clkbuf_1, CKP drives RS[1] (26.91 fF), CKN drives RSN[1] (24.97 fF)
+Cp_xrs0 p_xrs0 0 57.063f
+Cn_xrs0 n_xrs0 0 61.231f
+* xrs1: jl_clkbuf_1, CKP drives RS[1] (26.92 fF), CKN drives RSN[1] (24.97 fF)
 xrs1 ck p_xrs1 n_xrs1 vdd vss jl_clkbuf_1
-Cp_xrs1 p_xrs1 0 26.915f
+Cp_xrs1 p_xrs1 0 26.916f
 Cn_xrs1 n_xrs1 0 24.969f
 
 .control

@@ -23,13 +23,13 @@ module jl_array4x8 (WD, WSEL, WPH, RA, Q);
   assign Q = RA[1] ? (RA[0] ? word3 : word2) : (RA[0] ? word1 : word0);
   // Delays from the typical Liberty, written by jolatch.specify; do not edit below
   specify
-    (RA *> Q) = (0.4046, 0.4295);
-    if ((WPH & WSEL[0] & !RA[1] & !RA[0]) | (WPH & WSEL[1] & !RA[1] & RA[0]) | (WPH & WSEL[2] & RA[1] & !RA[0]) | (WPH & WSEL[3] & RA[1] & RA[0])) (WD *> Q) = (0.5226, 0.4921);
-    if ((WSEL[0] & !RA[1] & !RA[0]) | (WSEL[1] & !RA[1] & RA[0]) | (WSEL[2] & RA[1] & !RA[0]) | (WSEL[3] & RA[1] & RA[0])) (WPH *> Q) = (0.6654, 0.6455);
-    if (WPH & !RA[1] & !RA[0]) (WSEL *> Q) = (0.6600, 0.6401);
-    if (WPH & !RA[1] & RA[0]) (WSEL *> Q) = (0.6509, 0.6337);
-    if (WPH & RA[1] & !RA[0]) (WSEL *> Q) = (0.6578, 0.6385);
-    if (WPH & RA[1] & RA[0]) (WSEL *> Q) = (0.6551, 0.6364);
+    (RA *> Q) = (0.4304, 0.4389);
+    if ((WPH & WSEL[0] & !RA[1] & !RA[0]) | (WPH & WSEL[1] & !RA[1] & RA[0]) | (WPH & WSEL[2] & RA[1] & !RA[0]) | (WPH & WSEL[3] & RA[1] & RA[0])) (WD *> Q) = (0.5227, 0.4920);
+    if ((WSEL[0] & !RA[1] & !RA[0]) | (WSEL[1] & !RA[1] & RA[0]) | (WSEL[2] & RA[1] & !RA[0]) | (WSEL[3] & RA[1] & RA[0])) (WPH *> Q) = (0.6654, 0.6454);
+    if (WPH & !RA[1] & !RA[0]) (WSEL *> Q) = (0.6600, 0.6400);
+    if (WPH & !RA[1] & RA[0]) (WSEL *> Q) = (0.6509, 0.6336);
+    if (WPH & RA[1] & !RA[0]) (WSEL *> Q) = (0.6578, 0.6384);
+    if (WPH & RA[1] & RA[0]) (WSEL *> Q) = (0.6551, 0.6363);
     $width(posedge WPH, 0.4173);
     $setuphold(negedge WPH, WD, 0.0490, 0.0367);
     $setuphold(negedge WPH, WSEL[0], 0.4532, -0.4471);

@@ -11,8 +11,8 @@ module jl_clkbuf_4 (CK, CKP, CKN);
   assign CKN = ~CK;
   // Delays from the typical Liberty, written by jolatch.specify; do not edit below
   specify
-    (CK => CKP) = (0.1125, 0.1161);
-    (CK => CKN) = (0.1103, 0.1130);
+    (CK => CKP) = (0.1138, 0.1152);
+    (CK => CKN) = (0.1135, 0.1120);
   endspecify
   // End of the delays from the typical Liberty
 endmodule

@@ -47,8 +47,8 @@ The benches
      - clkbuf_lines_duty, clkbuf_lines_skew, clkbuf_lines_crossing
    * - read_access
      - jl_array4x8
-     - Writes 1, 0 and 0 into words 2, 3 and 0, opens word 1 with 1, and moves RA[0] up with a slew of 0.174 ns and every Q loaded with 23.4 fF, so that Q rises. It then opens word 0 with 0 and moves RA[0] down, so that Q falls. Both reads are in the state that the Liberty's tables take, the other first-stage selector switching against the path. The post step reads the array's Liberty of the corner from ``lib/`` and compares each bit's delay with the table at the same point.
-     - ``error_pct``, the largest gap over the eight bits and both edges as a share of the bench's delay, and ``rise_ps`` and ``fall_ps``, the slowest bit
+     - Writes 1, 0, 0 and 1 into words 2, 3, 0 and 1, keeps WPH low, and moves RA[0] up and down with a slew of 0.174 ns and every Q loaded with 23.4 fF, so that Q rises and falls with the other first-stage selector switching against the path. It then writes words 1 to 3 so that both address bits can move at once from word 0 to word 3 and back, with the words between holding the old level, and times those reads from RA[1]. These are the slowest reads, which the Liberty's tables take. The post step reads the array's Liberty of the corner from ``lib/`` and compares each bit's delay from RA[0] and from RA[1] with the table at the same point.
+     - ``error_pct``, the largest gap over the eight bits, both edges and both address bits as a share of the bench's delay, and ``rise_ps``, ``fall_ps``, ``both_rise_ps`` and ``both_fall_ps``, the slowest bit of each read
      - read_access
    * - latch4t_cold_pulse
      - jl_latch4t_1

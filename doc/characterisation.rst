@@ -53,7 +53,11 @@ Leakage                    the mean of four stored patterns (all 0, all 1, and b
 
 The tables keep the row cells' ``reltol=1e-4``, since a slew of 30 to 40 ps at a light load must be right within 2 ps: with ``reltol=1e-3`` and a 40 ps step the slice's slews came out 2 to 3 ps high. Their longest time step is 100 ps, which moved no delay or slew of the slice's read by more than 0.7 ps against 10 ps and took 30 % less time. The bisections take ``reltol=1e-3``, the value of signoff's own simulations. On the slice's setup at one point it moved the figure by 3 ps (1 %) and took 35 % less time than 1e-4. Each arc's side states and the words that each constraint covers are listed in the page "Bit slice and array". A block's Liberty gives only the mean leakage, since its states differ in stored bits that no ``when`` condition can name.
 
-jl_array4x8 is characterised on the same grid by ``make lib-array``, into Liberty files of its own. Each run of an arc measures all eight bits of Q, each with its own load capacitor, and the energy drawn from VDD is shared equally among the eight outputs that switch. Instead of a prelude that writes the stored words, each scenario sets the inner node of all 32 latches with ``.ic`` and runs in a deck of its own, with the edge 0.2 ns into the run and 10 ns/pF of load after it. Setup, hold and pulse width are bisected for each of the four words with all eight data bits moving together, and a run passes only when every bit of Q ends at its new level. The Liberty takes the largest limit of the four words, since they share WPH. Each word's select is bisected against WPH falling with its word set to 0 by ``.ic`` and WD at 1, for the rising edge alone. On 2026-12-20 the whole run (186 decks: 8,787 table runs and 336 bisections of 11 runs) took 2,936 s on six workers and 284 min of CPU time, so CI leaves it out (``plan:ci:jolatch-array`` in ``signoff/pending``).
+jl_array4x8 is characterised on the same grid by ``make lib-array``, into Liberty files of its own. Each run of an arc measures all eight bits of Q, each with its own load capacitor. Instead of a prelude that writes the stored words, each scenario sets the inner node of all 32 latches with ``.ic`` and runs in a deck of its own, with the edge 0.2 ns into the run and 10 ns/pF of load after it.
+
+A read runs with WPH low and every word closed, as after its write. RA[0] moves alone, with the other pair of words switching the other way in every bit and in alternate bits (the masks 0x5A and 0xA5), since the coupling between the first-stage links makes those the slowest. RA[1]'s tables also take the whole address moving at once, with the two words between the old and the new one holding the old level, which is up to 8 % slower than RA[1] alone. A timer that sees both address bits move takes the later of the two arcs, so RA[1]'s tables bound such a read.
+
+An address edge that switches no Q still drives its clock buffer, its lines and every selector of its stage. The characteriser runs each RA bit with all four words holding one byte (0x5A), checks that no Q moves by more than a tenth of VDD, and gives that energy to the RA pin's own ``internal_power``, for each edge and input slew. The Q arcs' energy is what a read draws beyond it, shared among the eight bits that switch; reads of the whole address are left out of the energy. Setup, hold and pulse width are bisected for each of the four words with all eight data bits moving together, and a run passes only when every bit of Q ends at its new level. The Liberty takes the largest limit of the four words, since they share WPH. Each word's select is bisected against WPH falling with its word set to 0 by ``.ic`` and WD at 1, for the rising edge alone. On 2026-12-20 the whole run (``python3 -m jolatch.characterise jl_array4x8 --workers 6``: 282 decks, 14,043 table runs and 336 bisections of 11 runs) took 2,510 s on six workers, so CI leaves it out (``plan:ci:jolatch-array`` in ``signoff/pending``).
 
 Verilog delays are read from the typical Liberty at the second slew (0.0966 ns) and the second load (0.0234 pF), and setup, hold and pulse width at the second constraint point. A block's second points are 0.174 ns, 0.0234 pF and 0.6408 ns. Setup and hold are written together as ``$setuphold``, which accepts the negative limits that the latches have. Icarus takes no single bit of a bus in a path, so a path from a bus bit is written for the whole bus (``(RS *> Q)``) with the slowest of its bits' delays.
 

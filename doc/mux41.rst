@@ -103,7 +103,7 @@ The flow reads the committed LEF and Liberty of the row cells and streams their 
 Results
 -------
 
-The area and flow figures below come from the run of 19 December 2026 (22:22 UTC, with the resized clock buffers and jl_latch4t_1 of 0.50 um NMOS lengths) with ``taskset -c 0,1 make block NUM_CORES=2``, which is the two cores that CI has. The slacks come from the run of 20 December 2026 with ``taskset -c 0-3 make -C blocks/mux41 NUM_CORES=4``, the first with the usage constraints ``lib/jolatch.sdc``, which ``mux41.sdc`` sources; it gave the same 38 cells and 633.2 um\ :sup:`2`. Timing is read by ``blocks/mux41/report.tcl`` in one OpenROAD session for each corner, on the final database with the parasitics that the flow extracted (the platform's one set of RC rules at every corner). The SDC gives 100 ps of setup and 50 ps of hold uncertainty, and puts the output at 20 % of the period before each edge of CK.
+The area and flow figures below come from the run of 19 December 2026 (22:22 UTC, with the resized clock buffers and jl_latch4t_1 of 0.50 um NMOS lengths) with ``taskset -c 0,1 make block NUM_CORES=2``, which is the two cores that CI has. The slacks come from the run of 20 December 2026 with ``taskset -c 6,7 make generated block`` (70 s of flow wall time), the first with jl_clkbuf_4 resized on its extracted layout (the page "Resize of jl_clkbuf_4 on its extracted layout") and with the usage constraints ``lib/jolatch.sdc``, which ``mux41.sdc`` sources; it gave the same 38 cells and 633.2 um\ :sup:`2`. The resize moved each slack by at most 1 ps. The figures in parentheses come from the earlier run without the usage constraints and before the resize. Timing is read by ``blocks/mux41/report.tcl`` in one OpenROAD session for each corner, on the final database with the parasitics that the flow extracted (the platform's one set of RC rules at every corner). The SDC gives 100 ps of setup and 50 ps of hold uncertainty, and puts the output at 20 % of the period before each edge of CK.
 
 .. list-table::
    :header-rows: 1
@@ -132,18 +132,18 @@ The area and flow figures below come from the run of 19 December 2026 (22:22 UTC
      - Worst setup slack (ns)
      - Worst hold slack (ns)
    * - slow (ss, 1.08 V, 125 C)
-     - 0.827 (0.930 without the usage constraints)
-     - 0.235
+     - 0.826 (0.930 without the usage constraints)
+     - 0.236
    * - fast (ff, 1.32 V, -40 C)
      - 1.171 (1.211)
      - 0.053
    * - typ (tt, 1.20 V, 25 C)
-     - 1.046 (1.109)
-     - 0.121
+     - 1.045 (1.109)
+     - 0.122
 
 The worst setup path at every corner runs from the high-speed unit through its selector to Y, The worst hold path at fast is the hand-off from the input register to the first latch of a low-speed unit. The flow's own antenna check finds no violation. Signoff's ``routed`` check does not judge the block's timing, antennas or metal density.
 
-The usage constraints put a late derate of 1.75 on 31 cells: the 22 row cells other than the clock buffers, the two kit inverters before the low-speed units, the four input buffers that the flow put before the input register and the three hold buffers (sg13g2_dlygate4sd3_1) that it put before latches of the high-speed unit. They cost 40 to 103 ps of setup slack; hold slack is unchanged, because the derate is a late one. They also require a CLK high pulse of 0.50 ns on the ten jl_latch4t_1. The divided clock keeps CLK high for 5 ns, so the worst pulse-width check at every corner stays the kit flip-flop's (slack 2.23 ns at slow). The first-cut cell of the design review (finding 3) needed a cold pulse of about 4 ns.
+The usage constraints put a late derate of 1.75 on 31 cells: the 22 row cells other than the clock buffers, the two kit inverters before the low-speed units, the four input buffers that the flow put before the input register and the three hold buffers (sg13g2_dlygate4sd3_1) that it put before latches of the high-speed unit. They cost 40 to 103 ps of setup slack in the runs before the resize; hold slack is unchanged, because the derate is a late one. They also require a CLK high pulse of 0.50 ns on the ten jl_latch4t_1. The divided clock keeps CLK high for 5 ns, so the worst pulse-width check at every corner stays the kit flip-flop's (slack 2.23 ns at slow, in both runs). The first-cut cell of the design review (finding 3) needed a cold pulse of about 4 ns.
 
 The derate only lengthens late delays and the pulse check only adds a requirement, so OpenSTA with the constraints is at least as strict as without them. A probe found the routed block correct in gate-level simulation up to a 0.98 ns clock at typ and 1.54 ns at slow with OpenSTA already stricter at every corner; the constraints do not change that order. The shortest period at which OpenSTA passes was not searched in this run.
 

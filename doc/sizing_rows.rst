@@ -109,7 +109,7 @@ The max_capacitance of a drive is the largest load of the list for which that lo
 Recommended sizes
 ~~~~~~~~~~~~~~~~~
 
-The first-cut schematics missed the limits, so the sizes below were recommended, and the schematics in ``cells/`` and the clock-buffer PCell now draw them (``RECOMMENDED`` in ``jolatch/sizing_rows.py`` holds the same values). The columns headed "now" are the first cut. Every channel is 0.13 um long.
+The first-cut schematics missed the limits, so the sizes below were recommended, and the schematics in ``cells/`` and the clock-buffer PCell drew them (``RECOMMENDED`` in ``jolatch/sizing_rows.py`` holds the same values). jl_clkbuf_4 was later resized on its extracted layout, and the page "Resize of jl_clkbuf_4 on its extracted layout" gives its present sizes. The columns headed "now" are the first cut. Every channel is 0.13 um long.
 
 ===========  ==========================  ===============  =======================  ===============  =======================
 Device       Role                        jl_clkbuf_1 now  jl_clkbuf_1 recommended  jl_clkbuf_4 now  jl_clkbuf_4 recommended

@@ -178,7 +178,7 @@ You must select one word at a time: at most one WSEL bit may be high. ``legal`` 
    * - RA[k] to Q[b]
      - combinational, non_unate
      - none
-     - as for the slice's RS[k]: the other address bit at both levels, both directions, both edges, the new word open, and for RA[0] the other first-stage selector switching the other way
+     - every word closed (WPH low), the other address bit at both levels, both directions and both edges; for RA[0] the other pair of words switching the other way in every bit or in alternate bits; for RA[1] also both address bits moving at once, the words between holding the old level
    * - WD[b] to Q[b]
      - combinational, positive_unate
      - WPH high and the addressed word selected
@@ -206,7 +206,9 @@ You must select one word at a time: at most one WSEL bit may be high. ``legal`` 
 
 Every run of an arc times all eight bits of Q at once, each loaded by the grid's capacitance, and gives each bit its own tables. Instead of writing the stored words at the start of every run, the characteriser sets each latch's inner node with ``.ic``, so that a run lasts a few nanoseconds. The page "Characterisation" gives the grid, which is the block grid of the slice.
 
-The array's characterisation takes about an hour of CPU time, and signoff's arcs check simulates the array again from power-up for every arc of every bit. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, together with the read_access bench of the main configuration, which compares the Liberty's RA[0] to Q delays with a simulation of the array at every corner. ``make signoff-array`` characterises the array and runs its configuration whole. Its arcs check, run alone on 20 December 2026 (``signoff run signoff/jolatch-array.toml --only arcs``, 3,848 s on six cores), passes 325 of 348 items and fails 23, all on the read path: eleven RA to Q delays lie 5.0 to 6.5 % from ngspice (the worst, RA[1] to Q[7] falling at typ, reads 343.9 ps against 367.9 ps), five slews 5.3 to 6.5 %, and seven bits' RA energy is 28 to 56 fJ against 407 to 726 fJ from the supplies. The read arcs are therefore open in ``signoff/pending`` (``plan:array:arcs``); do not rely on the array's Liberty read delays beyond about 7 % until they are characterised again. The check leaves the WD, WSEL and WPH arcs and the constraints unsimulated, because no allowed input sequence shows them and constraints need vectors.
+The array's characterisation takes about 40 minutes on six workers, and signoff's arcs check simulates the array again from power-up for every arc of every bit. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, together with the read_access bench of the main configuration, which compares the Liberty's RA[0] and RA[1] to Q delays with a simulation of the array in their slowest states at every corner. ``make signoff-array`` characterises the array and runs its configuration whole.
+
+The arcs check, run alone on 20 December 2026 (``signoff run signoff/jolatch-array.toml --only arcs``, 3,209 s), passes 288 of 348 items. Every read table it fails lies above ngspice, RA[0]'s by 5.0 to 5.8 % and RA[1]'s by 5.2 to 15.1 %, because the check judges each table against the slowest of the few side states it samples, and those do not hold the slowest reads. Its RA[1] trials also move RA[0] at the same instant, and such a read takes 318 to 375 ps at typ with the race between the two bits. read_access builds the slowest reads with real writes and finds the tables within 1.5, 0.6 and 3.3 % at typ, slow and fast. The check also cannot separate the address pins' own energy from the bits' share, since none of its sequences moves an address bit without switching Q, so the Q energies from RA[1] fail; ``tests/test_array_energy.py`` holds the pins' energy to a hand calculation within 3 %. These items stay open in ``signoff/pending`` as limits of the tool (``jolatch-array:arcs:*``). The earlier tables, taken with the new word open and RA[1] moving alone, read up to 6.5 % fast; you can now rely on the read delays as upper bounds. The check leaves the WD, WSEL and WPH arcs and the constraints unsimulated, because no allowed input sequence shows them and constraints need vectors.
 
 Where the bits of Q differ, the table below gives the slowest bit, and the smallest ``max_capacitance``.
 
@@ -215,7 +217,7 @@ Where the bits of Q differ, the table below gives the slowest bit, and the small
 Results
 -------
 
-.. list-table:: Rows of the sign-off (``signoff run signoff/jolatch.toml`` and ``signoff/jolatch-skew.toml``, 2026-12-19)
+.. list-table:: Rows of the sign-off (``signoff run signoff/jolatch.toml`` and ``signoff/jolatch-skew.toml``, 2026-12-20)
    :header-rows: 1
 
    * - Row
@@ -227,5 +229,8 @@ Results
    * - read_disturb
      - 1000 alternating reads of a stored 0 and a stored 1 in jl_slice4 (``benches/read_disturb.sp``)
      - no word flips and both last reads right, at typ, slow and fast and at the six skew corners
+   * - read_access
+     - RA[0] alone with the other pair of words switching the other way, then both address bits at once with the words between holding the old level, at 0.174 ns and 23.4 fF (``benches/read_access.sp``); the Liberty's delay of every bit and edge against the bench's
+     - largest gap 1.5 % at typ, 0.6 % at slow and 3.3 % at fast, run with the deck as signoff runs it (``jolatch.benches.run_bench``); the row's limit is 5 %
 
-The array has no Liberty yet, and the read_access bench, which compares RA to Q with that Liberty's arc, waits for it. Both are open items in ``signoff/pending``, as is the write row of sizes other than 4 x 8 and 2 x 1, which runs out of Metal3 tracks.
+The write row of sizes other than 4 x 8 and 2 x 1 runs out of Metal3 tracks, which ``signoff/pending`` lists as open.

@@ -18,26 +18,26 @@ From the flows of ``make -C blocks/regfile study`` on 2026-12-20 and ``signoff r
      - 73
      - 148
    * - Worst setup slack at slow (ns)
-     - 0.203 (met)
+     - 0.215 (met)
      - 2.569 (met)
    * - Worst setup slack at fast (ns)
-     - 1.168 (met)
+     - 1.172 (met)
      - 3.289 (met)
    * - Worst setup slack of both corners (ns)
-     - 0.203 (met) at slow
+     - 0.215 (met) at slow
      - 2.569 (met) at slow
    * - Worst hold slack at slow (ns)
-     - 0.414 (met)
+     - 0.417 (met)
      - 0.279 (met)
    * - Worst hold slack at fast (ns)
-     - 0.141 (met)
+     - 0.143 (met)
      - 0.085 (met)
    * - Worst hold slack of both corners (ns)
-     - 0.141 (met) at fast
+     - 0.143 (met) at fast
      - 0.085 (met) at fast
    * - Flow wall time (s)
-     - 89
-     - 127
+     - 88
+     - 206
    * - Macro halo (um)
      - 3.78
      - 3.78 (no macro)
@@ -56,10 +56,10 @@ From the flows of ``make -C blocks/regfile study`` on 2026-12-20 and ``signoff r
    * - ``lef/jl_array4x8.lef``
      - ``cfe8ee6d8892ed0746905325b2d21010aa4d5ef38883e2c1f12da33ec5bc4ee3``
    * - ``lib/jl_array4x8_slow_1p08V_125C.lib``
-     - ``de9b832c5b1a4b0977cb9b917be943437fc13c874a0c82ec80d00707dac1450f``
+     - ``6bc7adb77eff719b62dc2fa806dc8de000295d71a741993dded4037a730be000``
    * - ``lib/jl_array4x8_typ_1p20V_25C.lib``
-     - ``30695e5a8c90fc3bda93b64a7adc717b1d4df7b1c7d705ec37bd7d8a9445d731``
+     - ``046a3225057309fb6aa1ee926f0bbcda173b718392db4ddcfc388195a359c49d``
    * - ``lib/jl_array4x8_fast_1p32V_m40C.lib``
-     - ``b57be27175fe4d8cecc23a5c6214ed8b1958074723e2d5395c4d6c6c8b45d681``
+     - ``e83fa0b4edf28d0b4afd627739e609ccf750b5c1598de302ded971892fc47909``
    * - ``build/gds/jl_array4x8.gds (geometry)``
-     - ``eaa34f51237a1c20398c6740581dd6404f1a271abe3357c84a9cc6e3a3506863``
+     - ``e79cb9fd9ea973383c1b61f75a7fa125af7c57f0d0033aed56522a1ae6f6e36d``

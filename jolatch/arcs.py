@@ -31,6 +31,10 @@ class Grid:
         return f"energy_{len(self.slews)}x{len(self.loads)}"
 
     @property
+    def input_power_template(self):
+        return f"energy_{len(self.slews)}"
+
+    @property
     def constraint_template(self):
         return f"constraint_{len(self.constraint_slews)}x{len(self.constraint_slews)}"
 
@@ -58,6 +62,8 @@ class Scenario:
     output_edge: str               # "rise" or "fall" of the output
     supplied: bool = True          # the output is charged from VDD, not from an input
     stored: dict = field(default_factory=dict)    # inner node -> level, set by .ic instead of a prelude
+    moving: dict = field(default_factory=dict)    # other pins that move with the related pin -> start level
+    energy: bool = True            # the run counts in the arc's energy
 
 
 @dataclass(frozen=True)
@@ -115,6 +121,17 @@ class Bank:
 
 
 @dataclass(frozen=True)
+class Idle:
+    """Edges of an input that switch no output, whose energy the input pin's own power gives.
+
+    Each scenario moves the pin from related_start to the other level.
+    """
+
+    pin: str
+    scenarios: tuple
+
+
+@dataclass(frozen=True)
 class CellArcs:
     inputs: tuple
     outputs: dict                  # output pin -> Liberty function
@@ -133,6 +150,7 @@ class CellArcs:
     steps: int = 12                # bisection steps of each setup, hold and pulse width
     library: str = "jolatch"       # Liberty files that hold the cell
     constraint_reltol: float = 1e-4   # ngspice's reltol in the setup, hold and pulse-width runs
+    idle: tuple = ()               # Idle entries: inputs with energy of their own
 
     def stored_bits(self):
         """Write entries of every stored bit."""
@@ -324,6 +342,48 @@ def _slice_arcs(words=4):
     )
 
 
+def _array_reads(words, bits):
+    """Read scenarios of each address bit, every word closed: (stage, held, moving, start, edge, stored bytes, energy).
+
+    RA[0] alone moves every first-stage selector; the other pairs of words switch the other way in
+    every bit or in alternate bits, which couples most into the path (up to 4 % slower than the same
+    way). The last stage's arcs also take the whole address moving at once, with the words between
+    holding the old level: the slowest read, which a bus address makes, up to 8 % slower than its
+    bit alone.
+    """
+    stages = words.bit_length() - 1
+    full = (1 << bits) - 1
+    last = stages - 1
+    reads = []
+    for stage in range(stages):
+        others = [k for k in range(stages) if k != stage]
+        for rest in range(words):
+            if (rest >> stage) & 1:
+                continue
+            held = {k: (rest >> k) & 1 for k in others}
+            for start in (0, 1):
+                for edge, new in (("rise", 1), ("fall", 0)):
+                    old_word, new_word = rest | (start << stage), rest | ((1 - start) << stage)
+                    masks = (full, 0x5A & full, 0xA5 & full) if stage == 0 else (0,)
+                    for mask in masks:
+                        values = {word: (full if new else 0) if word == new_word else (0 if new else full)
+                                  for word in range(words)}
+                        if stage == 0:
+                            for word in range(words):
+                                if word >> 1 != old_word >> 1:
+                                    moving_old = (word & 1) == start
+                                    old_byte = mask if new else full ^ mask
+                                    values[word] = old_byte if moving_old else full ^ old_byte
+                        reads.append((stage, held, {}, start, edge, values, True))
+    for start in range(words):
+        end = (words - 1) ^ start
+        for edge, new in (("rise", 1), ("fall", 0)):
+            values = {word: (full if new else 0) if word == end else (0 if new else full) for word in range(words)}
+            held = {k: (start >> k) & 1 for k in range(stages) if k != last}
+            reads.append((last, held, dict(held), (start >> last) & 1, edge, values, False))
+    return reads
+
+
 def _array_arcs(words=4, bits=8):
     """jl_array4x8: word w is open while WPH and WSEL[w] are high, and Q shows the word that RA addresses.
 
@@ -332,6 +392,7 @@ def _array_arcs(words=4, bits=8):
     would take most of every run.
     """
     stages = words.bit_length() - 1
+    full = (1 << bits) - 1
     wd = tuple(f"WD[{b}]" for b in range(bits))
     wsel = [f"WSEL[{w}]" for w in range(words)]
     ra = [f"RA[{k}]" for k in range(stages)]
@@ -344,7 +405,11 @@ def _array_arcs(words=4, bits=8):
         return "&".join(f"{'' if (word >> k) & 1 else '!'}{ra[k]}" for k in reversed(range(stages)))
 
     def stored(values):
-        return {f"xbit{b}_xword{w}_x": level for w, level in values.items() for b in range(bits)}
+        """.ic levels of words, each given as the byte it holds."""
+        return {f"xbit{b}_xword{w}_x": (value >> b) & 1 for w, value in values.items() for b in range(bits)}
+
+    def whole(level):
+        return full if level else 0
 
     def written(level):
         return {pin: level for pin in wd}
@@ -357,20 +422,28 @@ def _array_arcs(words=4, bits=8):
             pin = related(bit)
             arcs.append(Arc(pin, f"Q[{bit}]", sense, kind, when, scenarios, runs_with=-1 if bit == 0 else leader))
 
-    # Read: as the slice's, with the new word open and holding the new level
+    # Read with WPH low, every word closed as after its write
     for stage in range(stages):
         scenarios = []
-        for start, edge, new, old_word, new_word, values in _reads(words, stage):
-            held = {pin: level for pin, level in address(old_word).items() if pin != ra[stage]}
-            held.update(written(new), WPH=1, **{wsel[new_word]: 1})
-            scenarios.append(Scenario(held, (), start, edge, stored=stored({**values, new_word: new})))
+        for read_stage, held, moving, start, edge, values, energy in _array_reads(words, bits):
+            if read_stage != stage:
+                continue
+            levels = {ra[k]: level for k, level in held.items()}
+            scenarios.append(Scenario(levels, (), start, edge, stored=stored(values),
+                                      moving={ra[k]: level for k, level in moving.items()}, energy=energy))
         every_bit(lambda bit, pin=ra[stage]: pin, "non_unate", "combinational", "", tuple(scenarios))
+
+    # Energy of an address edge that switches no Q, every word holding one byte
+    idle = tuple(Idle(ra[stage], tuple(
+        Scenario({ra[k]: level for k in range(stages) if k != stage}, (), start, "none",
+                 stored=stored({word: 0x5A & full for word in range(words)}))
+        for level in (0, 1) for start in (0, 1))) for stage in range(stages))
 
     # Write through: WD reaches Q while the addressed word is open
     scenarios = []
     for word in range(words):
         held = dict(address(word), WPH=1, **{wsel[word]: 1})
-        scenarios += [Scenario(held, (), start, edge, stored=stored({word: start}))
+        scenarios += [Scenario(held, (), start, edge, stored=stored({word: whole(start)}))
                       for start, edge in ((0, "rise"), (1, "fall"))]
     through = "|".join(f"(WPH&{wsel[word]}&{selected(word)})" for word in range(words))
     every_bit(lambda bit: wd[bit], "positive_unate", "combinational", through, tuple(scenarios))
@@ -379,13 +452,13 @@ def _array_arcs(words=4, bits=8):
     scenarios = []
     for word in range(words):
         held = dict(address(word), **written(1), **{wsel[word]: 1})
-        scenarios.append(Scenario(held, (), 0, "rise", stored=stored({word: 0})))
+        scenarios.append(Scenario(held, (), 0, "rise", stored=stored({word: whole(0)})))
         held = dict(address(word), **written(0), **{wsel[word]: 1})
-        scenarios.append(Scenario(held, (), 0, "fall", stored=stored({word: 1})))
+        scenarios.append(Scenario(held, (), 0, "fall", stored=stored({word: whole(1)})))
     opened = "|".join(f"({wsel[word]}&{selected(word)})" for word in range(words))
     every_bit(lambda bit: "WPH", "non_unate", "rising_edge", opened, tuple(scenarios))
     for word in range(words):
-        scenarios = tuple(Scenario(dict(address(word), WPH=1, **written(new)), (), 0, edge, stored=stored({word: 1 - new}))
+        scenarios = tuple(Scenario(dict(address(word), WPH=1, **written(new)), (), 0, edge, stored=stored({word: whole(1 - new)}))
                           for edge, new in (("rise", 1), ("fall", 0)))
         every_bit(lambda bit, pin=wsel[word]: pin, "non_unate", "rising_edge", f"WPH&{selected(word)}", scenarios)
 
@@ -398,11 +471,11 @@ def _array_arcs(words=4, bits=8):
     # before WPH falls, and keep its 0 with no glitch on Q when WSEL rises after. A select that
     # falls, before or after WPH, leaves what the word holds.
     writes += tuple(Write("WPH", wsel[word], outputs, False, dict(address(word), **written(1)),
-                          stored=stored({word: 0}), kinds=("setup", "hold"), edges={"setup": (0,), "hold": (1,)})
+                          stored=stored({word: whole(0)}), kinds=("setup", "hold"), edges={"setup": (0,), "hold": (1,)})
                     for word in range(words))
     base = {pin: 0 for pin in inputs}
     patterns = ((0,) * words, (1,) * words, tuple(w % 2 for w in range(words)), tuple(1 - w % 2 for w in range(words)))
-    states = tuple(dict(base, nodes=stored(dict(enumerate(pattern)))) for pattern in patterns)
+    states = tuple(dict(base, nodes=stored({word: whole(level) for word, level in enumerate(pattern)})) for pattern in patterns)
     functions = {f"Q[{b}]": "|".join(f"({selected(word)}&W{word}[{b}])" for word in range(words)) for b in range(bits)}
     return CellArcs(
         inputs=inputs,
@@ -420,6 +493,7 @@ def _array_arcs(words=4, bits=8):
         steps=9,
         constraint_reltol=1e-3,
         library="jl_array4x8",
+        idle=idle,
     )
 
 

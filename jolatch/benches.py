@@ -115,10 +115,12 @@ def write_figures(text):
     return {"pulse_ns": high * 1e9, "written": 1}
 
 
-# read_access: the bits of Q, and the Liberty point that the deck runs at (0.174 ns, 0.0234 pF)
+# read_access: the bits of Q, the Liberty point that the deck runs at (0.174 ns, 0.0234 pF), and the
+# reads: RA[0] alone, then both address bits at once, timed from RA[1]
 ACCESS_BITS = 8
 ACCESS_POINT = (1, 1)
 ACCESS_ARRAY = "jl_array4x8"
+ACCESS_READS = (("RA[0]", ""), ("RA[1]", "both_"))
 
 
 def access_tables(liberty_text, related="RA[0]"):
@@ -147,21 +149,28 @@ def access_tables(liberty_text, related="RA[0]"):
 
 
 def access_figures(text, liberty_text):
-    """Largest gap between the Liberty's RA[0] to Q delays and the bench's, as a share of the bench's."""
-    names = [f"{edge}{bit}" for edge in ("rise", "fall") for bit in range(ACCESS_BITS)]
+    """Largest gap between the Liberty's RA to Q delays and the bench's, as a share of the bench's.
+
+    Returns ((related pin, edge, bit), figures).
+    """
+    names = [f"{prefix}{edge}{bit}" for _related, prefix in ACCESS_READS for edge in ("rise", "fall")
+             for bit in range(ACCESS_BITS)]
     values = read_values(text, names, measured=True)
-    tables = access_tables(liberty_text)
     errors = {}
-    for edge in ("rise", "fall"):
-        for bit in range(ACCESS_BITS):
-            measured = values[f"{edge}{bit}"]
-            if measured <= 0:
-                raise BenchError(f"{edge}{bit} is {measured:g} s")
-            errors[(edge, bit)] = 100 * (tables[(edge, f"Q[{bit}]")] - measured) / measured
+    for related, prefix in ACCESS_READS:
+        tables = access_tables(liberty_text, related)
+        for edge in ("rise", "fall"):
+            for bit in range(ACCESS_BITS):
+                measured = values[f"{prefix}{edge}{bit}"]
+                if measured <= 0:
+                    raise BenchError(f"{prefix}{edge}{bit} is {measured:g} s")
+                errors[(related, edge, bit)] = 100 * (tables[(edge, f"Q[{bit}]")] - measured) / measured
     worst = max(errors, key=lambda key: abs(errors[key]))
     return worst, {"error_pct": abs(errors[worst]),
                    "rise_ps": max(values[f"rise{bit}"] for bit in range(ACCESS_BITS)) * 1e12,
-                   "fall_ps": max(values[f"fall{bit}"] for bit in range(ACCESS_BITS)) * 1e12}
+                   "fall_ps": max(values[f"fall{bit}"] for bit in range(ACCESS_BITS)) * 1e12,
+                   "both_rise_ps": max(values[f"both_rise{bit}"] for bit in range(ACCESS_BITS)) * 1e12,
+                   "both_fall_ps": max(values[f"both_fall{bit}"] for bit in range(ACCESS_BITS)) * 1e12}
 
 
 def access_liberty(corner):
@@ -217,8 +226,8 @@ def figures(bench, text):
         corner = os.environ.get("SIGNOFF_CORNER", "")
         if corner not in ("typ", "slow", "fast"):
             raise BenchError(f"SIGNOFF_CORNER is {corner!r}, not a corner with the array's Liberty")
-        (edge, bit), found = access_figures(text, access_liberty(corner))
-        print(f"{bench}: largest gap at the {edge} of Q[{bit}]")
+        (related, edge, bit), found = access_figures(text, access_liberty(corner))
+        print(f"{bench}: largest gap at the {edge} of Q[{bit}] from {related}")
         return found
     raise BenchError(f"no figures are known for bench {bench}")
 

@@ -112,6 +112,10 @@ def waveform(scenario, arc_related, cell_arcs, vdd, ramp_ns, step_ns=PRELUDE_STE
         if levels[pin] != scenario.related_start:
             raise CharacteriseError(f"{pin} ends its prelude away from its start level")
         settle(pin, 1 - scenario.related_start, t0, ramp_ns)
+    for pin, start in scenario.moving.items():
+        if pin in related or levels[pin] != start:
+            raise CharacteriseError(f"{pin} moves with the related pin but does not start at {start}")
+        settle(pin, 1 - start, t0, ramp_ns)
 
     # Hold every level to the end and move complements against their partners
     for pin in cell_arcs.inputs:
@@ -159,6 +163,17 @@ def members(cell_arcs, arc_index):
     return [arc_index] + [index for index, arc in enumerate(cell_arcs.arcs) if arc.runs_with == arc_index]
 
 
+def deck_head(cell, corner, netlist, title, outputs, load, stored):
+    """Lines of a deck up to its control block: the cell, a source on every input, a load on each
+    output and the stored nodes set by .ic."""
+    lines = header(corner, netlist, title)
+    lines.append(f"Xdut {' '.join(ports_of(netlist, cell))} {cell}")
+    lines += [f"{source(pin)} {pin} 0 PWL(0 0 1 0)" for pin in CELL_ARCS[cell].inputs]
+    lines += [f"CL{number} {output} 0 {load}" for number, output in enumerate(outputs)]
+    lines += [f".ic v(Xdut.{node})={level * corner.vdd}" for node, level in stored.items()]
+    return lines + [".control", "set num_threads=1"]
+
+
 def table_deck(cell, corner, netlist, arc_index, slews=None, loads=None, scenario=None):
     """One deck that measures scenarios of one arc, and of the arcs that run with it, over the whole grid.
 
@@ -176,17 +191,9 @@ def table_deck(cell, corner, netlist, arc_index, slews=None, loads=None, scenari
     stored = [number for number in chosen if arc.scenarios[number].stored]
     if stored and scenario is None:
         raise CharacteriseError(f"{cell} {arc.related}: a scenario with stored nodes needs a deck of its own")
-    ports = ports_of(netlist, cell)
     vdd = corner.vdd
-    lines = header(corner, netlist, f"{cell} {arc.related} to {arc.output} at {corner.name}")
-    lines.append(f"Xdut {' '.join(ports)} {cell}")
-    for pin in cell_arcs.inputs:
-        lines.append(f"{source(pin)} {pin} 0 PWL(0 0 1 0)")
-    for number, output in enumerate(outputs):
-        lines.append(f"CL{number} {output} 0 1f")
-    for node, level in (arc.scenarios[scenario].stored.items() if scenario is not None else ()):
-        lines.append(f".ic v(Xdut.{node})={level * vdd}")
-    lines += [".control", "set num_threads=1"]
+    lines = deck_head(cell, corner, netlist, f"{cell} {arc.related} to {arc.output} at {corner.name}", outputs, "1f",
+                      arc.scenarios[scenario].stored if scenario is not None else {})
     middle = INPUT_THRESHOLD * vdd
     out_middle = OUTPUT_THRESHOLD * vdd
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
@@ -225,6 +232,65 @@ def table_deck(cell, corner, netlist, arc_index, slews=None, loads=None, scenari
                 lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def idle_deck(cell, corner, netlist, idle_index, scenario):
+    """One idle scenario at every grid slew with the lightest load: the supply charge, and how far
+    each output moves, which must stay near zero."""
+    cell_arcs = CELL_ARCS[cell]
+    idle = cell_arcs.idle[idle_index]
+    case = idle.scenarios[scenario]
+    load = cell_arcs.grid.loads[0]
+    vdd = corner.vdd
+    outputs = list(cell_arcs.outputs)
+    lines = deck_head(cell, corner, netlist, f"{cell} {idle.pin} switching no output at {corner.name}", outputs,
+                      f"{load}p", case.stored)
+    for slew_index, slew in enumerate(cell_arcs.grid.slews):
+        ramp = slew / (SLEW_HIGH - SLEW_LOW)
+        points, t0 = scenario_waveform(case, idle.pin, cell_arcs, vdd, ramp, load)
+        for pin in cell_arcs.inputs:
+            lines.append(f"alter @{source(pin)}[pwl] = [ {pwl(points[pin])} ]")
+        start, stop = window(t0, ramp, load, cell_arcs.settle_ns_per_pf)
+        lines += [
+            f"tran {max_step(load, cell_arcs.step_ps):.6g}p {stop:.6g}n",
+            f"meas tran m_charge integ i(VVDD) from={start:.6g}n to={stop:.6g}n",
+            f"meas tran m_leak find i(VVDD) at={stop - 0.01:.6g}n",
+        ]
+        lines += [f"meas tran m_swing{number} pp v({output}) from={start:.6g}n to={stop:.6g}n"
+                  for number, output in enumerate(outputs)]
+        swings = " ".join(f"$&m_swing{number}" for number in range(len(outputs)))
+        lines += [f"echo RESULT {scenario} {slew_index} 0 $&m_charge $&m_leak {swings}", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def idle_windows(cell, corner, idle):
+    """Start and stop of every idle run, as the deck placed them."""
+    cell_arcs = CELL_ARCS[cell]
+    load = cell_arcs.grid.loads[0]
+    windows = {}
+    for number, scenario in enumerate(idle.scenarios):
+        for i, slew in enumerate(cell_arcs.grid.slews):
+            ramp = slew / (SLEW_HIGH - SLEW_LOW)
+            _points, t0 = scenario_waveform(scenario, idle.pin, cell_arcs, corner.vdd, ramp, load)
+            windows[(number, i)] = window(t0, ramp, load, cell_arcs.settle_ns_per_pf)
+    return windows
+
+
+def idle_energy(cell, corner, idle, rows):
+    """Mean supply energy in pJ of the pin's rising (start 0) and falling (start 1) edges at each slew,
+    less leakage. An output that moves over a tenth of the supply voids the run."""
+    windows = idle_windows(cell, corner, idle)
+    energy = {}
+    for (number, i, _j), values in rows.items():
+        charge, leak, *swings = values
+        if max(swings) > 0.1 * corner.vdd:
+            raise CharacteriseError(f"{cell} {idle.pin}: an output moves {max(swings):.3g} V in idle run "
+                                    f"{number} at slew {i}")
+        start, stop = windows[(number, i)]
+        edge = idle.scenarios[number].related_start
+        energy.setdefault((edge, i), []).append(-(charge - leak * (stop - start) * 1e-9) * corner.vdd * 1e12)
+    return {key: mean(values) for key, values in energy.items()}
 
 
 PIN_SLEW_NS = 0.0966      # input edge for pin capacitance, the grid's second point
@@ -379,7 +445,7 @@ def run_deck(deck_text, folder):
 
 @dataclass
 class Job:
-    kind: str                      # table, pins or leakage
+    kind: str                      # table, idle, pins or leakage
     cell: str
     corner: str
     netlist: str
@@ -419,6 +485,12 @@ def run_job(job):
                     for s in range(len(states))]
         rows = parse_results(output, 2, expected)
         what = "pin capacitance"
+    elif job.kind == "idle":
+        idle = cell_arcs.idle[job.arc_index]
+        output = run_deck(idle_deck(job.cell, corner, job.netlist, job.arc_index, job.scenario), job.folder)
+        expected = [(job.scenario, i, 0) for i in range(len(cell_arcs.grid.slews))]
+        rows = parse_results(output, 2 + len(cell_arcs.outputs), expected)
+        what = f"{idle.pin} switching no output, scenario {job.scenario}"
     elif job.kind == "leakage":
         output = run_deck(leakage_deck(job.cell, corner, job.netlist), job.folder)
         expected = [(s, 0, 0) for s in range(len(cell_arcs.states))]
@@ -446,6 +518,9 @@ def make_jobs(cells, corners, netlists, root):
                              for number in range(len(arc.scenarios))]
                 else:
                     jobs.append(Job("table", cell, corner, netlist, str(base / f"arc{index}"), index))
+            for index, idle in enumerate(CELL_ARCS[cell].idle):
+                jobs += [Job("idle", cell, corner, netlist, str(base / f"idle{index}s{number}"), index, number)
+                         for number in range(len(idle.scenarios))]
             jobs.append(Job("pins", cell, corner, netlist, str(base / "pins")))
             jobs.append(Job("leakage", cell, corner, netlist, str(base / "leakage")))
     return jobs
@@ -497,6 +572,19 @@ def assemble(cell, corner_name, results):
     pin_rows = next(rows for job, rows in results if job.kind == "pins")
     leak_rows = next(rows for job, rows in results if job.kind == "leakage")
 
+    # Energy of each idle input's edges, which its own pin power gives and its arcs leave out
+    idle_rows = {}
+    for job, rows in results:
+        if job.kind == "idle":
+            idle_rows.setdefault(job.arc_index, {}).update(rows)
+    idle, pin_power = {}, {}
+    for index, entry in enumerate(cell_arcs.idle):
+        if index not in idle_rows:
+            raise CharacteriseError(f"{cell} has no idle runs of {entry.pin}")
+        idle[entry.pin] = idle_energy(cell, corner, entry, idle_rows[index])
+        slews = range(len(cell_arcs.grid.slews))
+        pin_power[entry.pin] = tuple([idle[entry.pin][(start, i)] for i in slews] for start in (0, 1))
+
     # Build every arc's tables, joining runs where an arc is the union of others
     for index, arc in enumerate(cell_arcs.arcs):
         parts = arc.union or (index,)
@@ -510,13 +598,16 @@ def assemble(cell, corner_name, results):
                 windows[(number + offset, i, j)] = part_windows[(number, i, j)]
             scenarios += list(part_arc.scenarios)
         grid = (cell_arcs.grid.slews, cell_arcs.grid.loads)
+        # Each run's charge is shared by the outputs measured with it, and so is the idle part taken out
+        share = len(members(cell_arcs, arc.runs_with if arc.runs_with >= 0 else index))
+        less = {key: energy / share for key, energy in idle.get(arc.related, {}).items()}
         tables[index] = {
             "cell_rise": worst_grid(rows, scenarios, "rise", 0, *grid) * 1e9,
             "rise_transition": worst_grid(rows, scenarios, "rise", 1, *grid) * 1e9,
             "cell_fall": worst_grid(rows, scenarios, "fall", 0, *grid) * 1e9,
             "fall_transition": worst_grid(rows, scenarios, "fall", 1, *grid) * 1e9,
-            "rise_power": energy_grid(rows, scenarios, "rise", windows, corner.vdd, *grid),
-            "fall_power": energy_grid(rows, scenarios, "fall", windows, corner.vdd, *grid),
+            "rise_power": energy_grid(rows, scenarios, "rise", windows, corner.vdd, *grid, idle=less),
+            "fall_power": energy_grid(rows, scenarios, "fall", windows, corner.vdd, *grid, idle=less),
         }
 
     # Average charge over swing for each input and edge, less the source's leakage
@@ -530,7 +621,7 @@ def assemble(cell, corner_name, results):
         pins[pin] = (mean(caps[0]), mean(caps[1]))
     for (s, _i, _j), (power,) in leak_rows.items():
         leakage[s] = power * 1e12
-    return {"tables": tables, "pins": pins, "leakage": leakage}
+    return {"tables": tables, "pins": pins, "leakage": leakage, "pin_power": pin_power}
 
 
 def cell_area(cell, gds_folder="build/gds"):

@@ -71,8 +71,8 @@ FINGERS = {
 CLKBUF_DEFAULTS = {
     1: {"w_in_n": 0.60, "w_in_p": 0.90, "w_tg_n": 0.80, "w_tg_p": 0.70,
         "w_out_n": 0.60, "w_out_p": 0.95, "w_cross_n": 0.40, "w_cross_p": 0.95, "l": 0.13},
-    4: {"w_in_n": 1.20, "w_in_p": 1.80, "w_tg_n": 1.60, "w_tg_p": 1.80,
-        "w_out_n": 2.40, "w_out_p": 4.20, "w_cross_n": 1.80, "w_cross_p": 4.20, "l": 0.13},
+    4: {"w_in_n": 1.20, "w_in_p": 1.90, "w_tg_n": 1.20, "w_tg_p": 1.80,
+        "w_out_n": 2.70, "w_out_p": 4.20, "w_cross_n": 2.10, "w_cross_p": 4.20, "l": 0.13},
 }
 
 # Device of each gate name in a strip plan, and its size group

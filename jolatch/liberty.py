@@ -50,9 +50,15 @@ def worst_grid(rows, scenarios, edge, column, slews=SLEWS_NS, loads=LOADS_PF):
     return grid
 
 
-def energy_grid(rows, scenarios, edge, windows, vdd, slews=SLEWS_NS, loads=LOADS_PF):
-    """Mean internal energy in pJ: supply energy less leakage and, where VDD charges it, C V^2."""
-    numbers = [index for index, scenario in enumerate(scenarios) if scenario.output_edge == edge]
+def energy_grid(rows, scenarios, edge, windows, vdd, slews=SLEWS_NS, loads=LOADS_PF, idle=None):
+    """Mean internal energy in pJ: supply energy less leakage and, where VDD charges it, C V^2.
+
+    idle maps (related start level, slew index) to energy in pJ that the related pin's own power
+    gives, taken out of each run; runs that do not count in the energy are left out.
+    """
+    idle = idle or {}
+    numbers = [index for index, scenario in enumerate(scenarios)
+               if scenario.output_edge == edge and scenario.energy]
     if not numbers:
         raise LibertyError(f"no scenario makes the output {edge}")
     grid = np.zeros((len(slews), len(loads)))
@@ -65,7 +71,13 @@ def energy_grid(rows, scenarios, edge, windows, vdd, slews=SLEWS_NS, loads=LOADS
                 energy = -(charge - leak * (stop - start) * 1e-9) * vdd
                 if scenarios[number].supplied and edge == "rise":
                     energy -= load * 1e-12 * vdd * vdd
-                values.append(energy * 1e12)
+                taken = 0.0
+                if idle:
+                    key = (scenarios[number].related_start, i)
+                    if key not in idle:
+                        raise LibertyError(f"no idle energy at related start {key[0]} and slew {slews[i]}")
+                    taken = idle[key]
+                values.append(energy * 1e12 - taken)
             grid[i, j] = mean(values)
     return grid
 
@@ -166,10 +178,13 @@ def templates(grid):
                               Attribute("variable_2", "related_pin_transition"),
                               Attribute("index_1", [_quoted(_list(grid.constraint_slews))]),
                               Attribute("index_2", [_quoted(_list(grid.constraint_slews))])]
+    input_power = Group("power_lut_template", [grid.input_power_template])
+    input_power.attributes += [Attribute("variable_1", "input_transition_time"),
+                               Attribute("index_1", [_quoted(_list(grid.slews))])]
     pulse = Group("lu_table_template", [grid.pulse_template])
     pulse.attributes += [Attribute("variable_1", "related_pin_transition"),
                          Attribute("index_1", [_quoted(_list(grid.constraint_slews))])]
-    return [delay, power, constraint, pulse]
+    return [delay, power, input_power, constraint, pulse]
 
 
 def leakage_when(cell_arcs, state):
@@ -185,9 +200,9 @@ def leakage_when(cell_arcs, state):
 
 
 # Output limits set by benches rather than by max_transition: the selector's Y the load up to which
-# the pass_sta bench judges it with lib/jolatch.sdc, and the clock buffers' outputs the loads up to which the schematic sizing
-# met the phase limits (the page "First sizing of jl_tglatchr_1 and the clock buffers"). On its
-# extracted netlist jl_clkbuf_4 misses the skew limit at slow at these loads, which signoff/pending lists.
+# the pass_sta bench judges it with lib/jolatch.sdc, and the clock buffers' outputs the largest load
+# of the clkbuf_phase rows at which the extracted cell meets every phase limit at typ, slow and fast.
+# jl_clkbuf_4 misses the skew limit at typ between 100 and 150 fF.
 PASS_OUTPUT_LIMIT_PF = {
     ("jl_tgsel_1", "Y"): 0.02,
     ("jl_clkbuf_1", "CKP"): 0.03, ("jl_clkbuf_1", "CKN"): 0.03,
@@ -302,6 +317,11 @@ def cell_group(cell, area, data, constraints=None):
                            Attribute("max_transition", grid.slews[-1])]
         if name in enables:
             pin.attributes.append(Attribute("clock", "true"))
+        if name in data.get("pin_power", {}):
+            power = Group("internal_power")
+            for table_name, values in zip(("rise_power", "fall_power"), data["pin_power"][name]):
+                power.groups.append(_table(table_name, grid.input_power_template, values))
+            pin.groups.append(power)
         for timing in (constraints or {}).get(name, []):
             pin.groups.append(timing)
         _place(group, buses, cell, cell_arcs, pin, name, "input")

@@ -290,7 +290,8 @@ def test_deck_sets_the_stored_words_and_measures_every_bit():
     for node, level in scenario.stored.items():
         assert f".ic v(Xdut.{node})={level * 1.2}" in deck
     assert deck.count("meas tran m_delay7 trig v(RA[0])") == 9
-    assert "echo RESULT 57 2 2 $&m_delay7 $&m_slew7 $&m_charge $&m_leak" in deck
+    count = len(ARRAY_ARCS.arcs[0].scenarios)
+    assert f"echo RESULT {1 + 7 * count} 2 2 $&m_delay7 $&m_slew7 $&m_charge $&m_leak" in deck
     assert "let m_charge = m_charge / 8" in deck
 
 
@@ -366,20 +367,27 @@ def test_select_decks_set_the_word_and_run_one_edge():
 
 # read_access figures
 
-def access_liberty(rise_ns, fall_ns):
-    """A Liberty text with the array's RA[0] arcs at the bench's grid point."""
+def access_liberty(rise_ns, fall_ns, both_rise_ns=None, both_fall_ns=None):
+    """A Liberty text with the array's RA[0] and RA[1] arcs at the bench's grid point."""
+    both = {"RA[0]": (rise_ns, fall_ns), "RA[1]": (both_rise_ns or rise_ns, both_fall_ns or fall_ns)}
     pins = []
     for bit in range(8):
-        tables = "".join(
-            f'{name} (delay_3x3) {{ values ("0, 0, 0", "0, {value[bit]}, 0", "0, 0, 0"); }}\n'
-            for name, value in (("cell_rise", rise_ns), ("cell_fall", fall_ns)))
-        pins.append(f'pin (Q[{bit}]) {{ direction : output; timing () {{ related_pin : "RA[0]";\n{tables}}} }}')
+        groups = ""
+        for related, (rise, fall) in both.items():
+            tables = "".join(
+                f'{name} (delay_3x3) {{ values ("0, 0, 0", "0, {value[bit]}, 0", "0, 0, 0"); }}\n'
+                for name, value in (("cell_rise", rise), ("cell_fall", fall)))
+            groups += f'timing () {{ related_pin : "{related}";\n{tables}}}\n'
+        pins.append(f'pin (Q[{bit}]) {{ direction : output; {groups}}}')
     return "library (x) { cell (jl_array4x8) { bus (Q) { " + "\n".join(pins) + " } } }"
 
 
-def access_log(rise_s, fall_s):
-    return "\n".join([f"rise{bit} = {rise_s[bit]:.6e}" for bit in range(8)]
-                     + [f"fall{bit} = {fall_s[bit]:.6e}" for bit in range(8)]) + "\n"
+def access_log(rise_s, fall_s, both_rise_s=None, both_fall_s=None):
+    lines = []
+    for prefix, rise, fall in (("", rise_s, fall_s), ("both_", both_rise_s or rise_s, both_fall_s or fall_s)):
+        lines += [f"{prefix}rise{bit} = {rise[bit]:.6e}" for bit in range(8)]
+        lines += [f"{prefix}fall{bit} = {fall[bit]:.6e}" for bit in range(8)]
+    return "\n".join(lines) + "\n"
 
 
 def test_access_gap_takes_the_largest_in_either_order():
@@ -389,9 +397,20 @@ def test_access_gap_takes_the_largest_in_either_order():
         table_rise = [0.25] * 8
         table_rise[first] = 0.25 * 1.04
         table_rise[second] = 0.25 * 0.97
-        worst, found = access_figures(access_log(rise, fall), access_liberty(table_rise, [0.28] * 8))
+        worst, found = access_figures(access_log(rise, fall), access_liberty(table_rise, [0.28] * 8, [0.25] * 8))
         print(first, second, worst, found)
-        assert worst == ("rise", first) and found["error_pct"] == pytest.approx(4.0, abs=1e-6)
+        assert worst == ("RA[0]", "rise", first) and found["error_pct"] == pytest.approx(4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.03, 0.96), (0.96, 1.03)])
+def test_access_gap_takes_the_worse_address_bit(first, second):
+    from jolatch.benches import access_figures
+    rise, fall = [0.25e-9] * 8, [0.28e-9] * 8
+    worst, found = access_figures(access_log(rise, fall), access_liberty([0.25 * first] * 8, [0.28] * 8,
+                                                                         [0.25 * second] * 8, [0.28] * 8))
+    print(worst, found)
+    assert worst[0] == ("RA[1]" if abs(second - 1) > abs(first - 1) else "RA[0]")
+    assert found["error_pct"] == pytest.approx(4.0, abs=1e-6)
 
 
 def test_access_gap_just_past_five_percent_shows():
@@ -399,9 +418,9 @@ def test_access_gap_just_past_five_percent_shows():
     rise, fall = [0.25e-9] * 8, [0.28e-9] * 8
     table_fall = [0.28] * 8
     table_fall[7] = 0.28 * 0.949
-    worst, found = access_figures(access_log(rise, fall), access_liberty([0.25] * 8, table_fall))
+    worst, found = access_figures(access_log(rise, fall), access_liberty([0.25] * 8, [0.28] * 8, None, table_fall))
     print(worst, found)
-    assert worst == ("fall", 7) and found["error_pct"] == pytest.approx(5.1, abs=1e-6)
+    assert worst == ("RA[1]", "fall", 7) and found["error_pct"] == pytest.approx(5.1, abs=1e-6)
 
 
 def test_access_fails_on_a_missing_bit_or_arc():
@@ -409,11 +428,16 @@ def test_access_fails_on_a_missing_bit_or_arc():
     log = access_log([0.25e-9] * 8, [0.28e-9] * 8)
     with pytest.raises(BenchError, match="fall5"):
         access_figures(log.replace("fall5 =", "fall5x ="), access_liberty([0.25] * 8, [0.28] * 8))
+    with pytest.raises(BenchError, match="both_rise3"):
+        access_figures(log.replace("both_rise3 =", "both_rise3x ="), access_liberty([0.25] * 8, [0.28] * 8))
     with pytest.raises(BenchError, match="not a number"):
         access_figures(log.replace("rise2 = 2.500000e-10", "rise2 = abc"), access_liberty([0.25] * 8, [0.28] * 8))
     broken = access_liberty([0.25] * 8, [0.28] * 8).replace('pin (Q[4])', 'pin (Q[9])')
     with pytest.raises(BenchError, match="Q\\[4\\]"):
         access_figures(log, broken)
+    only_first = access_liberty([0.25] * 8, [0.28] * 8).replace('related_pin : "RA[1]"', 'related_pin : "WPH"')
+    with pytest.raises(BenchError, match="from RA\\[1\\]"):
+        access_figures(log, only_first)
 
 
 def test_access_needs_a_corner_with_the_array_liberty(monkeypatch, tmp_path):
@@ -434,3 +458,180 @@ def test_whole_schematic_holds_every_part():
     print(subcircuits)
     for name in (ARRAY, "jl_slice4", "jl_tglatchr_1", "jl_tgsel_1", "jl_clkbuf_1", "jl_clkbuf_4"):
         assert subcircuits.count(name) == 1, name
+
+
+# Array reads: every word closed, side words searched, idle address edges
+
+def word_bytes(scenario):
+    """Bytes that a scenario's .ic levels put in each word."""
+    words = {}
+    for node, level in scenario.stored.items():
+        bit, word = re.match(r"xbit(\d+)_xword(\d+)_x", node).groups()
+        words[int(word)] = words.get(int(word), 0) | (level << int(bit))
+    return words
+
+
+def read_of(scenario, related):
+    """Old and new word of a read, from the address before and after the edge."""
+    address = {pin: level for pin, level in scenario.held.items() if pin.startswith("RA")}
+    address[related] = scenario.related_start
+    before = address["RA[0]"] + 2 * address["RA[1]"]
+    after = dict(address, **{pin: 1 - start for pin, start in scenario.moving.items()})
+    after[related] = 1 - scenario.related_start
+    return before, after["RA[0]"] + 2 * after["RA[1]"]
+
+
+@pytest.mark.parametrize("leader", [0, 8])
+def test_array_reads_keep_every_word_closed_and_switch_all_bits(leader):
+    arc = ARRAY_ARCS.arcs[leader]
+    for scenario in arc.scenarios:
+        words = word_bytes(scenario)
+        old, new = read_of(scenario, arc.related)
+        level = 0xFF if scenario.output_edge == "rise" else 0
+        print(arc.related, old, new, scenario.output_edge, {word: hex(value) for word, value in words.items()})
+        assert scenario.held.get("WPH", 0) == 0 and not any(pin.startswith("WSEL") for pin in scenario.held)
+        assert sorted(words) == [0, 1, 2, 3]
+        assert words[new] == level and words[old] == 0xFF ^ level
+
+
+def test_first_stage_reads_search_the_other_pair_bit_by_bit():
+    masks = set()
+    for scenario in ARRAY_ARCS.arcs[0].scenarios:
+        words = word_bytes(scenario)
+        old, new = read_of(scenario, "RA[0]")
+        pair = [word for word in range(4) if word >> 1 != old >> 1]
+        other_old = next(word for word in pair if (word & 1) == (old & 1))
+        other_new = next(word for word in pair if word != other_old)
+        assert words[other_old] ^ words[other_new] == 0xFF
+        opposite = words[other_old] ^ (0xFF ^ words[old]) ^ 0xFF
+        masks.add(opposite)
+    print(sorted(hex(mask) for mask in masks))
+    assert masks == {0xFF, 0x5A, 0xA5}
+
+
+def test_last_stage_takes_the_whole_address_moving_at_once():
+    scenarios = ARRAY_ARCS.arcs[8].scenarios
+    alone = [scenario for scenario in scenarios if not scenario.moving]
+    together = [scenario for scenario in scenarios if scenario.moving]
+    assert len(alone) == 8 and len(together) == 8
+    assert all(scenario.energy for scenario in alone) and not any(scenario.energy for scenario in together)
+    for scenario in together:
+        old, new = read_of(scenario, "RA[1]")
+        words = word_bytes(scenario)
+        assert old ^ new == 3
+        # The words between hold the old level, so Q cannot start early
+        assert words[old ^ 1] == words[old] and words[old ^ 2] == words[old]
+
+
+def test_a_pin_that_moves_along_gets_the_same_edge():
+    scenario = next(scenario for scenario in ARRAY_ARCS.arcs[8].scenarios if scenario.moving)
+    points, t0 = ch.scenario_waveform(scenario, "RA[1]", ARRAY_ARCS, 1.2, 0.031, 0.001)
+    print(points["RA[0]"], points["RA[1]"], t0)
+    start = scenario.moving["RA[0]"]
+    assert points["RA[0]"][-3:] == [(t0, start * 1.2), (t0 + 0.031, (1 - start) * 1.2), (ch.HOLD_NS, (1 - start) * 1.2)]
+    assert points["RA[1]"][-3][0] == t0
+
+
+def test_a_moving_pin_away_from_its_start_fails():
+    from dataclasses import replace
+    scenario = next(scenario for scenario in ARRAY_ARCS.arcs[8].scenarios if scenario.moving)
+    wrong = replace(scenario, moving={"RA[0]": 1 - scenario.moving["RA[0]"]})
+    with pytest.raises(ch.CharacteriseError, match="does not start at"):
+        ch.scenario_waveform(wrong, "RA[1]", ARRAY_ARCS, 1.2, 0.031, 0.001)
+
+
+def test_idle_scenarios_switch_no_q():
+    assert [idle.pin for idle in ARRAY_ARCS.idle] == ["RA[0]", "RA[1]"]
+    for idle in ARRAY_ARCS.idle:
+        assert sorted(scenario.related_start for scenario in idle.scenarios) == [0, 0, 1, 1]
+        for scenario in idle.scenarios:
+            words = word_bytes(scenario)
+            assert len(set(words.values())) == 1 and len(words) == 4
+
+
+def test_idle_deck_measures_charge_and_every_output_swing():
+    deck = ch.idle_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", 1, 2)
+    print(deck[-1500:])
+    assert deck.count("meas tran m_swing7 pp v(Q[7])") == 3
+    assert "echo RESULT 2 2 0 $&m_charge $&m_leak $&m_swing0" in deck
+    assert ".ic v(Xdut.xbit1_xword3_x)=1.2" in deck
+    assert "CL7 Q[7] 0 0.001p" in deck
+
+
+def idle_rows(swing=0.001, energies=(100e-15, 150e-15)):
+    """Rows of every idle scenario of RA[0] at typ: a rising and a falling charge, one output's swing."""
+    rows = {}
+    for number, scenario in enumerate(ARRAY_ARCS.idle[0].scenarios):
+        energy = energies[scenario.related_start]
+        for i in range(3):
+            rows[(number, i, 0)] = (-energy / 1.2, 0.0) + (0.0,) * 7 + (swing,)
+    return rows
+
+
+@pytest.mark.parametrize("energies", [(100e-15, 150e-15), (150e-15, 100e-15)])
+def test_idle_energy_gives_each_edge_its_own(energies):
+    found = ch.idle_energy(ARRAY, ch.CORNERS["typ"], ARRAY_ARCS.idle[0], idle_rows(energies=energies))
+    print(found)
+    for i in range(3):
+        assert found[(0, i)] == pytest.approx(energies[0] * 1e12)
+        assert found[(1, i)] == pytest.approx(energies[1] * 1e12)
+
+
+def test_idle_energy_refuses_an_output_that_moves():
+    ch.idle_energy(ARRAY, ch.CORNERS["typ"], ARRAY_ARCS.idle[0], idle_rows(swing=0.119))
+    with pytest.raises(ch.CharacteriseError, match="an output moves"):
+        ch.idle_energy(ARRAY, ch.CORNERS["typ"], ARRAY_ARCS.idle[0], idle_rows(swing=0.121))
+
+
+def test_garbled_idle_output_fails():
+    with pytest.raises(ch.CharacteriseError, match="incomplete result"):
+        ch.parse_results("RESULT 0 0 0 -1e-13 -1e-8 0.001\n", 10, [(0, 0, 0)])
+
+
+def test_energy_grid_takes_the_idle_part_out_and_skips_uncounted_runs():
+    from jolatch.arcs import Scenario
+    from jolatch.liberty import energy_grid
+    scenarios = (Scenario({}, (), 0, "rise"), Scenario({}, (), 1, "rise"), Scenario({}, (), 0, "rise", energy=False))
+    rows = {(number, 0, 0): (1e-10, 1e-11, -charge / 1.2, 0.0)
+            for number, charge in enumerate((50e-15, 80e-15, 999e-15))}
+    windows = {key: (0.0, 1.0) for key in rows}
+    grid = energy_grid(rows, scenarios, "rise", windows, 1.2, (0.0186,), (0.0,), idle={(0, 0): 0.010, (1, 0): 0.040})
+    print(grid)
+    assert grid[0, 0] == pytest.approx(((0.050 - 0.010) + (0.080 - 0.040)) / 2)
+    with pytest.raises(LibertyError, match="no idle energy at related start 1"):
+        energy_grid(rows, scenarios, "rise", windows, 1.2, (0.0186,), (0.0,), idle={(0, 0): 0.010})
+
+
+def test_address_pins_carry_their_own_power():
+    data = block_data_array()
+    text = str(cell_group(ARRAY, 1300.0, data, {}))
+    body = text[text.index("pin (RA[0])"):]
+    body = body[:body.index("pin (RA[1])")]
+    print(body)
+    assert "internal_power" in body and "rise_power (energy_3)" in body
+    assert "\"0.100000, 0.110000, 0.120000\"" in body and "\"0.200000, 0.210000, 0.220000\"" in body
+    library = str(header(ch.CORNERS["typ"], "x"))
+    assert "power_lut_template (energy_3)" in library and "power_lut_template (energy_7)" in library
+
+
+def block_data_array():
+    grid = (len(BLOCK_GRID.slews), len(BLOCK_GRID.loads))
+    tables = {index: {name: np.full(grid, 0.2) for name in ("cell_rise", "rise_transition", "cell_fall",
+                                                             "fall_transition", "rise_power", "fall_power")}
+              for index in range(len(ARRAY_ARCS.arcs))}
+    pins = {pin: (0.002, 0.003) for pin in ARRAY_ARCS.inputs}
+    power = {"RA[0]": ([0.1, 0.11, 0.12], [0.2, 0.21, 0.22]), "RA[1]": ([0.05, 0.05, 0.05], [0.06, 0.06, 0.06])}
+    return {"tables": tables, "pins": pins, "leakage": {0: 100.0}, "pin_power": power}
+
+
+def test_assembly_without_idle_runs_fails():
+    results = [(ch.Job("pins", ARRAY, "typ", "", ""), {}), (ch.Job("leakage", ARRAY, "typ", "", ""), {})]
+    with pytest.raises(ch.CharacteriseError, match="has no idle runs of RA"):
+        ch.assemble(ARRAY, "typ", results)
+
+
+def test_jobs_run_every_idle_scenario_in_a_folder_of_its_own(tmp_path):
+    jobs = [job for job in ch.make_jobs([ARRAY], ["typ"], {ARRAY: "x.spice"}, tmp_path) if job.kind == "idle"]
+    print([(job.arc_index, job.scenario) for job in jobs])
+    assert sorted((job.arc_index, job.scenario) for job in jobs) == [(pin, number) for pin in (0, 1) for number in range(4)]
+    assert len({job.folder for job in jobs}) == len(jobs)

@@ -53,28 +53,28 @@ Corner  Load (fF)  Duty (%)       Skew (ps)      Crossing (% of VDD)  Limits
 ======  =========  =============  =============  ===================  ======
 typ     1          50.02 / 50.05  1.62 / 1.03    51.72 / 51.13        met
 typ     2          50.01 / 50.05  1.31 / 0.96    51.17 / 50.89        met
-typ     5          49.98 / 50.03  0.02 / 0.44    50.01 / 50.29        met
-typ     10         49.94 / 49.99  1.96 / 0.75    49.06 / 49.65        met
-typ     20         49.87 / 49.92  5.23 / 3.10    48.46 / 49.09        met
-typ     30         49.80 / 49.85  8.21 / 5.55    48.26 / 48.82        met
-typ     50         49.67 / 49.72  13.84 / 10.73  48.11 / 48.54        missed
-typ     100        49.33 / 49.38  27.59 / 24.12  48.01 / 48.26        missed
+typ     5          49.98 / 50.03  0.02 / 0.42    50.01 / 50.27        met
+typ     10         49.94 / 49.99  2.00 / 0.75    49.04 / 49.65        met
+typ     20         49.87 / 49.92  5.25 / 3.09    48.45 / 49.09        met
+typ     30         49.80 / 49.85  8.20 / 5.54    48.25 / 48.82        met
+typ     50         49.67 / 49.72  13.85 / 10.73  48.11 / 48.53        missed
+typ     100        49.33 / 49.38  27.57 / 24.12  48.01 / 48.26        missed
 slow    1          50.05 / 50.15  1.25 / 6.77    50.86 / 54.60        met
 slow    2          50.04 / 50.15  0.93 / 6.87    50.57 / 54.04        met
 slow    5          50.03 / 50.14  0.09 / 6.72    49.96 / 52.90        met
-slow    10         50.00 / 50.12  1.48 / 6.36    49.56 / 51.89        met
-slow    20         49.96 / 50.09  3.46 / 5.41    49.37 / 50.99        met
-slow    30         49.92 / 50.06  5.05 / 4.24    49.34 / 50.56        met
-slow    50         49.85 / 50.00  7.89 / 1.70    49.33 / 50.14        met
-slow    100        49.68 / 49.83  14.71 / 4.94   49.34 / 49.78        missed
+slow    10         50.00 / 50.12  1.49 / 6.36    49.56 / 51.89        met
+slow    20         49.96 / 50.09  3.46 / 5.43    49.37 / 50.99        met
+slow    30         49.92 / 50.06  5.04 / 4.25    49.34 / 50.56        met
+slow    50         49.85 / 50.00  7.89 / 1.71    49.33 / 50.14        met
+slow    100        49.68 / 49.83  14.71 / 4.96   49.34 / 49.78        missed
 fast    1          50.00 / 50.07  4.72 / 1.93    56.47 / 47.13        met
 fast    2          50.00 / 50.08  5.31 / 2.25    56.17 / 47.17        met
-fast    5          49.99 / 50.07  5.09 / 2.84    54.94 / 47.23        met
-fast    10         49.98 / 50.06  3.98 / 2.43    52.82 / 48.23        met
-fast    20         49.96 / 50.04  2.35 / 2.39    51.03 / 48.93        met
-fast    30         49.94 / 50.01  1.08 / 2.75    50.34 / 49.12        met
-fast    50         49.91 / 49.97  0.91 / 3.88    49.81 / 49.19        met
-fast    100        49.81 / 49.88  5.12 / 7.31    49.44 / 49.20        met
+fast    5          49.99 / 50.07  5.03 / 2.73    54.91 / 47.22        met
+fast    10         49.98 / 50.06  3.98 / 2.44    52.82 / 48.23        met
+fast    20         49.96 / 50.04  2.30 / 2.41    51.02 / 48.92        met
+fast    30         49.94 / 50.01  1.07 / 2.77    50.34 / 49.11        met
+fast    50         49.91 / 49.97  0.93 / 3.90    49.81 / 49.19        met
+fast    100        49.81 / 49.88  5.09 / 7.38    49.44 / 49.19        met
 ======  =========  =============  =============  ===================  ======
 
 

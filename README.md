@@ -83,6 +83,7 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 | `doc/design_review.rst` | the findings of the design review and what covers each |
 | `doc/sizing_latch4t.rst` | the first sizing of jl_latch4t_1 on its schematic |
 | `doc/sizing_rows.rst` | the first sizing of jl_tglatchr_1 and the clock buffers on their schematics |
+| `doc/clkbuf_resize.rst` | the resize of jl_clkbuf_4 on its extracted layout, and its phases at every load and corner |
 | `doc/characterisation.rst` | how the Liberty views are made, and what a characterisation run costs |
 | `doc/slice_array.rst` | the bit slice and the register-file array: structure, ports and results |
 | `doc/mux41.rst` | the routed 4:1 multiplexer block: design, flow, area, timing and gate-level simulation |
