@@ -1,7 +1,7 @@
 jl_clkbuf_4
 ============
 
-jl_clkbuf_4 makes the complementary phases CKP and CKN from one clock CK. It is the buffer of the demultiplexer paper ("All-CMOS-logic 1:4 demultiplexer", section 2.3). CK reaches CKP through two inverters, and CKN through an always-on transmission gate, which stands in for the first inverter's delay, and one inverter. A cross-coupled pair of small inverters between CKP and CKN is meant to pull their edges together. Its output inverters are four times as wide as those of jl_clkbuf_1, and it is 34 sites wide.
+jl_clkbuf_4 makes the complementary phases CKP and CKN from one clock CK. It is the buffer of the demultiplexer paper ("All-CMOS-logic 1:4 demultiplexer", section 2.3). CK reaches CKP through two inverters, and CKN through an always-on transmission gate, which stands in for the first inverter's delay, and one inverter. A cross-coupled pair of small inverters between CKP and CKN is meant to pull their edges together. Its output inverters are about four and a half times as wide as those of jl_clkbuf_1, and it is 34 sites wide. Its sizes were chosen on the extracted layout, as the page "Resize of jl_clkbuf_4 on its extracted layout" describes.
 
 Ports
 -----

@@ -62,19 +62,19 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 
 ## CI budget
 
-`.ci/run` runs `make setup` and `make test` and must end within 60 minutes on two cores. The clean clone of commit 4b97112 took 2,368 s with `taskset -c 6,7` and an empty HOME on 20 December 2026:
+`.ci/run` runs `make setup` and `make test` and must end within 60 minutes on two cores. The clean clone of commit 7184a33 took 2,135 s with `taskset -c 6,7` and an empty HOME on 20 December 2026:
 
 | Step | Wall time (s) |
 |---|---|
-| setup, layouts, LEF and extraction | 14 |
-| 4:1 multiplexer flow and its timing at three corners | 76 |
-| characterisation of the row cells and jl_slice4 | 761 |
-| generated sources and unit tests (638 passed, 2 expected failures) | 93 |
-| `signoff/jolatch.toml` whole | 952 |
-| of which pass_sta, the rows pass_sta_inputs and pass_sta_chains (one ngspice thread per corner: 65 s typ, 77 s slow, 67 s fast, run beside the other benches) | 209 of CPU time |
-| `signoff/jolatch-skew.toml` whole | 336 |
-| `signoff/jolatch-sizes.toml` whole | 49 |
-| `signoff/jolatch-array.toml`, lock and Liberty checks | 85 |
+| setup, layouts, LEF and extraction | 12 |
+| 4:1 multiplexer flow and its timing at three corners | 79 |
+| characterisation of the row cells and jl_slice4 | 702 |
+| generated sources and unit tests (671 passed, 2 expected failures) | 91 |
+| `signoff/jolatch.toml` whole | 866 |
+| of which pass_sta, the rows pass_sta_inputs and pass_sta_chains (one ngspice thread per corner: 74 s typ, 83 s slow, 75 s fast, run beside the other benches) | 232 of CPU time |
+| `signoff/jolatch-skew.toml` whole | 281 |
+| `signoff/jolatch-sizes.toml` whole | 32 |
+| `signoff/jolatch-array.toml`, lock and Liberty checks | 71 |
 
 ## Documents
 
