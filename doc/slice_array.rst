@@ -208,7 +208,7 @@ Every run of an arc times all eight bits of Q at once, each loaded by the grid's
 
 The array's characterisation takes about 40 minutes on six workers, and signoff's arcs check simulates the array again from power-up for every arc of every bit. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, together with the read_access bench of the main configuration, which compares the Liberty's RA[0] and RA[1] to Q delays with a simulation of the array in their slowest states at every corner. ``make signoff-array`` characterises the array and runs its configuration whole.
 
-The arcs check, run alone on 20 December 2026 (``signoff run signoff/jolatch-array.toml --only arcs``, 3,209 s), passes 288 of 348 items. Every read table it fails lies above ngspice, RA[0]'s by 5.0 to 5.8 % and RA[1]'s by 5.2 to 15.1 %, because the check judges each table against the slowest of the few side states it samples, and those do not hold the slowest reads. Its RA[1] trials also move RA[0] at the same instant, and such a read takes 318 to 375 ps at typ with the race between the two bits. read_access builds the slowest reads with real writes and finds the tables within 1.5, 0.6 and 3.3 % at typ, slow and fast. The check also cannot separate the address pins' own energy from the bits' share, since none of its sequences moves an address bit without switching Q, so the Q energies from RA[1] fail; ``tests/test_array_energy.py`` holds the pins' energy to a hand calculation within 3 %. These items stay open in ``signoff/pending`` as limits of the tool (``jolatch-array:arcs:*``). The earlier tables, taken with the new word open and RA[1] moving alone, read up to 6.5 % fast; you can now rely on the read delays as upper bounds. The check leaves the WD, WSEL and WPH arcs and the constraints unsimulated, because no allowed input sequence shows them and constraints need vectors.
+The arcs check, run alone on 20 December 2026 (``signoff run signoff/jolatch-array.toml --only arcs``, 3,209 s), passes 288 of 348 items. Every read table it fails lies above ngspice: RA[0]'s delays by 5.0 to 5.8 % and slews by 5.0 to 8.1 %, RA[1]'s delays by 5.2 to 15.1 % and slews by 6.2 to 15.0 %, because the check judges each table against the slowest of the few side states it samples, and those do not hold the slowest reads. Its RA[1] trials also move RA[0] at the same instant, and such a read takes 318 to 375 ps at typ with the race between the two bits. read_access builds the slowest reads with real writes and finds the tables within 1.5, 0.6 and 3.3 % at typ, slow and fast. The check also cannot separate the address pins' own energy from the bits' share, since none of its sequences moves an address bit without switching Q, so the Q energies from RA[1] fail; ``tests/test_array_energy.py`` holds the pins' energy to a hand calculation within 3 %. These items stay open in ``signoff/pending`` as limits of the tool (``jolatch-array:arcs:*``). The earlier tables, taken with the new word open and RA[1] moving alone, read up to 6.5 % fast; you can now rely on the read delays as upper bounds. The check leaves the WD, WSEL and WPH arcs and the constraints unsimulated, because no allowed input sequence shows them and constraints need vectors.
 
 Where the bits of Q differ, the table below gives the slowest bit, and the smallest ``max_capacitance``.
 
