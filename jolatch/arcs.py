@@ -130,6 +130,10 @@ class Idle:
     pin: str
     scenarios: tuple
 
+    @property
+    def related(self):
+        return self.pin
+
 
 @dataclass(frozen=True)
 class CellArcs:
@@ -342,48 +346,6 @@ def _slice_arcs(words=4):
     )
 
 
-def _array_reads(words, bits):
-    """Read scenarios of each address bit, every word closed: (stage, held, moving, start, edge, stored bytes, energy).
-
-    RA[0] alone moves every first-stage selector; the other pairs of words switch the other way in
-    every bit or in alternate bits, which couples most into the path (up to 4 % slower than the same
-    way). The last stage's arcs also take the whole address moving at once, with the words between
-    holding the old level: the slowest read, which a bus address makes, up to 8 % slower than its
-    bit alone.
-    """
-    stages = words.bit_length() - 1
-    full = (1 << bits) - 1
-    last = stages - 1
-    reads = []
-    for stage in range(stages):
-        others = [k for k in range(stages) if k != stage]
-        for rest in range(words):
-            if (rest >> stage) & 1:
-                continue
-            held = {k: (rest >> k) & 1 for k in others}
-            for start in (0, 1):
-                for edge, new in (("rise", 1), ("fall", 0)):
-                    old_word, new_word = rest | (start << stage), rest | ((1 - start) << stage)
-                    masks = (full, 0x5A & full, 0xA5 & full) if stage == 0 else (0,)
-                    for mask in masks:
-                        values = {word: (full if new else 0) if word == new_word else (0 if new else full)
-                                  for word in range(words)}
-                        if stage == 0:
-                            for word in range(words):
-                                if word >> 1 != old_word >> 1:
-                                    moving_old = (word & 1) == start
-                                    old_byte = mask if new else full ^ mask
-                                    values[word] = old_byte if moving_old else full ^ old_byte
-                        reads.append((stage, held, {}, start, edge, values, True))
-    for start in range(words):
-        end = (words - 1) ^ start
-        for edge, new in (("rise", 1), ("fall", 0)):
-            values = {word: (full if new else 0) if word == end else (0 if new else full) for word in range(words)}
-            held = {k: (start >> k) & 1 for k in range(stages) if k != last}
-            reads.append((last, held, dict(held), (start >> last) & 1, edge, values, False))
-    return reads
-
-
 def _array_arcs(words=4, bits=8):
     """jl_array4x8: word w is open while WPH and WSEL[w] are high, and Q shows the word that RA addresses.
 
@@ -422,15 +384,37 @@ def _array_arcs(words=4, bits=8):
             pin = related(bit)
             arcs.append(Arc(pin, f"Q[{bit}]", sense, kind, when, scenarios, runs_with=-1 if bit == 0 else leader))
 
-    # Read with WPH low, every word closed as after its write
+    # Read with WPH low, every word closed as after its write. RA[0] moves every first-stage
+    # selector, and the other pairs of words switching the other way in every bit or in alternate
+    # bits couple most into the path (up to 4 % slower than the same way). The last stage also takes
+    # the whole address moving at once with the words between holding the old level, the slowest
+    # read that a bus address makes (up to 8 % slower than its bit alone); those runs count in no energy.
+    last = stages - 1
     for stage in range(stages):
         scenarios = []
-        for read_stage, held, moving, start, edge, values, energy in _array_reads(words, bits):
-            if read_stage != stage:
+        for rest in range(words):
+            if (rest >> stage) & 1:
                 continue
-            levels = {ra[k]: level for k, level in held.items()}
-            scenarios.append(Scenario(levels, (), start, edge, stored=stored(values),
-                                      moving={ra[k]: level for k, level in moving.items()}, energy=energy))
+            held = {pin: level for pin, level in address(rest).items() if pin != ra[stage]}
+            for start in (0, 1):
+                for edge, new in (("rise", 1), ("fall", 0)):
+                    old_word, new_word = rest | (start << stage), rest | ((1 - start) << stage)
+                    for mask in ((full, 0x5A & full, 0xA5 & full) if stage == 0 else (0,)):
+                        values = {word: whole(new if word == new_word else 1 - new) for word in range(words)}
+                        if stage == 0:
+                            old_byte = mask if new else full ^ mask
+                            for word in range(words):
+                                if word >> 1 != old_word >> 1:
+                                    values[word] = old_byte if (word & 1) == start else full ^ old_byte
+                        scenarios.append(Scenario(held, (), start, edge, stored=stored(values)))
+        if stage == last:
+            for start in range(words):
+                end = (words - 1) ^ start
+                held = {pin: level for pin, level in address(start).items() if pin != ra[last]}
+                for edge, new in (("rise", 1), ("fall", 0)):
+                    values = {word: whole(new if word == end else 1 - new) for word in range(words)}
+                    scenarios.append(Scenario(held, (), (start >> last) & 1, edge, stored=stored(values),
+                                              moving=dict(held), energy=False))
         every_bit(lambda bit, pin=ra[stage]: pin, "non_unate", "combinational", "", tuple(scenarios))
 
     # Energy of an address edge that switches no Q, every word holding one byte

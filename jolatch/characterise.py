@@ -264,30 +264,18 @@ def idle_deck(cell, corner, netlist, idle_index, scenario):
     return "\n".join(lines) + "\n"
 
 
-def idle_windows(cell, corner, idle):
-    """Start and stop of every idle run, as the deck placed them."""
-    cell_arcs = CELL_ARCS[cell]
-    load = cell_arcs.grid.loads[0]
-    windows = {}
-    for number, scenario in enumerate(idle.scenarios):
-        for i, slew in enumerate(cell_arcs.grid.slews):
-            ramp = slew / (SLEW_HIGH - SLEW_LOW)
-            _points, t0 = scenario_waveform(scenario, idle.pin, cell_arcs, corner.vdd, ramp, load)
-            windows[(number, i)] = window(t0, ramp, load, cell_arcs.settle_ns_per_pf)
-    return windows
-
-
 def idle_energy(cell, corner, idle, rows):
     """Mean supply energy in pJ of the pin's rising (start 0) and falling (start 1) edges at each slew,
     less leakage. An output that moves over a tenth of the supply voids the run."""
-    windows = idle_windows(cell, corner, idle)
+    # The idle runs are those of the grid's lightest load
+    windows = table_windows(cell, corner, idle)
     energy = {}
-    for (number, i, _j), values in rows.items():
+    for (number, i, j), values in rows.items():
         charge, leak, *swings = values
         if max(swings) > 0.1 * corner.vdd:
             raise CharacteriseError(f"{cell} {idle.pin}: an output moves {max(swings):.3g} V in idle run "
                                     f"{number} at slew {i}")
-        start, stop = windows[(number, i)]
+        start, stop = windows[(number, i, j)]
         edge = idle.scenarios[number].related_start
         energy.setdefault((edge, i), []).append(-(charge - leak * (stop - start) * 1e-9) * corner.vdd * 1e12)
     return {key: mean(values) for key, values in energy.items()}

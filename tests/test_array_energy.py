@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from jolatch.arcs import LOADS_PF
 from jolatch.specify import pins_of
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,7 +39,7 @@ def buffer_energy(drive, output, edge, load_pf):
     pin = next(pin for pin in cell.get_groups("pin") if str(pin.args[0]) == output)
     power = pin.get_groups("internal_power")[0]
     table = power.get_group(f"{edge}_power")
-    loads = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+    loads = LOADS_PF
     return float(np.interp(load_pf, loads, table.get_array("values")[0]))
 
 
