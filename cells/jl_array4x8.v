@@ -23,19 +23,19 @@ module jl_array4x8 (WD, WSEL, WPH, RA, Q);
   assign Q = RA[1] ? (RA[0] ? word3 : word2) : (RA[0] ? word1 : word0);
   // Delays from the typical Liberty, written by jolatch.specify; do not edit below
   specify
-    (RA *> Q) = (0.4304, 0.4389);
-    if ((WPH & WSEL[0] & !RA[1] & !RA[0]) | (WPH & WSEL[1] & !RA[1] & RA[0]) | (WPH & WSEL[2] & RA[1] & !RA[0]) | (WPH & WSEL[3] & RA[1] & RA[0])) (WD *> Q) = (0.5227, 0.4920);
-    if ((WSEL[0] & !RA[1] & !RA[0]) | (WSEL[1] & !RA[1] & RA[0]) | (WSEL[2] & RA[1] & !RA[0]) | (WSEL[3] & RA[1] & RA[0])) (WPH *> Q) = (0.6654, 0.6454);
-    if (WPH & !RA[1] & !RA[0]) (WSEL *> Q) = (0.6600, 0.6400);
-    if (WPH & !RA[1] & RA[0]) (WSEL *> Q) = (0.6509, 0.6336);
-    if (WPH & RA[1] & !RA[0]) (WSEL *> Q) = (0.6578, 0.6384);
-    if (WPH & RA[1] & RA[0]) (WSEL *> Q) = (0.6551, 0.6363);
-    $width(posedge WPH, 0.4173);
-    $setuphold(negedge WPH, WD, 0.0490, 0.0367);
-    $setuphold(negedge WPH, WSEL[0], 0.4532, -0.4471);
-    $setuphold(negedge WPH, WSEL[1], 0.4532, -0.4471);
-    $setuphold(negedge WPH, WSEL[2], 0.4655, -0.4594);
-    $setuphold(negedge WPH, WSEL[3], 0.4594, -0.4532);
+    (RA *> Q) = (0.4064, 0.4358);
+    if ((WPH & WSEL[0] & !RA[1] & !RA[0]) | (WPH & WSEL[1] & !RA[1] & RA[0]) | (WPH & WSEL[2] & RA[1] & !RA[0]) | (WPH & WSEL[3] & RA[1] & RA[0])) (WD *> Q) = (0.5229, 0.4907);
+    if ((WSEL[0] & !RA[1] & !RA[0]) | (WSEL[1] & !RA[1] & RA[0]) | (WSEL[2] & RA[1] & !RA[0]) | (WSEL[3] & RA[1] & RA[0])) (WPH *> Q) = (0.6750, 0.6605);
+    if (WPH & !RA[1] & !RA[0]) (WSEL *> Q) = (0.6695, 0.6556);
+    if (WPH & !RA[1] & RA[0]) (WSEL *> Q) = (0.6639, 0.6504);
+    if (WPH & RA[1] & !RA[0]) (WSEL *> Q) = (0.6668, 0.6523);
+    if (WPH & RA[1] & RA[0]) (WSEL *> Q) = (0.6602, 0.6440);
+    $width(posedge WPH, 0.4824);
+    $setuphold(negedge WPH, WD, 0.0061, 0.1041);
+    $setuphold(negedge WPH, WSEL[0], 0.5145, -0.5084);
+    $setuphold(negedge WPH, WSEL[1], 0.5145, -0.5084);
+    $setuphold(negedge WPH, WSEL[2], 0.5145, -0.5084);
+    $setuphold(negedge WPH, WSEL[3], 0.5145, -0.5084);
   endspecify
   // End of the delays from the typical Liberty
 endmodule

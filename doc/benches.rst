@@ -36,20 +36,20 @@ The benches
      - ``droop_pct``, the furthest move of QN from its rail as a share of VDD, and ``lost``, the cases past 10 %
      - retention
    * - clkbuf_phase
-     - jl_clkbuf_1, jl_clkbuf_4
-     - Runs CK at 250 MHz (the rate at which the demultiplexer paper shows the buffer) with edges of 0.0966 ns, loads CKP and CKN each with ``{cload}``, and reads the third cycle.
-     - ``duty_pct`` of CKP and CKN, ``skew_ps`` of both edges, ``crossing_pct`` of both edges, each for both cells
+     - jl_clkbuf_1, jl_clkbuf_2, jl_clkbuf_4
+     - Runs CK at 250 MHz (the rate at which the demultiplexer paper shows the buffer) with 20 to 80 % edges of ``{ckslew}``, loads CKP and CKN each with ``{cload}``, and reads the third cycle. A cell's figures are printed only where the load is within its ``max_capacitance`` and the slew within its CK ``max_transition`` at that corner, which the deck tells by the supply.
+     - ``duty_pct`` of CKP and CKN, ``skew_ps`` of both edges, ``crossing_pct`` of both edges, each for every cell that the point is judged for
      - clkbuf_duty, clkbuf_skew, clkbuf_crossing
    * - clkbuf_lines
-     - jl_clkbuf_1, jl_clkbuf_4
-     - The same clock and reading, for each of jl_array4x8's six clock buffers, with CKP and CKN each loaded by its own line's extracted load. ``python3 -m jolatch.array_lines`` writes the deck from the extracted array and slice, and signoff's ``rebuilt`` check holds it to them.
+     - jl_clkbuf_2, jl_clkbuf_4
+     - The same clock and reading, for each of jl_array4x8's six clock buffers, with CKP and CKN each loaded by its own line's extracted load, up to the CK limit of each buffer (for a read buffer, its address pin's ``max_transition``). ``python3 -m jolatch.array_lines`` writes the deck from the extracted array and slice, and signoff's ``rebuilt`` check holds it to them.
      - ``duty_pct``, ``skew_ps`` and ``crossing_pct`` of each buffer, as clkbuf_phase
      - clkbuf_lines_duty, clkbuf_lines_skew, clkbuf_lines_crossing
-   * - read_access
+   * - read_race
      - jl_array4x8
-     - Writes 1, 0, 0 and 1 into words 2, 3, 0 and 1, keeps WPH low, and moves RA[0] up and down with a slew of 0.174 ns and every Q loaded with 23.4 fF, so that Q rises and falls with the other first-stage selector switching against the path. It then writes words 1 to 3 so that both address bits can move at once from word 0 to word 3 and back, with the words between holding the old level, and times those reads from RA[1]. These are the slowest reads, which the Liberty's tables take. The post step reads the array's Liberty of the corner from ``lib/`` and compares each bit's delay from RA[0] and from RA[1] with the table at the same point.
-     - ``error_pct``, the largest gap over the eight bits, both edges and both address bits as a share of the bench's delay, and ``rise_ps``, ``fall_ps``, ``both_rise_ps`` and ``both_fall_ps``, the slowest bit of each read
-     - read_access
+     - Moves RA[1] and RA[0] with the same ramp (0.174 ns slew, 23.4 fF on every Q) between words 0 and 3 and between words 1 and 2, both ways and for both edges of Q, eight reads in all. Before each read, two real writes leave the new word at the new level and the other three at the old level, so Q moves only once both address bits have passed. Each read is timed from the common 50 % crossing of the address bits. The post step takes the slowest read of each bit and edge and divides it by the larger of the RA[0] and RA[1] tables of the array's Liberty at the same point, interpolated where the point is off the grid.
+     - ``worst_ps``, the slowest read; ``derate``, the largest ratio over the eight bits and both edges; ``excess_pct``, that ratio less one in percent; ``table_ps``, the table at that ratio
+     - read_race
    * - latch4t_cold_pulse
      - jl_latch4t_1
      - Stores a 0, raises D through a kit sg13g2_inv_1 and gives one CLK pulse of the shortest width that the views allow: the larger of the slow Liberty's min_pulse_width at the sharpest slew and ``lib/jolatch.sdc``'s cold pulse. ``python3 -m jolatch.cold_pulse`` writes the deck from those two files, and signoff's ``rebuilt`` check holds it to them.
@@ -91,9 +91,9 @@ The rows and their corners are these.
      - jolatch-skew
      - at most 1 ns
      - ss_cold and sf_cold
-   * - read_access
+   * - read_race
      - jolatch
-     - at most 5 %
+     - at most ``jolatch_array_derate`` of ``lib/jolatch.sdc`` (1.01), which a test holds to the row
      - typ, slow and fast
    * - pass_sta_inputs, pass_sta_chains
      - jolatch
@@ -102,11 +102,11 @@ The rows and their corners are these.
    * - clkbuf_lines_duty, clkbuf_lines_skew, clkbuf_lines_crossing
      - jolatch
      - 48 to 52 %, at most 10 ps, 40 to 60 %
-     - typ, slow and fast
+     - typ, slow and fast, at the same CK slews as clkbuf_phase
    * - clkbuf_duty, clkbuf_skew, clkbuf_crossing
      - jolatch
      - 48 to 52 %, at most 10 ps, 40 to 60 %
-     - typ, slow and fast, at the loads 1, 2, 5, 10, 20, 30, 50 and 100 fF; jl_clkbuf_1 is judged up to its max_capacitance of 30 fF and jl_clkbuf_4 up to its 100 fF
+     - typ, slow and fast, at the loads 1, 2, 5, 10, 20, 30, 50 and 100 fF and the CK slews 0.0186, 0.0966, 0.11, 0.16, 0.17, 0.174, 0.18, 0.20, 0.24 and 0.28 ns; each cell is judged up to its max_capacitance (20, 50 and 100 fF for jl_clkbuf_1, _2 and _4) and its CK max_transition at that corner
 
 The limit of latch4t_write1 is twice the slow Liberty's shortest CLK pulse of jl_latch4t_1 at a clock slew of 0.0186 ns, rounded down. When you renew the Liberty, renew that limit with it. A test fails when it is above twice the committed value.
 
@@ -126,7 +126,7 @@ signoff simulates every figure again in each run, but nothing else computes them
 - **Comparison energy**: see "Comparison with the kit's latch and mux2".
 - **pass_sta**: ``tests/test_pass_sta.py`` times a kit inv_1 into A0 at typ and 1 fF in a separate plain deck, which must agree with the bench's ngspice delay within 3 % while the two edges differ by more than 5 %. It also runs OpenSTA on three of the bench's paths with and without ``lib/jolatch.sdc``: the inverter-and-selector path must grow by the derate, the inverter alone not at all, and the chain that ends in a kit buf_4 by less. The derate that ``--size`` prints is checked by hand on two made-up points.
 
-The same file tests the parsers: missing, repeated and garbled lines fail, values just past 10 % of VDD count as lost, and the worst case is found in either order. ``tests/test_block_liberty.py`` does the same for read_access's gap, with a case just past 5 %. read_access is itself a second simulation of the array's Liberty at one point, so it needs no other.
+The same file tests the parsers: missing, repeated and garbled lines fail, values just past 10 % of VDD count as lost, and the worst case is found in either order. ``tests/test_read_race.py`` does the same for read_race's ratio, with a case just past the row's limit and the table's interpolation by hand. read_race is itself a second simulation of the array's Liberty at one point, so it needs no other. ``tests/test_read_race.py`` also runs OpenSTA on two arrays with and without ``lib/jolatch.sdc`` and checks the derate of each.
 
 Running them
 ------------
@@ -138,4 +138,4 @@ Running them
    signoff sim signoff/jolatch.toml tglatch_hold
    signoff sim signoff/jolatch-skew.toml latch4t_write1 --corner ss_cold
 
-Each run keeps its deck and ``run.log`` under ``build/signoff/NAME/spec/BENCH/POINT/``. In the run of 2026-12-20 the main configuration made 123 bench runs before read_access was added, which adds three, and the skew configuration made 290: 180 retention samples, 90 of latch4t_hold, 6 each of tglatch_hold, read_disturb and paper_words, and 2 of latch4t_write1. In the CI run of that day on two cores, the spec check took 1,098 s in the main configuration and 405 s in the skew configuration, while other simulations shared the machine.
+Each run keeps its deck and ``run.log`` under ``build/signoff/NAME/spec/BENCH/POINT/``. In the run of 2026-12-20 the main configuration made 123 bench runs before read_race was added, which adds three (about a minute each at typ and slow on one core), and the skew configuration made 290: 180 retention samples, 90 of latch4t_hold, 6 each of tglatch_hold, read_disturb and paper_words, and 2 of latch4t_write1. In the CI run of that day on two cores, the spec check took 1,098 s in the main configuration and 405 s in the skew configuration, while other simulations shared the machine.

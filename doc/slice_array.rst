@@ -102,7 +102,9 @@ The slice is characterised on the block grid (slews 0.0186, 0.174 and 0.6408 ns,
 Array
 -----
 
-jl_array4x8 stacks eight jl_slice4 slices. The write row under them holds, for each word, a kit sg13g2_nand2_1 that gates WPH with WSEL[w] and a clock buffer whose CKN is WCK[w] and whose CKP is WCKN[w]. The read row over them holds a clock buffer for each read-address bit, whose CKP is RS[k] and whose CKN is RSN[k]. The generator chooses each buffer's drive from the estimated load of its lines (the pins it reaches and 0.12 fF/um of Metal2) against the loads at which each drive keeps its phases (30 fF for jl_clkbuf_1, 100 fF for jl_clkbuf_4), and stops when no drive holds a line. A periphery cell moves right until none of its pins has to land on the track of a slice line.
+jl_array4x8 stacks eight jl_slice4 slices. The write row under them holds, for each word, a kit sg13g2_nand2_1 that gates WPH with WSEL[w] and a clock buffer whose CKN is WCK[w] and whose CKP is WCKN[w]. The read row over them holds a clock buffer for each read-address bit, whose CKP is RS[k] and whose CKN is RSN[k]. A periphery cell moves right until none of its pins has to land on the track of a slice line.
+
+The generator chooses each buffer's drive from the load of its pair of lines. It estimates a line's load as the Metal2 of the line (0.12 fF/um) and a load per slice for each kind of line, which it takes from the extracted array (2.1 fF for WCK, 2.2 fF for WCKN, 3.1 fF for RS and 3.4 fF for RSN beyond their Metal2). It then takes the weakest drive whose ``max_capacitance`` holds the pair's larger load times 1.5 (20 fF for jl_clkbuf_1, 50 fF for jl_clkbuf_2, 100 fF for jl_clkbuf_4), and stops with an error that names the pair when no drive holds it. The margin of 1.5 covers the estimate's error and the skew that unequal loads cost: jl_clkbuf_1 missed the 10 ps skew limit at 17.5 and 20.7 fF, where equal loads of 30 fF held.
 
 After extraction, ``python3 -m jolatch.array_lines`` takes each line's load as the eight slices' Liberty pin capacitance (which holds each slice's own wiring of the line, the largest of the three corners) and the array's wiring of the line beyond the slices', from ``build/extracted/jl_array4x8.spice`` and ``jl_slice4.spice``. It writes ``benches/clkbuf_lines.sp``, in which each buffer drives its own lines. The run of 20 December 2026 gave:
 
@@ -114,25 +116,27 @@ After extraction, ``python3 -m jolatch.array_lines`` takes each line's load as t
      - Generator's estimate (fF)
      - Driver
    * - WCK[0] to WCK[3]
-     - 17.5 to 20.1
-     - 19.6 (-3 to +12 %)
-     - jl_clkbuf_1, CKN
+     - 19.5 to 23.5
+     - 20.4 (-13 to +5 %)
+     - jl_clkbuf_2, CKN
    * - WCKN[0] to WCKN[3]
-     - 18.5 to 20.7
-     - 19.6 (-5 to +6 %)
-     - jl_clkbuf_1, CKP
+     - 20.5 to 24.6
+     - 21.2 (-14 to +4 %)
+     - jl_clkbuf_2, CKP
    * - RS[0], RSN[0]
-     - 57.1, 61.3
-     - 44.1, 42.5 (-23 %, -31 %)
+     - 57.1, 61.2
+     - 56.9, 61.7 (0 %, +1 %)
      - jl_clkbuf_4
    * - RS[1], RSN[1]
-     - 26.9, 25.0
-     - 22.0, 21.2 (-18 %, -15 %)
-     - jl_clkbuf_1
+     - 28.0, 26.2
+     - 28.4, 30.8 (+1 %, +18 %)
+     - jl_clkbuf_2
 
-Every extracted load lies within its driver's max_capacitance, which ``tests/test_array_lines.py`` checks; RS[1] comes within 3.1 fF of jl_clkbuf_1's 30 fF. The estimate is low on the read lines, whose Metal2 runs the slice's height several times. At these loads the skew of three buffers misses its 10 ps limit at typ or slow (``jolatch:spec:clkbuf_lines_skew`` in ``signoff/pending``).
+Every extracted load lies within its driver's ``max_capacitance``, which ``tests/test_array_lines.py`` checks. The clkbuf_lines rows hold duty, skew and crossing for every buffer at typ, slow and fast and at every CK slew up to the limit below.
 
-The read selects sit in a row of their own at the top, because the clock buffers of both rows do not fit under the slices in one row: one row would have made the array about 40 um wide for slices of 28 um.
+The buffers' phases also depend on the slew of CK, so the Liberty limits it (see the clock buffers' datasheets). In the array, RA[k] drives its read buffer's CK directly, so each address pin's ``max_transition`` is its buffer's CK limit at that corner: 0.18, 0.28 and 0.16 ns for RA[0] at typ, slow and fast, and 0.20, 0.24 and 0.17 ns for RA[1]. RA[0] holds less at fast than jl_clkbuf_4 does with equal loads (0.17 ns), because its lines are unequal: at 0.17 ns its skew is 10.94 ps, at 0.16 ns 9.69 ps (``signoff sim signoff/jolatch.toml clkbuf_lines --corner fast``, 20 December 2026). Each word gate drives its write buffer's CK, and ``python3 -m jolatch.array_lines --gates`` measures the gate's edge on the extracted array. With WPH or WSEL moving in 0.174 ns the gate's edges take at most 0.119, 0.176 and 0.099 ns at typ, slow and fast, within jl_clkbuf_2's 0.20, 0.24 and 0.17 ns, and with 0.6408 ns they miss at every corner, so WPH and WSEL have a ``max_transition`` of 0.174 ns. The sg13g2_nand2_2 would have given a sharper edge, but its wider cell left the write row without a free Metal3 track.
+
+The write row is the array's widest part: four kit NAND2 cells and four jl_clkbuf_2 of 19 sites each make the array 46.56 um wide over slices of 28.32 um, where the first array, with jl_clkbuf_1 on the write clocks, was 33.60 um wide. The read selects sit in a row of their own at the top.
 
 .. list-table:: Ports of jl_array4x8
    :header-rows: 1
@@ -159,7 +163,7 @@ The read selects sit in a row of their own at the top, because the clock buffers
      - inout
      - Metal5 rails over every Metal1 rail, joined to Metal4 straps
 
-The array is 33.60 x 37.80 um. Its LEF obstructs Metal1 to Metal4 everywhere outside its pins, so a block's router keeps to Metal5 and above over it and reaches the supplies on the Metal5 rails.
+The array is 46.56 x 37.80 um. Each Q pin is the last 0.5 um of its Metal3 wire at the right edge, because a router reaches a longer pin under the obstruction only through cells without tracks. Its LEF obstructs Metal1 to Metal4 everywhere outside its pins, so a block's router keeps to Metal5 and above over it and reaches the supplies on the Metal5 rails.
 
 Timing view of the array
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -178,19 +182,19 @@ You must select one word at a time: at most one WSEL bit may be high. ``legal`` 
    * - RA[k] to Q[b]
      - combinational, non_unate
      - none
-     - every word closed (WPH low), the other address bit at both levels, both directions and both edges; for RA[0] the other pair of words switching the other way in every bit or in alternate bits; for RA[1] also both address bits moving at once, the words between holding the old level
+     - every word closed (WPH low), each address bit moving alone both ways in both pairs of words, over two sets of words: 55, AA, AA, 55 (each bit's neighbours and the other pair of words switching the other way, the slowest RA[0] reads) and 00, FF, FF, 00 (every bit the same way, the slowest RA[1] reads)
    * - WD[b] to Q[b]
      - combinational, positive_unate
      - WPH high and the addressed word selected
-     - each of the four words open
+     - each of the four words open, all eight bits moving together both ways
    * - WPH to Q[b]
      - rising_edge
      - the addressed word selected
-     - the other level stored in that word
+     - word 2 opened with either level stored in it
    * - WSEL[w] to Q[b]
      - rising_edge
      - WPH high and RA addressing word w
-     - the other level stored in that word
+     - word w opened with either level stored in it
    * - setup and hold of WD
      - against WPH falling
      - none
@@ -206,9 +210,38 @@ You must select one word at a time: at most one WSEL bit may be high. ``legal`` 
 
 Every run of an arc times all eight bits of Q at once, each loaded by the grid's capacitance, and gives each bit its own tables. Instead of writing the stored words at the start of every run, the characteriser sets each latch's inner node with ``.ic``, so that a run lasts a few nanoseconds. The page "Characterisation" gives the grid, which is the block grid of the slice.
 
-The array's characterisation takes about 40 minutes on six workers, and signoff's arcs check simulates the array again from power-up for every arc of every bit. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, together with the read_access bench of the main configuration, which compares the Liberty's RA[0] and RA[1] to Q delays with a simulation of the array in their slowest states at every corner. ``make signoff-array`` characterises the array and runs its configuration whole.
+The array's characterisation takes about 40 minutes on six workers, and signoff's arcs check simulates the array again from power-up for every arc of every bit. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, together with two benches of the main configuration at every corner: read_access compares the Liberty's RA[0] to Q delays with a simulation of the array in their slowest state, and read_race times the reads that move both address bits at once (below). ``make signoff-array`` characterises the array and runs its configuration whole.
 
-The arcs check, run alone on 20 December 2026 (``signoff run signoff/jolatch-array.toml --only arcs``, 3,209 s), passes 288 of 348 items. Every read table it fails lies above ngspice: RA[0]'s delays by 5.0 to 5.8 % and slews by 5.0 to 8.1 %, RA[1]'s delays by 5.2 to 15.1 % and slews by 6.2 to 15.0 %, because the check judges each table against the slowest of the few side states it samples, and those do not hold the slowest reads. Its RA[1] trials also move RA[0] at the same instant, and such a read takes 318 to 375 ps at typ with the race between the two bits. read_access builds the slowest reads with real writes and finds the tables within 1.5, 0.6 and 3.3 % at typ, slow and fast. The check also cannot separate the address pins' own energy from the bits' share, since none of its sequences moves an address bit without switching Q, so the Q energies from RA[1] fail; ``tests/test_array_energy.py`` holds the pins' energy to a hand calculation within 3 %. These items stay open in ``signoff/pending`` as limits of the tool (``jolatch-array:arcs:*``). The earlier tables, taken with the new word open and RA[1] moving alone, read up to 6.5 % fast; you can now rely on the read delays as upper bounds. The check leaves the WD, WSEL and WPH arcs and the constraints unsimulated, because no allowed input sequence shows them and constraints need vectors.
+The arcs check, run alone on 20 December 2026 (``signoff run signoff/jolatch-array.toml --only arcs``, 3,209 s), passes 288 of 348 items. Every read table it fails lies above ngspice: RA[0]'s delays by 5.0 to 5.8 % and slews by 5.0 to 8.1 %, RA[1]'s delays by 5.2 to 15.1 % and slews by 6.2 to 15.0 %, because the check judges each table against the slowest of the few side states it samples, and those do not hold the slowest reads. Its RA[1] trials also move RA[0] at the same instant, and such a read takes 318 to 375 ps at typ with the race between the two bits. read_access builds the slowest RA[0] reads with real writes and finds the tables within 1.5, 0.3 and 3.3 % at typ, slow and fast, and read_race does the same for the reads that move both address bits. The check also cannot separate the address pins' own energy from the bits' share, since none of its sequences moves an address bit without switching Q, so the Q energies from RA[1] fail; ``tests/test_array_energy.py`` holds the pins' energy to a hand calculation within 3 %. These items stay open in ``signoff/pending`` as limits of the tool (``jolatch-array:arcs:*``). The earlier tables, taken with the new word open and RA[1] moving alone, read up to 6.5 % fast; you can now rely on the read delays as upper bounds. The check leaves the WD, WSEL and WPH arcs and the constraints unsimulated, because no allowed input sequence shows them and constraints need vectors.
+
+Reads that move both address bits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When RA[1] and RA[0] move at the same instant and the two words between hold the old level, Q keeps the old level until both bits have passed the tree, so the read can be slower than either bit's table alone. The read_race bench times this read on the extracted array with real writes, at 0.174 ns and 23.4 fF, for the moves between words 0 and 3 and between words 1 and 2, both ways and for both edges of Q. It divides the slowest read of each bit and edge by the larger of the RA[0] and RA[1] tables at the same point.
+
+You must read the array with ``lib/jolatch.sdc`` sourced. Its late derate on every jl_array4x8 (``jolatch_array_derate``, 1.01) covers the largest ratio, and the read_race row fails when the ratio exceeds it. The derate lengthens every delay arc of the array, because SDC cannot derate one arc of a cell, so the WD, WPH and WSEL to Q arcs carry the same pessimism.
+
+.. list-table:: read_race against the single-input tables (``signoff sim signoff/jolatch.toml read_race --corner CORNER``, 20 December 2026)
+   :header-rows: 1
+
+   * - Corner
+     - Slowest read
+     - Largest ratio to the tables
+     - Derate that covers it
+   * - typ
+     - 427.2 ps (Q[7] falling, word 3 to 0; RA[0] table 432.4 ps)
+     - 1.0092 (Q[0] rising, word 3 to 0, 407.0 ps against RA[0]'s 403.3 ps)
+     - 1.01
+   * - slow
+     - 645.0 ps (Q[7] falling, word 3 to 0; RA[0] table 658.2 ps)
+     - 0.9961 (Q[0] rising, 609.7 ps against 612.0 ps)
+     - none
+   * - fast
+     - 286.4 ps (Q[7] falling, word 2 to 1; RA[0] table 294.4 ps)
+     - 0.9885 (Q[0] rising, 278.9 ps against 282.2 ps)
+     - none
+
+The race is close to the single-input tables because RA[0]'s tables take each bit's neighbours and the other pair of words switching the other way, the slowest single-input read, while the race moves every bit the same way. With jl_clkbuf_1 on RS[1], in the first array, the race was up to 1.41 % slower than tables that folded it in.
 
 Where the bits of Q differ, the table below gives the slowest bit, and the smallest ``max_capacitance``.
 
@@ -229,8 +262,8 @@ Results
    * - read_disturb
      - 1000 alternating reads of a stored 0 and a stored 1 in jl_slice4 (``benches/read_disturb.sp``)
      - no word flips and both last reads right, at typ, slow and fast and at the six skew corners
-   * - read_access
-     - RA[0] alone with the other pair of words switching the other way, then both address bits at once with the words between holding the old level, at 0.174 ns and 23.4 fF (``benches/read_access.sp``); the Liberty's delay of every bit and edge against the bench's
-     - largest gap 1.5 % at typ, 0.6 % at slow and 3.3 % at fast, run with the deck as signoff runs it (``jolatch.benches.run_bench``); the row's limit is 5 %
+   * - read_race
+     - RA[1] and RA[0] at once with the words between holding the old level, at 0.174 ns and 23.4 fF (``benches/read_race.sp``); the slowest read of every bit and edge against the larger of the RA[0] and RA[1] tables
+     - largest ratio 1.0092 at typ, 0.9961 at slow and 0.9885 at fast (``signoff sim``, 20 December 2026); the row's limit is the derate of ``lib/jolatch.sdc``, 1.01
 
-The write row of sizes other than 4 x 8 and 2 x 1 runs out of Metal3 tracks, which ``signoff/pending`` lists as open.
+Of the other sizes, the write row of 8 x 4 runs out of Metal3 tracks and the RS[0] pair of 4 x 16 is beyond jl_clkbuf_4 with the drive margin, which ``signoff/pending`` lists as open.

@@ -62,7 +62,6 @@ class Scenario:
     output_edge: str               # "rise" or "fall" of the output
     supplied: bool = True          # the output is charged from VDD, not from an input
     stored: dict = field(default_factory=dict)    # inner node -> level, set by .ic instead of a prelude
-    moving: dict = field(default_factory=dict)    # other pins that move with the related pin -> start level
     energy: bool = True            # the run counts in the arc's energy
 
 
@@ -379,72 +378,50 @@ def _array_arcs(words=4, bits=8):
     arcs = []
 
     def every_bit(related, sense, kind, when, scenarios):
+        """One arc to each Q bit; scenarios(bit) gives that bit's runs, the leader's with its own edges."""
         leader = len(arcs)
         for bit in range(bits):
-            pin = related(bit)
-            arcs.append(Arc(pin, f"Q[{bit}]", sense, kind, when, scenarios, runs_with=-1 if bit == 0 else leader))
+            arcs.append(Arc(related(bit), f"Q[{bit}]", sense, kind, when, scenarios(bit),
+                            runs_with=-1 if bit == 0 else leader))
 
-    # Read with WPH low, every word closed as after its write. RA[0] moves every first-stage
-    # selector, and the other pairs of words switching the other way in every bit or in alternate
-    # bits couple most into the path (up to 4 % slower than the same way). The last stage also takes
-    # the whole address moving at once with the words between holding the old level, the slowest
-    # read that a bus address makes (up to 8 % slower than its bit alone); those runs count in no energy.
-    last = stages - 1
+    # Build every table from the judged changes of the array's vector sequence, which signoff
+    # replays, so that each table is the slowest of exactly the states that signoff measures
+    from .array_vectors import replay, vectors
+    changes = replay(vectors())
+
+    def scenario(change, related, bit):
+        held = {pin: level for pin, level in change.before.items() if pin not in related}
+        contents = {word: value for word, value in enumerate(change.words)}
+        edge = "rise" if (change.q_after >> bit) & 1 else "fall"
+        return Scenario(held, (), change.before[related[0]], edge, stored=stored(contents))
+
+    def tables(kind, pins):
+        found = [change for change in changes if change.kind() == kind and set(pins) <= set(change.moved)]
+        if not found:
+            raise ValueError(f"jl_array: the vectors move {' '.join(pins)} in no {kind} change")
+        return lambda bit: tuple(scenario(change, pins, bit) for change in found)
+
+    # Read with every word closed: each address bit moving alone
     for stage in range(stages):
-        scenarios = []
-        for rest in range(words):
-            if (rest >> stage) & 1:
-                continue
-            held = {pin: level for pin, level in address(rest).items() if pin != ra[stage]}
-            for start in (0, 1):
-                for edge, new in (("rise", 1), ("fall", 0)):
-                    old_word, new_word = rest | (start << stage), rest | ((1 - start) << stage)
-                    for mask in ((full, 0x5A & full, 0xA5 & full) if stage == 0 else (0,)):
-                        values = {word: whole(new if word == new_word else 1 - new) for word in range(words)}
-                        if stage == 0:
-                            old_byte = mask if new else full ^ mask
-                            for word in range(words):
-                                if word >> 1 != old_word >> 1:
-                                    values[word] = old_byte if (word & 1) == start else full ^ old_byte
-                        scenarios.append(Scenario(held, (), start, edge, stored=stored(values)))
-        if stage == last:
-            for start in range(words):
-                end = (words - 1) ^ start
-                held = {pin: level for pin, level in address(start).items() if pin != ra[last]}
-                for edge, new in (("rise", 1), ("fall", 0)):
-                    values = {word: whole(new if word == end else 1 - new) for word in range(words)}
-                    scenarios.append(Scenario(held, (), (start >> last) & 1, edge, stored=stored(values),
-                                              moving=dict(held), energy=False))
-        every_bit(lambda bit, pin=ra[stage]: pin, "non_unate", "combinational", "", tuple(scenarios))
+        every_bit(lambda bit, pin=ra[stage]: pin, "non_unate", "combinational", "", tables("read", (ra[stage],)))
 
     # Energy of an address edge that switches no Q, every word holding one byte
-    idle = tuple(Idle(ra[stage], tuple(
-        Scenario({ra[k]: level for k in range(stages) if k != stage}, (), start, "none",
-                 stored=stored({word: 0x5A & full for word in range(words)}))
-        for level in (0, 1) for start in (0, 1))) for stage in range(stages))
+    idle = tuple(Idle(ra[stage], tuple(Scenario({pin: level for pin, level in change.before.items() if pin != ra[stage]},
+                                                (), change.before[ra[stage]], "none",
+                                                stored=stored(dict(enumerate(change.words))))
+                                       for change in changes if change.kind() == "idle" and change.moved == (ra[stage],)))
+                 for stage in range(stages))
 
     # Write through: WD reaches Q while the addressed word is open
-    scenarios = []
-    for word in range(words):
-        held = dict(address(word), WPH=1, **{wsel[word]: 1})
-        scenarios += [Scenario(held, (), start, edge, stored=stored({word: whole(start)}))
-                      for start, edge in ((0, "rise"), (1, "fall"))]
     through = "|".join(f"(WPH&{wsel[word]}&{selected(word)})" for word in range(words))
-    every_bit(lambda bit: wd[bit], "positive_unate", "combinational", through, tuple(scenarios))
+    every_bit(lambda bit: wd[bit], "positive_unate", "combinational", through, tables("through", wd))
 
     # Opening edges: WPH with the word selected, and each word's select with WPH high
-    scenarios = []
-    for word in range(words):
-        held = dict(address(word), **written(1), **{wsel[word]: 1})
-        scenarios.append(Scenario(held, (), 0, "rise", stored=stored({word: whole(0)})))
-        held = dict(address(word), **written(0), **{wsel[word]: 1})
-        scenarios.append(Scenario(held, (), 0, "fall", stored=stored({word: whole(1)})))
     opened = "|".join(f"({wsel[word]}&{selected(word)})" for word in range(words))
-    every_bit(lambda bit: "WPH", "non_unate", "rising_edge", opened, tuple(scenarios))
+    every_bit(lambda bit: "WPH", "non_unate", "rising_edge", opened, tables("opening", ("WPH",)))
     for word in range(words):
-        scenarios = tuple(Scenario(dict(address(word), WPH=1, **written(new)), (), 0, edge, stored=stored({word: whole(1 - new)}))
-                          for edge, new in (("rise", 1), ("fall", 0)))
-        every_bit(lambda bit, pin=wsel[word]: pin, "non_unate", "rising_edge", f"WPH&{selected(word)}", scenarios)
+        every_bit(lambda bit, pin=wsel[word]: pin, "non_unate", "rising_edge", f"WPH&{selected(word)}",
+                  tables("opening", (wsel[word],)))
 
     # Write each word with all its bits and judge every Q; the Liberty takes the largest of the four
     outputs = tuple(f"Q[{b}]" for b in range(bits))
@@ -488,6 +465,7 @@ CELL_ARCS = {
     "jl_tglatch_1": _latch_cell(True),
     "jl_tglatchr_1": _latch_cell(True),
     "jl_clkbuf_1": _clkbuf(),
+    "jl_clkbuf_2": _clkbuf(),
     "jl_clkbuf_4": _clkbuf(),
     "jl_slice4": _slice_arcs(4),
     "jl_array4x8": _array_arcs(4, 8),

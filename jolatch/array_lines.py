@@ -9,6 +9,8 @@ import klayout.db as db
 from liberty.parser import parse_liberty
 
 from . import array
+from .arcs import SLEWS_NS
+from .clkbuf_slew import EDGE_SHARE, ck_limit
 from .specify import pins_of
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -98,22 +100,42 @@ def array_plan(words=WORDS, bits=BITS):
     return array.draw_array(layout, top, words, bits)["plan"]
 
 
+def read_limit(name, corner):
+    """CK limit of a read buffer: its address pin's max_transition in the array's Liberty, since
+    that pin drives its CK."""
+    from .arcs import BLOCK_GRID
+    from .liberty import input_limit
+    return input_limit("jl_array4x8", f"RA[{name[3:]}]", corner, BLOCK_GRID)
+
+
 def deck(parts, loads):
     lines = ["jl_array4x8's clock buffers, each driving its own lines' extracted loads",
              "* Written by python3 -m jolatch.array_lines from build/extracted/jl_array4x8.spice,",
              "* build/extracted/jl_slice4.spice and the Liberty's jl_slice4 pin capacitances.",
              ".option method=gear reltol=1e-4", "", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
-             "* Run CK at 250 MHz with a 50 % duty and edges of 0.0966 ns from 20 to 80 %, as clkbuf_phase",
-             "Vck ck 0 PULSE(0 {vdd} 1n 0.161n 0.161n 1.839n 4n)", ""]
+             "* Run CK at 250 MHz with a 50 % duty and a 20 to 80 % slew of ckslew, as clkbuf_phase",
+             ".param ckslew=0.0966n",
+             f"Vck ck 0 PULSE(0 {{vdd}} 1n {{ckslew/{EDGE_SHARE}}} {{ckslew/{EDGE_SHARE}}} "
+             f"{{2n-ckslew/{EDGE_SHARE}}} 4n)", ""]
     for name, cell, ckp, ckn in parts:
         lines += [f"* {name}: {cell}, CKP drives {ckp} ({loads[ckp]:.2f} fF), CKN drives {ckn} ({loads[ckn]:.2f} fF)",
                   f"{name} ck p_{name} n_{name} vdd vss {cell}",
                   f"Cp_{name} p_{name} 0 {loads[ckp]:.3f}f",
                   f"Cn_{name} n_{name} 0 {loads[ckn]:.3f}f"]
     lines += ["", ".control", "set num_threads = 1", "tran 2p 18n 0 10p", "let half = v(vdd)[0] / 2",
-              "let up = v(vdd)[0]", "", "* judge the third cycle of each buffer, once its outputs have settled",
-              f"foreach name {' '.join(name for name, _c, _p, _n in parts)}"]
-    lines += ["  meas tran m_prise when v(p_$name)=$&half rise=3",
+              "let up = v(vdd)[0]", f"let slew = {EDGE_SHARE} * @vck[pulse][3]",
+              "", "* Take each buffer's CK limit of the corner, which the supply tells: 1.08 V slow, 1.32 V fast"]
+    for corner, test in (("typ", ""), ("slow", "if up < 1.14"), ("fast", "if up > 1.26")):
+        indent = "  " if test else ""
+        lines += [test] if test else []
+        for name, cell, _ckp, _ckn in parts:
+            limit = read_limit(name, corner) if name.startswith("xrs") else ck_limit(cell, corner)
+            lines.append(f"{indent}let limit_{name} = {limit if limit is not None else SLEWS_NS[-1]}e-9")
+        lines += ["end"] if test else []
+    lines += ["", "* judge the third cycle of each buffer, once its outputs have settled, up to its CK max_transition",
+              f"foreach name {' '.join(name for name, _c, _p, _n in parts)}",
+              "  if slew < limit_$name + 1e-15"]
+    judged = ["  meas tran m_prise when v(p_$name)=$&half rise=3",
               "  meas tran m_pfall when v(p_$name)=$&half fall=3",
               "  meas tran m_pnext when v(p_$name)=$&half rise=4",
               "  meas tran m_nfall when v(n_$name)=$&half fall=3",
@@ -133,15 +155,87 @@ def deck(parts, loads):
               'crossing $&crossr % $&crossf %"',
               '  echo "duty_pct = $&dutyp"', '  echo "duty_pct = $&dutyn"',
               '  echo "skew_ps = $&skewr"', '  echo "skew_ps = $&skewf"',
-              '  echo "crossing_pct = $&crossr"', '  echo "crossing_pct = $&crossf"',
-              "end", "quit", ".endc", ".end"]
+              '  echo "crossing_pct = $&crossr"', '  echo "crossing_pct = $&crossf"']
+    lines += ["  " + line for line in judged] + ["  end", "end", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+GATE_FIGURE = re.compile(r"^(rise|fall)_g(\d)\s*=\s*(\S+)", re.MULTILINE)
+
+
+def gate_deck(corner, netlist, pin, slew_ns, words=WORDS):
+    """The extracted array with pin moving up and down at slew_ns and the gate's other input high,
+    and the 20 to 80 % edges of each word gate's output g[w] that it moves, the CK of that word's
+    write clock buffer."""
+    from .characterise import header, ports_of, source
+    vdd, ramp = corner.vdd, slew_ns / 0.6
+    inputs = [f"WD[{b}]" for b in range(BITS)] + [f"WSEL[{w}]" for w in range(words)] + ["WPH", "RA[0]", "RA[1]"]
+    lines = header(corner, netlist, f"jl_array4x8 word gates, {pin} at {slew_ns} ns, {corner.name}")
+    lines.append(f"Xdut {' '.join(ports_of(netlist, 'jl_array4x8'))} jl_array4x8")
+    for name in inputs:
+        if name == pin:
+            lines.append(f"{source(name)} {name} 0 PWL(0 0 0.5n 0 {0.5 + ramp:.6g}n {vdd} 3n {vdd} {3 + ramp:.6g}n 0)")
+        else:
+            held = name == "WPH" or (pin == "WPH" and name.startswith("WSEL"))
+            lines.append(f"{source(name)} {name} 0 {vdd if held else 0}")
+    lines += [".control", "set num_threads=1", "tran 10p 6n"]
+    for word in gated(pin, words):
+        lines += [f"meas tran fall_g{word} trig v(Xdut.g{word}) val={0.8 * vdd} fall=1 targ v(Xdut.g{word}) val={0.2 * vdd} fall=1",
+                  f"meas tran rise_g{word} trig v(Xdut.g{word}) val={0.2 * vdd} rise=1 targ v(Xdut.g{word}) val={0.8 * vdd} rise=1"]
+    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+
+
+def gated(pin, words=WORDS):
+    """Word gates that an input moves: every one for WPH, and its own for a word select."""
+    return range(words) if pin == "WPH" else [int(pin[5:-1])]
+
+
+def gate_edges(output, words=range(WORDS)):
+    """Slowest 20 to 80 % edge in ns of the word gates in one run; each gate both ways."""
+    found = {}
+    for edge, word, value in GATE_FIGURE.findall(output):
+        key = (edge, int(word))
+        if key in found:
+            raise LinesError(f"{edge} of g{word} printed twice")
+        try:
+            found[key] = float(value) * 1e9
+        except ValueError:
+            raise LinesError(f"garbled edge of g{word}: {value!r}") from None
+    missing = [f"{edge} of g{word}" for edge in ("rise", "fall") for word in words if (edge, word) not in found]
+    if missing:
+        raise LinesError(f"no {missing[0]} in the run")
+    return max(found.values())
+
+
+def gate_slews(slews=(0.174, 0.6408)):
+    """Print the word gates' slowest edge at each corner for WPH and WSEL moving at each slew."""
+    from .characterise import CORNERS, run_deck
+    from .clkbuf_slew import ck_limit
+    print(f"array_lines: word gates of {ARRAY_NETLIST.name}, edges against jl_clkbuf_2's CK limit")
+    for corner in CORNERS.values():
+        for pin in ("WPH", "WSEL[0]"):
+            for slew in slews:
+                text = gate_deck(corner, ARRAY_NETLIST, pin, slew)
+                found = gate_edges(run_deck(text, ROOT / "build" / "array_gates" / f"{corner.name}_{pin[:4]}_{slew}"),
+                                   gated(pin))
+                limit = ck_limit("jl_clkbuf_2", corner.name)
+                print(f"array_lines: {corner.name:4} {pin:7} at {slew} ns: g edge {found:.3f} ns, limit {limit} ns"
+                      f"{'' if limit is None or found <= limit else ', over'}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Extracted loads of jl_array4x8's lines, and the clkbuf_lines bench")
     parser.add_argument("--out", default=str(ROOT / "benches" / "clkbuf_lines.sp"))
+    parser.add_argument("--gates", action="store_true", help="print the word gates' edges instead")
     args = parser.parse_args(argv)
+    if args.gates:
+        from .characterise import CharacteriseError
+        try:
+            gate_slews()
+        except (LinesError, CharacteriseError, OSError) as error:
+            print(f"array_lines: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         for path in (ARRAY_NETLIST, SLICE_NETLIST, *LIBERTY):
             if not path.is_file():

@@ -115,71 +115,134 @@ def write_figures(text):
     return {"pulse_ns": high * 1e9, "written": 1}
 
 
-# read_access: the bits of Q, the Liberty point that the deck runs at (0.174 ns, 0.0234 pF), and the
-# reads: RA[0] alone, then both address bits at once, timed from RA[1]
-ACCESS_BITS = 8
-ACCESS_POINT = (1, 1)
-ACCESS_ARRAY = "jl_array4x8"
-ACCESS_READS = (("RA[0]", ""), ("RA[1]", "both_"))
+# The array's bits of Q, for read_race
+ARRAY_BITS = 8
+ARRAY_CELL = "jl_array4x8"
 
 
-def access_tables(liberty_text, related="RA[0]"):
-    """Liberty delay of each Q bit and edge from related, in seconds, at the deck's grid point."""
+def array_liberty(corner):
+    """The array's committed Liberty at a corner of signoff's configuration."""
+    from .liberty import library_name
+    path = Path("lib") / f"{library_name(ARRAY_CELL, corner)}.lib"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return path.read_text()
+
+
+# read_race: each move of both address bits at once, with the edge that the deck's stored words give
+# Q, and the Liberty point that the deck runs at
+RACE_READS = (("rise", 0, 3), ("fall", 3, 0), ("rise", 1, 2), ("fall", 2, 1),
+              ("fall", 1, 2), ("rise", 2, 1), ("fall", 0, 3), ("rise", 3, 0))
+RACE_RELATED = ("RA[0]", "RA[1]")
+RACE_SLEW_NS = 0.174
+RACE_LOAD_PF = 0.0234
+SLEW_AXIS = "input_net_transition"
+LOAD_AXIS = "total_output_net_capacitance"
+
+
+def race_names():
+    return [f"{edge}_{start}to{end}_q{bit}" for edge, start, end in RACE_READS for bit in range(ARRAY_BITS)]
+
+
+def _between(axis, value, what):
+    """Index of the grid interval that holds value, and the share of the way across it."""
+    if len(axis) == 1:
+        if not math.isclose(axis[0], value, rel_tol=1e-6):
+            raise BenchError(f"the table's one {what} is {axis[0]:g}, not {value:g}")
+        return 0, 0.0
+    if not axis[0] * (1 - 1e-6) <= value <= axis[-1] * (1 + 1e-6):
+        raise BenchError(f"{what} {value:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
+    index = min(max(sum(point <= value for point in axis) - 1, 0), len(axis) - 2)
+    return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+
+def table_at(table, templates, slew, load):
+    """A delay table's value at one slew and load, interpolated between its grid points."""
+    template = templates.get(str(table.args[0]) if table.args else "")
+    axes = {}
+    for order in ("1", "2"):
+        source = table if f"index_{order}" in table else template
+        if source is None or f"index_{order}" not in source:
+            raise BenchError(f"table {table.args} has no index_{order}")
+        variable = str(template[f"variable_{order}"]) if template is not None else ""
+        axes[variable or order] = [float(point) for point in source.get_array(f"index_{order}")[0]]
+    if set(axes) != {SLEW_AXIS, LOAD_AXIS}:
+        raise BenchError(f"table {table.args} is not indexed by slew and load: {sorted(axes)}")
+    values = table.get_array("values")
+    slew_first = next(iter(axes)) == SLEW_AXIS
+    row, across = _between(axes[SLEW_AXIS], slew, "slew")
+    column, down = _between(axes[LOAD_AXIS], load, "load")
+
+    # Interpolate between the four grid points around the point
+    def at(i, j):
+        i, j = min(i, len(axes[SLEW_AXIS]) - 1), min(j, len(axes[LOAD_AXIS]) - 1)
+        return float(values[i, j] if slew_first else values[j, i])
+    low = at(row, column) * (1 - down) + at(row, column + 1) * down
+    high = at(row + 1, column) * (1 - down) + at(row + 1, column + 1) * down
+    return low * (1 - across) + high * across
+
+
+def race_tables(liberty_text, slew=RACE_SLEW_NS, load=RACE_LOAD_PF):
+    """Single-input delay of each edge and bit in seconds, the larger of the RA[0] and RA[1] tables.
+
+    Returns {(edge, bit): (seconds, related pin)}.
+    """
     from liberty.parser import parse_liberty
 
-    from .specify import _text, _value, pins_of
-    cells = [cell for cell in parse_liberty(liberty_text).get_groups("cell") if cell.args[0] == ACCESS_ARRAY]
+    from .specify import _text, pins_of
+    library = parse_liberty(liberty_text)
+    templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    cells = [cell for cell in library.get_groups("cell") if cell.args[0] == ARRAY_CELL]
     if len(cells) != 1:
-        raise BenchError(f"the Liberty holds {len(cells)} cells {ACCESS_ARRAY}")
+        raise BenchError(f"the Liberty holds {len(cells)} cells {ARRAY_CELL}")
     found = {}
     for pin in pins_of(cells[0]):
         name = str(pin.args[0])
         for timing in pin.get_groups("timing"):
-            if _text(timing["related_pin"]) != related:
+            related = _text(timing["related_pin"])
+            if related not in RACE_RELATED:
                 continue
             for edge in ("rise", "fall"):
-                if (edge, name) in found:
+                if (related, edge, name) in found:
                     raise BenchError(f"{related} to {name} has two timing groups")
-                found[(edge, name)] = _value(timing, f"cell_{edge}", ACCESS_POINT) * 1e-9
-    wanted = [(edge, f"Q[{bit}]") for edge in ("rise", "fall") for bit in range(ACCESS_BITS)]
-    missing = [key for key in wanted if key not in found]
-    if missing:
-        raise BenchError(f"the Liberty has no {missing[0][0]} delay from {related} to {missing[0][1]}")
-    return found
+                tables = timing.get_groups(f"cell_{edge}")
+                if len(tables) != 1:
+                    raise BenchError(f"{related} to {name} has {len(tables)} cell_{edge} tables")
+                found[(related, edge, name)] = table_at(tables[0], templates, slew, load) * 1e-9
+    delays = {}
+    for edge in ("rise", "fall"):
+        for bit in range(ARRAY_BITS):
+            options = []
+            for related in RACE_RELATED:
+                if (related, edge, f"Q[{bit}]") not in found:
+                    raise BenchError(f"the Liberty has no {edge} delay from {related} to Q[{bit}]")
+                options.append((found[(related, edge, f"Q[{bit}]")], related))
+            delays[(edge, bit)] = max(options)
+    return delays
 
 
-def access_figures(text, liberty_text):
-    """Largest gap between the Liberty's RA to Q delays and the bench's, as a share of the bench's.
+def race_figures(text, liberty_text):
+    """Slowest race read of each edge and bit against the single-input tables.
 
-    Returns ((related pin, edge, bit), figures).
+    Returns ({(edge, bit): (race s, move, table s, related pin)}, figures).
     """
-    names = [f"{prefix}{edge}{bit}" for _related, prefix in ACCESS_READS for edge in ("rise", "fall")
-             for bit in range(ACCESS_BITS)]
-    values = read_values(text, names, measured=True)
-    errors = {}
-    for related, prefix in ACCESS_READS:
-        tables = access_tables(liberty_text, related)
-        for edge in ("rise", "fall"):
-            for bit in range(ACCESS_BITS):
-                measured = values[f"{prefix}{edge}{bit}"]
-                if measured <= 0:
-                    raise BenchError(f"{prefix}{edge}{bit} is {measured:g} s")
-                errors[(related, edge, bit)] = 100 * (tables[(edge, f"Q[{bit}]")] - measured) / measured
-    worst = max(errors, key=lambda key: abs(errors[key]))
-    return worst, {"error_pct": abs(errors[worst]),
-                   "rise_ps": max(values[f"rise{bit}"] for bit in range(ACCESS_BITS)) * 1e12,
-                   "fall_ps": max(values[f"fall{bit}"] for bit in range(ACCESS_BITS)) * 1e12,
-                   "both_rise_ps": max(values[f"both_rise{bit}"] for bit in range(ACCESS_BITS)) * 1e12,
-                   "both_fall_ps": max(values[f"both_fall{bit}"] for bit in range(ACCESS_BITS)) * 1e12}
-
-
-def access_liberty(corner):
-    """The array's committed Liberty at a corner of signoff's configuration."""
-    from .liberty import library_name
-    path = Path("lib") / f"{library_name(ACCESS_ARRAY, corner)}.lib"
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    return path.read_text()
+    values = read_values(text, race_names(), measured=True)
+    races = {}
+    for edge, start, end in RACE_READS:
+        for bit in range(ARRAY_BITS):
+            name = f"{edge}_{start}to{end}_q{bit}"
+            if values[name] <= 0:
+                raise BenchError(f"{name} is {values[name]:g} s")
+            if (edge, bit) not in races or values[name] > races[(edge, bit)][0]:
+                races[(edge, bit)] = (values[name], f"{start} to {end}")
+    tables = race_tables(liberty_text)
+    rows = {key: (*races[key], *tables[key]) for key in races}
+    worst = max(rows, key=lambda key: rows[key][0] / rows[key][2])
+    ratio = rows[worst][0] / rows[worst][2]
+    return rows, {"worst_ps": max(row[0] for row in rows.values()) * 1e12,
+                  "table_ps": rows[worst][2] * 1e12,
+                  "excess_pct": (ratio - 1) * 100,
+                  "derate": ratio}
 
 
 TROUBLE = re.compile(r"^[ \t]*error\b|failed!|simulation interrupted|timestep too small", re.IGNORECASE | re.MULTILINE)
@@ -222,12 +285,14 @@ def figures(bench, text):
         return retention_figures(text)
     if bench == "latch4t_write1":
         return write_figures(text)
-    if bench == "read_access":
+    if bench == "read_race":
         corner = os.environ.get("SIGNOFF_CORNER", "")
         if corner not in ("typ", "slow", "fast"):
             raise BenchError(f"SIGNOFF_CORNER is {corner!r}, not a corner with the array's Liberty")
-        (related, edge, bit), found = access_figures(text, access_liberty(corner))
-        print(f"{bench}: largest gap at the {edge} of Q[{bit}] from {related}")
+        rows, found = race_figures(text, array_liberty(corner))
+        for (edge, bit), (race, move, table, related) in sorted(rows.items(), key=lambda item: (item[0][1], item[0][0])):
+            print(f"{bench}: Q[{bit}] {edge} {race * 1e12:.1f} ps ({move}), table {table * 1e12:.1f} ps "
+                  f"from {related}, ratio {race / table:.4f}")
         return found
     raise BenchError(f"no figures are known for bench {bench}")
 

@@ -39,7 +39,7 @@ def write_gds(cell_name, out_dir, **values):
 
 
 # Hand-written schematics under an array, for a configuration that lists the array alone
-ARRAY_PARTS = ("jl_slice4", "jl_tglatchr_1", "jl_tgsel_1", "jl_clkbuf_1", "jl_clkbuf_4")
+ARRAY_PARTS = ("jl_slice4", "jl_tglatchr_1", "jl_tgsel_1", "jl_clkbuf_2", "jl_clkbuf_4")
 
 
 def whole_schematic(cell_name):

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from .clkbuf import CLKBUF_DEFAULTS, draw_clkbuf_1, draw_clkbuf_4
+from .clkbuf import CLKBUF_DEFAULTS, draw_clkbuf_1, draw_clkbuf_2, draw_clkbuf_4
 from .devices import CONT, ENDCAP, PAD, Canvas, draw_row, strip
 from .tech import MOS_MAX_L, MOS_MIN_L, RULES, TEMPLATE, on_grid, snap
 
@@ -517,6 +517,8 @@ CELLS = {
                               {"D": "INPUT", "CLK": "INPUT", "CLKN": "INPUT", "QN": "OUTPUT",
                                **SUPPLIES}),
     "jl_clkbuf_1": CellSpec(draw_clkbuf_1, CLKBUF_DEFAULTS[1],
+                            {"CK": "INPUT", "CKP": "OUTPUT", "CKN": "OUTPUT", **SUPPLIES}),
+    "jl_clkbuf_2": CellSpec(draw_clkbuf_2, CLKBUF_DEFAULTS[2],
                             {"CK": "INPUT", "CKP": "OUTPUT", "CKN": "OUTPUT", **SUPPLIES}),
     "jl_clkbuf_4": CellSpec(draw_clkbuf_4, CLKBUF_DEFAULTS[4],
                             {"CK": "INPUT", "CKP": "OUTPUT", "CKN": "OUTPUT", **SUPPLIES}),

@@ -65,12 +65,15 @@ FINGER_MAX_TG_P = snap(Y_CK - PAD / 2 - POLY_SPACE - ENDCAP_POLY - P0)
 # Devices by schematic group: fingers for each drive, and the gate net
 FINGERS = {
     1: {"in": 1, "tg": 2, "out": 1, "cross": 1},
+    2: {"in": 2, "tg": 2, "out": 2, "cross": 3},
     4: {"in": 2, "tg": 4, "out": 6, "cross": 5},
 }
 
 CLKBUF_DEFAULTS = {
     1: {"w_in_n": 0.60, "w_in_p": 0.90, "w_tg_n": 0.80, "w_tg_p": 0.70,
         "w_out_n": 0.60, "w_out_p": 0.95, "w_cross_n": 0.40, "w_cross_p": 0.95, "l": 0.13},
+    2: {"w_in_n": 1.00, "w_in_p": 1.60, "w_tg_n": 0.80, "w_tg_p": 1.20,
+        "w_out_n": 1.20, "w_out_p": 1.90, "w_cross_n": 1.20, "w_cross_p": 2.85, "l": 0.13},
     4: {"w_in_n": 1.20, "w_in_p": 1.90, "w_tg_n": 1.20, "w_tg_p": 1.80,
         "w_out_n": 2.70, "w_out_p": 4.20, "w_cross_n": 2.10, "w_cross_p": 4.20, "l": 0.13},
 }
@@ -284,10 +287,12 @@ class Row:
 
 
 def draw_clkbuf(layout, cell, drive=1, **sizes):
-    """jl_clkbuf_1 and jl_clkbuf_4: CK to CKP through two inverters, CK to CKN through a
+    """jl_clkbuf_1, jl_clkbuf_2 and jl_clkbuf_4: CK to CKP through two inverters, CK to CKN through a
     transmission gate and an inverter, with a cross-coupled pair between CKP and CKN.
 
     drive 1:  [A CK S A CKP CKN S CKP CKN B S] [CK MT B MT CK]
+    drive 2:  [S CK A CK S A CKP A S CKN CKP CKN S CKN CKP] [CKN CKP S CKP CKN CKP S B CKN B S]
+              [CK MT B MT CK]
     drive 4:  [S CK A CK S (A CKP A S) x3 (CKN CKP CKN S) x2 CKN CKP]
               [CKN (CKP S CKP CKN) x2 CKP S (B CKN B S) x3] [CK (MT B MT CK) x2]
     Columns are diffusion nets, the names between them are gates. CK runs in a poly channel
@@ -395,7 +400,7 @@ def _route_shared(row):
 
 
 def _route_split(row):
-    """Drive 4: multi-finger gates joined by poly bars, the cross pair across a break."""
+    """Drives 2 and 4: multi-finger gates joined by poly bars, the cross pair across a break."""
     half = row.length / 2
     a = row.column("A", 0)
     ckp = [c for c in row.strips[0][0] if c.net == "CKP"]
@@ -435,4 +440,5 @@ def _registered(drive):
 
 
 draw_clkbuf_1 = _registered(1)
+draw_clkbuf_2 = _registered(2)
 draw_clkbuf_4 = _registered(4)

@@ -1,5 +1,6 @@
 # Liberty tables and files
 
+from pathlib import Path
 from statistics import mean
 
 import numpy as np
@@ -7,6 +8,10 @@ from liberty.types import Attribute, EscapedString, Group
 
 from .arcs import (BLOCK_GRID, CELL_ARCS, INPUT_THRESHOLD, KIT_GRID, LOADS_PF, OUTPUT_THRESHOLD, SLEW_HIGH,
                    SLEW_LOW, SLEWS_NS)
+from .clkbuf_slew import ck_limit
+
+# Blocks whose inputs may drive a clock buffer's CK directly
+BLOCK_SCHEMATICS = ("jl_array4x8",)
 
 DELAY_TEMPLATE = KIT_GRID.delay_template
 POWER_TEMPLATE = KIT_GRID.power_template
@@ -202,12 +207,47 @@ def leakage_when(cell_arcs, state):
 # Output limits set by benches rather than by max_transition: the selector's Y the load up to which
 # the pass_sta bench judges it with lib/jolatch.sdc, and the clock buffers' outputs the largest load
 # of the clkbuf_phase rows at which the extracted cell meets every phase limit at typ, slow and fast.
-# jl_clkbuf_4 misses the skew limit at typ between 100 and 150 fF.
+# jl_clkbuf_4 misses the skew limit at typ between 100 and 150 fF, and jl_clkbuf_1 at 30 fF with a
+# CK slew of 0.0186 ns (10.16 ps at typ, python3 -m jolatch.clkbuf_slew).
 PASS_OUTPUT_LIMIT_PF = {
     ("jl_tgsel_1", "Y"): 0.02,
-    ("jl_clkbuf_1", "CKP"): 0.03, ("jl_clkbuf_1", "CKN"): 0.03,
+    ("jl_clkbuf_1", "CKP"): 0.02, ("jl_clkbuf_1", "CKN"): 0.02,
+    ("jl_clkbuf_2", "CKP"): 0.05, ("jl_clkbuf_2", "CKN"): 0.05,
     ("jl_clkbuf_4", "CKP"): 0.10, ("jl_clkbuf_4", "CKN"): 0.10,
 }
+
+
+def read_buffer(cell, pin):
+    """The clock buffer that a block's input drives straight into its CK, by the block's schematic."""
+    schematic = Path(__file__).resolve().parents[1] / "cells" / f"{cell}.spice"
+    for line in schematic.read_text().splitlines():
+        nodes = line.split()
+        if len(nodes) > 2 and nodes[0].lower().startswith("x") and nodes[1] == pin and nodes[-1].startswith("jl_clkbuf"):
+            return nodes[-1]
+    return None
+
+
+# Inputs of a block that drive a clock buffer's CK through a gate, with the largest slew at which the
+# gate's edge stays within that buffer's CK limit at every corner: at 0.174 ns the array's word gates
+# give at most 0.119, 0.176 and 0.099 ns at typ, slow and fast against jl_clkbuf_2's 0.20, 0.24 and 0.17 ns,
+# and at 0.6408 ns they miss at every corner (python3 -m jolatch.array_lines --gates, 20 December 2026)
+GATED_INPUT_LIMIT_NS = {("jl_array4x8", "WPH"): 0.174, ("jl_array4x8", "WSEL"): 0.174}
+
+# A block's inputs whose clock buffer holds its phases at its own lines' unequal loads only up to a
+# lower CK slew than at equal loads: jl_clkbuf_4 on RS[0] and RSN[0] of the array (57.1 and 61.2 fF)
+# gives 10.94 ps of skew at 0.17 ns and 9.69 ps at 0.16 ns at fast (signoff sim signoff/jolatch.toml
+# clkbuf_lines --corner fast, 20 December 2026)
+LINE_INPUT_LIMIT_NS = {("jl_array4x8", "RA[0]", "fast"): 0.16}
+
+
+def input_limit(cell, name, corner, grid=KIT_GRID):
+    """max_transition of an input at one corner: the grid's last slew, or less where a clock
+    buffer's phases need it, on the buffer's CK and on a block's input that drives a CK."""
+    limit = min(grid.slews[-1], GATED_INPUT_LIMIT_NS.get((cell, name.split("[")[0]), grid.slews[-1]))
+    buffer = cell if name == "CK" else read_buffer(cell, name) if cell in BLOCK_SCHEMATICS else None
+    if buffer and ck_limit(buffer, corner) is not None:
+        limit = min(limit, ck_limit(buffer, corner))
+    return min(limit, LINE_INPUT_LIMIT_NS.get((cell, name, corner), limit))
 
 
 def output_limit(cell, output, tables, arcs, grid=KIT_GRID):
@@ -246,7 +286,7 @@ def _place(group, buses, cell, cell_arcs, pin, name, direction):
     buses[bus_name].groups.append(pin)
 
 
-def cell_group(cell, area, data, constraints=None):
+def cell_group(cell, area, data, constraints=None, *, corner):
     """One cell: pins with capacitance, timing and energy, and leakage by state.
 
     A block's leakage is the mean of its states alone, since they differ in stored bits that no
@@ -314,7 +354,7 @@ def cell_group(cell, area, data, constraints=None):
                            Attribute("capacitance", round((rise + fall) / 2, 6)),
                            Attribute("rise_capacitance", round(rise, 6)),
                            Attribute("fall_capacitance", round(fall, 6)),
-                           Attribute("max_transition", grid.slews[-1])]
+                           Attribute("max_transition", input_limit(cell, name, corner, grid))]
         if name in enables:
             pin.attributes.append(Attribute("clock", "true"))
         if name in data.get("pin_power", {}):

@@ -86,7 +86,8 @@ def run_timing(build):
     out.mkdir(parents=True, exist_ok=True)
     for corner in CORNERS:
         environment = dict(os.environ, BUILD=build, CORNER=corner, RESULTS=str(results_of(build)), OUT=str(out),
-                           ROOT=str(ROOT), PLATFORM_DIR=str(Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2"))
+                           ROOT=str(ROOT), PLATFORM_DIR=str(Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2"),
+                           JOLATCH_SDC=str(ROOT / "lib" / "jolatch.sdc"))
         log = out / f"{corner}.log"
         with open(log, "w") as stream:
             done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "blocks/regfile/report.tcl")],

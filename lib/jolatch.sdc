@@ -7,14 +7,20 @@
 #     on each cell that drives one of their pass inputs, sized by the pass_sta bench
 #   - the shortest CLK high pulse of jl_latch4t_1 that writes at ss, 1.08 V, -40 C, from the skew
 #     configuration's latch4t_write1 and latch4t_cold_pulse rows
-# doc/pass_sta.rst names the runs behind both values. A pass input driven straight from a port
-# has no cell to derate: give such a port a driving cell and budget its delay yourself.
+#   - a late derate on each jl_array4x8, for reads that move both address bits at once, sized by
+#     the read_race bench
+# doc/pass_sta.rst names the runs behind the first two values and doc/slice_array.rst those behind
+# the third. A pass input driven straight from a port has no cell to derate: give such a port a
+# driving cell and budget its delay yourself.
 
 # Late derate of cell delays on the paths into and through a pass input
 set jolatch_pass_derate 1.75
 
 # Shortest CLK high pulse of jl_latch4t_1 in ns, at every corner
 set jolatch_latch4t_cold_pulse 0.50
+
+# Late derate of jl_array4x8's cell delays, for RA[1] and RA[0] moving at once
+set jolatch_array_derate 1.01
 
 # Pass inputs of the library, cell by cell
 set jolatch_pass_pins {jl_tgsel_1 {A0 A1} jl_tglatch_1 D jl_tglatchr_1 D jl_latch4t_1 D}
@@ -45,6 +51,25 @@ if {[llength $jolatch_derated]} {
   set_timing_derate -late -cell_delay $jolatch_pass_derate $jolatch_derated
 }
 puts "jolatch.sdc: late derate $jolatch_pass_derate on [llength $jolatch_derated] pass cells and drivers"
+
+# Derate every jl_array4x8. SDC derates a whole instance, not one arc, so its WD, WPH and WSEL to Q
+# delays grow too, which only adds setup pessimism. A set_max_delay or path exception from RA
+# would replace the path's own requirement, and set_annotated_delay adds a fixed time that does
+# not scale with slew and load. An array that drives a pass input is already derated above, so it
+# takes the product of both derates instead of losing the larger one.
+set jolatch_arrays [get_cells -hierarchical -quiet -filter "ref_name == jl_array4x8"]
+set jolatch_derated_names {}
+foreach inst $jolatch_derated {
+  lappend jolatch_derated_names [get_full_name $inst]
+}
+foreach inst $jolatch_arrays {
+  set jolatch_inst_derate $jolatch_array_derate
+  if {[lsearch -exact $jolatch_derated_names [get_full_name $inst]] >= 0} {
+    set jolatch_inst_derate [expr {$jolatch_inst_derate * $jolatch_pass_derate}]
+  }
+  set_timing_derate -late -cell_delay $jolatch_inst_derate $inst
+}
+puts "jolatch.sdc: late derate $jolatch_array_derate on [llength $jolatch_arrays] jl_array4x8"
 
 # Require the cold write pulse on every jl_latch4t_1
 set jolatch_cold_pins {}

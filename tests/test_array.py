@@ -23,7 +23,8 @@ def test_array_4x8_draws_with_one_driver_per_line_pair():
 
 
 MISSED = pytest.mark.xfail(strict=True, raises=ParameterError,
-                           reason="the write row runs out of Metal3 tracks (plan:array:sizes)")
+                           reason="the write row runs out of Metal3 tracks, or a line pair is beyond the "
+                                  "strongest drive (plan:array:sizes)")
 
 
 @pytest.mark.parametrize("words, bits", [(4, 8), (2, 1), pytest.param(8, 4, marks=MISSED),
@@ -32,22 +33,30 @@ def test_every_line_load_is_within_its_driver(words, bits):
     try:
         plan = draw(words, bits)["plan"]
     except ParameterError as error:
-        assert "no Metal3 track is free" in str(error), str(error)
+        assert "no Metal3 track is free" in str(error) or "beyond every clock buffer" in str(error), str(error)
         raise
     for port, load in sorted(plan.loads_ff.items()):
         limit = array.DRIVE_LIMIT_FF[plan.drivers[port]]
         print(f"{words}x{bits} {port}: {load:.1f} fF on {plan.drivers[port]} (limit {limit} fF)")
-        assert load <= limit
+        assert load * array.LOAD_MARGIN <= limit
 
 
-@pytest.mark.parametrize("load, driver", [(30.0, "jl_clkbuf_1"), (30.01, "jl_clkbuf_4"), (100.0, "jl_clkbuf_4")])
-def test_driver_choice_at_its_limits(load, driver):
-    assert array.choose_driver(load) == driver
+LADDER = sorted(array.DRIVE_LIMIT_FF, key=array.DRIVE_LIMIT_FF.get)
 
 
-def test_load_beyond_every_driver_stops():
-    with pytest.raises(ParameterError, match="beyond every clock buffer"):
-        array.choose_driver(100.01)
+@pytest.mark.parametrize("weaker, stronger", list(zip(LADDER, LADDER[1:])))
+def test_a_load_just_past_a_drive_picks_the_next(weaker, stronger):
+    edge = array.DRIVE_LIMIT_FF[weaker] / array.LOAD_MARGIN
+    print(f"{weaker} holds {edge:.2f} fF with the margin")
+    assert array.choose_driver(edge) == weaker
+    assert array.choose_driver(edge + 0.01) == stronger
+
+
+def test_load_beyond_every_driver_stops_and_names_the_line():
+    edge = max(array.DRIVE_LIMIT_FF.values()) / array.LOAD_MARGIN
+    assert array.choose_driver(edge) == LADDER[-1]
+    with pytest.raises(ParameterError, match="RS.0. and RSN.0. carries .* beyond every clock buffer"):
+        array.choose_driver(edge + 0.01, "RS[0] and RSN[0]")
 
 
 @pytest.mark.parametrize("words, bits, message", [
@@ -62,10 +71,3 @@ def test_bad_sizes_stop(words, bits, message):
 def test_paper_columns_are_the_paper_sequence():
     print(paper_bench.expected_columns())
     assert paper_bench.expected_columns() == paper_bench.EXPECTED
-
-
-def test_vectors_write_both_levels_into_every_bit():
-    from jolatch.array_vectors import PATTERNS, vectors
-    print(f"{len(vectors())} vectors")
-    for bit in range(8):
-        assert {pattern[word][bit] for pattern in PATTERNS for word in range(4)} == {"0", "1"}

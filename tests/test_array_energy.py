@@ -87,7 +87,7 @@ def test_line_loads_are_read_for_both_buffers():
     loads = line_loads()
     print(loads)
     assert sorted(loads) == ["RSN[0]", "RSN[1]", "RS[0]", "RS[1]"]
-    assert loads["RS[0]"][0] == "jl_clkbuf_4" and loads["RS[1]"][0] == "jl_clkbuf_1"
+    assert loads["RS[0]"][0] == "jl_clkbuf_4" and loads["RS[1]"][0] == "jl_clkbuf_2"
 
 
 def test_a_missing_pin_power_fails(tmp_path):

@@ -108,3 +108,36 @@ def test_every_extracted_line_is_within_its_drivers_max_capacitance():
         print(f"{port:8} extracted {loads[port]:6.2f} fF, estimate {estimate:6.2f} fF "
               f"({(estimate - loads[port]) / loads[port] * 100:+.0f} %), {driver} max_capacitance {limits[driver]:g} fF")
         assert loads[port] <= limits[driver]
+
+
+# Read the word gates' edges
+
+def gate_output(values):
+    return "".join(f"{edge}_g{word} = {value}\n" for (edge, word), value in values.items())
+
+
+@pytest.mark.parametrize("slow_word", [0, 3])
+def test_gate_edges_take_the_slowest_in_either_order(slow_word):
+    values = {(edge, word): 1.2e-10 for edge in ("rise", "fall") for word in range(4)}
+    values[("fall", slow_word)] = 1.74e-10
+    print(values)
+    assert al.gate_edges(gate_output(values)) == pytest.approx(0.174)
+
+
+def test_a_missing_or_repeated_gate_edge_fails():
+    values = {(edge, word): 1.2e-10 for edge in ("rise", "fall") for word in range(4)}
+    text = gate_output(values)
+    with pytest.raises(al.LinesError, match="no rise of g2"):
+        al.gate_edges(text.replace("rise_g2 = 1.2e-10\n", ""))
+    with pytest.raises(al.LinesError, match="printed twice"):
+        al.gate_edges(text + "fall_g1 = 1e-10\n")
+    with pytest.raises(al.LinesError, match="garbled"):
+        al.gate_edges(text.replace("fall_g0 = 1.2e-10", "fall_g0 = failed"))
+
+
+def test_gate_deck_moves_one_input_and_holds_the_others():
+    from jolatch.characterise import CORNERS
+    text = al.gate_deck(CORNERS["slow"], al.ARRAY_NETLIST, "WSEL[0]", 0.174)
+    print(text[:600])
+    assert "VWSEL_0_ WSEL[0] 0 PWL(0 0 0.5n 0 0.79n 1.08" in text
+    assert "VWPH WPH 0 1.08" in text and "VWSEL_1_ WSEL[1] 0 0" in text

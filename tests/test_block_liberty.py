@@ -195,7 +195,7 @@ def block_data():
 
 def slice_group():
     groups = constraints.build_constraint_groups(SLICE, "typ", fake_results())
-    return cell_group(SLICE, 107.0496, block_data(), groups)
+    return cell_group(SLICE, 107.0496, block_data(), groups, corner="typ")
 
 
 def test_block_pins_sit_in_their_buses():
@@ -222,7 +222,7 @@ def test_a_bus_of_an_undeclared_width_fails():
     odd = replace(ARCS, buses=dict(ARCS.buses, WCK=3))
     with mock.patch.dict(CELL_ARCS, {SLICE: odd}):
         with pytest.raises(LibertyError, match="bus WCK of 3 bits"):
-            cell_group(SLICE, 107.0, block_data(), {})
+            cell_group(SLICE, 107.0, block_data(), {}, corner="typ")
 
 
 def test_a_bus_with_a_missing_bit_fails():
@@ -232,7 +232,7 @@ def test_a_bus_with_a_missing_bit_fails():
                     complements={pin: partner for pin, partner in ARCS.complements.items() if pin != "WCKN[1]"})
     with mock.patch.dict(CELL_ARCS, {SLICE: short}):
         with pytest.raises(LibertyError, match="names 3 bits of its 4-bit bus WCKN"):
-            cell_group(SLICE, 107.0, block_data(), {})
+            cell_group(SLICE, 107.0, block_data(), {}, corner="typ")
 
 
 # Verilog paths of bus bits
@@ -243,7 +243,7 @@ def specify_of(first, second):
     data["tables"][0] = dict(data["tables"][0], cell_rise=np.full((3, 3), first))
     data["tables"][1] = dict(data["tables"][1], cell_rise=np.full((3, 3), second))
     groups = constraints.build_constraint_groups(SLICE, "typ", fake_results())
-    library = parse_liberty("library (x) {\n" + str(cell_group(SLICE, 107.0, data, groups)) + "\n}\n")
+    library = parse_liberty("library (x) {\n" + str(cell_group(SLICE, 107.0, data, groups, corner="typ")) + "\n}\n")
     return specify_lines(library.get_groups("cell")[0])
 
 
@@ -271,7 +271,10 @@ def test_every_bit_runs_with_the_bit_zero_arc():
     for index in leaders:
         group = ch.members(ARRAY_ARCS, index)
         assert [ARRAY_ARCS.arcs[member].output for member in group] == [f"Q[{bit}]" for bit in range(8)]
-        assert all(ARRAY_ARCS.arcs[member].scenarios is ARRAY_ARCS.arcs[index].scenarios for member in group)
+        # The bits share every input and stored level; only their own edges differ
+        for member in group:
+            for mine, lead in zip(ARRAY_ARCS.arcs[member].scenarios, ARRAY_ARCS.arcs[index].scenarios, strict=True):
+                assert (mine.held, mine.stored, mine.related_start) == (lead.held, lead.stored, lead.related_start)
 
 
 def test_a_stored_scenario_gets_a_deck_of_its_own(tmp_path):
@@ -365,98 +368,12 @@ def test_select_decks_set_the_word_and_run_one_edge():
     assert all(key[2] == 1 for key in constraints.job_keys(next(job for job in jobs if job.bit == 6 and job.kind == "hold")))
 
 
-# read_access figures
-
-def access_liberty(rise_ns, fall_ns, both_rise_ns=None, both_fall_ns=None):
-    """A Liberty text with the array's RA[0] and RA[1] arcs at the bench's grid point."""
-    both = {"RA[0]": (rise_ns, fall_ns), "RA[1]": (both_rise_ns or rise_ns, both_fall_ns or fall_ns)}
-    pins = []
-    for bit in range(8):
-        groups = ""
-        for related, (rise, fall) in both.items():
-            tables = "".join(
-                f'{name} (delay_3x3) {{ values ("0, 0, 0", "0, {value[bit]}, 0", "0, 0, 0"); }}\n'
-                for name, value in (("cell_rise", rise), ("cell_fall", fall)))
-            groups += f'timing () {{ related_pin : "{related}";\n{tables}}}\n'
-        pins.append(f'pin (Q[{bit}]) {{ direction : output; {groups}}}')
-    return "library (x) { cell (jl_array4x8) { bus (Q) { " + "\n".join(pins) + " } } }"
-
-
-def access_log(rise_s, fall_s, both_rise_s=None, both_fall_s=None):
-    lines = []
-    for prefix, rise, fall in (("", rise_s, fall_s), ("both_", both_rise_s or rise_s, both_fall_s or fall_s)):
-        lines += [f"{prefix}rise{bit} = {rise[bit]:.6e}" for bit in range(8)]
-        lines += [f"{prefix}fall{bit} = {fall[bit]:.6e}" for bit in range(8)]
-    return "\n".join(lines) + "\n"
-
-
-def test_access_gap_takes_the_largest_in_either_order():
-    from jolatch.benches import access_figures
-    rise, fall = [0.25e-9] * 8, [0.28e-9] * 8
-    for first, second in ((3, 6), (6, 3)):
-        table_rise = [0.25] * 8
-        table_rise[first] = 0.25 * 1.04
-        table_rise[second] = 0.25 * 0.97
-        worst, found = access_figures(access_log(rise, fall), access_liberty(table_rise, [0.28] * 8, [0.25] * 8))
-        print(first, second, worst, found)
-        assert worst == ("RA[0]", "rise", first) and found["error_pct"] == pytest.approx(4.0, abs=1e-6)
-
-
-@pytest.mark.parametrize("first, second", [(1.03, 0.96), (0.96, 1.03)])
-def test_access_gap_takes_the_worse_address_bit(first, second):
-    from jolatch.benches import access_figures
-    rise, fall = [0.25e-9] * 8, [0.28e-9] * 8
-    worst, found = access_figures(access_log(rise, fall), access_liberty([0.25 * first] * 8, [0.28] * 8,
-                                                                         [0.25 * second] * 8, [0.28] * 8))
-    print(worst, found)
-    assert worst[0] == ("RA[1]" if abs(second - 1) > abs(first - 1) else "RA[0]")
-    assert found["error_pct"] == pytest.approx(4.0, abs=1e-6)
-
-
-def test_access_gap_just_past_five_percent_shows():
-    from jolatch.benches import access_figures
-    rise, fall = [0.25e-9] * 8, [0.28e-9] * 8
-    table_fall = [0.28] * 8
-    table_fall[7] = 0.28 * 0.949
-    worst, found = access_figures(access_log(rise, fall), access_liberty([0.25] * 8, [0.28] * 8, None, table_fall))
-    print(worst, found)
-    assert worst == ("RA[1]", "fall", 7) and found["error_pct"] == pytest.approx(5.1, abs=1e-6)
-
-
-def test_access_fails_on_a_missing_bit_or_arc():
-    from jolatch.benches import BenchError, access_figures
-    log = access_log([0.25e-9] * 8, [0.28e-9] * 8)
-    with pytest.raises(BenchError, match="fall5"):
-        access_figures(log.replace("fall5 =", "fall5x ="), access_liberty([0.25] * 8, [0.28] * 8))
-    with pytest.raises(BenchError, match="both_rise3"):
-        access_figures(log.replace("both_rise3 =", "both_rise3x ="), access_liberty([0.25] * 8, [0.28] * 8))
-    with pytest.raises(BenchError, match="not a number"):
-        access_figures(log.replace("rise2 = 2.500000e-10", "rise2 = abc"), access_liberty([0.25] * 8, [0.28] * 8))
-    broken = access_liberty([0.25] * 8, [0.28] * 8).replace('pin (Q[4])', 'pin (Q[9])')
-    with pytest.raises(BenchError, match="Q\\[4\\]"):
-        access_figures(log, broken)
-    only_first = access_liberty([0.25] * 8, [0.28] * 8).replace('related_pin : "RA[1]"', 'related_pin : "WPH"')
-    with pytest.raises(BenchError, match="from RA\\[1\\]"):
-        access_figures(log, only_first)
-
-
-def test_access_needs_a_corner_with_the_array_liberty(monkeypatch, tmp_path):
-    from jolatch import benches
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
-    with pytest.raises(benches.BenchError, match="ss_cold"):
-        benches.figures("read_access", access_log([0.25e-9] * 8, [0.28e-9] * 8))
-    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
-    monkeypatch.chdir(tmp_path)
-    with pytest.raises(benches.BenchError, match="missing"):
-        benches.figures("read_access", access_log([0.25e-9] * 8, [0.28e-9] * 8))
-
-
 def test_whole_schematic_holds_every_part():
     from jolatch.build import whole_schematic
     text = whole_schematic(ARRAY)
     subcircuits = re.findall(r"^\.subckt (\S+)", text, re.M)
     print(subcircuits)
-    for name in (ARRAY, "jl_slice4", "jl_tglatchr_1", "jl_tgsel_1", "jl_clkbuf_1", "jl_clkbuf_4"):
+    for name in (ARRAY, "jl_slice4", "jl_tglatchr_1", "jl_tgsel_1", "jl_clkbuf_2", "jl_clkbuf_4"):
         assert subcircuits.count(name) == 1, name
 
 
@@ -476,85 +393,63 @@ def read_of(scenario, related):
     address = {pin: level for pin, level in scenario.held.items() if pin.startswith("RA")}
     address[related] = scenario.related_start
     before = address["RA[0]"] + 2 * address["RA[1]"]
-    after = dict(address, **{pin: 1 - start for pin, start in scenario.moving.items()})
-    after[related] = 1 - scenario.related_start
-    return before, after["RA[0]"] + 2 * after["RA[1]"]
+    address[related] = 1 - scenario.related_start
+    return before, address["RA[0]"] + 2 * address["RA[1]"]
 
 
 @pytest.mark.parametrize("leader", [0, 8])
 def test_array_reads_keep_every_word_closed_and_switch_all_bits(leader):
-    arc = ARRAY_ARCS.arcs[leader]
-    for scenario in arc.scenarios:
-        words = word_bytes(scenario)
-        old, new = read_of(scenario, arc.related)
-        level = 0xFF if scenario.output_edge == "rise" else 0
-        print(arc.related, old, new, scenario.output_edge, {word: hex(value) for word, value in words.items()})
-        assert scenario.held.get("WPH", 0) == 0 and not any(pin.startswith("WSEL") for pin in scenario.held)
-        assert sorted(words) == [0, 1, 2, 3]
-        assert words[new] == level and words[old] == 0xFF ^ level
+    for bit in range(8):
+        arc = ARRAY_ARCS.arcs[leader + bit]
+        for scenario in arc.scenarios:
+            words = word_bytes(scenario)
+            old, new = read_of(scenario, arc.related)
+            level = 1 if scenario.output_edge == "rise" else 0
+            print(arc.related, arc.output, old, new, scenario.output_edge, {word: hex(value) for word, value in words.items()})
+            assert scenario.held["WPH"] == 0 and not any(scenario.held[f"WSEL[{w}]"] for w in range(4))
+            assert sorted(words) == [0, 1, 2, 3] and words[old] ^ words[new] == 0xFF
+            assert (words[new] >> bit) & 1 == level
 
 
-def test_first_stage_reads_search_the_other_pair_bit_by_bit():
-    masks = set()
+def test_first_stage_reads_take_neighbours_and_the_other_pair_switching_the_other_way():
+    found = set()
     for scenario in ARRAY_ARCS.arcs[0].scenarios:
         words = word_bytes(scenario)
         old, new = read_of(scenario, "RA[0]")
-        pair = [word for word in range(4) if word >> 1 != old >> 1]
-        other_old = next(word for word in pair if (word & 1) == (old & 1))
-        other_new = next(word for word in pair if word != other_old)
-        assert words[other_old] ^ words[other_new] == 0xFF
-        opposite = words[other_old] ^ (0xFF ^ words[old]) ^ 0xFF
-        masks.add(opposite)
-    print(sorted(hex(mask) for mask in masks))
-    assert masks == {0xFF, 0x5A, 0xA5}
+        other_old, other_new = old ^ 2, new ^ 2
+        print(old, new, {word: hex(value) for word, value in words.items()})
+        if words[new] in (0x55, 0xAA) and words[other_new] == words[old]:
+            found.add((old, new))
+    # Every move of RA[0], both ways in both pairs, at the slowest state
+    assert found == {(0, 1), (1, 0), (2, 3), (3, 2)}
 
 
-def test_last_stage_takes_the_whole_address_moving_at_once():
-    scenarios = ARRAY_ARCS.arcs[8].scenarios
-    alone = [scenario for scenario in scenarios if not scenario.moving]
-    together = [scenario for scenario in scenarios if scenario.moving]
-    assert len(alone) == 8 and len(together) == 8
-    assert all(scenario.energy for scenario in alone) and not any(scenario.energy for scenario in together)
-    for scenario in together:
-        old, new = read_of(scenario, "RA[1]")
-        words = word_bytes(scenario)
-        assert old ^ new == 3
-        # The words between hold the old level, so Q cannot start early
-        assert words[old ^ 1] == words[old] and words[old ^ 2] == words[old]
-
-
-def test_a_pin_that_moves_along_gets_the_same_edge():
-    scenario = next(scenario for scenario in ARRAY_ARCS.arcs[8].scenarios if scenario.moving)
-    points, t0 = ch.scenario_waveform(scenario, "RA[1]", ARRAY_ARCS, 1.2, 0.031, 0.001)
-    print(points["RA[0]"], points["RA[1]"], t0)
-    start = scenario.moving["RA[0]"]
-    assert points["RA[0]"][-3:] == [(t0, start * 1.2), (t0 + 0.031, (1 - start) * 1.2), (ch.HOLD_NS, (1 - start) * 1.2)]
-    assert points["RA[1]"][-3][0] == t0
-
-
-def test_a_moving_pin_away_from_its_start_fails():
-    from dataclasses import replace
-    scenario = next(scenario for scenario in ARRAY_ARCS.arcs[8].scenarios if scenario.moving)
-    wrong = replace(scenario, moving={"RA[0]": 1 - scenario.moving["RA[0]"]})
-    with pytest.raises(ch.CharacteriseError, match="does not start at"):
-        ch.scenario_waveform(wrong, "RA[1]", ARRAY_ARCS, 1.2, 0.031, 0.001)
+def test_reads_move_one_address_bit_and_the_last_stage_takes_every_bit_the_same_way():
+    same = set()
+    for leader, related in ((0, "RA[0]"), (8, "RA[1]")):
+        for scenario in ARRAY_ARCS.arcs[leader].scenarios:
+            old, new = read_of(scenario, related)
+            assert bin(old ^ new).count("1") == 1
+            if leader == 8 and word_bytes(scenario)[new] in (0x00, 0xFF):
+                same.add((old, new))
+    assert same == {(0, 2), (2, 0), (1, 3), (3, 1)}
 
 
 def test_idle_scenarios_switch_no_q():
     assert [idle.pin for idle in ARRAY_ARCS.idle] == ["RA[0]", "RA[1]"]
     for idle in ARRAY_ARCS.idle:
-        assert sorted(scenario.related_start for scenario in idle.scenarios) == [0, 0, 1, 1]
+        assert sorted(scenario.related_start for scenario in idle.scenarios) == [0, 1]
         for scenario in idle.scenarios:
             words = word_bytes(scenario)
             assert len(set(words.values())) == 1 and len(words) == 4
 
 
 def test_idle_deck_measures_charge_and_every_output_swing():
-    deck = ch.idle_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", 1, 2)
+    deck = ch.idle_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", 1, 1)
     print(deck[-1500:])
     assert deck.count("meas tran m_swing7 pp v(Q[7])") == 3
-    assert "echo RESULT 2 2 0 $&m_charge $&m_leak $&m_swing0" in deck
-    assert ".ic v(Xdut.xbit1_xword3_x)=1.2" in deck
+    assert "echo RESULT 1 2 0 $&m_charge $&m_leak $&m_swing0" in deck
+    assert ".ic v(Xdut.xbit1_xword3_x)=0" in deck
     assert "CL7 Q[7] 0 0.001p" in deck
 
 
@@ -604,7 +499,7 @@ def test_energy_grid_takes_the_idle_part_out_and_skips_uncounted_runs():
 
 def test_address_pins_carry_their_own_power():
     data = block_data_array()
-    text = str(cell_group(ARRAY, 1300.0, data, {}))
+    text = str(cell_group(ARRAY, 1300.0, data, {}, corner="typ"))
     body = text[text.index("pin (RA[0])"):]
     body = body[:body.index("pin (RA[1])")]
     print(body)
@@ -633,5 +528,5 @@ def test_assembly_without_idle_runs_fails():
 def test_jobs_run_every_idle_scenario_in_a_folder_of_its_own(tmp_path):
     jobs = [job for job in ch.make_jobs([ARRAY], ["typ"], {ARRAY: "x.spice"}, tmp_path) if job.kind == "idle"]
     print([(job.arc_index, job.scenario) for job in jobs])
-    assert sorted((job.arc_index, job.scenario) for job in jobs) == [(pin, number) for pin in (0, 1) for number in range(4)]
+    assert sorted((job.arc_index, job.scenario) for job in jobs) == [(pin, number) for pin in (0, 1) for number in range(2)]
     assert len({job.folder for job in jobs}) == len(jobs)

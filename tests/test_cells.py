@@ -73,6 +73,13 @@ def read_layout(path):
     ("jl_clkbuf_1", {"w_tg_p": 0.745}, ["w_tg_p", "off the 0.01 um grid", "2 equal fingers"]),
     ("jl_clkbuf_1", {"l": 0.132}, ["'l'", "off the 0.005 um grid"]),
     ("jl_clkbuf_1", {"w_feedback_n": 0.3}, ["unknown parameter 'w_feedback_n'"]),
+    ("jl_clkbuf_2", {"w_in_p": 0.70}, ["w_in_p", "under the minimum of 0.74"]),
+    ("jl_clkbuf_2", {"w_out_n": 1.25}, ["w_out_n", "over the maximum of 1.2"]),
+    ("jl_clkbuf_2", {"w_tg_p": 1.335}, ["w_tg_p", "off the 0.01 um grid", "2 equal fingers"]),
+    ("jl_clkbuf_2", {"w_cross_n": 1.22}, ["w_cross_n", "off the 0.015 um grid", "3 equal fingers"]),
+    ("jl_clkbuf_2", {"w_cross_n": 0.87}, ["w_cross_n", "under the minimum of 0.9"]),
+    ("jl_clkbuf_2", {"w_cross_p": 2.88}, ["w_cross_p", "over the maximum of 2.85"]),
+    ("jl_clkbuf_2", {"l": 0.205}, ["'l'", "over the maximum of 0.2"]),
     ("jl_clkbuf_4", {"w_tg_n": 1.18}, ["w_tg_n", "under the minimum of 1.2"]),
     ("jl_clkbuf_4", {"w_tg_p": 2.68}, ["w_tg_p", "over the maximum of 2.66"]),
     ("jl_clkbuf_4", {"w_out_p": 5.76}, ["w_out_p", "over the maximum of 5.7"]),
@@ -98,6 +105,8 @@ def test_bad_parameter_stops_and_writes_nothing(name, values, words, tmp_path):
     ("jl_tglatchr_1", {"w_fn": 0.64, "l_fn": 1.0, "w_fp": 0.99, "l_fp": 0.13}),
     ("jl_clkbuf_1", {"w_in_n": 0.30, "w_out_p": 0.37, "w_cross_n": 0.60, "w_cross_p": 0.95,
                      "w_tg_n": 0.60, "w_tg_p": 1.33, "l": 0.20}),
+    ("jl_clkbuf_2", {"w_in_n": 0.60, "w_in_p": 0.74, "w_tg_n": 0.80, "w_tg_p": 1.33, "w_out_n": 1.20,
+                     "w_cross_n": 1.80, "w_cross_p": 1.11, "l": 0.20}),
     ("jl_clkbuf_4", {"w_tg_n": 1.20, "w_tg_p": 2.66, "w_out_n": 1.80, "w_out_p": 5.70,
                      "w_cross_n": 3.00, "w_cross_p": 1.85, "l": 0.20}),
 ])
@@ -110,11 +119,11 @@ def test_limits_still_draw(name, values, tmp_path):
 
 def test_clock_buffer_stops_on_unknown_drive():
     layout = db.Layout()
-    cell = layout.create_cell("jl_clkbuf_2")
+    cell = layout.create_cell("jl_clkbuf_3")
     with pytest.raises(cells.ParameterError) as caught:
-        draw_clkbuf(layout, cell, drive=2)
-    print(f"drive 2: {caught.value}")
-    assert "drive 2 is not one of 1, 4" in str(caught.value)
+        draw_clkbuf(layout, cell, drive=3)
+    print(f"drive 3: {caught.value}")
+    assert "drive 3 is not one of 1, 2, 4" in str(caught.value)
     assert cell.is_empty()
 
 

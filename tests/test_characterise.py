@@ -272,3 +272,23 @@ def test_a_table_job_on_a_broken_netlist_fails(tmp_path):
     job = ch.Job("pins", "jl_tgsel_1", "typ", str(broken), str(tmp_path / "run"))
     with pytest.raises(ch.CharacteriseError):
         ch.run_job(job)
+
+
+def test_reuse_gives_the_last_output_only_for_the_same_deck_and_netlist(tmp_path, monkeypatch):
+    netlist = tmp_path / "net.sp"
+    netlist.write_text("R1 a 0 1k\n")
+    deck = f"* reuse\n.include {netlist}\nV1 a 0 1\n.op\n.end\n"
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "stamp").write_text(ch.deck_stamp(deck))
+    (folder / "ngspice.out").write_text("the last output\n")
+    monkeypatch.setenv("JOLATCH_REUSE", "1")
+    assert ch.run_deck(deck, folder) == "the last output\n"
+    print("same deck and netlist: the last output")
+    netlist.write_text("R1 a 0 2k\n")
+    assert ch.run_deck(deck, folder) != "the last output\n"
+    print("changed netlist: run again")
+    monkeypatch.delenv("JOLATCH_REUSE")
+    (folder / "ngspice.out").write_text("the last output\n")
+    assert ch.run_deck(deck, folder) != "the last output\n"
+    print("without JOLATCH_REUSE: run again")

@@ -6,6 +6,7 @@ export PLATFORM = ihp-sg13g2
 export DESIGN_NAME = regfile
 export VERILOG_FILES = $(BLOCK)/regfile.v
 export SDC_FILE = $(BLOCK)/regfile.sdc
+export JOLATCH_SDC = $(ROOT)/lib/jolatch.sdc
 
 # Size both cores by utilisation, with the same margin and the array's one-row keep-out as halo
 export CORE_UTILIZATION = 35

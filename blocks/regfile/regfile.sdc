@@ -18,3 +18,7 @@ set_output_delay -clock clk -min 0 [all_outputs]
 # Drive the inputs and load the outputs as neighbouring kit cells would
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.01 [all_outputs]
+
+# Apply the library's usage constraints, which derate jl_array4x8 for reads that move both address
+# bits at once. The path comes in JOLATCH_SDC, because the flow copies this file into its results.
+source $::env(JOLATCH_SDC)

@@ -26,6 +26,10 @@ CKP = CK and CKN = !CK. Every CLK and CLKN pair of jl_tglatch_1 and jl_tglatchr_
 Using the cell
 --------------
 
-The clkbuf_phase bench loads CKP and CKN with the same capacitance, at the loads 1, 2, 5, 10, 20, 30, 50 and 100 fF up to the cell's ``max_capacitance`` (30 fF for jl_clkbuf_1, 100 fF for jl_clkbuf_4), and checks that the duty of each output is 48 to 52 %, that CKP and CKN cross their 50 % points within 10 ps of each other, and that they cross between 40 and 60 % of VDD. The usage table gives the largest load at which every one of these held at all three corners. The rows that are missed are listed in ``signoff/pending`` with their measured values, so check the table before you rely on the phases at a given load.
+The clkbuf_phase bench loads CKP and CKN with the same capacitance, at the loads 1, 2, 5, 10, 20, 30, 50 and 100 fF up to the cell's ``max_capacitance`` (20 fF for jl_clkbuf_1, 50 fF for jl_clkbuf_2, 100 fF for jl_clkbuf_4) and at every CK slew up to that corner's ``max_transition``, and checks that the duty of each output is 48 to 52 %, that CKP and CKN cross their 50 % points within 10 ps of each other, and that they cross between 40 and 60 % of VDD. The usage table gives the largest load at which every one of these held at all three corners. The rows that are missed are listed in ``signoff/pending`` with their measured values, so check the table before you rely on the phases at a given load.
 
-Unequal loads on CKP and CKN cost skew. In jl_array4x8 each buffer drives two lines whose extracted loads differ by up to 2 fF, and the clkbuf_lines rows, which load each output with its own line, find jl_clkbuf_1 at 11.0 to 11.7 ps on the read line RS[1] at typ and slow and at 11.1 ps on word 0's lines at slow, where equal loads of 30 fF stay within 10 ps (``jolatch:spec:clkbuf_lines_skew``).
+Unequal loads on CKP and CKN cost skew. In the first jl_array4x8, where jl_clkbuf_1 drove two lines whose extracted loads differed by up to 2 fF, it missed the 10 ps limit by up to 1.7 ps at typ and slow, where equal loads of 30 fF held. The array now takes jl_clkbuf_1 only for a pair whose larger load times 1.5 is within its ``max_capacitance``.
+
+The phases also depend on the slew of CK, because a slow edge reaches CKP through the inverter path and CKN through the transmission gate at different times. Each corner's Liberty therefore gives CK its own ``max_transition`` (20 to 80 %), the largest slew at which every phase held at that corner and at every load up to ``max_capacitance``: 0.16, 0.20 and 0.11 ns at typ, slow and fast. Above the fast limit the first limit to be missed is the crossing, at 60.10 % for 0.12 ns (fast, 1 fF). The limits come from ``python3 -m jolatch.clkbuf_slew``, run on 20 December 2026 on the extracted cells, which runs every slew of the kit's grid and then 0.01 ns steps between the last grid slew that held and the first that failed at each corner, and rounds down. Drive CK from a cell whose output slew stays within the limit at its load.
+
+The ``max_capacitance`` of CKP and CKN is 20 fF. At 30 fF the skew reaches 10.16 ps with a CK slew of 0.0186 ns at typ, which no ``max_transition`` can exclude, and at 20 fF it is 7.36 ps.

@@ -18,13 +18,14 @@ Every row cell fits the kit's CoreSite (0.48 x 3.78 um). VDD and VSS run on Meta
 | jl_tglatchr_1 | transmission gate, inverter and weak feedback inverter | D, CLK, CLKN, QN | latch, transparent while CLK is high, QN = !D | 8 |
 | jl_tgsel_1 | two transmission gates with a common output (paper, figure 4) | A0, A1, S, SN, Y | Y = S ? A1 : A0 | 6 |
 | jl_clkbuf_1 | inverter path and transmission-gate path joined by a cross-coupled pair (paper, figure 5) | CK, CKP, CKN | CKP = CK, CKN = !CK | 11 |
+| jl_clkbuf_2 | the same at twice the output drive | CK, CKP, CKN | CKP = CK, CKN = !CK | 19 |
 | jl_clkbuf_4 | the same at four times the output drive | CK, CKP, CKN | CKP = CK, CKN = !CK | 34 |
 
 CLK and CLKN, and S and SN, must switch together. Drive each pair from one jl_clkbuf, never from two separate gates. jl_latch4t_1 keeps a stored 0 only by leakage and jl_tglatch_1 keeps both levels only on a gate capacitance, so both are meant for clocked pipelines and have a minimum clock rate. jl_tglatchr_1 holds its state statically and is the storage of the bit slice.
 
-Source the usage constraints `lib/jolatch.sdc` in every block that uses the row cells, after its clocks. OpenSTA reads the paths into and through a pass input (A0 and A1 of jl_tgsel_1, D of the three latches) up to 48 % short with the Liberty alone, and no Liberty value can say so; the constraints put a late derate of 1.75 on those cells and on their drivers, and require a CLK high pulse of 0.50 ns on jl_latch4t_1, which a cold chip needs and the slow Liberty does not state. The page `doc/pass_sta.rst` gives both and the runs behind them.
+Source the usage constraints `lib/jolatch.sdc` in every block that uses the row cells or jl_array4x8, after its clocks. OpenSTA reads the paths into and through a pass input (A0 and A1 of jl_tgsel_1, D of the three latches) up to 48 % short with the Liberty alone, and no Liberty value can say so; the constraints put a late derate of 1.75 on those cells and on their drivers, and require a CLK high pulse of 0.50 ns on jl_latch4t_1, which a cold chip needs and the slow Liberty does not state. They also put a late derate of 1.01 on every jl_array4x8, whose reads that move both address bits at once are slower than its tables. The page `doc/pass_sta.rst` gives all three, and `doc/slice_array.rst` the runs behind the array's.
 
-From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 is the library's, 28.32 x 3.78 um) and register-file arrays (jl_array4x8, eight slices of four words with a write row and a read row, 33.60 x 37.80 um). Both are block cells with their wells tied inside, and jl_slice4 has a Liberty view beside the row cells. The page `doc/slice_array.rst` gives their ports, timing and results.
+From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 is the library's, 28.32 x 3.78 um) and register-file arrays (jl_array4x8, eight slices of four words with a write row and a read row, 46.56 x 37.80 um). Both are block cells with their wells tied inside, and jl_slice4 has a Liberty view beside the row cells. The page `doc/slice_array.rst` gives their ports, timing and results.
 
 ## Views
 
@@ -35,7 +36,7 @@ From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 i
 | Verilog model | `cells/CELL.v` | written by hand, with a specify block that `make update-lib` writes from the typical Liberty |
 | LEF | `lef/CELL.lef` | `make lef` writes `build/lef/`, and `make update-lef` copies it to `lef/` |
 | Liberty | `lib/jolatch_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib` characterises every row cell and jl_slice4 into `build/lib/`, and `make update-lib` copies it to `lib/` and renews the Verilog delays |
-| usage constraints | `lib/jolatch.sdc` | written by hand from the pass_sta and latch4t_cold_pulse runs; `python3 -m jolatch.pass_sta --size` prints the least derate that holds |
+| usage constraints | `lib/jolatch.sdc` | written by hand from the pass_sta, latch4t_cold_pulse and read_race runs; `python3 -m jolatch.pass_sta --size` prints the least derate that holds |
 | Liberty of the array | `lib/jl_array4x8_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib-array` characterises jl_array4x8 into `build/lib/` (about an hour of CPU time), and `make update-lib` copies it |
 
 To use the PCells in KLayout, import `jolatch.library` and create `JolatchLibrary()`. The library registers as `jolatch` with one PCell for each cell, and every device size is a parameter in micrometres. A parameter off the 0.005 um grid, outside what the row can hold or with an unknown name stops the build with an error that names it, and nothing is written.
@@ -84,6 +85,7 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 | `doc/sizing_latch4t.rst` | the first sizing of jl_latch4t_1 on its schematic |
 | `doc/sizing_rows.rst` | the first sizing of jl_tglatchr_1 and the clock buffers on their schematics |
 | `doc/clkbuf_resize.rst` | the resize of jl_clkbuf_4 on its extracted layout, and its phases at every load and corner |
+| `doc/clkbuf_2.rst` | the sizes of jl_clkbuf_2 on its extracted layout, its width, and its phases at every load and corner |
 | `doc/characterisation.rst` | how the Liberty views are made, and what a characterisation run costs |
 | `doc/slice_array.rst` | the bit slice and the register-file array: structure, ports and results |
 | `doc/mux41.rst` | the routed 4:1 multiplexer block: design, flow, area, timing and gate-level simulation |
