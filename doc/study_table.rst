@@ -9,35 +9,35 @@ From the flows of ``make -C blocks/regfile study`` on 2026-12-20 and ``signoff r
      - jl_array4x8 macro
      - sg13g2_stdcell only
    * - Core area (um2)
-     - 4964.2
+     - 6553.6
      - 6782.2
    * - Cell area (um2)
-     - 2469.4
+     - 3004.7
      - 3167.9
    * - Cells, without fill
-     - 73
+     - 78
      - 148
    * - Worst setup slack at slow (ns)
-     - 0.215 (met)
+     - 0.159 (met)
      - 2.569 (met)
    * - Worst setup slack at fast (ns)
-     - 1.172 (met)
+     - 1.144 (met)
      - 3.289 (met)
    * - Worst setup slack of both corners (ns)
-     - 0.215 (met) at slow
+     - 0.159 (met) at slow
      - 2.569 (met) at slow
    * - Worst hold slack at slow (ns)
-     - 0.417 (met)
+     - 0.397 (met)
      - 0.279 (met)
    * - Worst hold slack at fast (ns)
-     - 0.143 (met)
+     - 0.135 (met)
      - 0.085 (met)
    * - Worst hold slack of both corners (ns)
-     - 0.143 (met) at fast
+     - 0.135 (met) at fast
      - 0.085 (met) at fast
    * - Flow wall time (s)
-     - 88
-     - 206
+     - 79
+     - 119
    * - Macro halo (um)
      - 3.78
      - 3.78 (no macro)
@@ -54,12 +54,12 @@ From the flows of ``make -C blocks/regfile study`` on 2026-12-20 and ``signoff r
    * - View
      - SHA-256
    * - ``lef/jl_array4x8.lef``
-     - ``cfe8ee6d8892ed0746905325b2d21010aa4d5ef38883e2c1f12da33ec5bc4ee3``
+     - ``6ae4177a080de7c80918d12973260e005c982beee1e3e7bba86a337df851b257``
    * - ``lib/jl_array4x8_slow_1p08V_125C.lib``
-     - ``6bc7adb77eff719b62dc2fa806dc8de000295d71a741993dded4037a730be000``
+     - ``6f8c440d3889e2623d8d03fb7348fca5de131bd73b8580d2aa60a664357bb61c``
    * - ``lib/jl_array4x8_typ_1p20V_25C.lib``
-     - ``046a3225057309fb6aa1ee926f0bbcda173b718392db4ddcfc388195a359c49d``
+     - ``ed25af0eafaf802040ca786b0ec6bc9831c27fed083f907cc31be3af487e03a6``
    * - ``lib/jl_array4x8_fast_1p32V_m40C.lib``
-     - ``e83fa0b4edf28d0b4afd627739e609ccf750b5c1598de302ded971892fc47909``
+     - ``eac6da56e5d67b0e618841dfaffdfe7e356fdef61744aee85888b0a280179731``
    * - ``build/gds/jl_array4x8.gds (geometry)``
-     - ``e79cb9fd9ea973383c1b61f75a7fa125af7c57f0d0033aed56522a1ae6f6e36d``
+     - ``5fc204764daa04fe43d93268f23bfe3aa1e9bebf5863f9c3ab4c2e19254a7260``

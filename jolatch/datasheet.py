@@ -46,6 +46,7 @@ ROWS = {
     "jl_tglatchr_1": [("jolatch-skew", "retention")] + PASS_ROWS,
     "jl_tgsel_1": PASS_ROWS,
     "jl_clkbuf_1": [],
+    "jl_clkbuf_2": [],
     "jl_clkbuf_4": [],
 }
 CLKBUF_LINE = re.compile(r"^(jl_clkbuf_\d): duty CKP (\S+) % CKN (\S+) %, skew (\S+) ps (\S+) ps, "
@@ -217,40 +218,60 @@ def report_spec(config):
 
 
 def clkbuf_expected():
-    """Every corner and load of the clkbuf_phase rows of the main configuration."""
+    """Every corner, load and CK slew of the clkbuf_phase rows of the main configuration."""
     rows = [row for row in report_spec("jolatch") if row["figure"].startswith("clkbuf_phase.")]
     loads = {float(load) for row in rows for load in row.get("at", {}).get("cload", [])}
-    if not loads:
-        raise DatasheetError("the configuration gives no load of clkbuf_phase")
-    return {(corner, load) for corner in ("typ", "slow", "fast") for load in loads}
+    slews = {float(slew) for row in rows for slew in row.get("at", {}).get("ckslew", [])}
+    if not loads or not slews:
+        raise DatasheetError("the configuration gives no load or no CK slew of clkbuf_phase")
+    return {(corner, load, slew) for corner in ("typ", "slow", "fast") for load in loads for slew in slews}
+
+
+def run_point(name):
+    """Corner, load and CK slew of a run folder named CORNER_cload_VALUE_ckslew_VALUE."""
+    match = re.fullmatch(r"(\w+?)_cload_([^_]+)_ckslew_([^_]+)", name)
+    if not match:
+        raise DatasheetError(f"cannot read the point of the run {name}")
+    try:
+        return match.group(1), float(match.group(2)), float(match.group(3))
+    except ValueError:
+        raise DatasheetError(f"cannot read the point of the run {name}") from None
 
 
 def clkbuf_points(cell, expected=None):
-    """Per corner and load, the buffer's duty, skew and crossing from the clkbuf_phase run logs.
+    """Per corner and load, the buffer's worst duty, skew and crossing over the CK slews up to its
+    max_transition at that corner, from the clkbuf_phase run logs.
 
-    Every corner and load of the configuration must have its run.
+    Every corner, load and slew of the configuration must have its run.
     """
+    from .clkbuf_slew import ck_limit
     expected = clkbuf_expected() if expected is None else expected
     folder = RUNS["jolatch"] / "spec" / "clkbuf_phase"
-    points = {}
+    raw = {}
     for log in sorted(folder.glob("*/run.log")):
-        match = re.fullmatch(r"(\w+?)_cload_(\S+)", log.parent.name)
-        if not match:
-            raise DatasheetError(f"cannot read the point of {log.relative_to(ROOT)}")
+        point = run_point(log.parent.name)
         lines = [CLKBUF_LINE.match(line.strip()) for line in log.read_text().splitlines()]
         found = [line for line in lines if line and line.group(1) == cell]
         if len(found) != 1:
             raise DatasheetError(f"{log.relative_to(ROOT)} holds {len(found)} summaries of {cell}")
-        numbers = [float(value) for value in found[0].groups()[1:]]
-        points[(match.group(1), float(match.group(2)))] = {
-            "duty": numbers[0:2], "skew": numbers[2:4], "crossing": numbers[4:6]}
-    if not points:
+        raw[point] = [float(value) for value in found[0].groups()[1:]]
+    if not raw:
         raise DatasheetError(f"no clkbuf_phase run in {folder.relative_to(ROOT)}")
-    missing = sorted(set(expected) - set(points))
+    missing = sorted(set(expected) - set(raw))
     if missing:
-        raise DatasheetError(f"clkbuf_phase has no run at {missing[0][0]} and {missing[0][1] * 1e15:g} fF"
-                             + f", and {len(missing) - 1} more" * (len(missing) > 1))
-    return points
+        raise DatasheetError(f"clkbuf_phase has no run at {missing[0][0]}, {missing[0][1] * 1e15:g} fF and "
+                             f"{missing[0][2] * 1e9:g} ns" + f", and {len(missing) - 1} more" * (len(missing) > 1))
+    points = {}
+    for (corner, load, slew), numbers in raw.items():
+        limit = ck_limit(cell, corner)
+        if limit is not None and slew > limit * 1e-9 * (1 + 1e-6):
+            continue
+        figures = points.setdefault((corner, load), {"duty": [], "skew": [], "crossing": []})
+        figures["duty"] += numbers[0:2]
+        figures["skew"] += numbers[2:4]
+        figures["crossing"] += numbers[4:6]
+    return {key: {"duty": [min(values["duty"]), max(values["duty"])], "skew": [max(values["skew"])],
+                  "crossing": [min(values["crossing"]), max(values["crossing"])]} for key, values in points.items()}
 
 
 def within(kind, values):
@@ -379,8 +400,9 @@ def cell_page(cell, groups, now):
         points = clkbuf_points(cell)
         parts += ["", "Bench results", "-------------", "",
                   f"From the clkbuf_phase runs of {words}, read by ``{COMMAND}``. CK runs at 250 MHz, and CKP and "
-                  "CKN each carry the load. Duty is given for CKP and CKN, skew for the rising and the falling "
-                  "edge of CKP, and crossing for the same two edges.", ""]
+                  "CKN each carry the load. Each row gives the worst over every CK slew of the runs up to the "
+                  "cell's CK max_transition at that corner: the lowest and highest duty of CKP and CKN, the "
+                  "largest skew of both edges, and the lowest and highest crossing.", ""]
         parts.append(rst_table([("Corner", "Load (fF)", "Duty (%)", "Skew (ps)", "Crossing (% of VDD)", "Limits")]
                                + clkbuf_rows(points)))
         largest = clkbuf_limit_load(points)

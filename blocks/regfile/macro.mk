@@ -12,3 +12,4 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib \
                         $(ROOT)/lib/jl_array4x8_fast_1p32V_m40C.lib
 export MACRO_PLACEMENT_TCL = $(BLOCK)/place_macro.tcl
+export PRE_FLOORPLAN_TCL = $(BLOCK)/keep.tcl
