@@ -39,7 +39,7 @@ fast    4.47             40/45               49.97 to 50.05  47.41 to 54.33
 
 The ranges cover the equal loads of 1, 2, 5, 10, 20, 30 and 50 fF and the unequal pairs 17.5/20.7, 20.7/17.5, 25.0/26.9, 26.9/25.0, 40/45 and 45/40 fF. With equal loads alone the worst skew is 5.10 ps (50 fF, typ), 2.31 ps (50 fF, slow) and 3.53 ps (1 fF, fast). The slow margin at 45/40 fF is 0.3 ps, so a change to the layout of the output stage must be judged again with the script.
 
-What was not run
+Views and limits
 ----------------
 
-The skew corners were not run on jl_clkbuf_2, and it has no Liberty view until ``make lib`` and ``make update-lib`` are run with it in the library.
+The cell has every view of the row cells: the layout from the PCell, the schematic ``cells/jl_clkbuf_2.spice``, the Verilog model, LEF and Liberty at typ, slow and fast. Its ``max_capacitance`` is 50 fF, and its CK ``max_transition`` is 0.20, 0.24 and 0.17 ns at typ, slow and fast (its datasheet gives the run). The clkbuf_phase rows judge it at every load up to 50 fF and every CK slew up to that limit. The skew corners were not run on it.

@@ -41,7 +41,7 @@ The bit that you present at D1 to D4 before rising edge 2m + 2 after reset reach
      - sg13g2_dfrbp_1, sg13g2_buf_2
      - 1, 1
    * - clock buffers
-     - jl_clkbuf_4 (high-speed unit), jl_clkbuf_4 (both low-speed units), jl_clkbuf_1 (input register)
+     - jl_clkbuf_4 (high-speed unit), jl_clkbuf_2 (both low-speed units), jl_clkbuf_1 (input register)
      - 3
    * - input register
      - jl_tglatchr_1
@@ -95,7 +95,7 @@ The flow reads the committed LEF and Liberty of the row cells and streams their 
      - a kit tree would buffer one phase of a pair apart from the other
    * - dont_touch
      - the six clock-pair nets and the output buffer; every row cell is dont_use
-     - the resizer must neither split a pair nor swap jl_clkbuf_1 and jl_clkbuf_4
+     - the resizer must neither split a pair nor swap the drives of jl_clkbuf
    * - fill
      - sg13g2_fill_1 and sg13g2_fill_2
      - the kit's decap cells break rule M1.b
@@ -103,7 +103,7 @@ The flow reads the committed LEF and Liberty of the row cells and streams their 
 Results
 -------
 
-The area and flow figures below come from the run of 19 December 2026 (22:22 UTC, with the resized clock buffers and jl_latch4t_1 of 0.50 um NMOS lengths) with ``taskset -c 0,1 make block NUM_CORES=2``, which is the two cores that CI has. The slacks come from the run of 20 December 2026 with ``taskset -c 6,7 make generated block`` (70 s of flow wall time), the first with jl_clkbuf_4 resized on its extracted layout (the page "Resize of jl_clkbuf_4 on its extracted layout") and with the usage constraints ``lib/jolatch.sdc``, which ``mux41.sdc`` sources; it gave the same 38 cells and 633.2 um\ :sup:`2`. The resize moved each slack by at most 1 ps. The figures in parentheses come from the earlier run without the usage constraints and before the resize. Timing is read by ``blocks/mux41/report.tcl`` in one OpenROAD session for each corner, on the final database with the parasitics that the flow extracted (the platform's one set of RC rules at every corner). The SDC gives 100 ps of setup and 50 ps of hold uncertainty, and puts the output at 20 % of the period before each edge of CK.
+The figures below come from the run of 20 December 2026 with ``taskset -c 0-5 make -C blocks/mux41``, the first with jl_clkbuf_2 on the low-speed units, whose lines carry about 20 and 27 fF (it was jl_clkbuf_4 before), and with each clock buffer's CK limited to its ``max_transition`` at each corner. The flow's wall time is that of the earlier run with ``taskset -c 0,1 make block NUM_CORES=2``, the two cores that CI has. The figures in parentheses come from the run of the same day with jl_clkbuf_4 on the low-speed units. Timing is read by ``blocks/mux41/report.tcl`` in one OpenROAD session for each corner, on the final database with the parasitics that the flow extracted (the platform's one set of RC rules at every corner). The SDC gives 100 ps of setup and 50 ps of hold uncertainty, and puts the output at 20 % of the period before each edge of CK. At every corner the electrical report (``report_check_types -max_slew -max_capacitance -max_fanout -violators``) is empty, so every CK of a clock buffer stays within its ``max_transition``.
 
 .. list-table::
    :header-rows: 1
@@ -117,13 +117,13 @@ The area and flow figures below come from the run of 19 December 2026 (22:22 UTC
    * - core area
      - 1,306 um\ :sup:`2`
    * - cell area
-     - 633.2 um\ :sup:`2` (48 % of the core)
+     - 638.7 um\ :sup:`2` (49 % of the core; 633.2 um\ :sup:`2` before)
    * - cells
-     - 38, and 193 fill cells
+     - 40, and 193 fill cells
    * - flow wall time
      - 88 s for the whole command, on 2 cores
    * - sign-off
-     - ``routed`` passes: every row cell as now drawn, KLayout DRC clean, LVS 222 devices match
+     - ``routed`` passes: every row cell as now drawn, KLayout DRC clean, LVS 238 devices match
 
 .. list-table::
    :header-rows: 1
@@ -132,18 +132,18 @@ The area and flow figures below come from the run of 19 December 2026 (22:22 UTC
      - Worst setup slack (ns)
      - Worst hold slack (ns)
    * - slow (ss, 1.08 V, 125 C)
-     - 0.826 (0.930 without the usage constraints)
-     - 0.236
+     - 0.857 (0.826)
+     - 0.257 (0.236)
    * - fast (ff, 1.32 V, -40 C)
-     - 1.171 (1.211)
-     - 0.053
+     - 1.183 (1.171)
+     - 0.065 (0.053)
    * - typ (tt, 1.20 V, 25 C)
-     - 1.045 (1.109)
-     - 0.122
+     - 1.065 (1.045)
+     - 0.131 (0.122)
 
 The worst setup path at every corner runs from the high-speed unit through its selector to Y, The worst hold path at fast is the hand-off from the input register to the first latch of a low-speed unit. The flow's own antenna check finds no violation. Signoff's ``routed`` check does not judge the block's timing, antennas or metal density.
 
-The usage constraints put a late derate of 1.75 on 31 cells: the 22 row cells other than the clock buffers, the two kit inverters before the low-speed units, the four input buffers that the flow put before the input register and the three hold buffers (sg13g2_dlygate4sd3_1) that it put before latches of the high-speed unit. They cost 40 to 103 ps of setup slack in the runs before the resize; hold slack is unchanged, because the derate is a late one. They also require a CLK high pulse of 0.50 ns on the ten jl_latch4t_1. The divided clock keeps CLK high for 5 ns, so the worst pulse-width check at every corner stays the kit flip-flop's (slack 2.23 ns at slow, in both runs). The first-cut cell of the design review (finding 3) needed a cold pulse of about 4 ns.
+The usage constraints put a late derate of 1.75 on 33 cells: the 22 row cells other than the clock buffers and the kit cells that drive their pass inputs, among them the hold buffers (sg13g2_dlygate4sd3_1) that the flow put before latches. They cost 40 to 103 ps of setup slack in the runs before the resize of jl_clkbuf_4; hold slack is unchanged, because the derate is a late one. They also require a CLK high pulse of 0.50 ns on the ten jl_latch4t_1. The divided clock keeps CLK high for 5 ns, so the worst pulse-width check at every corner stays the kit flip-flop's (slack 2.23 ns at slow, in both runs). The first-cut cell of the design review (finding 3) needed a cold pulse of about 4 ns.
 
 The derate only lengthens late delays and the pulse check only adds a requirement, so OpenSTA with the constraints is at least as strict as without them. A probe found the routed block correct in gate-level simulation up to a 0.98 ns clock at typ and 1.54 ns at slow with OpenSTA already stricter at every corner; the constraints do not change that order. The shortest period at which OpenSTA passes was not searched in this run.
 

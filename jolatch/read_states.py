@@ -15,7 +15,7 @@ NETLIST = Path("build/extracted/jl_array4x8.spice")
 INPUTS = [f"WD[{b}]" for b in range(8)] + [f"WSEL[{w}]" for w in range(4)] + ["WPH", "RA[0]", "RA[1]"]
 SLEW_NS, LOAD_PF = 0.174, 0.0234          # the array's middle grid point
 MOVES = tuple(zip(GRAY_WALK, GRAY_WALK[1:]))
-RESULT = re.compile(r"^RESULT (\d) (rise|fall) (\S+)$")
+RESULT = re.compile(r"^RESULT (\d) (?:(none)|(rise|fall) (\S+))$")
 
 
 class StatesError(RuntimeError):
@@ -50,6 +50,9 @@ def deck(corner, netlist, words, before, after):
     lines += [".control", "set num_threads=1", "tran 20p 4n"]
     edge = "rise" if (after >> bit) & 1 else "fall"
     for b in range(8):
+        if not ((words[after] ^ words[before]) >> b) & 1:
+            lines.append(f"echo RESULT {b} none")
+            continue
         out = "rise" if (words[after] >> b) & 1 else "fall"
         lines += [f"meas tran d{b} trig v(RA[{bit}]) val={vdd / 2} {edge}=1 targ v(Q[{b}]) val={vdd / 2} {out}=1",
                   f"echo RESULT {b} {out} $&d{b}"]
@@ -57,8 +60,8 @@ def deck(corner, netlist, words, before, after):
 
 
 def figures(text):
-    """{bit: (edge, ps)} of one run; every bit once."""
-    found = {}
+    """{bit: (edge, ps)} of one run, leaving out the bits that the read does not switch; every bit once."""
+    found, still = {}, set()
     for line in text.splitlines():
         match = RESULT.match(line.strip())
         if not match:
@@ -66,14 +69,17 @@ def figures(text):
                 raise StatesError(f"garbled result: {line.strip()}")
             continue
         bit = int(match.group(1))
-        if bit in found:
+        if bit in found or bit in still:
             raise StatesError(f"bit {bit} printed twice")
+        if match.group(2):
+            still.add(bit)
+            continue
         try:
-            found[bit] = (match.group(2), float(match.group(3)) * 1e12)
+            found[bit] = (match.group(3), float(match.group(4)) * 1e12)
         except ValueError:
             raise StatesError(f"garbled result: {line.strip()}") from None
-    if sorted(found) != list(range(8)):
-        raise StatesError(f"results of bits {sorted(set(range(8)) - set(found))} missing")
+    if sorted(found | dict.fromkeys(still)) != list(range(8)):
+        raise StatesError(f"results of bits {sorted(set(range(8)) - set(found) - still)} missing")
     return found
 
 

@@ -9,6 +9,15 @@ def printout(values, edge="fall"):
     return "".join(f"RESULT {bit} {edge} {value}\n" for bit, value in enumerate(values))
 
 
+def test_bits_that_do_not_switch_are_left_out():
+    text = printout([4e-10] * 6) + "RESULT 6 none\nRESULT 7 none\n"
+    found = rs.figures(text)
+    print(found)
+    assert sorted(found) == list(range(6))
+    with pytest.raises(rs.StatesError, match="twice"):
+        rs.figures(text + "RESULT 7 none\n")
+
+
 def test_figures_read_every_bit():
     found = rs.figures("noise\n" + printout([4.1e-10 + bit * 1e-12 for bit in range(8)]))
     print(found)

@@ -11,7 +11,7 @@ export SDC_FILE = $(BLOCK)/mux41.sdc
 export JOLATCH_SDC = $(ROOT)/lib/jolatch.sdc
 
 # Read the row cells from the project's views
-ROW_CELLS = jl_latch4t_1 jl_tglatch_1 jl_tglatchr_1 jl_tgsel_1 jl_clkbuf_1 jl_clkbuf_4
+ROW_CELLS = jl_latch4t_1 jl_tglatch_1 jl_tglatchr_1 jl_tgsel_1 jl_clkbuf_1 jl_clkbuf_2 jl_clkbuf_4
 export ADDITIONAL_LEFS = $(foreach cell,$(ROW_CELLS),$(ROOT)/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(ROW_CELLS),$(ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS = $(ROOT)/lib/jolatch_typ_1p20V_25C.lib
@@ -35,7 +35,7 @@ export PDN_TCL = $(BLOCK)/pdn.tcl
 export MAKE_TRACKS = $(BLOCK)/tracks.tcl
 export FASTROUTE_TCL = $(BLOCK)/fastroute.tcl
 
-# Keep the clock pairs as written. The resizer must not swap jl_clkbuf_1 and jl_clkbuf_4,
+# Keep the clock pairs as written. The resizer must not swap the drives of jl_clkbuf,
 # which share a function, so no row cell is a choice for it.
 export PRE_FLOORPLAN_TCL = $(BLOCK)/keep.tcl
 export DONT_USE_CELLS = sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2 $(ROW_CELLS)

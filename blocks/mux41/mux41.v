@@ -26,7 +26,7 @@ module mux41 (CK, RST_N, D1, D2, D3, D4, Y);
 
   // Make each complementary pair in one clock buffer
   jl_clkbuf_4 high_clkbuf (.CK(CK), .CKP(high_p), .CKN(high_n));
-  jl_clkbuf_4 low_clkbuf (.CK(half_buf), .CKP(low_p), .CKN(low_n));
+  jl_clkbuf_2 low_clkbuf (.CK(half_buf), .CKP(low_p), .CKN(low_n));
   jl_clkbuf_1 reg_clkbuf (.CK(half_buf), .CKP(reg_p), .CKN(reg_n));
 
   // Hold the four inputs while the divided clock is low

@@ -55,6 +55,10 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 | `make signoff-array` | characterises jl_array4x8 and runs `signoff/jolatch-array.toml` whole, which CI leaves out for its time |
 | `make study` | builds the register file of `blocks/regfile` with jl_array4x8 and with sg13g2_stdcell only, runs the kit's DRC and LVS on both through signoff, and renews `doc/study_table.rst` (outside CI) |
 | `make compare` | compares jl_latch4t_1, jl_tglatchr_1 and jl_tgsel_1 with the kit's sg13g2_dlhq_1 and sg13g2_mux2_1, and renews `doc/comparison_table.rst` |
+| `python3 -m jolatch.clkbuf_slew` | finds each clock buffer's CK `max_transition` at each corner, the largest CK slew at which its phases hold at every load (the Liberty's table `CK_MAX_TRANSITION_NS`) |
+| `python3 -m jolatch.clkbuf_phases jl_clkbuf_2` | measures a clock buffer's phases at equal and at the array's unequal loads |
+| `python3 -m jolatch.array_lines --gates` | measures the edge of each of the array's word gates at the CK of its write buffer |
+| `python3 -m jolatch.read_states --corner typ` | times the array's reads over 16 sets of stored words, to show which are the slowest |
 | `python3 -m jolatch.datasheet` | renews the tables of the datasheets in `doc/cells/tables/` (row cells and jl_slice4) from `lib/` and the last runs of both configurations |
 
 ## Sign-off
