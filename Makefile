@@ -30,8 +30,8 @@ extract: gds
 lib: extract
 	$(PYTHON) -m jolatch.characterise
 
-# Characterise jl_array4x8 into its own Liberty files in build/lib. It takes about an hour of CPU
-# time, so CI leaves it out, and signoff-array holds the committed files to this rebuilt copy.
+# Characterise jl_array4x8 into its own Liberty files in build/lib. It takes about 6 CPU-hours, so CI
+# leaves it out, and signoff-array holds the committed files to this rebuilt copy.
 lib-array: extract
 	$(PYTHON) -m jolatch.characterise jl_array4x8
 

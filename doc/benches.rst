@@ -37,12 +37,12 @@ The benches
      - retention
    * - clkbuf_phase
      - jl_clkbuf_1, jl_clkbuf_2, jl_clkbuf_4
-     - Runs CK at 250 MHz (the rate at which the demultiplexer paper shows the buffer) with 20 to 80 % edges of ``{ckslew}``, loads CKP and CKN each with ``{cload}``, and reads the third cycle. A cell's figures are printed only where the load is within its ``max_capacitance`` and the slew within its CK ``max_transition`` at that corner, which the deck tells by the supply.
+     - Runs each cell's CK at 250 MHz (the rate at which the demultiplexer paper shows the buffer) with 20 to 80 % edges of ``{ckshare}`` times the cell's CK ``max_transition`` at that corner, which the deck tells by the supply, loads CKP and CKN each with ``{cload}``, and reads the third cycle. A cell's figures are printed only where the load is within its ``max_capacitance``.
      - ``duty_pct`` of CKP and CKN, ``skew_ps`` of both edges, ``crossing_pct`` of both edges, each for every cell that the point is judged for
      - clkbuf_duty, clkbuf_skew, clkbuf_crossing
    * - clkbuf_lines
      - jl_clkbuf_2, jl_clkbuf_4
-     - The same clock and reading, for each of jl_array4x8's six clock buffers, with CKP and CKN each loaded by its own line's extracted load, up to the CK limit of each buffer (for a read buffer, its address pin's ``max_transition``). ``python3 -m jolatch.array_lines`` writes the deck from the extracted array and slice, and signoff's ``rebuilt`` check holds it to them.
+     - The same clock and reading, for each of jl_array4x8's six clock buffers, with CKP and CKN each loaded by its own line's extracted load and CK at ``{ckshare}`` times the buffer's CK limit (for a read buffer, its address pin's ``max_transition``). ``python3 -m jolatch.array_lines`` writes the deck from the extracted array and slice, and signoff's ``rebuilt`` check holds it to them.
      - ``duty_pct``, ``skew_ps`` and ``crossing_pct`` of each buffer, as clkbuf_phase
      - clkbuf_lines_duty, clkbuf_lines_skew, clkbuf_lines_crossing
    * - read_race
@@ -102,11 +102,11 @@ The rows and their corners are these.
    * - clkbuf_lines_duty, clkbuf_lines_skew, clkbuf_lines_crossing
      - jolatch
      - 48 to 52 %, at most 10 ps, 40 to 60 %
-     - typ, slow and fast, at the same CK slews as clkbuf_phase
+     - typ, slow and fast, at a tenth, half and all of each buffer's CK limit
    * - clkbuf_duty, clkbuf_skew, clkbuf_crossing
      - jolatch
      - 48 to 52 %, at most 10 ps, 40 to 60 %
-     - typ, slow and fast, at the loads 1, 2, 5, 10, 20, 30, 50 and 100 fF and the CK slews 0.0186, 0.0966, 0.11, 0.16, 0.17, 0.174, 0.18, 0.20, 0.24 and 0.28 ns; each cell is judged up to its max_capacitance (20, 50 and 100 fF for jl_clkbuf_1, _2 and _4) and its CK max_transition at that corner
+     - typ, slow and fast, at the loads 1, 2, 5, 10, 20, 30, 50 and 100 fF and CK slews of a tenth, half and all of each cell's CK max_transition at that corner; each cell is judged up to its max_capacitance (20, 50 and 100 fF for jl_clkbuf_1, _2 and _4)
 
 The limit of latch4t_write1 is twice the slow Liberty's shortest CLK pulse of jl_latch4t_1 at a clock slew of 0.0186 ns, rounded down. When you renew the Liberty, renew that limit with it. A test fails when it is above twice the committed value.
 

@@ -42,4 +42,4 @@ The ranges cover the equal loads of 1, 2, 5, 10, 20, 30 and 50 fF and the unequa
 Views and limits
 ----------------
 
-The cell has every view of the row cells: the layout from the PCell, the schematic ``cells/jl_clkbuf_2.spice``, the Verilog model, LEF and Liberty at typ, slow and fast. Its ``max_capacitance`` is 50 fF, and its CK ``max_transition`` is 0.20, 0.24 and 0.17 ns at typ, slow and fast (its datasheet gives the run). The clkbuf_phase rows judge it at every load up to 50 fF and every CK slew up to that limit. The skew corners were not run on it.
+The cell has every view of the row cells: the layout from the PCell, the schematic ``cells/jl_clkbuf_2.spice``, the Verilog model, LEF and Liberty at typ, slow and fast. Its ``max_capacitance`` is 50 fF, and its CK ``max_transition`` is 0.20, 0.24 and 0.17 ns at typ, slow and fast (its datasheet gives the run). The clkbuf_phase rows judge it at every load up to 50 fF, with CK slews of a tenth, half and all of that limit. The skew corners were not run on it.

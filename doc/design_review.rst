@@ -61,7 +61,7 @@ Where the coverage belongs to a later part of the project, the row gives the key
      - medium
      - RS[0] of the 4x8 array drives 16 selectors and about 34 um of Metal2 (about 30 fF). A buffer that meets 10 ps skew with four selector loads gives 23 to 44 ps at the real load (ss), with slews of 166 to 190 ps. At 32 x 64 a single line would carry about 1.9 pF.
      - clkbuf_phase runs at every load up to the cell's max_capacitance and at the extracted array lines. The buffer comes in three drives (jl_clkbuf_1, jl_clkbuf_2, jl_clkbuf_4), and a unit test fails when a line's load exceeds its driver's max_capacitance.
-     - clkbuf_phase at every load up to each drive's max_capacitance (20 fF for jl_clkbuf_1, 50 fF for jl_clkbuf_2, 100 fF for jl_clkbuf_4) and at every CK slew up to each corner's max_transition of CK, which ``python3 -m jolatch.clkbuf_slew`` sets. The rows clkbuf_lines_duty, clkbuf_lines_skew and clkbuf_lines_crossing run each of the array's clock buffers with its own lines' extracted loads (``python3 -m jolatch.array_lines``), and ``tests/test_array_lines.py`` fails when an extracted load exceeds its driver's max_capacitance. The generator chooses each pair's drive so that its larger load times 1.5 lies within the drive's max_capacitance, which puts jl_clkbuf_2 on the write clocks and RS[1] and jl_clkbuf_4 on RS[0]; every pair then holds the three rows at typ, slow and fast (``signoff sim signoff/jolatch.toml clkbuf_lines``, 20 December 2026). jl_clkbuf_4 was resized on its extracted layout (the page "Resize of jl_clkbuf_4 on its extracted layout")
+     - clkbuf_phase at every load up to each drive's max_capacitance (20 fF for jl_clkbuf_1, 50 fF for jl_clkbuf_2, 100 fF for jl_clkbuf_4) and with CK slews of a tenth, half and all of each corner's max_transition of CK, which ``python3 -m jolatch.clkbuf_slew`` sets at the largest slew that holds in 0.01 ns steps. The rows clkbuf_lines_duty, clkbuf_lines_skew and clkbuf_lines_crossing run each of the array's clock buffers with its own lines' extracted loads (``python3 -m jolatch.array_lines``), and ``tests/test_array_lines.py`` fails when an extracted load exceeds its driver's max_capacitance. The generator chooses each pair's drive so that its larger load times 1.5 lies within the drive's max_capacitance, which puts jl_clkbuf_2 on the write clocks and RS[1] and jl_clkbuf_4 on RS[0]; every pair then holds the three rows at typ, slow and fast (``signoff sim signoff/jolatch.toml clkbuf_lines``, 20 December 2026). jl_clkbuf_4 was resized on its extracted layout (the page "Resize of jl_clkbuf_4 on its extracted layout")
    * - 8
      - The register-file study does not fit the macro with the platform's defaults.
      - medium

@@ -132,7 +132,7 @@ After extraction, ``python3 -m jolatch.array_lines`` takes each line's load as t
      - 28.4, 30.8 (+1 %, +18 %)
      - jl_clkbuf_2
 
-Every extracted load lies within its driver's ``max_capacitance``, which ``tests/test_array_lines.py`` checks. The clkbuf_lines rows hold duty, skew and crossing for every buffer at typ, slow and fast and at every CK slew up to the limit below.
+Every extracted load lies within its driver's ``max_capacitance``, which ``tests/test_array_lines.py`` checks. The clkbuf_lines rows hold duty, skew and crossing for every buffer at typ, slow and fast, with CK slews of a tenth, half and all of the limit below.
 
 The buffers' phases also depend on the slew of CK, so the Liberty limits it (see the clock buffers' datasheets). In the array, RA[k] drives its read buffer's CK directly, so each address pin's ``max_transition`` is its buffer's CK limit at that corner: 0.18, 0.28 and 0.16 ns for RA[0] at typ, slow and fast, and 0.20, 0.24 and 0.17 ns for RA[1]. RA[0] holds less at fast than jl_clkbuf_4 does with equal loads (0.17 ns), because its lines are unequal: at 0.17 ns its skew is 10.94 ps, at 0.16 ns 9.69 ps (``signoff sim signoff/jolatch.toml clkbuf_lines --corner fast``, 20 December 2026). Each word gate drives its write buffer's CK, and ``python3 -m jolatch.array_lines --gates`` measures the gate's edge on the extracted array. With WPH or WSEL moving in 0.174 ns the gate's edges take at most 0.119, 0.176 and 0.099 ns at typ, slow and fast, within jl_clkbuf_2's 0.20, 0.24 and 0.17 ns, and with 0.6408 ns they miss at every corner, so WPH and WSEL have a ``max_transition`` of 0.174 ns. The sg13g2_nand2_2 would have given a sharper edge, but its wider cell left the write row without a free Metal3 track.
 
@@ -210,9 +210,35 @@ You must select one word at a time: at most one WSEL bit may be high. ``legal`` 
 
 Every run of an arc times all eight bits of Q at once, each loaded by the grid's capacitance, and gives each bit its own tables. Instead of writing the stored words at the start of every run, the characteriser sets each latch's inner node with ``.ic``, so that a run lasts a few nanoseconds. The page "Characterisation" gives the grid, which is the block grid of the slice.
 
-The array's characterisation takes about 40 minutes on six workers, and signoff's arcs check simulates the array again from power-up for every arc of every bit. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, together with two benches of the main configuration at every corner: read_access compares the Liberty's RA[0] to Q delays with a simulation of the array in their slowest state, and read_race times the reads that move both address bits at once (below). ``make signoff-array`` characterises the array and runs its configuration whole.
+The timing view is built around the array's vector sequence, which ``python3 -m jolatch.array_vectors`` writes into ``signoff/jl_array4x8-cell.toml``. signoff replays the sequence from power-up and measures only the changes that occur in it, so the characteriser builds each table from exactly the judged changes of the same sequence (``jolatch/arcs.py`` replays it), and a unit test checks both ways round. The sequence has 75 steps:
 
-The arcs check, run alone on 20 December 2026 (``signoff run signoff/jolatch-array.toml --only arcs``, 3,209 s), passes 288 of 348 items. Every read table it fails lies above ngspice: RA[0]'s delays by 5.0 to 5.8 % and slews by 5.0 to 8.1 %, RA[1]'s delays by 5.2 to 15.1 % and slews by 6.2 to 15.0 %, because the check judges each table against the slowest of the few side states it samples, and those do not hold the slowest reads. Its RA[1] trials also move RA[0] at the same instant, and such a read takes 318 to 375 ps at typ with the race between the two bits. read_access builds the slowest RA[0] reads with real writes and finds the tables within 1.5, 0.3 and 3.3 % at typ, slow and fast, and read_race does the same for the reads that move both address bits. The check also cannot separate the address pins' own energy from the bits' share, since none of its sequences moves an address bit without switching Q, so the Q energies from RA[1] fail; ``tests/test_array_energy.py`` holds the pins' energy to a hand calculation within 3 %. These items stay open in ``signoff/pending`` as limits of the tool (``jolatch-array:arcs:*``). The earlier tables, taken with the new word open and RA[1] moving alone, read up to 6.5 % fast; you can now rely on the read delays as upper bounds. The check leaves the WD, WSEL and WPH arcs and the constraints unsimulated, because no allowed input sequence shows them and constraints need vectors.
+.. list-table:: The array's vector sequence
+   :header-rows: 1
+
+   * - Steps
+     - Words
+     - What it shows
+   * - 1 to 15
+     - 55, AA, AA, 55, written with WPH high, not judged
+     - RA round the Gray cycle 0, 1, 3, 2, 0 and back, so that each address bit moves alone in both directions and in both pairs of words, with each bit's neighbours and the other pair of words switching the other way: the slowest RA[0] reads
+   * - 16 to 30
+     - 00, FF, FF, 00
+     - the same walk, every bit switching the same way: the slowest RA[1] reads
+   * - 31 to 62
+     - 00, FF, FF, 00
+     - each word in Gray order opened by its WSEL with either level stored, and WD moved both ways while it is open
+   * - 63 to 71
+     - word 2 rewritten
+     - WPH opening word 2 with either level stored
+   * - 72 to 75
+     - every word 00
+     - each address bit both ways with no Q switching, for the address pins' own energy
+
+A step marked ``?`` is not judged, and the change after it is not measured, which keeps the writes that set up each set of words out of the tables. ``python3 -m jolatch.read_states --corner typ`` times RA moves over 16 sets of words (each bit's neighbours the same or the other way, the other pair of words the same way, the other way or the other way in alternate bits). On the extracted array of 20 December 2026 (144 runs, 1,069 s on one core) the sequence's two sets came within 0.4 % of the slowest set for every address bit, edge and bit at 0.174 ns and 23.4 fF.
+
+Characterising the array (``make lib-array``: 180 decks, 7,527 table runs and 336 bisections) took about 6 CPU-hours on 20 December 2026, in two runs with six workers, the second taking the first's unchanged decks again (``--reuse``). signoff's arcs check replays up to 75 steps of the sequence in every trial. Its first turn holds 161, 116 and 177 trials at typ, slow and fast, of 1.2 to 1.9 CPU-minutes each, and one ngspice part of 27 trials outlasted signoff's 30-minute time-out of a tool run, so ``signoff/jolatch-array.toml`` sets ``patience = 3``. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, and ``make signoff-array`` characterises the array and runs its configuration whole.
+
+ARCS_RESULT
 
 Reads that move both address bits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -108,34 +108,37 @@ def read_limit(name, corner):
     return input_limit("jl_array4x8", f"RA[{name[3:]}]", corner, BLOCK_GRID)
 
 
+def limit_param(name, cell):
+    """A .param line that gives one buffer's CK limit at the corner that the supply tells."""
+    limits = {corner: (read_limit(name, corner) if name.startswith("xrs") else ck_limit(cell, corner))
+              for corner in ("typ", "slow", "fast")}
+    limits = {corner: SLEWS_NS[-1] if value is None else value for corner, value in limits.items()}
+    return (f".param limit_{name}={{vdd < 1.14 ? {limits['slow']}n : (vdd > 1.26 ? {limits['fast']}n : "
+            f"{limits['typ']}n)}}")
+
+
 def deck(parts, loads):
     lines = ["jl_array4x8's clock buffers, each driving its own lines' extracted loads",
              "* Written by python3 -m jolatch.array_lines from build/extracted/jl_array4x8.spice,",
              "* build/extracted/jl_slice4.spice and the Liberty's jl_slice4 pin capacitances.",
-             ".option method=gear reltol=1e-4", "", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
-             "* Run CK at 250 MHz with a 50 % duty and a 20 to 80 % slew of ckslew, as clkbuf_phase",
-             ".param ckslew=0.0966n",
-             f"Vck ck 0 PULSE(0 {{vdd}} 1n {{ckslew/{EDGE_SHARE}}} {{ckslew/{EDGE_SHARE}}} "
-             f"{{2n-ckslew/{EDGE_SHARE}}} 4n)", ""]
+             ".option method=gear reltol=1e-4", ".param ckshare=1", "",
+             "* CK limit (20 to 80 %) of each buffer at this corner: a read buffer's is its address pin's",
+             "* max_transition. The supply tells the corner: 1.08 V slow, 1.20 V typ, 1.32 V fast.",
+             *(limit_param(name, cell) for name, cell, _ckp, _ckn in parts),
+             "", "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
+             "* Run each buffer's CK at 250 MHz with a 50 % duty and a 20 to 80 % slew of ckshare times its",
+             "* limit, as clkbuf_phase"]
     for name, cell, ckp, ckn in parts:
+        edge = f"ckshare*limit_{name}/{EDGE_SHARE}"
         lines += [f"* {name}: {cell}, CKP drives {ckp} ({loads[ckp]:.2f} fF), CKN drives {ckn} ({loads[ckn]:.2f} fF)",
-                  f"{name} ck p_{name} n_{name} vdd vss {cell}",
+                  f"Vck_{name} ck_{name} 0 PULSE(0 {{vdd}} 1n {{{edge}}} {{{edge}}} {{2n-{edge}}} 4n)",
+                  f"{name} ck_{name} p_{name} n_{name} vdd vss {cell}",
                   f"Cp_{name} p_{name} 0 {loads[ckp]:.3f}f",
                   f"Cn_{name} n_{name} 0 {loads[ckn]:.3f}f"]
     lines += ["", ".control", "set num_threads = 1", "tran 2p 18n 0 10p", "let half = v(vdd)[0] / 2",
-              "let up = v(vdd)[0]", f"let slew = {EDGE_SHARE} * @vck[pulse][3]",
-              "", "* Take each buffer's CK limit of the corner, which the supply tells: 1.08 V slow, 1.32 V fast"]
-    for corner, test in (("typ", ""), ("slow", "if up < 1.14"), ("fast", "if up > 1.26")):
-        indent = "  " if test else ""
-        lines += [test] if test else []
-        for name, cell, _ckp, _ckn in parts:
-            limit = read_limit(name, corner) if name.startswith("xrs") else ck_limit(cell, corner)
-            lines.append(f"{indent}let limit_{name} = {limit if limit is not None else SLEWS_NS[-1]}e-9")
-        lines += ["end"] if test else []
-    lines += ["", "* judge the third cycle of each buffer, once its outputs have settled, up to its CK max_transition",
-              f"foreach name {' '.join(name for name, _c, _p, _n in parts)}",
-              "  if slew < limit_$name + 1e-15"]
-    judged = ["  meas tran m_prise when v(p_$name)=$&half rise=3",
+              "let up = v(vdd)[0]", "", "* judge the third cycle of each buffer, once its outputs have settled",
+              f"foreach name {' '.join(name for name, _c, _p, _n in parts)}"]
+    lines += ["  meas tran m_prise when v(p_$name)=$&half rise=3",
               "  meas tran m_pfall when v(p_$name)=$&half fall=3",
               "  meas tran m_pnext when v(p_$name)=$&half rise=4",
               "  meas tran m_nfall when v(n_$name)=$&half fall=3",
@@ -155,8 +158,8 @@ def deck(parts, loads):
               'crossing $&crossr % $&crossf %"',
               '  echo "duty_pct = $&dutyp"', '  echo "duty_pct = $&dutyn"',
               '  echo "skew_ps = $&skewr"', '  echo "skew_ps = $&skewf"',
-              '  echo "crossing_pct = $&crossr"', '  echo "crossing_pct = $&crossf"']
-    lines += ["  " + line for line in judged] + ["  end", "end", "quit", ".endc", ".end"]
+              '  echo "crossing_pct = $&crossr"', '  echo "crossing_pct = $&crossf"',
+              "end", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

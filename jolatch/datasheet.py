@@ -218,33 +218,33 @@ def report_spec(config):
 
 
 def clkbuf_expected():
-    """Every corner, load and CK slew of the clkbuf_phase rows of the main configuration."""
+    """Every corner, load and share of CK's limit of the clkbuf_phase rows of the main configuration."""
     rows = [row for row in report_spec("jolatch") if row["figure"].startswith("clkbuf_phase.")]
     loads = {float(load) for row in rows for load in row.get("at", {}).get("cload", [])}
-    slews = {float(slew) for row in rows for slew in row.get("at", {}).get("ckslew", [])}
-    if not loads or not slews:
-        raise DatasheetError("the configuration gives no load or no CK slew of clkbuf_phase")
-    return {(corner, load, slew) for corner in ("typ", "slow", "fast") for load in loads for slew in slews}
+    shares = {float(share) for row in rows for share in row.get("at", {}).get("ckshare", [])}
+    if not loads or not shares:
+        raise DatasheetError("the configuration gives no load or no CK share of clkbuf_phase")
+    return {(corner, load, share) for corner in ("typ", "slow", "fast") for load in loads for share in shares}
 
 
 def run_point(name):
-    """Corner, load and CK slew of a run folder named CORNER_cload_VALUE_ckslew_VALUE."""
-    match = re.fullmatch(r"(\w+?)_cload_([^_]+)_ckslew_([^_]+)", name)
-    if not match:
+    """Corner, load and share of CK's limit of a run folder named CORNER_KEY_VALUE_KEY_VALUE."""
+    corner, *rest = name.split("_")
+    values = dict(zip(rest[::2], rest[1::2]))
+    if len(rest) != 4 or sorted(values) != ["ckshare", "cload"]:
         raise DatasheetError(f"cannot read the point of the run {name}")
     try:
-        return match.group(1), float(match.group(2)), float(match.group(3))
+        return corner, float(values["cload"]), float(values["ckshare"])
     except ValueError:
         raise DatasheetError(f"cannot read the point of the run {name}") from None
 
 
 def clkbuf_points(cell, expected=None):
-    """Per corner and load, the buffer's worst duty, skew and crossing over the CK slews up to its
-    max_transition at that corner, from the clkbuf_phase run logs.
+    """Per corner and load, the buffer's worst duty, skew and crossing over the CK slews of the
+    clkbuf_phase runs, each a share of its CK max_transition at that corner.
 
-    Every corner, load and slew of the configuration must have its run.
+    Every corner, load and share of the configuration must have its run.
     """
-    from .clkbuf_slew import ck_limit
     expected = clkbuf_expected() if expected is None else expected
     folder = RUNS["jolatch"] / "spec" / "clkbuf_phase"
     raw = {}
@@ -260,12 +260,9 @@ def clkbuf_points(cell, expected=None):
     missing = sorted(set(expected) - set(raw))
     if missing:
         raise DatasheetError(f"clkbuf_phase has no run at {missing[0][0]}, {missing[0][1] * 1e15:g} fF and "
-                             f"{missing[0][2] * 1e9:g} ns" + f", and {len(missing) - 1} more" * (len(missing) > 1))
+                             f"{missing[0][2]:g} of CK's limit" + f", and {len(missing) - 1} more" * (len(missing) > 1))
     points = {}
-    for (corner, load, slew), numbers in raw.items():
-        limit = ck_limit(cell, corner)
-        if limit is not None and slew > limit * 1e-9 * (1 + 1e-6):
-            continue
+    for (corner, load, _share), numbers in raw.items():
         figures = points.setdefault((corner, load), {"duty": [], "skew": [], "crossing": []})
         figures["duty"] += numbers[0:2]
         figures["skew"] += numbers[2:4]
@@ -400,9 +397,9 @@ def cell_page(cell, groups, now):
         points = clkbuf_points(cell)
         parts += ["", "Bench results", "-------------", "",
                   f"From the clkbuf_phase runs of {words}, read by ``{COMMAND}``. CK runs at 250 MHz, and CKP and "
-                  "CKN each carry the load. Each row gives the worst over every CK slew of the runs up to the "
-                  "cell's CK max_transition at that corner: the lowest and highest duty of CKP and CKN, the "
-                  "largest skew of both edges, and the lowest and highest crossing.", ""]
+                  "CKN each carry the load, and CK's slew is a tenth, half and all of the cell's CK max_transition at "
+                  "that corner. Each row gives the worst of the three: the lowest and highest duty of CKP and CKN, "
+                  "the largest skew of both edges, and the lowest and highest crossing.", ""]
         parts.append(rst_table([("Corner", "Load (fF)", "Duty (%)", "Skew (ps)", "Crossing (% of VDD)", "Limits")]
                                + clkbuf_rows(points)))
         largest = clkbuf_limit_load(points)

@@ -77,7 +77,7 @@ def test_bench_loads_each_output_with_its_own_line():
     loads = {port: 10.0 + index for index, port in enumerate(al.line_ports())}
     text = al.deck(parts, loads)
     for name, cell, ckp, ckn in parts:
-        assert re.search(rf"^{name} ck p_{name} n_{name} vdd vss {cell}$", text, re.MULTILINE)
+        assert re.search(rf"^{name} ck_{name} p_{name} n_{name} vdd vss {cell}$", text, re.MULTILINE)
         assert f"Cp_{name} p_{name} 0 {loads[ckp]:.3f}f" in text
         assert f"Cn_{name} n_{name} 0 {loads[ckn]:.3f}f" in text
     # The write buffers drive WCK from CKN, the read buffers RS from CKP, as cells/jl_array4x8.spice

@@ -394,9 +394,10 @@ def test_comparison_energy_matches_the_charge_into_the_pins(tmp_path):
 def test_clock_buffer_bench_stops_at_the_liberty_limit():
     from jolatch.liberty import PASS_OUTPUT_LIMIT_PF
     deck = (Path(__file__).resolve().parents[1] / "benches" / "clkbuf_phase.sp").read_text()
-    limit = PASS_OUTPUT_LIMIT_PF[("jl_clkbuf_1", "CKP")]
-    print(f"jl_clkbuf_1 judged up to {limit} pF")
-    assert f"if load > {limit * 1000 + 0.001:.3f}e-15" in deck
+    for drive in (1, 2, 4):
+        limit = PASS_OUTPUT_LIMIT_PF[(f"jl_clkbuf_{drive}", "CKP")]
+        print(f"jl_clkbuf_{drive} judged up to {limit} pF")
+        assert f"let maxcap{drive} = {limit * 1000 + 0.001:.3f}e-15" in deck
 
 
 # Comparison delay and leakage against plain decks

@@ -158,23 +158,24 @@ def test_liberty_limits_ck_and_the_array_address_pins():
     assert input_limit("jl_tgsel_1", "S", "fast") == KIT_GRID.slews[-1]
 
 
-def test_phase_bench_gates_each_drive_at_its_limit_of_each_corner():
+def test_phase_bench_takes_each_drive_limit_of_each_corner():
     text = (ROOT / "benches" / "clkbuf_phase.sp").read_text()
-    found = re.findall(r"let limit(\d)_(typ|slow|fast) = ([\d.]+)e-9", text)
+    found = re.findall(r"\.param limit(\d)=\{vdd < 1.14 \? ([\d.]+)n : \(vdd > 1.26 \? ([\d.]+)n : ([\d.]+)n\)\}", text)
     print(found)
-    assert len(found) == 3 * len(cs.CK_MAX_TRANSITION_NS)
-    for drive, corner, limit in found:
-        assert float(limit) == cs.ck_limit(f"jl_clkbuf_{drive}", corner)
+    assert len(found) == len(cs.CK_MAX_TRANSITION_NS)
+    for drive, slow, fast, typ in found:
+        cell = f"jl_clkbuf_{drive}"
+        assert (float(typ), float(slow), float(fast)) == tuple(cs.ck_limit(cell, corner) for corner in ("typ", "slow", "fast"))
 
 
 def test_lines_deck_gates_each_buffer_at_its_limit_of_each_corner():
     from jolatch import array_lines
     text = array_lines.deck([("xrs0", "jl_clkbuf_4", "RS[0]", "RSN[0]")], {"RS[0]": 57.0, "RSN[0]": 61.0})
-    print(text[text.index("Take each"):text.index("judge")])
+    print(text[text.index("CK limit"):text.index("Vdd")])
     from jolatch.arcs import BLOCK_GRID
     from jolatch.liberty import input_limit
-    for corner in ("typ", "slow", "fast"):
-        assert f"let limit_xrs0 = {input_limit('jl_array4x8', 'RA[0]', corner, BLOCK_GRID)}e-9" in text
-    assert "let limit_xrs0 = 0.16e-9" in text
-    assert "if up < 1.14" in text and "if up > 1.26" in text
+    limits = [input_limit("jl_array4x8", "RA[0]", corner, BLOCK_GRID) for corner in ("slow", "fast", "typ")]
+    assert f".param limit_xrs0={{vdd < 1.14 ? {limits[0]}n : (vdd > 1.26 ? {limits[1]}n : {limits[2]}n)}}" in text
+    assert limits[1] == 0.16
+    assert "PULSE(0 {vdd} 1n {ckshare*limit_xrs0/0.6}" in text
 

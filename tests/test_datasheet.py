@@ -63,13 +63,13 @@ def test_clock_buffer_load_limit_stops_at_the_first_load_that_misses():
 
 
 def test_clock_buffer_runs_must_hold_one_summary_of_each_cell(tmp_path, monkeypatch):
-    folder = tmp_path / "jolatch" / "spec" / "clkbuf_phase" / "typ_cload_1e-15_ckslew_1.86e-11"
+    folder = tmp_path / "jolatch" / "spec" / "clkbuf_phase" / "typ_ckshare_0.1_cload_1e-15"
     folder.mkdir(parents=True)
     monkeypatch.setattr(datasheet, "RUNS", {"jolatch": tmp_path / "jolatch"})
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     line = "jl_clkbuf_1: duty CKP 50.0 % CKN 49.9 %, skew 0.8 ps 1.3 ps, crossing 48.9 % 48.3 %\n"
     (folder / "run.log").write_text(line)
-    only = {("typ", 1e-15, 1.86e-11)}
+    only = {("typ", 1e-15, 0.1)}
     found = datasheet.clkbuf_points("jl_clkbuf_1", only)
     print(found)
     assert found[("typ", 1e-15)]["skew"] == [1.3] and found[("typ", 1e-15)]["duty"] == [49.9, 50.0]
@@ -82,22 +82,21 @@ def test_clock_buffer_runs_must_hold_one_summary_of_each_cell(tmp_path, monkeypa
     with pytest.raises(datasheet.DatasheetError, match="0 summaries"):
         datasheet.clkbuf_points("jl_clkbuf_1", only)
     (folder / "run.log").write_text(line)
-    with pytest.raises(datasheet.DatasheetError, match="no run at slow, 2 fF and 0.0966 ns"):
-        datasheet.clkbuf_points("jl_clkbuf_1", only | {("slow", 2e-15, 9.66e-11)})
+    with pytest.raises(datasheet.DatasheetError, match="no run at slow, 2 fF and 0.5 of CK's limit"):
+        datasheet.clkbuf_points("jl_clkbuf_1", only | {("slow", 2e-15, 0.5)})
 
 
-@pytest.mark.parametrize("order", [(1.1e-10, 1.7e-10), (1.7e-10, 1.1e-10)])
-def test_clock_buffer_points_take_the_worst_slew_up_to_the_limit_only(tmp_path, monkeypatch, order):
+@pytest.mark.parametrize("order", [(0.5, 1.0), (1.0, 0.5)])
+def test_clock_buffer_points_take_the_worst_share_in_either_order(tmp_path, monkeypatch, order):
     monkeypatch.setattr(datasheet, "RUNS", {"jolatch": tmp_path / "jolatch"})
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
-    skews = {1.1e-10: 9.9, 1.7e-10: 12.0, 1.0e-10: 3.0}
-    for slew in (*order, 1.0e-10):
-        folder = tmp_path / "jolatch" / "spec" / "clkbuf_phase" / f"fast_cload_1e-15_ckslew_{slew:g}"
+    skews = {0.5: 9.9, 1.0: 9.2, 0.1: 3.0}
+    for share in (*order, 0.1):
+        folder = tmp_path / "jolatch" / "spec" / "clkbuf_phase" / f"fast_ckshare_{share}_cload_1e-15"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"jl_clkbuf_1: duty CKP 50.0 % CKN 49.9 %, skew {skews[slew]} ps 1.0 ps, "
+        (folder / "run.log").write_text(f"jl_clkbuf_1: duty CKP 50.0 % CKN 49.9 %, skew {skews[share]} ps 1.0 ps, "
                                         "crossing 48.9 % 48.3 %\n")
-    # jl_clkbuf_1's CK limit at fast is 0.11 ns: the run at 0.17 ns is beyond it and left out
-    found = datasheet.clkbuf_points("jl_clkbuf_1", {("fast", 1e-15, slew) for slew in skews})
+    found = datasheet.clkbuf_points("jl_clkbuf_1", {("fast", 1e-15, share) for share in skews})
     print(found)
     assert found[("fast", 1e-15)]["skew"] == [9.9]
 
@@ -106,15 +105,17 @@ def test_a_garbled_run_folder_fails():
     with pytest.raises(datasheet.DatasheetError, match="cannot read the point"):
         datasheet.run_point("typ_cload_1e-15")
     with pytest.raises(datasheet.DatasheetError, match="cannot read the point"):
-        datasheet.run_point("typ_cload_x_ckslew_1e-10")
-    assert datasheet.run_point("slow_cload_5e-14_ckslew_2.4e-10") == ("slow", 5e-14, 2.4e-10)
+        datasheet.run_point("typ_ckshare_x_cload_1e-15")
+    with pytest.raises(datasheet.DatasheetError, match="cannot read the point"):
+        datasheet.run_point("typ_ckslew_0.1_cload_1e-15")
+    assert datasheet.run_point("slow_ckshare_0.5_cload_5e-14") == ("slow", 5e-14, 0.5)
 
 
-def test_clock_buffer_points_expected_are_every_corner_load_and_slew():
+def test_clock_buffer_points_expected_are_every_corner_load_and_share():
     expected = datasheet.clkbuf_expected()
     print(len(expected), "points")
-    assert ("slow", 1e-13, 2.8e-10) in expected and ("fast", 1e-15, 1.86e-11) in expected
-    assert len(expected) == 3 * 8 * 10
+    assert ("slow", 1e-13, 1.0) in expected and ("fast", 1e-15, 0.1) in expected
+    assert len(expected) == 3 * 8 * 3
 
 
 def test_a_missing_run_fails(tmp_path, monkeypatch):

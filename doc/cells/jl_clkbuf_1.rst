@@ -26,7 +26,7 @@ CKP = CK and CKN = !CK. Every CLK and CLKN pair of jl_tglatch_1 and jl_tglatchr_
 Using the cell
 --------------
 
-The clkbuf_phase bench loads CKP and CKN with the same capacitance, at the loads 1, 2, 5, 10, 20, 30, 50 and 100 fF up to the cell's ``max_capacitance`` (20 fF for jl_clkbuf_1, 50 fF for jl_clkbuf_2, 100 fF for jl_clkbuf_4) and at every CK slew up to that corner's ``max_transition``, and checks that the duty of each output is 48 to 52 %, that CKP and CKN cross their 50 % points within 10 ps of each other, and that they cross between 40 and 60 % of VDD. The usage table gives the largest load at which every one of these held at all three corners. The rows that are missed are listed in ``signoff/pending`` with their measured values, so check the table before you rely on the phases at a given load.
+The clkbuf_phase bench loads CKP and CKN with the same capacitance, at the loads 1, 2, 5, 10, 20, 30, 50 and 100 fF up to the cell's ``max_capacitance`` (20 fF for jl_clkbuf_1, 50 fF for jl_clkbuf_2, 100 fF for jl_clkbuf_4) and with CK slews of a tenth, half and all of that corner's CK ``max_transition``, and checks that the duty of each output is 48 to 52 %, that CKP and CKN cross their 50 % points within 10 ps of each other, and that they cross between 40 and 60 % of VDD. The usage table gives the largest load at which every one of these held at all three corners. The rows that are missed are listed in ``signoff/pending`` with their measured values, so check the table before you rely on the phases at a given load.
 
 Unequal loads on CKP and CKN cost skew. In the first jl_array4x8, where jl_clkbuf_1 drove two lines whose extracted loads differed by up to 2 fF, it missed the 10 ps limit by up to 1.7 ps at typ and slow, where equal loads of 30 fF held. The array now takes jl_clkbuf_1 only for a pair whose larger load times 1.5 is within its ``max_capacitance``.
 

@@ -37,7 +37,7 @@ From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 i
 | LEF | `lef/CELL.lef` | `make lef` writes `build/lef/`, and `make update-lef` copies it to `lef/` |
 | Liberty | `lib/jolatch_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib` characterises every row cell and jl_slice4 into `build/lib/`, and `make update-lib` copies it to `lib/` and renews the Verilog delays |
 | usage constraints | `lib/jolatch.sdc` | written by hand from the pass_sta, latch4t_cold_pulse and read_race runs; `python3 -m jolatch.pass_sta --size` prints the least derate that holds |
-| Liberty of the array | `lib/jl_array4x8_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib-array` characterises jl_array4x8 into `build/lib/` (about an hour of CPU time), and `make update-lib` copies it |
+| Liberty of the array | `lib/jl_array4x8_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib-array` characterises jl_array4x8 into `build/lib/` (about 6 CPU-hours on 20 December 2026), and `make update-lib` copies it |
 
 To use the PCells in KLayout, import `jolatch.library` and create `JolatchLibrary()`. The library registers as `jolatch` with one PCell for each cell, and every device size is a parameter in micrometres. A parameter off the 0.005 um grid, outside what the row can hold or with an unknown name stops the build with an error that names it, and nothing is written.
 
