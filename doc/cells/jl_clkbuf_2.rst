@@ -21,22 +21,6 @@ Function
 
 CKP = CK and CKN = !CK. Every CLK and CLKN pair of jl_tglatch_1 and jl_tglatchr_1, and every S and SN pair of jl_tgsel_1, is meant to come from one buffer of this kind.
 
-Sizes
------
-
-==================  ==========================  ===============  =======
-Device              Role                        NMOS / PMOS      Fingers
-==================  ==========================  ===============  =======
-XM1N / XM1P         INV1, CK to A               1.00 / 1.60      2
-XMTN / XMTP         transmission gate, CK to B  0.80 / 1.20      2
-XM2N / XM2P         output inverter, A to CKP   1.20 / 1.90      2
-XM3N / XM3P         output inverter, B to CKN   1.20 / 1.90      2
-XM4N / XM4P         cross-coupled, CKP to CKN   1.20 / 2.85      3
-XM5N / XM5P         cross-coupled, CKN to CKP   1.20 / 2.85      3
-==================  ==========================  ===============  =======
-
-Widths are in um, and every channel is 0.13 um long.
-
 .. include:: tables/jl_clkbuf_2.rst
 
 Using the cell

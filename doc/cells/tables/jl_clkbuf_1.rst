@@ -34,10 +34,10 @@ Figure                          typ     slow
 Area (um2)                      19.96   19.96
 Leakage, mean over states (nW)  0.239   1.279
 CK capacitance (fF)             9.32    9.15
-CKP max_capacitance (pF)        0.0300  0.0300
+CKP max_capacitance (pF)        0.0200  0.0200
 CK to CKP rising (ps)           140.6   202.3
 CK to CKP falling (ps)          139.8   203.5
-CKN max_capacitance (pF)        0.0300  0.0300
+CKN max_capacitance (pF)        0.0200  0.0200
 CK to CKN rising (ps)           136.8   193.8
 CK to CKN falling (ps)          138.2   199.2
 ==============================  ======  ======
@@ -46,36 +46,36 @@ CK to CKN falling (ps)          138.2   199.2
 Bench results
 -------------
 
-From the clkbuf_phase runs of ``signoff run signoff/jolatch.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF OPEN), read by ``python3 -m jolatch.datasheet``. CK runs at 250 MHz, and CKP and CKN each carry the load. Duty is given for CKP and CKN, skew for the rising and the falling edge of CKP, and crossing for the same two edges.
+From the clkbuf_phase runs of ``signoff run signoff/jolatch.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF PASS), read by ``python3 -m jolatch.datasheet``. CK runs at 250 MHz, and CKP and CKN each carry the load, and CK's slew is a tenth, half and all of the cell's CK max_transition at that corner. Each row gives the worst of the three: the lowest and highest duty of CKP and CKN, the largest skew of both edges, and the lowest and highest crossing.
 
-======  =========  =============  =============  ===================  ======
-Corner  Load (fF)  Duty (%)       Skew (ps)      Crossing (% of VDD)  Limits
-======  =========  =============  =============  ===================  ======
-typ     1          50.02 / 50.05  1.62 / 1.03    51.72 / 51.13        met
-typ     2          50.01 / 50.05  1.31 / 0.96    51.17 / 50.89        met
-typ     5          49.98 / 50.03  0.02 / 0.42    50.01 / 50.27        met
-typ     10         49.94 / 49.99  2.00 / 0.75    49.04 / 49.65        met
-typ     20         49.87 / 49.92  5.25 / 3.09    48.45 / 49.09        met
-typ     30         49.80 / 49.85  8.20 / 5.54    48.25 / 48.82        met
-typ     50         49.67 / 49.72  13.85 / 10.73  48.11 / 48.53        missed
-typ     100        49.33 / 49.38  27.57 / 24.12  48.01 / 48.26        missed
-slow    1          50.05 / 50.15  1.25 / 6.77    50.86 / 54.60        met
-slow    2          50.04 / 50.15  0.93 / 6.87    50.57 / 54.04        met
-slow    5          50.03 / 50.14  0.09 / 6.72    49.96 / 52.90        met
-slow    10         50.00 / 50.12  1.49 / 6.36    49.56 / 51.89        met
-slow    20         49.96 / 50.09  3.46 / 5.43    49.37 / 50.99        met
-slow    30         49.92 / 50.06  5.04 / 4.25    49.34 / 50.56        met
-slow    50         49.85 / 50.00  7.89 / 1.71    49.33 / 50.14        met
-slow    100        49.68 / 49.83  14.71 / 4.96   49.34 / 49.78        missed
-fast    1          50.00 / 50.07  4.72 / 1.93    56.47 / 47.13        met
-fast    2          50.00 / 50.08  5.31 / 2.25    56.17 / 47.17        met
-fast    5          49.99 / 50.07  5.03 / 2.73    54.91 / 47.22        met
-fast    10         49.98 / 50.06  3.98 / 2.44    52.82 / 48.23        met
-fast    20         49.96 / 50.04  2.30 / 2.41    51.02 / 48.92        met
-fast    30         49.94 / 50.01  1.07 / 2.77    50.34 / 49.11        met
-fast    50         49.91 / 49.97  0.93 / 3.90    49.81 / 49.19        met
-fast    100        49.81 / 49.88  5.09 / 7.38    49.44 / 49.19        met
-======  =========  =============  =============  ===================  ======
+======  =========  =============  =========  ===================  ======
+Corner  Load (fF)  Duty (%)       Skew (ps)  Crossing (% of VDD)  Limits
+======  =========  =============  =========  ===================  ======
+typ     1          50.01 / 50.07  8.51       44.66 / 57.73        met
+typ     2          50.00 / 50.07  8.72       44.87 / 57.05        met
+typ     5          49.97 / 50.05  7.94       45.48 / 55.02        met
+typ     10         49.92 / 50.03  6.86       46.71 / 52.35        met
+typ     20         49.84 / 49.96  8.33       47.54 / 50.16        met
+typ     30         49.77 / 49.90  10.42      47.78 / 49.36        missed
+typ     50         49.63 / 49.76  15.60      47.87 / 48.76        missed
+typ     100        49.29 / 49.42  29.17      47.90 / 48.37        missed
+slow    1          50.05 / 50.17  9.40       49.17 / 56.06        met
+slow    2          50.04 / 50.17  8.85       49.47 / 55.10        met
+slow    5          50.02 / 50.16  8.15       49.55 / 53.50        met
+slow    10         49.99 / 50.15  7.54       49.35 / 52.23        met
+slow    20         49.95 / 50.11  6.32       49.29 / 51.15        met
+slow    30         49.91 / 50.08  5.29       49.30 / 50.65        met
+slow    50         49.84 / 50.02  8.02       49.32 / 50.20        met
+slow    100        49.67 / 49.85  14.69      49.35 / 49.80        missed
+fast    1          49.99 / 50.07  6.25       45.62 / 58.36        met
+fast    2          49.99 / 50.07  6.21       45.51 / 57.55        met
+fast    5          49.99 / 50.07  6.68       45.86 / 56.29        met
+fast    10         49.98 / 50.07  5.92       47.02 / 54.10        met
+fast    20         49.96 / 50.05  3.92       48.33 / 51.71        met
+fast    30         49.93 / 50.03  4.05       48.69 / 50.77        met
+fast    50         49.89 / 49.99  5.10       48.95 / 50.04        met
+fast    100        49.80 / 49.89  8.56       49.06 / 49.55        met
+======  =========  =============  =========  ===================  ======
 
 
 Usage limits
@@ -86,5 +86,5 @@ Drawn from the tables above by ``python3 -m jolatch.datasheet``.
 ==============================================  ===========  =================
 Limit                                           Value        Basis
 ==============================================  ===========  =================
-Load on CKP and CKN with every phase limit met  up to 30 fF  all three corners
+Load on CKP and CKN with every phase limit met  up to 20 fF  all three corners
 ==============================================  ===========  =================

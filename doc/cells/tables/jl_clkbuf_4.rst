@@ -46,36 +46,36 @@ CK to CKN falling (ps)          112.0   154.3
 Bench results
 -------------
 
-From the clkbuf_phase runs of ``signoff run signoff/jolatch.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF OPEN), read by ``python3 -m jolatch.datasheet``. CK runs at 250 MHz, and CKP and CKN each carry the load. Duty is given for CKP and CKN, skew for the rising and the falling edge of CKP, and crossing for the same two edges.
+From the clkbuf_phase runs of ``signoff run signoff/jolatch.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF PASS), read by ``python3 -m jolatch.datasheet``. CK runs at 250 MHz, and CKP and CKN each carry the load, and CK's slew is a tenth, half and all of the cell's CK max_transition at that corner. Each row gives the worst of the three: the lowest and highest duty of CKP and CKN, the largest skew of both edges, and the lowest and highest crossing.
 
-======  =========  =============  ===========  ===================  ======
-Corner  Load (fF)  Duty (%)       Skew (ps)    Crossing (% of VDD)  Limits
-======  =========  =============  ===========  ===================  ======
-typ     1          50.05 / 49.98  0.39 / 1.74  49.54 / 51.93        met
-typ     2          50.05 / 49.98  0.47 / 1.73  49.48 / 51.84        met
-typ     5          50.05 / 49.98  0.70 / 1.67  49.32 / 51.56        met
-typ     10         50.04 / 49.97  1.00 / 1.27  49.09 / 51.12        met
-typ     20         50.02 / 49.95  1.76 / 0.67  48.72 / 50.49        met
-typ     30         50.01 / 49.93  2.69 / 0.04  48.41 / 50.02        met
-typ     50         49.96 / 49.89  4.55 / 1.31  48.03 / 49.44        met
-typ     100        49.87 / 49.80  8.78 / 4.73  47.68 / 48.74        met
-slow    1          50.10 / 50.03  0.30 / 5.84  49.79 / 54.12        met
-slow    2          50.10 / 50.03  0.33 / 5.79  49.77 / 54.01        met
-slow    5          50.10 / 50.03  0.50 / 5.74  49.67 / 53.61        met
-slow    10         50.10 / 50.02  0.83 / 5.66  49.55 / 53.11        met
-slow    20         50.09 / 50.01  1.50 / 5.39  49.34 / 52.35        met
-slow    30         50.07 / 50.00  2.21 / 5.07  49.21 / 51.81        met
-slow    50         50.05 / 49.97  3.47 / 4.28  49.06 / 51.14        met
-slow    100        49.98 / 49.91  6.27 / 2.21  48.98 / 50.36        met
-fast    1          50.00 / 50.02  1.67 / 0.65  52.70 / 48.93        met
-fast    2          50.00 / 50.02  1.72 / 0.70  52.63 / 48.90        met
-fast    5          50.00 / 50.02  1.96 / 0.95  52.72 / 48.66        met
-fast    10         50.00 / 50.02  1.84 / 1.07  52.37 / 48.61        met
-fast    20         50.00 / 50.01  1.49 / 1.13  51.57 / 48.81        met
-fast    30         49.99 / 50.01  1.11 / 1.18  50.99 / 48.93        met
-fast    50         49.98 / 49.99  0.24 / 1.45  50.16 / 49.04        met
-fast    100        49.94 / 49.95  1.78 / 2.46  49.28 / 49.01        met
-======  =========  =============  ===========  ===================  ======
+======  =========  =============  =========  ===================  ======
+Corner  Load (fF)  Duty (%)       Skew (ps)  Crossing (% of VDD)  Limits
+======  =========  =============  =========  ===================  ======
+typ     1          49.98 / 50.06  5.01       46.13 / 55.11        met
+typ     2          49.97 / 50.07  5.11       46.13 / 54.97        met
+typ     5          49.97 / 50.07  5.42       45.98 / 54.75        met
+typ     10         49.96 / 50.05  5.07       46.02 / 54.11        met
+typ     20         49.94 / 50.04  5.42       46.29 / 52.92        met
+typ     30         49.92 / 50.02  5.75       46.67 / 51.87        met
+typ     50         49.88 / 49.98  6.66       47.13 / 50.48        met
+typ     100        49.78 / 49.88  9.54       47.48 / 48.97        met
+slow    1          50.03 / 50.11  9.62       47.05 / 56.19        met
+slow    2          50.03 / 50.11  9.62       47.05 / 56.10        met
+slow    5          50.03 / 50.11  9.74       47.15 / 55.65        met
+slow    10         50.02 / 50.11  9.74       47.34 / 55.03        met
+slow    20         50.01 / 50.10  8.77       47.88 / 53.71        met
+slow    30         49.99 / 50.09  7.73       48.28 / 52.74        met
+slow    50         49.97 / 50.06  5.69       48.70 / 51.51        met
+slow    100        49.91 / 49.99  6.01       49.02 / 50.33        met
+fast    1          49.97 / 50.07  5.87       43.62 / 57.54        met
+fast    2          49.96 / 50.06  5.89       43.46 / 57.73        met
+fast    5          49.96 / 50.07  6.91       43.12 / 57.92        met
+fast    10         49.96 / 50.06  7.37       42.97 / 57.95        met
+fast    20         49.96 / 50.05  7.95       43.08 / 57.07        met
+fast    30         49.95 / 50.05  8.61       43.46 / 56.35        met
+fast    50         49.93 / 50.04  9.59       44.17 / 54.99        met
+fast    100        49.88 / 50.01  9.64       46.17 / 52.14        met
+======  =========  =============  =========  ===================  ======
 
 
 Usage limits

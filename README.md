@@ -67,19 +67,18 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 
 ## CI budget
 
-`.ci/run` runs `make setup` and `make test` and must end within 60 minutes on two cores. The clean clone of commit 7184a33 took 2,135 s with `taskset -c 6,7` and an empty HOME on 20 December 2026:
+`.ci/run` runs `make setup` and `make test` and must end within 60 minutes on two cores. The clean clone of commit 4567f75 took 2,467 s with `taskset -c 6,7`, an empty HOME and CI=true on 20 December 2026, while the array's arcs check ran on the other six cores:
 
 | Step | Wall time (s) |
 |---|---|
-| setup, layouts, LEF and extraction | 12 |
-| 4:1 multiplexer flow and its timing at three corners | 79 |
-| characterisation of the row cells and jl_slice4 | 702 |
-| generated sources and unit tests (671 passed, 2 expected failures) | 91 |
-| `signoff/jolatch.toml` whole | 866 |
-| of which pass_sta, the rows pass_sta_inputs and pass_sta_chains (one ngspice thread per corner: 74 s typ, 83 s slow, 75 s fast, run beside the other benches) | 232 of CPU time |
-| `signoff/jolatch-skew.toml` whole | 281 |
-| `signoff/jolatch-sizes.toml` whole | 32 |
-| `signoff/jolatch-array.toml`, lock and Liberty checks | 71 |
+| setup, layouts, LEF, extraction, the 4:1 multiplexer flow and its timing at three corners (flow 63) | 84 |
+| characterisation of the row cells, jl_clkbuf_2 among them, and jl_slice4 | 819 |
+| generated sources and unit tests (757 passed, 2 expected failures) | 83 |
+| `signoff/jolatch.toml` whole | 1,143 |
+| of which pass_sta, the rows pass_sta_inputs and pass_sta_chains (one ngspice thread per corner: 62 s typ, 66 s slow, 53 s fast, run beside the other benches) | 181 of CPU time |
+| `signoff/jolatch-skew.toml` whole | 251 |
+| `signoff/jolatch-sizes.toml` whole | 30 |
+| `signoff/jolatch-array.toml`, lock and Liberty checks | 55 |
 
 ## Documents
 
