@@ -238,7 +238,7 @@ A step marked ``?`` is not judged, and the change after it is not measured, whic
 
 Characterising the array (``make lib-array``: 180 decks, 7,527 table runs and 336 bisections) took about 6 CPU-hours on 20 December 2026, in two runs with six workers, the second taking the first's unchanged decks again (``--reuse``). signoff's arcs check replays up to 75 steps of the sequence in every trial. Its first turn holds 161, 116 and 177 trials at typ, slow and fast, of 1.2 to 1.9 CPU-minutes each, and one ngspice part of 27 trials outlasted signoff's 30-minute time-out of a tool run, so ``signoff/jolatch-array.toml`` sets ``patience = 3``. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, and ``make signoff-array`` characterises the array and runs its configuration whole.
 
-The arcs check ran at typ alone on 20 December 2026 (a copy of ``signoff/jolatch-array.toml`` with the typ corner only, ``--only arcs -j 6``, 3,151 s on six cores) and passed all 282 items: the 128 delay and 128 slew items of every arc of every bit (RA[0], RA[1], WD, WPH and each WSEL to each Q, both edges), the energy of every pin, among them the address pins' own energy from the idle stretch (RA[0] 314.2 fJ in the tables against 314 fJ in ngspice, RA[1] 170.4 against 170.5 fJ), 15 pin capacitances and the leakage. The slowest reads are now in the sequence: RA[0] to Q[2] falling at 0.174 ns and 108 fF reads 625.6 ps in the table and 605.8 to 625.2 ps over the sequence's states. The run before these tables, on the 42-step sequence, failed 60 of 348 items. A whole run of the configuration earlier that day passed its lock, original, lef, rebuilt, lvs, pex, drc, liberty and logic checks (logic walks the whole sequence at all three corners in 213 s) and was stopped in its arcs check, after 72 of the 116 trials of slow's first turn, when one ngspice part outlasted the time-out. The array's Q pins were shortened after that run, which left its extracted netlist unchanged, and the main configuration's drawn checks pass on the new layout. The arcs check at slow and fast is still to run with this sequence; ``signoff/pending`` lists it.
+The arcs check ran one corner at a time on 20 December 2026 (a copy of ``signoff/jolatch-array.toml`` with one corner, ``--only arcs -j 6``) and passed all 282 items at typ (3,151 s on six cores, 260 CPU-minutes) and at slow (2,340 s, 201 CPU-minutes): the 128 delay and 128 slew items of every arc of every bit (RA[0], RA[1], WD, WPH and each WSEL to each Q, both edges), the energy of every pin, among them the address pins' own energy from the idle stretch (at typ RA[0] 314.2 fJ in the tables against 314 fJ in ngspice, RA[1] 170.4 against 170.5 fJ), 15 pin capacitances and the leakage. The slowest reads are now in the sequence: RA[0] to Q[2] falling at 0.174 ns and 108 fF reads 625.6 ps in the typ table and 605.8 to 625.2 ps over the sequence's states. The run before these tables, on the 42-step sequence, failed 60 of 348 items. A whole run of the configuration earlier that day passed its lock, original, lef, rebuilt, lvs, pex, drc, liberty and logic checks (logic walks the whole sequence at all three corners in 213 s) and was stopped in its arcs check, after 72 of the 116 trials of slow's first turn, when one ngspice part outlasted the time-out. The array's Q pins were shortened after that run, which left its extracted netlist unchanged, and the main configuration's drawn checks pass on the new layout. The arcs check at fast was started on the same day and had not ended when these figures were written; ``signoff/pending`` lists it, and a whole run of the configuration in one invocation.
 
 Reads that move both address bits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
