@@ -386,7 +386,9 @@ def _array_arcs(words=4, bits=8):
 
     # Build every table from the judged changes of the array's vector sequence, which signoff
     # replays, so that each table is the slowest of exactly the states that signoff measures
-    from .array_vectors import replay, vectors
+    from .array_vectors import BITS, WORDS, replay, vectors
+    if (words, bits) != (WORDS, BITS):
+        raise ValueError(f"jl_array: the vector sequence is written for {WORDS} x {BITS}, not {words} x {bits}")
     changes = replay(vectors())
 
     def scenario(change, related, bit):

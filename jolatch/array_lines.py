@@ -9,6 +9,7 @@ import klayout.db as db
 from liberty.parser import parse_liberty
 
 from . import array
+from .array_vectors import INPUTS
 from .arcs import SLEWS_NS
 from .clkbuf_slew import EDGE_SHARE, ck_limit
 from .specify import pins_of
@@ -172,10 +173,9 @@ def gate_deck(corner, netlist, pin, slew_ns, words=WORDS):
     write clock buffer."""
     from .characterise import header, ports_of, source
     vdd, ramp = corner.vdd, slew_ns / 0.6
-    inputs = [f"WD[{b}]" for b in range(BITS)] + [f"WSEL[{w}]" for w in range(words)] + ["WPH", "RA[0]", "RA[1]"]
     lines = header(corner, netlist, f"jl_array4x8 word gates, {pin} at {slew_ns} ns, {corner.name}")
     lines.append(f"Xdut {' '.join(ports_of(netlist, 'jl_array4x8'))} jl_array4x8")
-    for name in inputs:
+    for name in INPUTS:
         if name == pin:
             lines.append(f"{source(name)} {name} 0 PWL(0 0 0.5n 0 {0.5 + ramp:.6g}n {vdd} 3n {vdd} {3 + ramp:.6g}n 0)")
         else:

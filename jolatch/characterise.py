@@ -417,7 +417,8 @@ def deck_stamp(deck_text):
     """Hash of a deck and of every file that it includes."""
     digest = hashlib.sha256(deck_text.encode())
     for match in re.finditer(r"^\.include\s+\"?([^\"\s]+)", deck_text, re.MULTILINE):
-        digest.update(Path(match.group(1)).read_bytes())
+        path = Path(match.group(1))
+        digest.update(path.read_bytes() if path.is_file() else b"missing")
     return digest.hexdigest()
 
 

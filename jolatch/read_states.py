@@ -8,11 +8,10 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .array_vectors import FULL, GRAY_WALK, READS
+from .array_vectors import FULL, GRAY_WALK, INPUTS, READS
 from .characterise import CORNERS, CharacteriseError, header, ports_of, run_deck, source
 
 NETLIST = Path("build/extracted/jl_array4x8.spice")
-INPUTS = [f"WD[{b}]" for b in range(8)] + [f"WSEL[{w}]" for w in range(4)] + ["WPH", "RA[0]", "RA[1]"]
 SLEW_NS, LOAD_PF = 0.174, 0.0234          # the array's middle grid point
 MOVES = tuple(zip(GRAY_WALK, GRAY_WALK[1:]))
 RESULT = re.compile(r"^RESULT (\d) (?:(none)|(rise|fall) (\S+))$")
