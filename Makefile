@@ -30,8 +30,9 @@ extract: gds
 lib: extract
 	$(PYTHON) -m jolatch.characterise
 
-# Characterise jl_array4x8 into its own Liberty files in build/lib. It takes about 6 CPU-hours, so CI
-# leaves it out, and signoff-array holds the committed files to this rebuilt copy.
+# Characterise jl_array4x8 into its own Liberty files in build/lib. It took about 39 minutes on six
+# workers (about 3.6 CPU-hours) on 20 December 2026, so CI leaves it out, and signoff-array holds the
+# committed files to this rebuilt copy.
 lib-array: extract
 	$(PYTHON) -m jolatch.characterise jl_array4x8
 
@@ -65,7 +66,9 @@ block: gds
 study: gds
 	$(MAKE) -C blocks/regfile study
 
-# Compare OpenSTA with ngspice for a kit inv_1 driving the selector's pass inputs
+# Compare OpenSTA (Liberty and lib/jolatch.sdc) with ngspice at typ, slow and fast: a kit inv_1 and
+# each latch's QN into every pass input (A0 and A1 of jl_tgsel_1, D of the three latches), and the
+# mux41 chains from a latch's CLK
 pass-sta: extract
 	$(PYTHON) -m jolatch.pass_sta
 

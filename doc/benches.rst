@@ -50,6 +50,11 @@ The benches
      - Moves RA[1] and RA[0] with the same ramp (0.174 ns slew, 23.4 fF on every Q) between words 0 and 3 and between words 1 and 2, both ways and for both edges of Q, eight reads in all. Before each read, two real writes leave the new word at the new level and the other three at the old level, so Q moves only once both address bits have passed. Each read is timed from the common 50 % crossing of the address bits. The post step takes the slowest read of each bit and edge and divides it by the larger of the RA[0] and RA[1] tables of the array's Liberty at the same point, interpolated where the point is off the grid.
      - ``worst_ps``, the slowest read; ``derate``, the largest ratio over the eight bits and both edges; ``excess_pct``, that ratio less one in percent; ``table_ps``, the table at that ratio
      - read_race
+   * - array_constraints
+     - jl_array4x8
+     - A command, not a deck: ``python3 -m jolatch.array_constraints --signoff`` reads the array's Liberty at one corner and runs seven write races on the extracted array, each at the Liberty's limit and 30 % past it, at two slews (0.0186 ns, the grid's first, and 0.174 ns, the pins' ``max_transition``, where STA interpolates): WD's setup and hold against WPH falling, the written word's select rising before and falling after WPH falls, a second word's select rising after WPH falls and falling before WPH rises, and WPH's shortest pulse. Every word holds AA by ``.ic`` and the case writes 55 into word 1, so each bit flips, both ways; a case whose write must finish reads word 1, one whose write must not happen reads word 3. Each stored node is judged 1.5 ns after the last edge, within a tenth of VDD of its level (page "Bit slice and array", "Write timing of the array").
+     - ``CASE_limit_wrong_bits``, the stored bits of the four words that end wrong at the limits, summed over both slews; ``CASE_past_wrong_bits``, the fewest that end wrong 30 % past them, over both slews and both edges of WD
+     - array_CASE, array_CASE_tight
    * - latch4t_cold_pulse
      - jl_latch4t_1
      - Stores a 0, raises D through a kit sg13g2_inv_1 and gives one CLK pulse of the shortest width that the views allow: the larger of the slow Liberty's min_pulse_width at the sharpest slew and ``lib/jolatch.sdc``'s cold pulse. ``python3 -m jolatch.cold_pulse`` writes the deck from those two files, and signoff's ``rebuilt`` check holds it to them.
@@ -95,6 +100,14 @@ The rows and their corners are these.
      - jolatch
      - at most ``jolatch_array_derate`` of ``lib/jolatch.sdc`` (1.01), which a test holds to the row
      - typ, slow and fast
+   * - array_CASE (seven rows)
+     - jolatch
+     - at most 0 wrong bits
+     - typ, slow and fast
+   * - array_CASE_tight (seven rows)
+     - jolatch
+     - at least 1 wrong bit, so that the limit is tight
+     - typ, slow and fast
    * - pass_sta_inputs, pass_sta_chains
      - jolatch
      - at least -10 % (within 10 %, or pessimistic)
@@ -126,7 +139,7 @@ signoff simulates every figure again in each run, but nothing else computes them
 - **Comparison energy**: see "Comparison with the kit's latch and mux2".
 - **pass_sta**: ``tests/test_pass_sta.py`` times a kit inv_1 into A0 at typ and 1 fF in a separate plain deck, which must agree with the bench's ngspice delay within 3 % while the two edges differ by more than 5 %. It also runs OpenSTA on three of the bench's paths with and without ``lib/jolatch.sdc``: the inverter-and-selector path must grow by the derate, the inverter alone not at all, and the chain that ends in a kit buf_4 by less. The derate that ``--size`` prints is checked by hand on two made-up points.
 
-The same file tests the parsers: missing, repeated and garbled lines fail, values just past 10 % of VDD count as lost, and the worst case is found in either order. ``tests/test_read_race.py`` does the same for read_race's ratio, with a case just past the row's limit and the table's interpolation by hand. read_race is itself a second simulation of the array's Liberty at one point, so it needs no other. ``tests/test_read_race.py`` also runs OpenSTA on two arrays with and without ``lib/jolatch.sdc`` and checks the derate of each.
+The same file tests the parsers: missing, repeated and garbled lines fail, values just past 10 % of VDD count as lost, and the worst case is found in either order. ``tests/test_read_race.py`` does the same for read_race's ratio, with a case just past the row's limit and the table's interpolation by hand. read_race is itself a second simulation of the array's Liberty at one point, so it needs no other. ``tests/test_array_constraints.py`` tests array_constraints' Liberty reader (a table at an index point and between, a bus's timing for each bit, a missing table, a garbled Liberty), its judge (a stored bit just inside and just outside the band, the sum and the least in both orders, missing, repeated, garbled and unmeasured nodes) and its waveforms, and runs one limit again in a deck written by hand (``tests/cases/array_constraints/wsel_hold_by_hand.sp``: a second word's select rising at the typical Liberty's hold with every WD at 1, which must leave that word alone, and 30 % past it, which must write it). ``tests/test_read_race.py`` also runs OpenSTA on two arrays with and without ``lib/jolatch.sdc`` and checks the derate of each.
 
 Running them
 ------------

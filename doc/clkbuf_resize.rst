@@ -51,7 +51,18 @@ At the array's lines, where CKP and CKN carry unequal loads, the resized cell on
 Maximum load
 ------------
 
-The ``max_capacitance`` of CKP and CKN stays 0.1 pF: every phase row holds at typ, slow and fast at each load of the clkbuf_phase rows up to 100 fF. A sweep of the extracted cell beyond the rows' loads (the clkbuf_phase deck with jl_clkbuf_4 alone, run by hand on 20 December 2026 and not committed) gave a skew of 12.7 ps at 150 fF and typ, 8.8 ps at slow and 3.6 ps at fast, so the limit lies between 100 and 150 fF.
+The ``max_capacitance`` of CKP and CKN stays 0.1 pF: every phase row holds at typ, slow and fast at each load of the clkbuf_phase rows up to 100 fF. You can sweep the extracted cell beyond the rows' loads with ``python3 -m jolatch.clkbuf_slew --cells jl_clkbuf_4 --loads 100 110 120 130 140 150 --slews 0.0966 limit --workers 1``, which prints the worst duty, skew and crossing at each load, corner and CK slew. Its run of 20 December 2026 (113 s on one core) gave these skews, of which 130 and 140 fF lie between their neighbours:
+
+=========  ===================  ===================  ===================  ================================
+Load (fF)  typ (ps)             slow (ps)            fast (ps)            Held at every corner
+=========  ===================  ===================  ===================  ================================
+100        8.77 / 9.57          6.25 / 5.97          2.62 / 9.78          both slews
+110        9.59 / 10.20         6.78 / 6.26          2.92 / 9.83          0.0966 ns only
+120        10.39 / 10.83        7.27 / 6.58          3.07 / 9.92          neither
+150        12.73 / 12.81        8.77 / 7.60          3.79 / 10.24         neither
+=========  ===================  ===================  ===================  ================================
+
+The first figure of each pair is at a CK slew of 0.0966 ns, as in the rows when the cell was resized, and the second at the corner's CK ``max_transition`` (0.18, 0.28 and 0.17 ns). Skew is the only figure that fails: duty stays within 49.7 to 49.9 % and crossing within 46.1 to 49.1 %. With the rows' earlier CK slew, an uncommitted sweep of the same day gave 12.7, 8.8 and 3.6 ps at 150 fF, and this run agrees except at fast, where it gives 3.79 ps. At the CK limit, typ holds up to 100 fF and misses at 110 fF, so 0.1 pF is the largest of these loads that holds at every corner, with 0.43 ps of skew margin at typ and 0.22 ps at fast.
 
 What was not run
 ----------------

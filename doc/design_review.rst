@@ -84,7 +84,7 @@ Where the coverage belongs to a later part of the project, the row gives the key
 Second round
 ------------
 
-After the first measurements the plan changed: finding 9's fix (a smaller output limit) could not work, the array got two periphery rows, and a probe found the 4T latch undecided at ss, 1.08 V, -40 C for CLK pulses that the slow Liberty allows. One reviewer read the requirements and the changed plan and worked cases on the extracted cells with OpenSTA 3.1. The last column gives what the project built for each.
+After the first measurements the plan changed: finding 9's fix (a smaller output limit) could not work, the array got two periphery rows, and a probe found the 4T latch undecided at ss, 1.08 V, -40 C for CLK pulses that the slow Liberty allows. In a second round the changed plan was read against the requirements, and its cases were worked on the extracted cells with OpenSTA 3.1. Benches of the project now check those cases: the rows pass_sta_inputs and pass_sta_chains of ``signoff/jolatch.toml`` time every pass input and the mux41 chains at typ, slow and fast (findings 11 and 13), the row latch4t_cold_pulse of ``signoff/jolatch-skew.toml`` writes with the shortest pulse that the views allow at ss_cold and sf_cold (finding 15), and the README's CI table gives pass_sta's measured share of CI's time on two cores (finding 14). Finding 12 removed a part of the plan and needs no check. The last column gives what the project built for each.
 
 .. list-table::
    :header-rows: 1

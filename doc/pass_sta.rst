@@ -139,7 +139,7 @@ With the constraints every path holds at every corner. The most pessimistic poin
      - -26.7 %
      - -1.1 to -1.5 %
 
-Most of the error is the pass input's share. For a kit inv_1 into A0 at typ and 1 fF, Y rising, the path reads 13.2 % short (61.1 ps against 70.4 ps), of which the inverter's own Liberty error into A0's pin capacitance is 3.4 ps (46.1 ps against 49.5 ps, 6.8 %) and the pass input's share 5.9 ps. At 20 fF the path reads 34.3 % short, and the inverter's own error stays the same. The worst selector paths are the same as those of the first bench (inv_1 into A0 at typ, 20 fF: 106.0 ps against 161.3 ps), which the new runner reproduces to 0.1 ps.
+Most of the error is the pass input's share. For a kit inv_1 into A0 at typ and 1 fF, Y rising, the path reads 13.2 % short (61.1 ps against 70.4 ps), of which the inverter's own Liberty error into A0's pin capacitance is 3.4 ps (46.1 ps against 49.5 ps, 6.8 %) and the pass input's share 5.9 ps. At 20 fF the path reads 34.3 % short, and the inverter's own error stays the same. The worst selector paths are the same as those of the first bench, which timed a kit inv_1 into A0 and A1 alone (inv_1 into A0 at typ, 20 fF, Y rising: 106.0 ps against 161.3 ps on 19 December 2026). ``python3 -m jolatch.pass_sta_first`` unpacks that bench from commit 0bf3520, runs it at typ and runs the present runner without the constraints on the same two paths, Liberty and extracted netlists, and prints both. Its run of 20 December 2026 (8 s on one core) gave 106.0 ps against 161.3 ps from both, and the two printed equal delays at all eight points (A0 and A1, both edges, 1 and 20 fF) to the first bench's resolution of 0.1 ps.
 
 Two effects of OpenSTA 3.1 add to the error, and the chains hold both. It reads Y's slew about 30 % fast (design review, finding 13), which shortens the next latch's D to QN arc. And it treats the D to QN arc of a latch whose output is the inverted state as D rising to QN rising, although the Liberty says negative_unate: ``report_dcalc`` on jl_latch4t_1 prints "Arc type: Latch D to Q" and "D ^ -> QN ^", while the same table without the latch group prints "D ^ -> QN v". The driver's edge and the slew that OpenSTA pairs with each QN edge are therefore the other edge's. The bench judges the end-to-end delay, so both effects are inside its figures.
 

@@ -149,7 +149,7 @@ The write row is the array's widest part: four kit NAND2 cells and four jl_clkbu
      - write data, held from setup before WPH falls until hold after (Metal3, left edge)
    * - WSEL[3:0]
      - input
-     - one-hot word select, stable while WPH is high (Metal2, bottom edge)
+     - one-hot word select, stable from its setup before WPH rises until its hold after WPH falls (Metal2, bottom edge)
    * - WPH
      - input
      - write phase; the selected word is transparent while it is high (Metal2, bottom edge)
@@ -198,15 +198,27 @@ You must select one word at a time: at most one WSEL bit may be high. ``legal`` 
    * - setup and hold of WD
      - against WPH falling
      - none
-     - each word written in turn with all eight bits moving together and every Q judged; the tables take the largest limit of the four words
-   * - setup and hold of a rising WSEL[w]
-     - against WPH falling
+     - each word written in turn with all eight bits moving together, every stored node of the word judged; the setup reads the written word and the hold its neighbour, and the tables take the largest limit of the four words
+   * - setup of a rising WSEL[w]
+     - against WPH falling (setup_falling, rise_constraint)
      - none
-     - word w holding 0 while WD is 1 and RA addresses it: a select that rises by the setup before WPH falls writes the word, and one that rises after the hold (which is negative) leaves it with no glitch on Q. A select that falls, before or after WPH, leaves what the word holds, so the tables hold the rising edge alone.
+     - word w holding 0 while WD is 1 and RA addresses it: a select that rises by the setup before WPH falls writes the word
+   * - hold of a rising WSEL[w]
+     - against WPH falling (hold_falling, rise_constraint)
+     - none
+     - as above with RA on the neighbour: a select that rises after the hold (which is negative) leaves the word's 0
+   * - setup of a falling WSEL[w]
+     - against WPH rising (setup_rising, fall_constraint)
+     - none
+     - word w holding 0 while WD is 1, RA on the neighbour: a select that falls by the setup before WPH rises (negative: it may fall a little after) leaves the word's 0
+   * - hold of a falling WSEL[w]
+     - against WPH falling (hold_falling, fall_constraint)
+     - none
+     - word w holding 0 while WD is 1 and RA addresses it, WPH high for the Liberty's shortest pulse: a select that falls after the hold still writes the word
    * - shortest WPH high pulse
      - min_pulse_width
      - none
-     - as the setup of WD
+     - 1.5 times the shortest pulse that writes every word both ways, so that a select may fall a little before WPH (see "Write timing of the array")
 
 Every run of an arc times all eight bits of Q at once, each loaded by the grid's capacitance, and gives each bit its own tables. Instead of writing the stored words at the start of every run, the characteriser sets each latch's inner node with ``.ic``, so that a run lasts a few nanoseconds. The page "Characterisation" gives the grid, which is the block grid of the slice.
 
@@ -236,9 +248,11 @@ The timing view is built around the array's vector sequence, which ``python3 -m 
 
 A step marked ``?`` is not judged, and the change after it is not measured, which keeps the writes that set up each set of words out of the tables. ``python3 -m jolatch.read_states --corner typ`` times RA moves over 16 sets of words (each bit's neighbours the same or the other way, the other pair of words the same way, the other way or the other way in alternate bits). On the extracted array of 20 December 2026 (144 runs, 1,069 s on one core) the sequence's two sets came within 0.4 % of the slowest set for every address bit, edge and bit at 0.174 ns and 23.4 fF.
 
-Characterising the array (``make lib-array``: 180 decks, 7,527 table runs and 336 bisections) took about 6 CPU-hours on 20 December 2026, in two runs with six workers, the second taking the first's unchanged decks again (``--reuse``). signoff's arcs check replays up to 75 steps of the sequence in every trial. Its first turn holds 161, 116 and 177 trials at typ, slow and fast, of 1.2 to 1.9 CPU-minutes each, and one ngspice part of 27 trials outlasted signoff's 30-minute time-out of a tool run, so ``signoff/jolatch-array.toml`` sets ``patience = 3``. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, and ``make signoff-array`` characterises the array and runs its configuration whole.
+Characterising the array (``make lib-array``: 180 decks, 7,527 table runs and 336 bisections) took 2,318 s with six workers on 20 December 2026, about 39 minutes, and 213 CPU-minutes of user time, about 3.6 CPU-hours. signoff's arcs check replays up to 75 steps of the sequence in every trial. Its first turn holds 161, 116 and 177 trials at typ, slow and fast, of 1.2 to 1.9 CPU-minutes each, and one ngspice part of 27 trials outlasted signoff's 30-minute time-out of a tool run, so ``signoff/jolatch-array.toml`` sets ``patience = 3``. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, and ``make signoff-array`` characterises the array and runs its configuration whole.
 
 The arcs check ran one corner at a time on 20 December 2026 (a copy of ``signoff/jolatch-array.toml`` with one corner, ``--only arcs -j 6``) and passed all 282 items at typ (3,151 s on six cores, 260 CPU-minutes) and at slow (2,340 s, 201 CPU-minutes): the 128 delay and 128 slew items of every arc of every bit (RA[0], RA[1], WD, WPH and each WSEL to each Q, both edges), the energy of every pin, among them the address pins' own energy from the idle stretch (at typ RA[0] 314.2 fJ in the tables against 314 fJ in ngspice, RA[1] 170.4 against 170.5 fJ), 15 pin capacitances and the leakage. The slowest reads are now in the sequence: RA[0] to Q[2] falling at 0.174 ns and 108 fF reads 625.6 ps in the typ table and 605.8 to 625.2 ps over the sequence's states. The run before these tables, on the 42-step sequence, failed 60 of 348 items. A whole run of the configuration earlier that day passed its lock, original, lef, rebuilt, lvs, pex, drc, liberty and logic checks (logic walks the whole sequence at all three corners in 213 s) and was stopped in its arcs check, after 72 of the 116 trials of slow's first turn, when one ngspice part outlasted the time-out. The array's Q pins were shortened after that run, which left its extracted netlist unchanged, and the main configuration's drawn checks pass on the new layout. The arcs check at fast was started on the same day and had not ended when these figures were written; ``signoff/pending`` lists it, and a whole run of the configuration in one invocation.
+
+``tests/test_array_energy.py`` also holds each address pin's own energy at typ to a hand figure: C V\ :sup:`2` of the select line that rises, with the load that the clkbuf_lines bench gives (RS on RA rising, RSN on RA falling), plus the internal energy that the buffer's typical Liberty gives for that output's rising edge at that load and the sharpest slew. The hand figure takes only the rising output, CKP on RA rising and CKN on RA falling, and leaves out the table of the output that falls. Each of the buffer's tables holds the whole buffer's energy of its CK edge, measured with that output loaded and the other unloaded, so adding the second output's table would count the buffer twice. The tables lie within 5 % of the hand figure, which the test requires: RA[0] reads 131.5 and 182.7 fJ (rising and falling) against 137.5 and 180.6 fJ by hand, and RA[1] 73.3 and 97.1 fJ against 76.0 and 95.6 fJ, at worst 4.3 % below for RA[0] rising (``python3 -m pytest tests/test_array_energy.py -s``, 20 December 2026). The two edges of each bit differ by more than 25 %, so a swapped pair or a factor of 2 fails the test.
 
 Reads that move both address bits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -269,6 +283,91 @@ You must read the array with ``lib/jolatch.sdc`` sourced. Its late derate on eve
 
 The race is close to the single-input tables because RA[0]'s tables take each bit's neighbours and the other pair of words switching the other way, the slowest single-input read, while the race moves every bit the same way. With jl_clkbuf_1 on RS[1], in the first array, the race was up to 1.41 % slower than tables that folded it in.
 
+Write timing of the array
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With its vector sequence signoff simulates none of the array's setup, hold and pulse-width tables, so the bench array_constraints holds them (``python3 -m jolatch.array_constraints``, and the rows array_CASE and array_CASE_tight of ``signoff/jolatch.toml``). Every word holds AA by ``.ic``, and each case writes 55 into word 1, so that every bit flips, half of them each way, at the Liberty's limit and 30 % past it, with all inputs at 0.0186 ns (the grid's first slew, where the table is exact) and again at 0.174 ns (the pins' ``max_transition``, where STA interpolates between 0.0186 and 0.6408 ns). After each run every stored node of the four words is judged: at the limit word 1 must hold 55 and the others AA; 30 % past it at least one bit must end wrong, or the limit is not tight.
+
+.. list-table:: Cases of array_constraints
+   :header-rows: 1
+
+   * - Case
+     - What moves
+     - Liberty limit
+     - Word read
+   * - wd_setup
+     - each WD bit to the new byte, its own setup before WPH falls
+     - WD setup_falling, rise or fall by the bit's edge
+     - 1
+   * - wd_hold
+     - each WD bit back to the old byte, its own hold after WPH falls
+     - WD hold_falling
+     - 3
+   * - wsel_setup
+     - WSEL[1] rising before WPH falls
+     - setup_falling, rise_constraint
+     - 1
+   * - wsel_hold
+     - WSEL[2], a second word's select, rising after WPH falls
+     - hold_falling, rise_constraint
+     - 3
+   * - wsel_fall_hold
+     - WSEL[1] falling after WPH falls, with WPH high for its shortest pulse
+     - hold_falling, fall_constraint
+     - 1
+   * - wsel_fall_setup
+     - WSEL[2], high before, falling before WPH rises
+     - setup_rising, fall_constraint
+     - 3
+   * - wph_pulse
+     - WPH high for its shortest pulse
+     - min_pulse_width
+     - 1
+
+The first run of the bench, on the Liberty of 20 December 2026, found three limits wrong. At typ and 0.0186 ns, WSEL's hold of -0.222 ns let a second word's select that rose then write that word whole, which finding 19 of the design review had foreseen and which a deck written apart from the bench (``tests/cases/array_constraints/wsel_hold_by_hand.sp``) confirmed at -0.220 ns. WD's hold let the written word take the old byte back. Both came from the characteriser's runs, which read the written word: a word that RA addresses carries the read tree's load on its latch, which slows the latch both ways, so it is written later and closes later. At typ and 0.0186 ns, WD's hold for a bit that falls back is 0.019 to 0.029 ns over the four words with the word read (the characterisation of 20 December 2026) and 0.039 to 0.050 ns with its neighbour read (that of 21 December). The Liberty also gave no limit at all for a falling select: nothing kept a second word's select from falling after WPH rose, or the written word's from falling before WPH fell.
+
+The characteriser was mended (page "Characterisation"): a run whose write must finish reads the written word, a run whose write must not happen reads the neighbour, every run is judged on the word's stored nodes, and each select has the two falling limits. Against the shortest pulse that writes, the written word's select must stay up about 0.1 ns after WPH falls at typ, because the word gate closes sooner when both its inputs fall; a bench that gives WPH 0.26 ns and drops the select with it still loses the rising bits. The Liberty therefore states a shortest WPH pulse 1.5 times the shortest that writes, and the falling select's hold is bisected against that width, which lets the select fall about 0.1 ns before WPH at typ. The array was characterised again on 21 December 2026 with ``--reuse``, which took every table run of 20 December again and ran only the 84 constraint decks, about 3.9 CPU-hours over three starts on two to five workers.
+
+.. list-table:: array_constraints on the Liberty of 21 December 2026 (``python3 -m jolatch.array_constraints``, 21 December 2026, 28 runs a corner; fast took 132 s on two cores): wrong bits at the limit / fewest wrong past it, at 0.0186 and 0.174 ns
+   :header-rows: 1
+
+   * - Case
+     - typ
+     - slow
+     - fast
+   * - wd_setup
+     - 0, 0 / 4 and 0, 4 and 4
+     - 0, 3 / 4 and 0, 4 and 3
+     - 0, 0 / 4 and 0, 0 and 0
+   * - wd_hold
+     - 0, 0 / 0 and 0, 0 and 0
+     - 0, 0 / 0 and 0, 0 and 0
+     - 0, 0 / 0 and 0, 4 and 0
+   * - wsel_setup
+     - 0, 0 / 8, 8
+     - 0, 0 / 8, 8
+     - 0, 0 / 8, 8
+   * - wsel_hold
+     - **4, 8** / 8, 8
+     - **4, 8** / 8, 8
+     - **4, 4** / 8, 8
+   * - wsel_fall_hold
+     - 0, 0 / 8, 0
+     - 0, 0 / 8, 0
+     - 0, 0 / 8, 0
+   * - wsel_fall_setup
+     - 0, **8** / 8, 8
+     - 0, **8** / 8, 8
+     - 0, **4** / 8, 8
+   * - wph_pulse
+     - 0, 0 / 0, 0
+     - 0, 0 / 0, 0
+     - 0, 0 / 0, 0
+
+For WD, the figures past the limit are given for the rising and then the falling bits. Three limits are still wrong, and ``signoff/pending`` lists each with its figures. A second word's select that rises at the hold writes four bits of that word even at 0.0186 ns, a grid point: the characteriser runs each select with its word at 0 and every WD at 1, which the deck written apart confirms at the typical limit with every WD at 1 and at 0, while the bench's 55 over AA writes the bits that fall. At 0.174 ns the select's hold and setup at WPH rising, and at slow WD's setup, are wrong because STA interpolates between the grid's 0.0186 and 0.6408 ns and the real limits bend between them. At fast, ``--at`` places the real limits: the select's hold between -0.150 and -0.120 ns at 0.0186 ns (Liberty -0.135 ns) and between -0.207 and -0.195 ns at 0.174 ns (Liberty -0.207 ns), and its setup at WPH rising between -0.218 and -0.208 ns at 0.174 ns (Liberty -0.218 ns), each within 15 ps of the Liberty. The cure is a constraint grid at 0.0186 and 0.174 ns, the pins' ``max_transition``, which costs no more runs, with the bench's mixed byte in the select's runs. Four limits are not shown tight: WD's, whose 30 % is 2 to 26 ps, the falling select's hold at 0.174 ns, and WPH's pulse, which is 1.5 times the shortest that writes by design. Each errs on the safe side, and each is listed.
+
+A block built from kit cells meets the select limits. ``tests/cases/write_port/`` holds the study's write scheme as a netlist (``sg13g2_lgcp_1`` gating the clock into WPH, an ``sg13g2_dllrq_1`` open while the clock is low for each WSEL, ``sg13g2_dfrbpq_1`` for WD) and an OpenSTA script, which ``tests/test_array_constraints.py`` runs at fast and slow with the kit's Liberty, the array's and ``lib/jolatch.sdc`` (4 ns clock, 0.05 ns input slews). With the Liberty of 21 December the worst hold slack into any WSEL pin is 0.174 ns at fast and 0.406 ns at slow, and the worst setup slack 2.03 ns and 2.08 ns (``python3 -m pytest tests/test_array_constraints.py -k write_port -s``, 21 December 2026). That hold slack is more than ten times the error of the select's hold that the bench found at fast. So the write row needs no clock gate per word. The margin rests on the kit's Liberty for its latches, which misses its extracted cells by 6 to 13 % on some delays; the slacks are larger than 13 % of those cells' delays.
+
 Where the bits of Q differ, the table below gives the slowest bit, and the smallest ``max_capacitance``.
 
 .. include:: cells/tables/jl_array4x8.rst
@@ -291,5 +390,8 @@ Results
    * - read_race
      - RA[1] and RA[0] at once with the words between holding the old level, at 0.174 ns and 23.4 fF (``benches/read_race.sp``); the slowest read of every bit and edge against the larger of the RA[0] and RA[1] tables
      - largest ratio 1.0092 at typ, 0.9961 at slow and 0.9885 at fast (``signoff sim``, 20 December 2026); the row's limit is the derate of ``lib/jolatch.sdc``, 1.01
+   * - array_CASE, array_CASE_tight
+     - seven write races at the Liberty's setup, hold and pulse-width limits and 30 % past them, every stored bit judged (``python3 -m jolatch.array_constraints``)
+     - the select's hold, its setup at WPH rising at 0.174 ns and WD's setup at 0.174 ns at slow miss, and four limits are not shown tight; see "Write timing of the array" and ``signoff/pending``
 
 Of the other sizes, the write row of 8 x 4 runs out of Metal3 tracks and the RS[0] pair of 4 x 16 is beyond jl_clkbuf_4 with the drive margin, which ``signoff/pending`` lists as open.

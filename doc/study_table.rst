@@ -1,6 +1,6 @@
-.. Made by python3 -m jolatch.study on 2026-12-20. Do not edit by hand.
+.. Made by python3 -m jolatch.study on 2026-12-21. Do not edit by hand.
 
-From the flows of ``make -C blocks/regfile study`` on 2026-12-20 and ``signoff run signoff/regfile-BUILD.toml --only decks``, read by ``python3 -m jolatch.study``.
+From the flows of ``make -C blocks/regfile study`` on 2026-12-21 and ``signoff run signoff/regfile-BUILD.toml --only decks``, read by ``python3 -m jolatch.study``.
 
 .. list-table:: Both builds at a 6.5 ns clock
    :header-rows: 1
@@ -27,17 +27,17 @@ From the flows of ``make -C blocks/regfile study`` on 2026-12-20 and ``signoff r
      - 0.159 (met) at slow
      - 2.569 (met) at slow
    * - Worst hold slack at slow (ns)
-     - 0.397 (met)
+     - 0.273 (met)
      - 0.279 (met)
    * - Worst hold slack at fast (ns)
-     - 0.135 (met)
+     - 0.081 (met)
      - 0.085 (met)
    * - Worst hold slack of both corners (ns)
-     - 0.135 (met) at fast
+     - 0.081 (met) at fast
      - 0.085 (met) at fast
    * - Flow wall time (s)
-     - 79
-     - 119
+     - 99
+     - 263
    * - Macro halo (um)
      - 3.78
      - 3.78 (no macro)
@@ -56,10 +56,10 @@ From the flows of ``make -C blocks/regfile study`` on 2026-12-20 and ``signoff r
    * - ``lef/jl_array4x8.lef``
      - ``6ae4177a080de7c80918d12973260e005c982beee1e3e7bba86a337df851b257``
    * - ``lib/jl_array4x8_slow_1p08V_125C.lib``
-     - ``6f8c440d3889e2623d8d03fb7348fca5de131bd73b8580d2aa60a664357bb61c``
+     - ``f1864da967a5020ddaf5b0fd0c069af62df65ee9f28332d79dc3d494f881f83c``
    * - ``lib/jl_array4x8_typ_1p20V_25C.lib``
-     - ``ed25af0eafaf802040ca786b0ec6bc9831c27fed083f907cc31be3af487e03a6``
+     - ``3c37bafbefac6e0026ee1f92149204e18a9a5b41d0eb0839efff092e6a225a36``
    * - ``lib/jl_array4x8_fast_1p32V_m40C.lib``
-     - ``eac6da56e5d67b0e618841dfaffdfe7e356fdef61744aee85888b0a280179731``
+     - ``58dfb262db9db681533b4059524a692ca20ad4a2c83d3760f620391f1faa468d``
    * - ``build/gds/jl_array4x8.gds (geometry)``
      - ``5fc204764daa04fe43d93268f23bfe3aa1e9bebf5863f9c3ab4c2e19254a7260``

@@ -153,6 +153,12 @@ class CellArcs:
     steps: int = 12                # bisection steps of each setup, hold and pulse width
     library: str = "jolatch"       # Liberty files that hold the cell
     constraint_reltol: float = 1e-4   # ngspice's reltol in the setup, hold and pulse-width runs
+    # Time from the last edge of a setup, hold or pulse-width run to its verdict. At slow, jl_latch4t_1's
+    # keeper lifts a weak 1 slowly, so its D-rising setup drops by a few ps for every ns added here.
+    constraint_settle_ns: float = 3.0
+    # The Liberty's shortest enable pulse is this many times the shortest that writes, and a
+    # select's hold_pulse is bisected against a pulse of that width (see constraints.pulse_hold_deck)
+    pulse_ratio: float = 1.0
     idle: tuple = ()               # Idle entries: inputs with energy of their own
 
     def stored_bits(self):
@@ -425,17 +431,30 @@ def _array_arcs(words=4, bits=8):
         every_bit(lambda bit, pin=wsel[word]: pin, "non_unate", "rising_edge", f"WPH&{selected(word)}",
                   tables("opening", (wsel[word],)))
 
-    # Write each word with all its bits and judge every Q; the Liberty takes the largest of the four
-    outputs = tuple(f"Q[{b}]" for b in range(bits))
-    writes = tuple(Write("WPH", wd, outputs, False, dict(address(word), **{wsel[word]: 1}), bus="WD")
-                   for word in range(words))
+    # Judge each write on the word's stored nodes. The read load on a word that is addressed slows
+    # its latch both ways: a write that must finish is run with the address on the word, and a
+    # write that must not happen with the address on its neighbour. The Liberty takes the largest
+    # limit of the four words.
+    def nodes(word):
+        return tuple(f"Xdut.{node}" for node in stored({word: 0}))
 
-    # Select a word that holds 0 while WPH is high and WD is 1: it must be written when WSEL rises
-    # before WPH falls, and keep its 0 with no glitch on Q when WSEL rises after. A select that
-    # falls, before or after WPH, leaves what the word holds.
-    writes += tuple(Write("WPH", wsel[word], outputs, False, dict(address(word), **written(1)),
-                          stored=stored({word: whole(0)}), kinds=("setup", "hold"), edges={"setup": (0,), "hold": (1,)})
+    writes = tuple(Write("WPH", wd, nodes(word), False, dict(address(word), **{wsel[word]: 1}), bus="WD",
+                         kinds=("setup", "pulse"))
+                   for word in range(words))
+    writes += tuple(Write("WPH", wd, nodes(word), False, dict(address(word ^ 1), **{wsel[word]: 1}), bus="WD",
+                          kinds=("hold",))
                     for word in range(words))
+
+    # Select a word that holds 0 while WPH is high and WD is 1. It must be written when WSEL rises
+    # before WPH falls (setup), and when it falls after the end of the shortest pulse that writes
+    # (hold_pulse, so that an early fall never cuts a write short). It must keep its 0 when WSEL
+    # rises after WPH falls (hold) or falls before WPH rises (setup_rising).
+    finish = {"setup": (0,), "hold_pulse": (0,)}
+    keep = {"hold": (1,), "setup_rising": (1,)}
+    for edges, shift in ((finish, 0), (keep, 1)):
+        writes += tuple(Write("WPH", wsel[word], nodes(word), False, dict(address(word ^ shift), **written(1)),
+                              stored=stored({word: whole(0)}), kinds=tuple(edges), edges=edges)
+                        for word in range(words))
     base = {pin: 0 for pin in inputs}
     patterns = ((0,) * words, (1,) * words, tuple(w % 2 for w in range(words)), tuple(1 - w % 2 for w in range(words)))
     states = tuple(dict(base, nodes=stored({word: whole(level) for word, level in enumerate(pattern)})) for pattern in patterns)
@@ -455,6 +474,12 @@ def _array_arcs(words=4, bits=8):
         step_ps=100.0,
         steps=9,
         constraint_reltol=1e-3,
+        # A stored node settles within 0.5 ns of a write at every corner
+        constraint_settle_ns=1.5,
+        # Against the shortest pulse that writes, a select must fall about 0.1 ns after WPH at typ,
+        # since the gate closes sooner when both its inputs fall; half as long again a pulse
+        # lets it fall before WPH
+        pulse_ratio=1.5,
         library="jl_array4x8",
         idle=idle,
     )

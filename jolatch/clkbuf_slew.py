@@ -57,15 +57,16 @@ def loads_of(cell):
     return [load for load in LOADS_FF if load <= CELL_LOAD_LIMIT_FF[cell]]
 
 
-def deck(cell, corner, slew_ns, netlist):
-    """One run of a cell at one corner and CK slew, an instance at each load."""
+def deck(cell, corner, slew_ns, netlist, loads=None):
+    """One run of a cell at one corner and CK slew, an instance at each load (fF, whole numbers)."""
+    loads = loads or loads_of(cell)
     edge = edge_ns(slew_ns)
     if edge >= PERIOD_NS / 2:
         raise SlewError(f"a CK slew of {slew_ns} ns does not fit in half of a {PERIOD_NS} ns period")
     lines = header(corner, netlist, f"{cell} phases at a CK slew of {slew_ns} ns, {corner.name}")
     lines += [f"Vck ck 0 PULSE(0 {corner.vdd} 1n {edge:.6g}n {edge:.6g}n {PERIOD_NS / 2 - edge:.6g}n {PERIOD_NS:g}n)"]
     tags = []
-    for load in loads_of(cell):
+    for load in loads:
         tag = f"l{load}"
         tags.append(tag)
         lines += [f"x{tag} ck p{tag} n{tag} VDD VSS {cell}", f"Cp{tag} p{tag} 0 {load}f", f"Cn{tag} n{tag} 0 {load}f"]
@@ -225,21 +226,111 @@ def table(sweep, cells):
                   f"{found['crossing']:13.2f} {skew_load:12d}{mark}")
 
 
+# Sweep loads beyond the phase rows
+
+def sweep_slew(text, cell, corner_name):
+    """A CK slew in ns from the command line: a number, or 'limit' for the cell's CK max_transition."""
+    if text == "limit":
+        limit = ck_limit(cell, corner_name)
+        if limit is None:
+            raise SlewError(f"{cell} has no CK limit at {corner_name}")
+        return limit
+    try:
+        value = float(text)
+    except ValueError:
+        raise SlewError(f"CK slew {text!r} is neither a number of ns nor 'limit'") from None
+    if not math.isfinite(value) or value <= 0:
+        raise SlewError(f"CK slew {text!r} is not a positive number of ns")
+    return value
+
+
+def _run_loads(job):
+    cell, corner_name, slew, loads = job
+    corner = CORNERS[corner_name]
+    netlist = EXTRACTED / f"{cell}.spice"
+    folder = RUNS / f"{cell}_{corner_name}_{slew:g}_{'_'.join(str(load) for load in loads)}fF"
+    text = deck(cell, corner, slew, netlist, loads)
+    try:
+        output = _reused(folder, text, netlist) or run_deck(text, folder)
+        return job, read_figures(output, loads), None
+    except (CharacteriseError, SlewError) as error:
+        return job, None, str(error)
+
+
+def largest_held(verdicts):
+    """{(cell, slew as given): largest load up to which every corner holds, or None} from
+    (cell, slew as given, load, holds) rows in any order."""
+    by_load = {}
+    for cell, text, load, held in verdicts:
+        by_load.setdefault((cell, text), {}).setdefault(load, []).append(held)
+    largest = {}
+    for key, loads in by_load.items():
+        largest[key] = None
+        for load in sorted(loads):
+            if not all(loads[load]):
+                break
+            largest[key] = load
+    return largest
+
+
+def load_sweep(cells, loads, slews, workers):
+    """Phases of each cell at the given loads at every corner and CK slew, printed load by load;
+    returns what largest_held gives."""
+    named = [(text, (cell, corner, sweep_slew(text, cell, corner), tuple(loads)))
+             for cell in cells for text in slews for corner in CORNERS]
+    verdicts = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        results = pool.map(_run_loads, [job for _text, job in named])
+        for (text, _job), (job, figures, error) in zip(named, results):
+            cell, corner, slew, _loads = job
+            if error:
+                raise SlewError(f"{cell} {corner} at {slew} ns: {error}")
+            for load in loads:
+                found = worst([figures[load]])
+                verdict = "holds" if holds(found) else "fails"
+                print(f"clkbuf_slew: {cell} {corner:4} CK {slew:.4g} ns {load:4d} fF: duty {found['duty']:.2f} %, "
+                      f"skew {found['skew']:.2f} ps, crossing {found['crossing']:.2f} %  {verdict}", flush=True)
+                verdicts.append((cell, text, load, holds(found)))
+    return largest_held(verdicts)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phases of the clock buffers against CK slew, and CK's limit")
     parser.add_argument("--cells", nargs="*", default=None)
+    parser.add_argument("--loads", type=int, nargs="+",
+                        help="sweep these loads in fF on CKP and CKN instead of searching CK's limit")
+    parser.add_argument("--slews", nargs="+", default=["limit"],
+                        help="CK slews of the load sweep in ns, or 'limit' for each corner's CK max_transition")
+    parser.add_argument("--workers", type=int, default=WORKERS)
     args = parser.parse_args(argv)
     cells = args.cells or [cell for cell in CK_MAX_TRANSITION_NS if (EXTRACTED / f"{cell}.spice").is_file()]
     for cell in cells:
         if not (EXTRACTED / f"{cell}.spice").is_file():
             print(f"clkbuf_slew: {EXTRACTED / cell}.spice is missing; run make extract", file=sys.stderr)
             return 1
-    print(f"clkbuf_slew: {', '.join(cells)} at {', '.join(CORNERS)}, {WORKERS} runs at once", flush=True)
+    if args.loads:
+        if any(load <= 0 for load in args.loads):
+            print("clkbuf_slew: every load must be a positive number of fF", file=sys.stderr)
+            return 1
+        print(f"clkbuf_slew: {', '.join(cells)} at {', '.join(map(str, args.loads))} fF, CK slews "
+              f"{', '.join(args.slews)}, {args.workers} runs at once", flush=True)
+        start = time.time()
+        try:
+            largest = load_sweep(cells, sorted(set(args.loads)), args.slews, args.workers)
+        except SlewError as error:
+            print(f"clkbuf_slew: {error}", file=sys.stderr)
+            return 1
+        for (cell, text), load in largest.items():
+            reach = "none of the loads" if load is None else f"up to {load} fF"
+            print(f"clkbuf_slew: {cell} at CK slew {text} holds at every corner {reach}")
+        print(f"clkbuf_slew: done in {time.time() - start:.0f} s")
+        return 0
+    print(f"clkbuf_slew: {', '.join(cells)} at {', '.join(CORNERS)}, {args.workers} runs at once", flush=True)
 
     # Run every grid slew, then search each cell's limit between grid points
     start = time.time()
     limits = {}
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+    with ProcessPoolExecutor(max_workers=args.workers) as pool:
         sweep = Sweep(pool)
         try:
             sweep.run([(cell, corner, slew) for slew in GRID_SLEWS_NS for cell in cells for corner in CORNERS])

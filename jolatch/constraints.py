@@ -16,13 +16,12 @@ from .arcs import CELL_ARCS, CONSTRAINT_SLEWS_NS, SLEW_HIGH, SLEW_LOW
 from .characterise import (CORNERS, CharacteriseError, check_output, header, parse_results, ports_of, run_deck,
                            source)
 
-KINDS = ("setup", "hold", "pulse")
+# setup_rising places D against the enable's rising edge; hold_pulse holds D after the falling edge
+# of the shortest pulse that writes, as a word select must so that its write is not cut short
+KINDS = ("setup", "hold", "pulse", "setup_rising", "hold_pulse")
 STEPS = 12                 # bisection steps after the two bracket checks
 LEAD_NS = 0.1              # quiet time before the first edge
 MARGIN_NS = 0.5            # bracket reach beyond both ramps
-# Judge QN a fixed time after the last edge. At slow, jl_latch4t_1's keeper lifts a weak 1 slowly,
-# so its D-rising setup drops by a few ps for every ns added here.
-SETTLE_NS = 3.0
 BAND = 0.1                 # QN must end this share of VDD from its rail
 STAND = 0.5                # a held QN may move this share of VDD at most
 PRELUDE_EDGE_NS = 0.05     # edges that store the old level before a pulse
@@ -34,7 +33,11 @@ EDGES = ("rise", "fall")   # D's edge, so the new level is 1 then 0
 # Liberty names a constraint by D's own edge: in a setup run edge 0 moves D up to the new level 1,
 # in a hold run edge 0 moves D down from the new level 1 back to the old one
 CONSTRAINT_TABLES = {"setup": ("rise_constraint", "fall_constraint"),
-                     "hold": ("fall_constraint", "rise_constraint")}
+                     "hold": ("fall_constraint", "rise_constraint"),
+                     "setup_rising": ("rise_constraint", "fall_constraint"),
+                     "hold_pulse": ("fall_constraint", "rise_constraint")}
+TIMING_TYPES = {"setup": "setup_falling", "hold": "hold_falling", "setup_rising": "setup_rising",
+                "hold_pulse": "hold_falling"}
 
 
 @dataclass(frozen=True)
@@ -96,7 +99,7 @@ def _vectors(name, values_ns):
     return _list(name, [f"{value * 1e-9:.6g}" for value in values_ns])
 
 
-def _trial_lines(level_var, stop_var, stand_from=None, outputs=("QN",), inverted=True):
+def _trial_lines(level_var, stop_var, stand_from=None, outputs=("QN",), inverted=True, tag="TRIAL"):
     """Run one transient and judge every output against the new level held in level_var.
 
     With stand_from, each output must also stay within half its swing of that level from
@@ -150,12 +153,12 @@ def _trial_lines(level_var, stop_var, stand_from=None, outputs=("QN",), inverted
         "if unjudged = 1",
         "  set verdict = 2",
         "end",
-        "echo TRIAL $&row $&col $&edge $&trial $&value $&qnend $verdict",
+        f"echo {tag} $&row $&col $&edge $&trial $&value $&qnend $verdict",
         "destroy all",
     ]
 
 
-def _bisection_lines(body, pass_end, fail_end, steps):
+def _bisection_lines(body, pass_end, fail_end, steps, tag="RESULT"):
     """Check the bracket's ends, then bisect; body runs one trial at vector value."""
     lines = [
         f"let passend = {pass_end}",
@@ -201,9 +204,9 @@ def _bisection_lines(body, pass_end, fail_end, steps):
         "  let trial = trial + 1",
         "end",
         "if $broken = 1",
-        "  echo RESULT $&row $&col $&edge FAILED FAILED",
+        f"  echo {tag} $&row $&col $&edge FAILED FAILED",
         "else",
-        "  echo RESULT $&row $&col $&edge $&passend $&failend",
+        f"  echo {tag} $&row $&col $&edge $&passend $&failend",
         "end",
     ]
     return lines
@@ -225,7 +228,7 @@ def _deck_start(cell, corner, netlist, title, bit=0):
         "let tzero = 0",
         "let tlast = 1e-6",
         f"let lead = {LEAD_NS * 1e-9:.6g}",
-        f"let settle = {SETTLE_NS * 1e-9:.6g}",
+        f"let settle = {cell_arcs.constraint_settle_ns * 1e-9:.6g}",
     ]
     return lines + _held_lines(cell, bit)
 
@@ -237,12 +240,13 @@ def edge_deck(cell, corner, netlist, kind, data_slews=None, clock_slews=None, br
     Each grid point's bracket reaches past both ramps; bracket, in ns
     as (passing end, failing end), replaces it.
     """
-    if kind not in ("setup", "hold"):
+    if kind not in ("setup", "hold", "setup_rising"):
         raise CharacteriseError(f"unknown edge constraint {kind}")
     write, _complements = _drivers(cell, bit)
     data = write.bus or write.data_pins[0]
     data_slews = data_slews or CELL_ARCS[cell].grid.constraint_slews
     clock_slews = clock_slews or CELL_ARCS[cell].grid.constraint_slews
+    rising = kind == "setup_rising"
     lines = _deck_start(cell, corner, netlist, f"{cell} {kind} of {data} against {write.enable} at {corner.name}",
                         bit)
     edges = write.edges.get(kind, (0, 1))
@@ -267,10 +271,11 @@ def edge_deck(cell, corner, netlist, kind, data_slews=None, clock_slews=None, br
         "let newlevel = 1 - edge",
     ]
 
-    # Place D's move against CLK falling by the ramps' middles, the library's 50 % points, and start
+    # Place D's move against the CLK edge by the ramps' middles, the library's 50 % points, and start
     # the first edge once the quiet time LEAD_NS has passed
-    sign = "0 - " if kind == "setup" else ""
-    old, new = ("(1 - newlevel)", "newlevel") if kind == "setup" else ("newlevel", "(1 - newlevel)")
+    setup = kind in ("setup", "setup_rising")
+    sign = "0 - " if setup else ""
+    old, new = ("(1 - newlevel)", "newlevel") if setup else ("newlevel", "(1 - newlevel)")
     body = [
         f"let offset = {sign}value",
         f"let tclk = lead + {_larger('rampc / 2', 'rampd / 2 - offset')}",
@@ -282,15 +287,47 @@ def edge_deck(cell, corner, netlist, kind, data_slews=None, clock_slews=None, br
         f"let dfrom = {old} * up",
         f"let dto = {new} * up",
     ]
-    body += _clock_lines(cell, (("tzero", "up", "down"), ("cstart", "up", "down"),
-                                ("cstop", "down", "up"), ("tlast", "down", "up")), bit)
+    if rising:
+        body += _clock_lines(cell, (("tzero", "down", "up"), ("cstart", "down", "up"),
+                                    ("cstop", "up", "down"), ("tlast", "up", "down")), bit)
+    else:
+        body += _clock_lines(cell, (("tzero", "up", "down"), ("cstart", "up", "down"),
+                                    ("cstop", "down", "up"), ("tlast", "down", "up")), bit)
     body += [f"alter @{source(pin)}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]"
              for pin in write.data_pins]
-    body += _trial_lines("newlevel", "tstop", "dstart" if kind == "hold" else None, write.outputs, write.inverted)
+    # A word that a rising-edge setup keeps closed must not glitch either
+    stand = "dstart" if kind in ("hold", "setup_rising") else None
+    body += _trial_lines("newlevel", "tstop", stand, write.outputs, write.inverted)
     lines += _bisection_lines(body, pass_end, fail_end, steps)
     lines += ["let place = place + 1", "end", "let col = col + 1", "end", "let row = row + 1", "end"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _pulse_lines(cell, bit, width):
+    """Shape a CLK pulse from pstart by its 50 % width (a vector's name) and its ramps; sets tstop."""
+    full = _clock_lines(cell, (("tzero", "up", "down"), ("lead", "up", "down"), ("sfall", "down", "up"),
+                               ("pstart", "down", "up"), ("ptop", "up", "down"),
+                               ("pdrop", "up", "down"), ("pend", "down", "up"), ("tlast", "down", "up")), bit)
+    peaked = _clock_lines(cell, (("tzero", "up", "down"), ("lead", "up", "down"), ("sfall", "down", "up"),
+                                 ("pstart", "down", "up"), ("ptop", "vpeak", "vpeakn"),
+                                 ("pend", "down", "up"), ("tlast", "down", "up")), bit)
+    body = [
+        "let ptop = pstart + rampc",
+        f"let pdrop = pstart + {width}",
+        f"let pend = pstart + {width} + rampc",
+        "let tstop = pend + settle",
+        f"if {width} > rampc",
+    ]
+    body += ["  " + line for line in full]
+    body += [
+        "else",
+        f"  let ptop = pstart + ({width} + rampc) / 2",
+        f"  let vpeak = up * ({width} + rampc) / (2 * rampc)",
+        "  let vpeakn = up - vpeak",
+    ]
+    body += ["  " + line for line in peaked]
+    return body + ["end"]
 
 
 def pulse_deck(cell, corner, netlist, clock_slews=None, bracket=None, steps=STEPS, bit=0):
@@ -334,32 +371,72 @@ def pulse_deck(cell, corner, netlist, clock_slews=None, bracket=None, steps=STEP
     lines += [f"alter @{source(pin)}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]"
               for pin in write.data_pins]
 
-    # Shape the pulse from its 50 % width and its ramps
-    full = _clock_lines(cell, (("tzero", "up", "down"), ("lead", "up", "down"), ("sfall", "down", "up"),
-                               ("pstart", "down", "up"), ("ptop", "up", "down"),
-                               ("pdrop", "up", "down"), ("pend", "down", "up"), ("tlast", "down", "up")), bit)
-    peaked = _clock_lines(cell, (("tzero", "up", "down"), ("lead", "up", "down"), ("sfall", "down", "up"),
-                                 ("pstart", "down", "up"), ("ptop", "vpeak", "vpeakn"),
-                                 ("pend", "down", "up"), ("tlast", "down", "up")), bit)
-    body = [
-        "let ptop = pstart + rampc",
-        "let pdrop = pstart + value",
-        "let pend = pstart + value + rampc",
-        "let tstop = pend + settle",
-        "if value > rampc",
-    ]
-    body += ["  " + line for line in full]
-    body += [
-        "else",
-        "  let ptop = pstart + (value + rampc) / 2",
-        "  let vpeak = up * (value + rampc) / (2 * rampc)",
-        "  let vpeakn = up - vpeak",
-    ]
-    body += ["  " + line for line in peaked]
-    body += ["end"]
+    body = _pulse_lines(cell, bit, "value")
     body += _trial_lines("newlevel", "tstop", outputs=write.outputs, inverted=write.inverted)
     lines += _bisection_lines(body, pass_end, fail_end, steps)
     lines += ["let edge = edge + 1", "end", "let col = col + 1", "end"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_hold_deck(cell, corner, netlist, data_slews=None, clock_slews=None, steps=STEPS, bit=0):
+    """Hold of D falling against CLK falling, where CLK's pulse is the Liberty's shortest.
+
+    D is a word's own enable (its select): it rises well before the pulse and falls the hold
+    after the pulse's 50 % fall. At each grid point a first bisection finds the shortest pulse
+    that writes with D high throughout (tagged PTRIAL and PRESULT); the second bisects D's fall
+    against that pulse times the cell's pulse_ratio, the width that the Liberty states, so that
+    a select that falls early never cuts a write that STA passes on the pulse width alone.
+    """
+    write, _complements = _drivers(cell, bit)
+    edges = write.edges.get("hold_pulse", (0,))
+    if tuple(edges) != (0,):
+        raise CharacteriseError("hold_pulse runs the data pin's falling edge alone")
+    data = write.bus or write.data_pins[0]
+    data_slews = data_slews or CELL_ARCS[cell].grid.constraint_slews
+    clock_slews = clock_slews or CELL_ARCS[cell].grid.constraint_slews
+    lines = _deck_start(cell, corner, netlist, f"{cell} hold_pulse of {data} against {write.enable} at {corner.name}",
+                        bit)
+    lines += [
+        _vectors("dslews", data_slews),
+        _vectors("cslews", clock_slews),
+        f"let sfall = lead + {PRELUDE_EDGE_NS * 1e-9:.6g}",
+        f"let dstart = {3 * LEAD_NS * 1e-9:.6g}",
+        "let edge = 0",
+        "let newlevel = 1",
+        "let row = 0",
+        f"while row < {len(data_slews)}",
+        "let col = 0",
+        f"while col < {len(clock_slews)}",
+        f"let rampd = dslews[row] / {SLEW_HIGH - SLEW_LOW:.6g}",
+        f"let rampc = cslews[col] / {SLEW_HIGH - SLEW_LOW:.6g}",
+        # Start the pulse late enough that D's earliest fall comes after its rise
+        f"let pstart = {PULSE_START_NS * 1e-9:.6g} + 2 * rampd",
+        "let dstop = dstart + rampd",
+    ]
+
+    # Fit the shortest pulse that writes with D high from dstart on
+    fit = [f"alter @{source(pin)}[pwl] = [ 0 0 $&dstart 0 $&dstop $&up $&tlast $&up ]" for pin in write.data_pins]
+    fit += _pulse_lines(cell, bit, "value")
+    fit += _trial_lines("newlevel", "tstop", outputs=write.outputs, inverted=write.inverted, tag="PTRIAL")
+    lines += _bisection_lines(fit, f"rampc + {PULSE_REACH_NS * 1e-9:.6g}", f"{-PULSE_FLOOR} * rampc", steps,
+                              tag="PRESULT")
+    lines += [f"let width = passend * {CELL_ARCS[cell].pulse_ratio:g}"]
+
+    # Bisect D's fall against that pulse's 50 % fall
+    hold = _pulse_lines(cell, bit, "width")
+    hold += [
+        "let tfall = pstart + width + rampc / 2",
+        "let ddrop = tfall + value - rampd / 2",
+        "let dend = tfall + value + rampd / 2",
+        f"let tstop = {_larger('tstop', 'dend + settle')}",
+    ]
+    hold += [f"alter @{source(pin)}[pwl] = [ 0 0 $&dstart 0 $&dstop $&up $&ddrop $&up $&dend 0 $&tlast 0 ]"
+             for pin in write.data_pins]
+    hold += _trial_lines("newlevel", "tstop", outputs=write.outputs, inverted=write.inverted)
+    lines += _bisection_lines(hold, f"(rampd + rampc) / 2 + {MARGIN_NS * 1e-9:.6g}",
+                              "0 - width - rampc / 2 - rampd / 2", steps)
+    lines += ["let col = col + 1", "end", "let row = row + 1", "end"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -428,10 +505,26 @@ def expected_keys(kind, rows=len(CONSTRAINT_SLEWS_NS), cols=len(CONSTRAINT_SLEWS
     return [(row, col, edge) for row in range(rows) for col in range(cols) for edge in edges]
 
 
+def _retagged(text, tag):
+    """The lines of a deck's first bisections (PRESULT, PTRIAL) under the names that the readers take."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        for prefix, name in ((f"{tag}RESULT", "RESULT"), (f"{tag}TRIAL", "TRIAL")):
+            if stripped.startswith(prefix + " "):
+                lines.append(name + stripped[len(prefix):])
+    return "\n".join(lines)
+
+
 def read_constraints(text, kind, expected=None, steps=STEPS):
-    """Passing ends in seconds by (row, column, edge), each bisection replayed."""
+    """Passing ends in seconds by (row, column, edge), each bisection replayed.
+
+    A hold_pulse deck's pulse fits must be whole and replay as well, though only the holds are kept.
+    """
     expected = expected or expected_keys(kind)
     check_output(text)
+    if kind == "hold_pulse":
+        read_constraints(_retagged(text, "P"), "pulse_fit", expected, steps)
     rows = parse_results(text, 2, expected)
     trials = parse_trials(text)
     values = {}
@@ -476,13 +569,15 @@ def constraint_deck(job):
     steps = CELL_ARCS[job.cell].steps
     if job.kind == "pulse":
         return pulse_deck(job.cell, corner, job.netlist, steps=steps, bit=job.bit)
+    if job.kind == "hold_pulse":
+        return pulse_hold_deck(job.cell, corner, job.netlist, steps=steps, bit=job.bit)
     return edge_deck(job.cell, corner, job.netlist, job.kind, steps=steps, bit=job.bit)
 
 
 def job_keys(job):
     points = len(CELL_ARCS[job.cell].grid.constraint_slews)
     write, _complements = _drivers(job.cell, job.bit)
-    return expected_keys(job.kind, points, points, write.edges.get(job.kind, (0, 1)))
+    return expected_keys(job.kind, points, points, write.edges.get(job.kind, (0,) if job.kind == "hold_pulse" else (0, 1)))
 
 
 def run_constraint_job(job):
@@ -492,7 +587,8 @@ def run_constraint_job(job):
     output = run_deck(constraint_deck(job), job.folder)
     steps = CELL_ARCS[job.cell].steps
     values = read_constraints(output, job.kind, job_keys(job), steps)
-    runs = len(values) * (steps + 2)
+    # A hold_pulse bisection runs a pulse fit before it
+    runs = len(values) * (steps + 2) * (2 if job.kind == "hold_pulse" else 1)
     cpu = child_cpu() - used
     what = job.kind if len(CELL_ARCS[job.cell].stored_bits()) == 1 else f"{job.kind} of bit {job.bit}"
     print(f"char: {job.cell} {job.corner} {what}: {len(values)} bisections, {runs} runs in "
@@ -534,14 +630,15 @@ def build_constraint_groups(cell, corner_name, results):
         if missing:
             raise CharacteriseError(f"{cell} at {corner_name} has no {', '.join(missing)} results"
                                     + f" for bit {bit}" * (bit > 0))
-        for kind in ("setup", "hold"):
-            for edge in write.edges.get(kind, (0, 1)) if kind in write.kinds else ():
+        for kind in ("setup", "hold", "setup_rising", "hold_pulse"):
+            for edge in write.edges.get(kind, (0,) if kind == "hold_pulse" else (0, 1)) if kind in write.kinds else ():
                 key = (write.bus or write.data, write.enable, kind, edge)
                 table = constraint_grid(runs[kind], edge, points, points)
                 tables[key] = np.maximum(tables[key], table) if key in tables else table
         if "pulse" in write.kinds:
             pulses = constraint_grid(runs["pulse"], 0, rows=1, cols=points)[0]
             pulses = np.maximum(pulses, constraint_grid(runs["pulse"], 1, rows=1, cols=points)[0])
+            pulses = pulses * CELL_ARCS[cell].pulse_ratio
             key = (write.enable, write.enable, "pulse", 0)
             tables[key] = np.maximum(tables[key], pulses) if key in tables else pulses
 
@@ -553,13 +650,18 @@ def build_constraint_groups(cell, corner_name, results):
             width.groups.append(_constraint_table("constraint_high", grid.pulse_template, table))
             groups.setdefault(pin, []).append(width)
             continue
-        if (pin, enable, kind) not in timings:
-            timing = timings[(pin, enable, kind)] = Group("timing")
+        # A hold_pulse table joins the hold tables of its pin in one hold_falling group
+        timing_type = TIMING_TYPES[kind]
+        if (pin, enable, timing_type) not in timings:
+            timing = timings[(pin, enable, timing_type)] = Group("timing")
             timing.attributes += [Attribute("related_pin", EscapedString(enable)),
-                                  Attribute("timing_type", f"{kind}_falling")]
+                                  Attribute("timing_type", timing_type)]
             groups.setdefault(pin, []).append(timing)
-        timings[(pin, enable, kind)].groups.append(
-            _constraint_table(CONSTRAINT_TABLES[kind][edge], grid.constraint_template, table))
+        name = CONSTRAINT_TABLES[kind][edge]
+        if any(group.group_name == name for group in timings[(pin, enable, timing_type)].groups):
+            raise CharacteriseError(f"{pin}: two {name} tables of {timing_type}")
+        timings[(pin, enable, timing_type)].groups.append(
+            _constraint_table(name, grid.constraint_template, table))
     return groups
 
 

@@ -140,7 +140,8 @@ def liberty_rows(groups):
             for c in LIBERTY:
                 group = pins[c][name].get_groups("timing")[number]
                 values.append(constraint_limit(group, CONSTRAINT_POINT) * 1000)
-            rows.append((f"{kind.split('_')[0].capitalize()} of {name} to {_text(timing['related_pin'])} falling (ps)",
+            check, edge = kind.split("_")
+            rows.append((f"{check.capitalize()} of {name} to {_text(timing['related_pin'])} {edge} (ps)",
                          *(f"{value:.1f}" for value in values)))
         if pin.get_groups("min_pulse_width"):
             values = [_value(pins[c][name].get_groups("min_pulse_width")[0], "constraint_high", PULSE_POINT) * 1000

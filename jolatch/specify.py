@@ -108,11 +108,17 @@ def specify_lines(cell_group):
         lines.insert(len([line for line in lines if line.startswith(("(", "if"))]),
                      f"if ({condition}) {path}" if condition else path)
 
-    # Write setup and hold together: $setuphold takes the negative limits a latch can have
+    # Write setup and hold together: $setuphold takes the negative limits a latch can have. A lone
+    # check (a word select's setup at WPH rising) takes no negative limit, so it is held at zero.
     for (name, edge, related), limits in sorted(checks.items()):
-        if set(limits) != {"setup", "hold"}:
-            raise SpecifyError(f"{name} has a {', '.join(limits)} check against {related} without its pair")
-        lines.append(f"$setuphold({edge} {related}, {name}, {limits['setup']:.4f}, {limits['hold']:.4f});")
+        if set(limits) == {"setup", "hold"}:
+            lines.append(f"$setuphold({edge} {related}, {name}, {limits['setup']:.4f}, {limits['hold']:.4f});")
+        elif set(limits) == {"setup"}:
+            lines.append(f"$setup({name}, {edge} {related}, {max(limits['setup'], 0.0):.4f});")
+        elif set(limits) == {"hold"}:
+            lines.append(f"$hold({edge} {related}, {name}, {max(limits['hold'], 0.0):.4f});")
+        else:
+            raise SpecifyError(f"{name} has checks {', '.join(sorted(limits))} against {related}")
     return lines
 
 

@@ -12,6 +12,9 @@ from jolatch.specify import pins_of
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
+# The tables lay 1.2 to 4.3 % from the hand figure on 20 December 2026, and the two edges of an
+# address bit differ by more than 25 %, so a swapped pair or a factor of 2 fails
+TOLERANCE = 0.05
 
 
 def line_loads():
@@ -57,7 +60,11 @@ def pin_power(address, path=ARRAY_TYP):
 
 def hand(address):
     """An address edge that switches no Q charges the select line that rises from VDD, and its
-    buffer draws its own internal energy at that load: RA rising lifts RS, RA falling lifts RSN."""
+    buffer draws its own internal energy at that load: RA rising lifts RS, RA falling lifts RSN.
+
+    Only the rising output's table is added. Each of the buffer's tables holds the whole buffer's
+    energy of its CK edge, taken with that output loaded and the other unloaded, so adding the
+    falling output's table as well would count the buffer twice."""
     bit = address[3]
     loads = line_loads()
     drive, rs = loads[f"RS[{bit}]"]
@@ -71,16 +78,18 @@ def hand(address):
 def test_address_energy_is_the_line_and_its_buffer(address):
     stated, expected = pin_power(address), hand(address)
     print(f"{address}: Liberty rise {stated[0] * 1e3:.1f} fJ fall {stated[1] * 1e3:.1f} fJ, "
-          f"by hand {expected[0] * 1e3:.1f} and {expected[1] * 1e3:.1f} fJ")
+          f"by hand {expected[0] * 1e3:.1f} and {expected[1] * 1e3:.1f} fJ, "
+          f"Liberty over hand {stated[0] / expected[0]:.3f} and {stated[1] / expected[1]:.3f}")
     for found, wanted in zip(stated, expected):
-        assert found == pytest.approx(wanted, rel=0.15)
+        assert found == pytest.approx(wanted, rel=TOLERANCE)
 
 
-def test_hand_figures_tell_the_edges_apart():
-    # RA[0]'s two edges differ by more than the tolerance, so a swapped pair would fail
-    rise, fall = hand("RA[0]")
-    print(f"RA[0] by hand: rise {rise * 1e3:.1f} fJ, fall {fall * 1e3:.1f} fJ")
-    assert fall > rise * 1.2
+@pytest.mark.parametrize("address", ["RA[0]", "RA[1]"])
+def test_hand_figures_tell_the_edges_apart(address):
+    # Keep the edges far enough apart that a swapped pair lies outside the tolerance
+    rise, fall = hand(address)
+    print(f"{address} by hand: rise {rise * 1e3:.1f} fJ, fall {fall * 1e3:.1f} fJ, ratio {fall / rise:.3f}")
+    assert fall > rise * (1 + TOLERANCE) / (1 - TOLERANCE)
 
 
 def test_line_loads_are_read_for_both_buffers():

@@ -258,6 +258,17 @@ def test_bus_paths_keep_the_slowest_bit(first, second):
     assert "$width(posedge WCK[1], 0.2110);" in lines
 
 
+
+@pytest.mark.parametrize("limit, written", [(-0.21, "0.0000"), (0.05, "0.0500")])
+def test_a_lone_setup_at_the_rising_edge_is_never_negative(limit, written):
+    text = ('library (x) { lu_table_template (c) { variable_1 : constrained_pin_transition; '
+            'variable_2 : related_pin_transition; index_1 ("0.0186, 0.6408"); index_2 ("0.0186, 0.6408"); } '
+            'cell (c) { pin (S) { direction : input; timing () { related_pin : "P"; timing_type : setup_rising; '
+            f'fall_constraint (c) {{ values ("0.3, 0.3", "0.3, {limit}"); }} }} }} }} }}')
+    lines = specify_lines(parse_liberty(text).get_groups("cell")[0])
+    print(lines)
+    assert lines == [f"$setup(S, posedge P, {written});"]
+
 # Array: runs that time every Q bit, stored words set by .ic
 
 ARRAY = "jl_array4x8"
@@ -327,17 +338,19 @@ def test_words_sharing_an_enable_take_the_largest_limit():
         assert sorted(groups) == ["WD", "WPH", "WSEL[0]", "WSEL[1]", "WSEL[2]", "WSEL[3]"]
         assert len(groups["WD"]) == 2 and len(groups["WPH"]) == 1
         assert "0.330000" in text and "-0.170000" in text and "0.300000" not in text
-        assert "0.230000" in str(groups["WPH"][0])
+        # The array states half as long again a pulse as the shortest that writes
+        assert "0.345000" in str(groups["WPH"][0])
 
 
 def array_results(order=(0, 1, 2, 3), skip=None):
     """Fake bisection results of every stored bit of the array, WSEL's with their one edge."""
     found = []
     for bit, write in enumerate(ARRAY_ARCS.stored_bits()):
-        for kind, base in (("setup", 3e-10), ("hold", -2e-10), ("pulse", 2e-10)):
+        for kind, base in (("setup", 3e-10), ("hold", -2e-10), ("pulse", 2e-10), ("setup_rising", -1e-10),
+                           ("hold_pulse", 4e-11)):
             if kind not in write.kinds or (kind, bit) == skip:
                 continue
-            keys = constraints.expected_keys(kind, 2, 2, write.edges.get(kind, (0, 1)))
+            keys = constraints.expected_keys(kind, 2, 2, write.edges[kind] if kind in write.edges else (0, 1))
             value = base + 1e-11 * order[bit % 4]
             found.append((constraints.ConstraintJob(kind, ARRAY, "typ", "", "", bit), dict.fromkeys(keys, value)))
     return found
@@ -345,27 +358,59 @@ def array_results(order=(0, 1, 2, 3), skip=None):
 
 def test_selects_have_one_edge_of_each_kind():
     groups = constraints.build_constraint_groups(ARRAY, "typ", array_results())
-    text = "\n".join(str(group) for group in groups["WSEL[2]"])
-    print(text)
-    assert "setup_falling" in text and "hold_falling" in text
-    assert text.count("rise_constraint") == 2 and "fall_constraint" not in text
-    with pytest.raises(ch.CharacteriseError, match="no hold results for bit 6"):
-        constraints.build_constraint_groups(ARRAY, "typ", array_results(skip=("hold", 6)))
+    timings = {str(group["timing_type"]).strip('"'): group for group in groups["WSEL[2]"]}
+    print("\n".join(str(group) for group in groups["WSEL[2]"]))
+    assert sorted(timings) == ["hold_falling", "setup_falling", "setup_rising"]
+    names = {kind: sorted(table.group_name for table in group.groups) for kind, group in timings.items()}
+    assert names == {"setup_falling": ["rise_constraint"], "hold_falling": ["fall_constraint", "rise_constraint"],
+                     "setup_rising": ["fall_constraint"]}
+    # The early fall of the written word's select comes from hold_pulse, the late rise from hold
+    hold = {table.group_name: table.get_array("values")[0][0] for table in timings["hold_falling"].groups}
+    assert hold == {"fall_constraint": pytest.approx(0.06), "rise_constraint": pytest.approx(-0.18)}
+    # Word 2's select: bit 10 must finish its write, bit 14 must keep its word
+    for kind, bit in (("setup", 10), ("hold_pulse", 10), ("hold", 14), ("setup_rising", 14)):
+        with pytest.raises(ch.CharacteriseError, match=f"no {kind} results for bit {bit}"):
+            constraints.build_constraint_groups(ARRAY, "typ", array_results(skip=(kind, bit)))
 
 
 def test_select_decks_set_the_word_and_run_one_edge():
-    setup = constraints.edge_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", "setup", bit=5)
-    hold = constraints.edge_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", "hold", bit=5)
+    setup = constraints.edge_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", "setup", bit=9)
+    hold = constraints.edge_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", "hold", bit=13)
     print(setup[:2500])
-    assert ".ic v(Xdut.xbit3_xword1_x)=0" in setup
+    assert ".ic v(Xdut.xbit3_xword1_x)=0" in setup and ".ic v(Xdut.xbit3_xword1_x)=0" in hold
     assert "compose edges values 0 0" in setup and "compose edges values 1 0" in hold
     assert "alter @VWSEL_1_[pwl] = [ 0 $&dfrom" in setup
     assert "alter @VWD_4_[pwl] = [ 0 $&up $&tlast $&up ]" in setup
+    # A write that must finish reads its own word, one that must not happen reads the neighbour
+    assert "alter @VRA_0_[pwl] = [ 0 $&up $&tlast $&up ]" in setup
+    assert "alter @VRA_0_[pwl] = [ 0 0 $&tlast 0 ]" in hold
     jobs = constraints.constraint_jobs([ARRAY], ["typ"], {ARRAY: "x.spice"}, "/tmp")
-    assert sorted((job.kind, job.bit) for job in jobs if job.bit >= 4) == sorted(
-        (kind, bit) for bit in range(4, 8) for kind in ("hold", "setup"))
-    print([key for key in constraints.job_keys(jobs[-1])])
-    assert all(key[2] == 1 for key in constraints.job_keys(next(job for job in jobs if job.bit == 6 and job.kind == "hold")))
+    kinds = {}
+    for job in jobs:
+        kinds.setdefault(job.kind, []).append(job.bit)
+    print(kinds)
+    assert kinds == {"setup": [0, 1, 2, 3, 8, 9, 10, 11], "pulse": [0, 1, 2, 3], "hold": [4, 5, 6, 7, 12, 13, 14, 15],
+                     "hold_pulse": [8, 9, 10, 11], "setup_rising": [12, 13, 14, 15]}
+    assert all(key[2] == 1 for key in constraints.job_keys(next(job for job in jobs if job.bit == 14 and job.kind == "hold")))
+    assert all(key[2] == 0 for key in constraints.job_keys(next(job for job in jobs if job.bit == 10
+                                                                and job.kind == "hold_pulse")))
+
+
+def test_select_decks_at_the_rising_edge_and_after_the_shortest_pulse():
+    netlist = "build/extracted/jl_array4x8.spice"
+    rising = constraints.edge_deck(ARRAY, ch.CORNERS["typ"], netlist, "setup_rising", bit=14)
+    falling = constraints.edge_deck(ARRAY, ch.CORNERS["typ"], netlist, "setup", bit=10)
+    pulse = constraints.pulse_hold_deck(ARRAY, ch.CORNERS["typ"], netlist, bit=10)
+    print(rising[-3000:])
+    # WPH rises in the rising-edge setup, and the second word is judged on its stored nodes, read elsewhere
+    assert "alter @VWPH[pwl] = [ $&tzero $&down $&cstart $&down $&cstop $&up $&tlast $&up ]" in rising
+    assert "alter @VWPH[pwl] = [ $&tzero $&up $&cstart $&up $&cstop $&down $&tlast $&down ]" in falling
+    assert "compose edges values 1 0" in rising and "meas tran qnhigh max v(Xdut.xbit7_xword2_x)" in rising
+    assert "alter @VRA_0_[pwl] = [ 0 $&up $&tlast $&up ]" in rising
+    # The hold after the shortest pulse fits the pulse first, under its own tags
+    assert pulse.index("echo PTRIAL") < pulse.index("echo PRESULT") < pulse.index("let width = passend") \
+        < pulse.index("echo TRIAL") < pulse.index("echo RESULT")
+    assert "let pdrop = pstart + width" in pulse and "let ddrop = tfall + value - rampd / 2" in pulse
 
 
 def test_whole_schematic_holds_every_part():

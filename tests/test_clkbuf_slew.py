@@ -179,3 +179,43 @@ def test_lines_deck_gates_each_buffer_at_its_limit_of_each_corner():
     assert limits[1] == 0.16
     assert "PULSE(0 {vdd} 1n {ckshare*limit_xrs0/0.6}" in text
 
+
+
+# Sweep loads beyond the phase rows
+
+def test_sweep_deck_takes_the_given_loads():
+    text = cs.deck("jl_clkbuf_4", cs.CORNERS["typ"], 0.0966, "x.spice", [100, 150])
+    print([line for line in text.splitlines() if line.startswith("Cp")])
+    assert "Cpl150 pl150 0 150f" in text and "Cnl100 nl100 0 100f" in text
+    assert "Cpl1 " not in text and "Cpl50 " not in text
+
+
+@pytest.mark.parametrize("text, corner, expected", [("limit", "typ", 0.18), ("limit", "fast", 0.17),
+                                                    ("0.0966", "slow", 0.0966)])
+def test_sweep_slew_is_a_number_or_the_limit(text, corner, expected):
+    found = cs.sweep_slew(text, "jl_clkbuf_4", corner)
+    print(f"{text} at {corner}: {found} ns")
+    assert found == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["fast", "nan", "-0.1", "0", "limits"])
+def test_a_garbled_sweep_slew_fails(text):
+    print("read CK slew", text)
+    with pytest.raises(cs.SlewError):
+        cs.sweep_slew(text, "jl_clkbuf_4", "typ")
+
+
+def test_a_sweep_run_without_its_largest_load_fails():
+    print("read a run without its 150 fF line")
+    with pytest.raises(cs.SlewError, match="150 fF"):
+        cs.read_figures(phase_line(100) + "\n" + phase_line(120), [100, 120, 150])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_held_stops_at_the_first_load_that_fails_anywhere(order):
+    rows = [("jl_clkbuf_4", "limit", 100, True), ("jl_clkbuf_4", "limit", 110, True),
+            ("jl_clkbuf_4", "limit", 110, False), ("jl_clkbuf_4", "limit", 120, True),
+            ("jl_clkbuf_4", "0.0966", 100, False), ("jl_clkbuf_4", "0.0966", 150, True)][::order]
+    found = cs.largest_held(rows)
+    print(found)
+    assert found == {("jl_clkbuf_4", "limit"): 100, ("jl_clkbuf_4", "0.0966"): None}

@@ -63,3 +63,51 @@ def test_deck_pulse_is_the_width_at_half_swing():
     close = float(re.search(r"m_entry - ([0-9.e-]+)\)", text).group(1)) * 1e9
     assert close == pytest.approx(middle_down)
 
+
+
+# Sweep the pulse on the extracted cell
+
+def test_bench_deck_is_the_committed_one():
+    text = cp.deck(cp.views_pulse(SLOW, SDC), cp.liberty_pulse(SLOW), cp.constraint_pulse(SDC))
+    print("the sweep's options leave the bench as committed")
+    assert text == (ROOT / "benches" / "latch4t_cold_pulse.sp").read_text()
+
+
+def test_sweep_deck_sets_the_corner_after_the_title(tmp_path):
+    netlists = [tmp_path / "jl_latch4t_1.spice", tmp_path / "sg13g2_inv_1.spice"]
+    text = cp.sweep_deck(cp.CORNERS["ss_cold"], 0.32, 0.203, 0.5, netlists)
+    lines = text.splitlines()
+    print("\n".join(lines[:7]))
+    assert lines[0].startswith("jl_latch4t_1 writes a 1")
+    assert lines[1].endswith("mos_ss") and lines[2] == ".param vdd=1.08" and lines[3] == ".temp -40"
+    assert lines[4] == f".include {netlists[0]}"
+    assert 'echo "qn_end_v = $&last"' in text and "let m_settle = 30" in text
+    assert "tran 5p 32.351n" in text
+
+
+GOOD_RUN = "noise\npulse_ns = 0.32\nsettle_ns = 13.749\nqn_end_v = 1.2e-05\n"
+
+
+def test_sweep_reader_gives_each_figure():
+    found = cp.read_sweep(GOOD_RUN)
+    print(found)
+    assert found == {"pulse_ns": 0.32, "settle_ns": 13.749, "qn_end_v": 1.2e-05}
+
+
+@pytest.mark.parametrize("broken, message", [
+    (GOOD_RUN.replace("settle_ns = 13.749\n", ""), "printed no settle_ns"),
+    (GOOD_RUN.replace("qn_end_v = 1.2e-05", "qn_end_v = "), "garbled"),
+    (GOOD_RUN.replace("13.749", "nan"), "garbled"),
+    (GOOD_RUN.replace("13.749", "failed"), "garbled"),
+    (GOOD_RUN + "settle_ns = 1.0\n", "twice"),
+])
+def test_a_missing_or_garbled_sweep_figure_fails(broken, message):
+    print("read", broken.splitlines()[1:])
+    with pytest.raises(cp.ColdPulseError, match=message):
+        cp.read_sweep(broken)
+
+
+def test_sweep_without_the_extracted_netlists_fails(tmp_path):
+    print("sweep with an empty netlist folder")
+    with pytest.raises(cp.ColdPulseError, match="no extracted netlist"):
+        cp.sweep("ss_cold", [0.3], 0.203, 0.5, tmp_path, tmp_path / "runs")

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from jolatch import constraints
-from jolatch.arcs import CONSTRAINT_SLEWS_NS, SLEW_HIGH, SLEW_LOW
+from jolatch.arcs import CELL_ARCS, CONSTRAINT_SLEWS_NS, SLEW_HIGH, SLEW_LOW
 from jolatch.characterise import CORNERS, CharacteriseError, header, ports_of, run_deck
 
 CELL = "jl_tglatchr_1"
@@ -229,7 +229,7 @@ def setup_run(setup_ns, edge):
     data_middle = clock_fall - setup_ns
     data = [(0, old), (data_middle - half, old), (data_middle + half, new), (1000, new)]
     clock = [(0, vdd), (clock_fall - half, vdd), (clock_fall + half, 0), (1000, 0)]
-    return data, clock, max(clock_fall, data_middle) + half + constraints.SETTLE_NS
+    return data, clock, max(clock_fall, data_middle) + half + CELL_ARCS["jl_latch4t_1"].constraint_settle_ns
 
 
 def pulse_run(width_ns, edge):
@@ -244,7 +244,7 @@ def pulse_run(width_ns, edge):
     else:
         clock += [(middle + width_ns / 2, vdd / 2 + vdd * width_ns / (2 * rise))]
     clock += [(middle + width_ns + rise / 2, 0), (1000, 0)]
-    return data, clock, middle + width_ns + rise / 2 + constraints.SETTLE_NS
+    return data, clock, middle + width_ns + rise / 2 + CELL_ARCS["jl_latch4t_1"].constraint_settle_ns
 
 
 def judge(qn, edge):

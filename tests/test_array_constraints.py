@@ -1,0 +1,213 @@
+# Array write constraints bench
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from jolatch import array_constraints as ac
+from jolatch.characterise import CORNERS, kit_root, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "array_constraints"
+VDD = CORNERS["typ"].vdd
+NETLIST = ROOT / "build" / "extracted" / "jl_array4x8.spice"
+
+
+def case(name):
+    return next(c for c in ac.CASES if c.name == name)
+
+
+def small_lib(extra=""):
+    return (CASES / "small.lib").read_text().replace("/* extra */", extra)
+
+
+def test_limits_at_an_index_point_and_between():
+    print("read the small Liberty at its first index and between its two")
+    at_index = ac.read_limits(small_lib(), 0.0186)
+    assert at_index[("WSEL[2]", "hold_falling", "rise_constraint")] == pytest.approx(-0.2)
+    assert at_index[("WD[0]", "setup_falling", "fall_constraint")] == pytest.approx(0.01)
+    assert at_index[("WPH", "min_pulse_width", "constraint_high")] == pytest.approx(0.2)
+    # Halfway in both slews: the mean of the four corners of the table
+    middle = ac.read_limits(small_lib(), (0.0186 + 0.6408) / 2)
+    assert middle[("WSEL[2]", "hold_falling", "rise_constraint")] == pytest.approx((-0.2 - 0.3 - 0.4 - 0.5) / 4)
+    assert middle[("WPH", "min_pulse_width", "constraint_high")] == pytest.approx(0.35)
+
+
+def test_bus_timing_holds_for_each_bit_and_a_missing_table_fails():
+    limits = ac.read_limits(small_lib(), 0.0186)
+    found = ac.case_limits(case("wd_hold"), limits)
+    print(found)
+    # 0x55 is the new byte: bit 0 moves back down after WPH (fall_constraint), bit 1 back up
+    assert found["WD[0]"] == pytest.approx(0.03) and found["WD[1]"] == pytest.approx(-0.04)
+    with pytest.raises(ac.ConstraintsError, match="no fall_constraint of setup_rising on WSEL.2."):
+        ac.case_limits(case("wsel_fall_setup"), limits)
+
+
+def test_a_garbled_liberty_or_a_second_cell_fails():
+    with pytest.raises(ac.ConstraintsError, match="does not parse"):
+        ac.read_limits(small_lib().replace("values (", "values ((", 1), 0.0186)
+    with pytest.raises(ac.ConstraintsError, match="2 cells named"):
+        ac.read_limits(small_lib(extra='} cell (jl_array4x8) { area : 1;'), 0.0186)
+
+
+def test_past_moves_toward_failing_on_both_signs():
+    print("30 % past a setup of 0.1 ns, a hold of -0.2 ns and a pulse of 0.3 ns")
+    assert ac.moved_value(0.1, True) == pytest.approx(0.07)
+    assert ac.moved_value(-0.2, True) == pytest.approx(-0.26)
+    assert ac.moved_value(0.3, True) == pytest.approx(0.21)
+    assert ac.moved_value(-0.2, False) == -0.2
+
+
+def test_edges_and_a_pulse_narrower_than_its_ramp():
+    assert ac._edges((0, [(1.0, 1), (2.0, 0)]), 0.3) == [(0.0, 0), (0.85, 0), (1.15, 1), (1.85, 1), (2.15, 0)]
+    points = ac._edges((0, [(1.0, 1), (1.2, 0)]), 0.3)
+    print(points)
+    assert points[2] == (pytest.approx(1.1), pytest.approx(0.5 / 0.6)) and points[3][0] == pytest.approx(1.35)
+    with pytest.raises(ac.ConstraintsError, match="cannot be drawn"):
+        ac._edges((0, [(1.0, 1), (0.6, 0)]), 0.3)
+
+
+def test_each_case_reads_the_word_it_judges_and_places_its_edge():
+    values = {f"WD[{bit}]": 0.05 for bit in range(8)}
+    inputs, _last = ac.waveforms(case("wd_hold"), values, 0.1)
+    assert inputs["RA[0]"][0] == 1 and inputs["RA[1]"][0] == 1
+    assert inputs["WD[0]"] == (1, [(ac.T_RISE_NS + ac.T_HIGH_NS + 0.05, 0)])
+    inputs, _last = ac.waveforms(case("wsel_setup"), {"WSEL[1]": 0.3}, 0.1)
+    assert inputs["RA[0]"][0] == 1 and inputs["RA[1]"][0] == 0
+    assert inputs["WSEL[1]"][1][0] == (pytest.approx(ac.T_RISE_NS + ac.T_HIGH_NS - 0.3), 1)
+    # The written word's select falls against the shortest pulse, a second word's before WPH rises
+    inputs, _last = ac.waveforms(case("wsel_fall_hold"), {"WSEL[1]": -0.05, "WPH width": 0.25}, 0.1)
+    assert inputs["WPH"] == (0, [(ac.T_RISE_NS, 1), (ac.T_RISE_NS + 0.25, 0)])
+    assert inputs["WSEL[1]"] == (1, [(pytest.approx(ac.T_RISE_NS + 0.2), 0)])
+    inputs, _last = ac.waveforms(case("wsel_fall_setup"), {"WSEL[2]": -0.1}, 0.1)
+    assert inputs["WSEL[2]"] == (1, [(pytest.approx(ac.T_RISE_NS + 0.1), 0)])
+    assert inputs["WSEL[1]"][0] == 1
+
+
+def stored_text(values):
+    return "\n".join(f"STORED {w} {b} {values.get((w, b), 0.0)}" for w in range(4) for b in range(8))
+
+
+def test_stored_nodes_read_and_a_garbled_or_missing_one_fails():
+    found = ac.read_stored(stored_text({(1, 3): 1.2}))
+    assert found[(1, 3)] == 1.2 and len(found) == 32
+    with pytest.raises(ac.ConstraintsError, match="garbled"):
+        ac.read_stored(stored_text({}).replace("STORED 2 5 0.0", "STORED 2 5 O.0"))
+    with pytest.raises(ac.ConstraintsError, match="1 of 32 stored nodes missing"):
+        ac.read_stored(stored_text({}).replace("STORED 3 7 0.0", ""))
+    with pytest.raises(ac.ConstraintsError, match="printed twice"):
+        ac.read_stored(stored_text({}) + "\nSTORED 0 0 0.0")
+    with pytest.raises(ac.ConstraintsError, match="not measured"):
+        ac.read_stored(stored_text({(0, 1): -1}))
+
+
+def contents(words):
+    return {(w, b): ((words[w] >> b) & 1) * VDD for w in range(4) for b in range(8)}
+
+
+def test_a_bit_just_inside_the_band_passes_and_just_outside_fails():
+    expected = {0: 0xAA, 1: 0x55, 2: 0xAA, 3: 0xAA}
+    stored = contents(expected)
+    assert ac.wrong_bits(stored, expected, VDD) == 0
+    stored[(2, 0)] = 0.099 * VDD
+    assert ac.wrong_bits(stored, expected, VDD) == 0
+    stored[(2, 0)] = 0.101 * VDD
+    stored[(1, 0)] = 0.899 * VDD
+    assert ac.wrong_bits(stored, expected, VDD) == 2
+
+
+def test_figures_split_wd_by_edge_and_the_summary_takes_sums_and_least():
+    expected = {0: 0xAA, 1: 0x55, 2: 0xAA, 3: 0xAA}
+    good = contents(expected)
+    # Past the limit, bits 0 and 2 (rising to 1) stayed at 0; the falling bits were written
+    past = contents({0: 0xAA, 1: 0x50, 2: 0xAA, 3: 0xAA})
+    found = ac.figures(case("wd_setup"), good, past, VDD)
+    print(found)
+    assert found == {"limit_wrong_bits": 0, "past_wrong_bits_rise": 2, "past_wrong_bits_fall": 0}
+    for order in ((2, 3), (3, 2)):
+        figures = {"wsel_hold_19ps.limit_wrong_bits": order[0], "wsel_hold_174ps.limit_wrong_bits": 0,
+                   "wsel_hold_19ps.past_wrong_bits": order[0], "wsel_hold_174ps.past_wrong_bits": order[1],
+                   "wd_setup_19ps.past_wrong_bits_rise": order[1], "wd_setup_19ps.past_wrong_bits_fall": order[0]}
+        summed = ac.summary(figures)
+        print(order, summed)
+        assert summed == {"wsel_hold_limit_wrong_bits": order[0], "wsel_hold_past_wrong_bits": 2,
+                          "wd_setup_past_wrong_bits": 2}
+
+
+def test_judge_needs_both_runs_of_a_case():
+    job = ac.Job(case("wph_pulse"), False, 0.0186, (("WPH", 0.2),), "typ", "x", "y")
+    with pytest.raises(ac.ConstraintsError, match="no run past its limit"):
+        ac.judge([job], [contents({0: 0xAA, 1: 0x55, 2: 0xAA, 3: 0xAA})], VDD)
+
+
+def run_by_hand(hold_ns, level, folder):
+    """The hand deck at one hold of word 2's select, every WD at level and words 1 and 2 at the
+    other; returns word 1's and word 2's stored bytes."""
+    deck = (CASES / "wsel_hold_by_hand.sp").read_text()
+    models = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    deck = deck.format(models=models, netlist=NETLIST.resolve(), start=f"{2.5 + hold_ns - 0.0155:.6f}",
+                       stop=f"{2.5 + hold_ns + 0.0155:.6f}", data=f"{level * VDD:g}", old=f"{(1 - level) * VDD:g}")
+    output = run_deck(deck, folder)
+    levels = {}
+    for word in (1, 2):
+        found = [re.search(rf"^word{word}_bit{bit}\s*=\s*(\S+)", output, re.M) for bit in range(8)]
+        assert all(found), output[-2000:]
+        levels[word] = sum(1 << bit for bit, match in enumerate(found) if float(match.group(1)) > VDD / 2)
+    return levels
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_the_select_hold_at_typ_against_a_deck_by_hand(tmp_path, level):
+    print(f"second simulation of the typical WSEL hold at the smallest slews, WD at {level}, at the limit and 30 % past")
+    limit = ac.read_limits((ROOT / "lib" / ac.LIBS["typ"]).read_text(), 0.0186)[("WSEL[2]", "hold_falling",
+                                                                                  "rise_constraint")]
+    written, kept = (0xFF, 0x00) if level else (0x00, 0xFF)
+    at_limit = run_by_hand(limit, level, tmp_path / "limit")
+    past = run_by_hand(ac.moved_value(limit, True), level, tmp_path / "past")
+    print(f"hold {limit:.4f} ns: words {at_limit}; 30 % past: words {past}")
+    assert at_limit == {1: written, 2: kept}
+    assert past[1] == written and past[2] != kept
+
+
+def write_port_slacks(text):
+    """Slack in ns of each (check, pin) from the write port script's WRITE_PORT lines; none fails."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if not parts or parts[0] != "WRITE_PORT":
+            continue
+        if len(parts) != 4:
+            raise ValueError(f"garbled line: {line}")
+        if parts[3] == "none":
+            raise ValueError(f"no timing path to {parts[2]} ({parts[1]})")
+        found[(parts[1], parts[2])] = float(parts[3])
+    if len(found) != 12:
+        raise ValueError(f"{len(found)} of 12 slacks printed")
+    return found
+
+
+def test_write_port_slacks_are_read_and_a_missing_path_fails():
+    lines = [f"WRITE_PORT {check} {pin} 0.1" for check in ("setup", "hold")
+             for pin in ("WSEL[0]", "WSEL[1]", "WSEL[2]", "WSEL[3]", "WD[0]", "WD[7]")]
+    assert write_port_slacks("\n".join(lines))[("hold", "WD[7]")] == 0.1
+    with pytest.raises(ValueError, match="no timing path"):
+        write_port_slacks("\n".join(lines[:-1] + ["WRITE_PORT hold WD[7] none"]))
+    with pytest.raises(ValueError, match="11 of 12"):
+        write_port_slacks("\n".join(lines[:-1]))
+
+
+@pytest.mark.parametrize("corner", ["fast", "slow"])
+def test_a_write_port_of_kit_latches_meets_the_select_limits(corner):
+    print(f"OpenSTA on the study's write scheme at {corner}: kit lgcp_1 makes WPH, kit dllrq_1 holds each WSEL")
+    kit = kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{ac.LIBS[corner][12:]}"
+    environment = dict(os.environ, KIT_LIB=str(kit), ARRAY_LIB=str(ROOT / "lib" / ac.LIBS[corner]))
+    done = subprocess.run(["sta", "-exit", "tests/cases/write_port/write_port.tcl"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    slacks = write_port_slacks(done.stdout)
+    for (check, pin), slack in sorted(slacks.items()):
+        print(f"  {check:5} {pin:8} {slack:7.3f} ns")
+    assert min(slacks.values()) >= 0

@@ -37,7 +37,7 @@ From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 i
 | LEF | `lef/CELL.lef` | `make lef` writes `build/lef/`, and `make update-lef` copies it to `lef/` |
 | Liberty | `lib/jolatch_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib` characterises every row cell and jl_slice4 into `build/lib/`, and `make update-lib` copies it to `lib/` and renews the Verilog delays |
 | usage constraints | `lib/jolatch.sdc` | written by hand from the pass_sta, latch4t_cold_pulse and read_race runs; `python3 -m jolatch.pass_sta --size` prints the least derate that holds |
-| Liberty of the array | `lib/jl_array4x8_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib-array` characterises jl_array4x8 into `build/lib/` (about 6 CPU-hours on 20 December 2026), and `make update-lib` copies it |
+| Liberty of the array | `lib/jl_array4x8_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib-array` characterises jl_array4x8 into `build/lib/` (about 39 minutes on six workers and about 3.6 CPU-hours on 20 December 2026), and `make update-lib` copies it |
 
 To use the PCells in KLayout, import `jolatch.library` and create `JolatchLibrary()`. The library registers as `jolatch` with one PCell for each cell, and every device size is a parameter in micrometres. A parameter off the 0.005 um grid, outside what the row can hold or with an unknown name stops the build with an error that names it, and nothing is written.
 
@@ -57,6 +57,10 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 | `make compare` | compares jl_latch4t_1, jl_tglatchr_1 and jl_tgsel_1 with the kit's sg13g2_dlhq_1 and sg13g2_mux2_1, and renews `doc/comparison_table.rst` |
 | `python3 -m jolatch.clkbuf_slew` | finds each clock buffer's CK `max_transition` at each corner, the largest CK slew at which its phases hold at every load (the Liberty's table `CK_MAX_TRANSITION_NS`) |
 | `python3 -m jolatch.clkbuf_phases jl_clkbuf_2` | measures a clock buffer's phases at equal and at the array's unequal loads |
+| `python3 -m jolatch.clkbuf_slew --cells jl_clkbuf_4 --loads 100 150 --slews 0.0966 limit` | measures a clock buffer's phases at loads beyond its rows, at each corner and at the CK slews given (`limit` is the corner's CK `max_transition`) |
+| `python3 -m jolatch.cold_pulse --sweep` | runs the cold write bench of jl_latch4t_1 on the extracted cell at ss_cold over CLK pulses from 0.20 to 0.50 ns |
+| `python3 -m jolatch.pass_sta_first` | runs the first pass_sta bench from its commit and the present runner on the same two paths at typ, and prints both |
+| `python3 -m jolatch.array_constraints` | writes jl_array4x8 at its Liberty's setup, hold and pulse-width limits and 30 % past each, at typ, slow and fast, and prints the stored bits that end wrong (the array_constraints rows of `signoff/jolatch.toml`) |
 | `python3 -m jolatch.array_lines --gates` | measures the edge of each of the array's word gates at the CK of its write buffer |
 | `python3 -m jolatch.read_states --corner typ` | times the array's reads over 16 sets of stored words, to show which are the slowest |
 | `python3 -m jolatch.datasheet` | renews the tables of the datasheets in `doc/cells/tables/` (row cells and jl_slice4) from `lib/` and the last runs of both configurations |
