@@ -248,9 +248,9 @@ The timing view is built around the array's vector sequence, which ``python3 -m 
 
 A step marked ``?`` is not judged, and the change after it is not measured, which keeps the writes that set up each set of words out of the tables. ``python3 -m jolatch.read_states --corner typ`` times RA moves over 16 sets of words (each bit's neighbours the same or the other way, the other pair of words the same way, the other way or the other way in alternate bits). On the extracted array of 20 December 2026 (144 runs, 1,069 s on one core) the sequence's two sets came within 0.4 % of the slowest set for every address bit, edge and bit at 0.174 ns and 23.4 fF.
 
-Characterising the array (``make lib-array``: 180 decks, 7,527 table runs and 336 bisections) took 2,318 s with six workers on 20 December 2026, about 39 minutes, and 213 CPU-minutes of user time, about 3.6 CPU-hours. signoff's arcs check replays up to 75 steps of the sequence in every trial. Its first turn holds 161, 116 and 177 trials at typ, slow and fast, of 1.2 to 1.9 CPU-minutes each, and one ngspice part of 27 trials outlasted signoff's 30-minute time-out of a tool run, so ``signoff/jolatch-array.toml`` sets ``patience = 3``. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, and ``make signoff-array`` characterises the array and runs its configuration whole.
+Characterising the array (``make lib-array``: 180 decks, 7,527 table runs and 336 bisections) took 2,318 s with six workers on 20 December 2026, about 39 minutes, and 213 CPU-minutes of user time, about 3.6 CPU-hours. Since 21 December it has 204 decks and 432 bisections, and its 84 constraint decks alone took about 3.9 CPU-hours (see "Write timing of the array"). signoff's arcs check replays up to 75 steps of the sequence in every trial. Its first turn holds 161, 116 and 177 trials at typ, slow and fast, of 1.2 to 1.9 CPU-minutes each, and one ngspice part of 27 trials outlasted signoff's 30-minute time-out of a tool run, so ``signoff/jolatch-array.toml`` sets ``patience = 3``. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, and ``make signoff-array`` characterises the array and runs its configuration whole.
 
-The arcs check ran one corner at a time on 20 December 2026 (a copy of ``signoff/jolatch-array.toml`` with one corner, ``--only arcs -j 6``) and passed all 282 items at typ (3,151 s on six cores, 260 CPU-minutes) and at slow (2,340 s, 201 CPU-minutes): the 128 delay and 128 slew items of every arc of every bit (RA[0], RA[1], WD, WPH and each WSEL to each Q, both edges), the energy of every pin, among them the address pins' own energy from the idle stretch (at typ RA[0] 314.2 fJ in the tables against 314 fJ in ngspice, RA[1] 170.4 against 170.5 fJ), 15 pin capacitances and the leakage. The slowest reads are now in the sequence: RA[0] to Q[2] falling at 0.174 ns and 108 fF reads 625.6 ps in the typ table and 605.8 to 625.2 ps over the sequence's states. The run before these tables, on the 42-step sequence, failed 60 of 348 items. A whole run of the configuration earlier that day passed its lock, original, lef, rebuilt, lvs, pex, drc, liberty and logic checks (logic walks the whole sequence at all three corners in 213 s) and was stopped in its arcs check, after 72 of the 116 trials of slow's first turn, when one ngspice part outlasted the time-out. The array's Q pins were shortened after that run, which left its extracted netlist unchanged, and the main configuration's drawn checks pass on the new layout. The arcs check at fast was started on the same day and had not ended when these figures were written; ``signoff/pending`` lists it, and a whole run of the configuration in one invocation.
+The arcs check ran one corner at a time on 20 December 2026 (a copy of ``signoff/jolatch-array.toml`` with one corner, ``--only arcs -j 6``) and passed all 282 items at typ (3,151 s on six cores, 260 CPU-minutes) and at slow (2,340 s, 201 CPU-minutes): the 128 delay and 128 slew items of every arc of every bit (RA[0], RA[1], WD, WPH and each WSEL to each Q, both edges), the energy of every pin, among them the address pins' own energy from the idle stretch (at typ RA[0] 314.2 fJ in the tables against 314 fJ in ngspice, RA[1] 170.4 against 170.5 fJ), 15 pin capacitances and the leakage. The slowest reads are now in the sequence: RA[0] to Q[2] falling at 0.174 ns and 108 fF reads 625.6 ps in the typ table and 605.8 to 625.2 ps over the sequence's states. The run before these tables, on the 42-step sequence, failed 60 of 348 items. A whole run of the configuration earlier that day passed its lock, original, lef, rebuilt, lvs, pex, drc, liberty and logic checks (logic walks the whole sequence at all three corners in 213 s) and was stopped in its arcs check, after 72 of the 116 trials of slow's first turn, when one ngspice part outlasted the time-out. The array's Q pins were shortened after that run, which left its extracted netlist unchanged, and the main configuration's drawn checks pass on the new layout. The whole run of the configuration (``signoff run signoff/jolatch-array.toml`` after ``make lib-array``, started on 20 December 2026 at 22:37 on the views of commit e9f41de) ended in ``SIGNOFF PASS`` after 202 minutes on six cores, which a characterisation of the array shared for most of that time (926 CPU-minutes): lock, lef, original, rebuilt, pex, lvs, drc, liberty (28 items), logic (49) and arcs, 846 of 846 items in 12,150 s. The characterisation of 21 December changed only the constraint tables, which the arcs check does not simulate; ``signoff/pending`` lists a whole run on them.
 
 ``tests/test_array_energy.py`` also holds each address pin's own energy at typ to a hand figure: C V\ :sup:`2` of the select line that rises, with the load that the clkbuf_lines bench gives (RS on RA rising, RSN on RA falling), plus the internal energy that the buffer's typical Liberty gives for that output's rising edge at that load and the sharpest slew. The hand figure takes only the rising output, CKP on RA rising and CKN on RA falling, and leaves out the table of the output that falls. Each of the buffer's tables holds the whole buffer's energy of its CK edge, measured with that output loaded and the other unloaded, so adding the second output's table would count the buffer twice. The tables lie within 5 % of the hand figure, which the test requires: RA[0] reads 131.5 and 182.7 fJ (rising and falling) against 137.5 and 180.6 fJ by hand, and RA[1] 73.3 and 97.1 fJ against 76.0 and 95.6 fJ, at worst 4.3 % below for RA[0] rising (``python3 -m pytest tests/test_array_energy.py -s``, 20 December 2026). The two edges of each bit differ by more than 25 %, so a swapped pair or a factor of 2 fails the test.
 

@@ -84,6 +84,8 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 | `signoff/jolatch-sizes.toml` whole | 30 |
 | `signoff/jolatch-array.toml`, lock and Liberty checks | 55 |
 
+The array_constraints bench, added since, runs 28 ngspice runs a corner inside `signoff/jolatch.toml`; at fast they took 132 s on two cores (`python3 -m jolatch.array_constraints`, 21 December 2026).
+
 ## Documents
 
 | Page | Contents |
