@@ -40,6 +40,12 @@ TIMING_TYPES = {"setup": "setup_falling", "hold": "hold_falling", "setup_rising"
                 "hold_pulse": "hold_falling"}
 
 
+def edges_of(write, kind):
+    """Edges of the data pin that a write's runs of one kind take: both unless it names them,
+    and the falling edge alone for hold_pulse."""
+    return tuple(write.edges.get(kind, (0,) if kind == "hold_pulse" else (0, 1)))
+
+
 @dataclass(frozen=True)
 class Trial:
     number: int
@@ -249,7 +255,7 @@ def edge_deck(cell, corner, netlist, kind, data_slews=None, clock_slews=None, br
     rising = kind == "setup_rising"
     lines = _deck_start(cell, corner, netlist, f"{cell} {kind} of {data} against {write.enable} at {corner.name}",
                         bit)
-    edges = write.edges.get(kind, (0, 1))
+    edges = edges_of(write, kind)
     lines += [_vectors("dslews", data_slews), _vectors("cslews", clock_slews), _list("edges", edges)]
     if bracket:
         pass_end, fail_end = (f"{value * 1e-9:.6g}" for value in bracket)
@@ -389,8 +395,7 @@ def pulse_hold_deck(cell, corner, netlist, data_slews=None, clock_slews=None, st
     a select that falls early never cuts a write that STA passes on the pulse width alone.
     """
     write, _complements = _drivers(cell, bit)
-    edges = write.edges.get("hold_pulse", (0,))
-    if tuple(edges) != (0,):
+    if edges_of(write, "hold_pulse") != (0,):
         raise CharacteriseError("hold_pulse runs the data pin's falling edge alone")
     data = write.bus or write.data_pins[0]
     data_slews = data_slews or CELL_ARCS[cell].grid.constraint_slews
@@ -577,7 +582,7 @@ def constraint_deck(job):
 def job_keys(job):
     points = len(CELL_ARCS[job.cell].grid.constraint_slews)
     write, _complements = _drivers(job.cell, job.bit)
-    return expected_keys(job.kind, points, points, write.edges.get(job.kind, (0,) if job.kind == "hold_pulse" else (0, 1)))
+    return expected_keys(job.kind, points, points, edges_of(write, job.kind))
 
 
 def run_constraint_job(job):
@@ -631,7 +636,7 @@ def build_constraint_groups(cell, corner_name, results):
             raise CharacteriseError(f"{cell} at {corner_name} has no {', '.join(missing)} results"
                                     + f" for bit {bit}" * (bit > 0))
         for kind in ("setup", "hold", "setup_rising", "hold_pulse"):
-            for edge in write.edges.get(kind, (0,) if kind == "hold_pulse" else (0, 1)) if kind in write.kinds else ():
+            for edge in edges_of(write, kind) if kind in write.kinds else ():
                 key = (write.bus or write.data, write.enable, kind, edge)
                 table = constraint_grid(runs[kind], edge, points, points)
                 tables[key] = np.maximum(tables[key], table) if key in tables else table

@@ -115,8 +115,6 @@ def specify_lines(cell_group):
             lines.append(f"$setuphold({edge} {related}, {name}, {limits['setup']:.4f}, {limits['hold']:.4f});")
         elif set(limits) == {"setup"}:
             lines.append(f"$setup({name}, {edge} {related}, {max(limits['setup'], 0.0):.4f});")
-        elif set(limits) == {"hold"}:
-            lines.append(f"$hold({edge} {related}, {name}, {max(limits['hold'], 0.0):.4f});")
         else:
             raise SpecifyError(f"{name} has checks {', '.join(sorted(limits))} against {related}")
     return lines
