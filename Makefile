@@ -31,8 +31,9 @@ lib: extract
 	$(PYTHON) -m jolatch.characterise
 
 # Characterise jl_array4x8 into its own Liberty files in build/lib. It took about 39 minutes on six
-# workers (about 3.6 CPU-hours) on 20 December 2026, so CI leaves it out, and signoff-array holds the
-# committed files to this rebuilt copy.
+# workers (about 3.6 CPU-hours) on 20 December 2026, and since 21 December its constraint decks alone
+# take 6.8 CPU-hours, so CI leaves it out, and signoff-array holds the committed files to this
+# rebuilt copy.
 lib-array: extract
 	$(PYTHON) -m jolatch.characterise jl_array4x8
 

@@ -30,15 +30,15 @@ module jl_array4x8 (WD, WSEL, WPH, RA, Q);
     if (WPH & !RA[1] & RA[0]) (WSEL *> Q) = (0.6639, 0.6504);
     if (WPH & RA[1] & !RA[0]) (WSEL *> Q) = (0.6668, 0.6523);
     if (WPH & RA[1] & RA[0]) (WSEL *> Q) = (0.6602, 0.6440);
-    $width(posedge WPH, 0.7236);
-    $setuphold(negedge WPH, WD, 0.0061, 0.1286);
-    $setuphold(negedge WPH, WSEL[0], 0.5145, -0.2102);
+    $width(posedge WPH, 0.4219);
+    $setuphold(negedge WPH, WD, 0.0555, 0.0617);
+    $setuphold(negedge WPH, WSEL[0], 0.2746, -0.1428);
     $setup(WSEL[0], posedge WPH, 0.0000);
-    $setuphold(negedge WPH, WSEL[1], 0.5145, -0.2102);
+    $setuphold(negedge WPH, WSEL[1], 0.2746, -0.1428);
     $setup(WSEL[1], posedge WPH, 0.0000);
-    $setuphold(negedge WPH, WSEL[2], 0.5145, -0.2102);
+    $setuphold(negedge WPH, WSEL[2], 0.2746, -0.1428);
     $setup(WSEL[2], posedge WPH, 0.0000);
-    $setuphold(negedge WPH, WSEL[3], 0.5145, -0.2074);
+    $setuphold(negedge WPH, WSEL[3], 0.2746, -0.1459);
     $setup(WSEL[3], posedge WPH, 0.0000);
   endspecify
   // End of the delays from the typical Liberty

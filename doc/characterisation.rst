@@ -46,20 +46,20 @@ Delay and energy grid      3 x 3: slews 0.0186, 0.174, 0.6408 ns, loads 0.001, 0
 Constraint grid            2 x 2: slews 0.0186 and 0.6408 ns
 Prelude                    0.5 ns for each step that stores a word, then 2 ns and 40 ns/pF of load before the measured edge
 Time step                  at most 100 ps, growing with the load as for the row cells
-Bisection                  9 steps after the two bracket checks, to 2 to 6 ps, with ``reltol=1e-3``
+Bisection                  9 steps after the two bracket checks, to 2 to 6 ps, with ``reltol=1e-3`` (the array: ``1e-4``)
 Pin capacitance            two states of the other inputs: all low, and all high (their complements opposite)
 Leakage                    the mean of four stored patterns (all 0, all 1, and both alternations), with every word closed and word 0 addressed
 =========================  ==============================================================
 
-The tables keep the row cells' ``reltol=1e-4``, since a slew of 30 to 40 ps at a light load must be right within 2 ps: with ``reltol=1e-3`` and a 40 ps step the slice's slews came out 2 to 3 ps high. Their longest time step is 100 ps, which moved no delay or slew of the slice's read by more than 0.7 ps against 10 ps and took 30 % less time. The bisections take ``reltol=1e-3``, the value of signoff's own simulations. On the slice's setup at one point it moved the figure by 3 ps (1 %) and took 35 % less time than 1e-4. Each arc's side states and the words that each constraint covers are listed in the page "Bit slice and array". A block's Liberty gives only the mean leakage, since its states differ in stored bits that no ``when`` condition can name.
+The tables keep the row cells' ``reltol=1e-4``, since a slew of 30 to 40 ps at a light load must be right within 2 ps: with ``reltol=1e-3`` and a 40 ps step the slice's slews came out 2 to 3 ps high. Their longest time step is 100 ps, which moved no delay or slew of the slice's read by more than 0.7 ps against 10 ps and took 30 % less time. The bisections take ``reltol=1e-3``, the value of signoff's own simulations. On the slice's setup at one point it moved the figure by 3 ps (1 %) and took 35 % less time than 1e-4. The array's bisections take ``reltol=1e-4``: with ``1e-3`` the written word's select hold at WPH's shortest pulse came out at -0.1977 ns at slow and 0.174 ns, where the same deck at ``1e-4`` fails and passes at -0.1944 ns, and the array_constraints bench (at ``1e-4``) wrote four bits at the Liberty's limit. That deck took about 11 minutes at ``1e-4`` against 260 s. Each arc's side states and the words that each constraint covers are listed in the page "Bit slice and array". A block's Liberty gives only the mean leakage, since its states differ in stored bits that no ``when`` condition can name.
 
-jl_array4x8 is characterised on the same grid by ``make lib-array``, into Liberty files of its own. Each run of an arc measures all eight bits of Q, each with its own load capacitor. Instead of a prelude that writes the stored words, each scenario sets the inner node of all 32 latches with ``.ic`` and runs in a deck of its own, with the edge 0.2 ns into the run and 10 ns/pF of load after it.
+jl_array4x8 is characterised on the same delay and energy grid by ``make lib-array``, into Liberty files of its own, and its constraint grid has slews of 0.0186 and 0.174 ns, the largest slew that its write pins take (their ``max_transition``). Interpolating between 0.0186 and 0.6408 ns, the block grid's constraint points, STA passed setup and hold limits that fail at 0.174 ns. Each run of an arc measures all eight bits of Q, each with its own load capacitor. Instead of a prelude that writes the stored words, each scenario sets the inner node of all 32 latches with ``.ic`` and runs in a deck of its own, with the edge 0.2 ns into the run and 10 ns/pF of load after it.
 
 The array's runs are the states of its vector sequence, which ``jolatch.array_vectors`` writes and signoff replays: each judged change of the sequence that opens a word, moves WD through an open word or moves one address bit becomes one run, with every word's contents set by ``.ic`` as the sequence left them and every other input at its level there. So each table is the slowest of exactly the states that signoff's arcs check measures. A read runs with WPH low and every word closed, and each address bit moves alone, both ways in both pairs of words, over two sets of words: 55, AA, AA, 55, in which each bit's neighbours and the other pair of words switch the other way, and 00, FF, FF, 00, in which every bit switches the same way. ``python3 -m jolatch.read_states`` runs RA moves over 16 such sets of words at one grid point and prints, for each address bit, edge and bit, the slowest set and how far the sequence's sets lie from it.
 
-An address edge that switches no Q still drives its clock buffer, its lines and every selector of its stage. The characteriser runs each RA bit both ways with all four words holding one byte (00, the sequence's idle stretch), checks that no Q moves by more than a tenth of VDD, and gives that energy to the RA pin's own ``internal_power``, for each edge and input slew. The Q arcs' energy is what a read draws beyond it, shared among the eight bits that switch. Setup, hold and pulse width are bisected for each of the four words with all eight data bits moving together, and a run passes only when every stored node of the word ends within a tenth of VDD of its new level, 1.5 ns after the last edge. A word that RA addresses latches more slowly, because the read tree loads its latch, so a run whose write must finish (the setups and the pulse width) reads the written word, and a run whose write must not happen (the holds and the select's setup at WPH rising) reads its neighbour; the array_constraints bench showed the difference. The Liberty takes the largest limit of the four words, since they share WPH. Each word's select holds its word at 0 by ``.ic`` with WD at 1 and is bisected four ways: rising before WPH falls (setup, the word is written), rising after WPH falls (hold, rise_constraint, the word keeps its 0), falling before WPH rises (``setup_rising``, fall_constraint, the word keeps its 0), and falling after the end of the shortest pulse that writes (hold, fall_constraint). For the last, each grid point first bisects the shortest WPH pulse that writes with the select high throughout, and then the select's fall against that pulse's end, so that a select which falls early never cuts short a write that STA passes on WPH's pulse width. On 2026-12-20 a run with six workers (``python3 -m jolatch.characterise jl_array4x8``: 180 decks, 7,527 table runs and 336 bisections of 11 runs) took 2,318 s, about 39 minutes, and 213 CPU-minutes of user time, about 3.6 CPU-hours, so CI leaves it out (``plan:ci:jolatch-array`` in ``signoff/pending``). With ``--reuse`` a deck whose text and included netlists are unchanged gives its last output again, so a change to the Liberty writer alone costs seconds.
+An address edge that switches no Q still drives its clock buffer, its lines and every selector of its stage. The characteriser runs each RA bit both ways with all four words holding one byte (00, the sequence's idle stretch), checks that no Q moves by more than a tenth of VDD, and gives that energy to the RA pin's own ``internal_power``, for each edge and input slew. The Q arcs' energy is what a read draws beyond it, shared among the eight bits that switch. Setup, hold and pulse width are bisected for each of the four words with all eight data bits moving together, and a run passes only when every stored node of the word ends within a tenth of VDD of its new level, 1.5 ns after the last edge. A word that RA addresses latches more slowly, because the read tree loads its latch, so a run whose write must finish (the setups and the pulse width) reads the written word, and a run whose write must not happen (the holds and the select's setup at WPH rising) reads its neighbour; the array_constraints bench showed the difference. The Liberty takes the largest limit of the four words, since they share WPH. Each word's select holds its word at AA by ``.ic`` with WD at 55, so that every bit flips and half of them fall, and is bisected four ways: rising before WPH falls (setup, the word takes 55), rising after WPH falls (hold, rise_constraint, the word keeps AA), falling before WPH rises (``setup_rising``, fall_constraint, the word keeps AA), and falling after the end of the shortest pulse that writes (hold, fall_constraint). Until 21 December the select's runs held the word at 0 with every WD at 1, and a select that rose at that hold wrote the bits that fall (page "Bit slice and array", section "Write timing of the array"). For the last, each grid point first bisects the shortest WPH pulse that writes with the select high throughout, and then the select's fall against that pulse's end, so that a select which falls early never cuts short a write that STA passes on WPH's pulse width. On 2026-12-20 a run with six workers (``python3 -m jolatch.characterise jl_array4x8``: 180 decks, 7,527 table runs and 336 bisections of 11 runs) took 2,318 s, about 39 minutes, and 213 CPU-minutes of user time, about 3.6 CPU-hours, so CI leaves it out (``plan:ci:jolatch-array`` in ``signoff/pending``). With ``--reuse`` a deck whose text and included netlists are unchanged gives its last output again, so a change to the Liberty writer alone costs seconds.
 
-Verilog delays are read from the typical Liberty at the second slew (0.0966 ns) and the second load (0.0234 pF), and setup, hold and pulse width at the second constraint point. A block's second points are 0.174 ns, 0.0234 pF and 0.6408 ns. Setup and hold are written together as ``$setuphold``, which accepts the negative limits that the latches have. A lone check, the array's select setup at WPH rising, is written as ``$setup`` and held at zero where the Liberty's limit is negative, since ``$setup`` takes no negative limit. Icarus takes no single bit of a bus in a path, so a path from a bus bit is written for the whole bus (``(RS *> Q)``) with the slowest of its bits' delays.
+Verilog delays are read from the typical Liberty at the second slew (0.0966 ns) and the second load (0.0234 pF), and setup, hold and pulse width at the second constraint point. A block's second points are 0.174 ns, 0.0234 pF and 0.6408 ns, and the array's second constraint point is 0.174 ns. Setup and hold are written together as ``$setuphold``, which accepts the negative limits that the latches have. A lone check, the array's select setup at WPH rising, is written as ``$setup`` and held at zero where the Liberty's limit is negative, since ``$setup`` takes no negative limit. Icarus takes no single bit of a bus in a path, so a path from a bus bit is written for the whole bus (``(RS *> Q)``) with the slowest of its bits' delays.
 
 Cost of a run
 -------------

@@ -127,6 +127,52 @@ After the first measurements the plan changed: finding 9's fix (a smaller output
      - The usage constraints set the cold pulse on jl_latch4t_1's CLK, and a skew row writes with the shortest pulse that the views allow.
      - ``set_min_pulse_width -high 0.50`` in ``lib/jolatch.sdc`` and the row latch4t_cold_pulse (QN settled in 0.64 ns at ss_cold and 0.15 ns at sf_cold; 20 ns, not settled, with the Liberty's 0.203 ns alone)
 
+Third round
+-----------
+
+The plan was changed for the second release (arrays of other sizes, ROM and CAM), for the array's timing view and for the study's write scheme. In a third round the changed plan and the project's measured figures were read against the requirements, and the cases were worked by hand, from the kit's Liberty and with one ngspice deck of a match line with first-cut sizes. Findings 16, 18 and 20 concern parts that are not built yet, so the last column gives the key of the open item in ``signoff/pending`` that holds each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 7 32 24 18
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case as worked by the review
+     - Fix
+     - Covered by
+   * - 16
+     - MATCH pulses high on every differing word when a search starts.
+     - high
+     - With one differing bit the output stage sees SRCH high while the precharged line is still high: MATCH pulses full swing for 0.66 ns at ss, 1.08 V, -40 C, so a SRCH to MATCH arc would be about 0.65 ns optimistic.
+     - The CAM's output is MISS[w], low during precharge and rising only during a search; a match is MISS low at the end of the search.
+     - not built: ``plan:cam:cells`` and ``plan:cam:cam_match``
+   * - 17
+     - The second release breaks the CI budget.
+     - high
+     - The sizes configuration would hold about 16,000 transistors; one write-then-read of the extracted 32 x 32 takes 4 to 5 minutes, and five new row cells nearly double characterisation and the main sign-off.
+     - Every new item is timed on two cores before it enters CI; larger simulations run outside CI, each a row of ``signoff/pending`` with its measured time.
+     - the README's CI table, measured on two cores in every issue; the array's whole run is outside CI (``plan:ci:jolatch-array``)
+   * - 18
+     - At 32 words the read selects exceed every drive.
+     - high
+     - Each selector adds about 3.5 fF to its select line: a 32-word slice puts about 55 fF on RS[0], a 16-slice bank of 32 x 32 about 0.9 pF against jl_clkbuf_4's 100 fF.
+     - Banks sized from the load per slice, local first-stage buffers from 16 words, every extracted line within its driver's ``max_capacitance``.
+     - not built: ``plan:array:sizes``, ``plan:array:array_sizes`` and ``plan:cell:jl_clkbuf_8``
+   * - 19
+     - The write select races WPH's falling edge, and the Liberty's WSEL hold is not tested.
+     - medium
+     - In the study's scheme the next word's select reaches the array about 0.08 ns after WPH falls at fast, and the Liberty's WSEL hold of -0.45 ns let STA pass a select that rises before the end of a pulse that writes.
+     - The bench array_constraints moves the written word's and a second word's select at both WPH edges, at each limit and 30 % past it, and judges every word; the Liberty's WSEL limits follow it. A block of kit latches meets them at fast, so the write row has no clock gate per word.
+     - the rows array_CASE and array_CASE_tight of ``signoff/jolatch.toml`` at typ, slow and fast, in CI: every word right at every limit, every select limit tight (21 December 2026); ``tests/cases/write_port/`` with OpenSTA: WSEL hold slack 0.175 ns at fast
+   * - 20
+     - Nothing checks the CAM's constraints.
+     - medium
+     - A key bit that makes a matching word differ for 0.25 ns after SRCH rises discharges that word's line to half VDD in 0.22 ns at ff, 125 C, and the keeper cannot restore it.
+     - array_constraints also holds SK's setup and hold around SRCH and both SRCH pulse widths.
+     - not built: ``plan:cam:array_constraints``
+
 Found sound
 -----------
 

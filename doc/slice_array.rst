@@ -248,9 +248,9 @@ The timing view is built around the array's vector sequence, which ``python3 -m 
 
 A step marked ``?`` is not judged, and the change after it is not measured, which keeps the writes that set up each set of words out of the tables. ``python3 -m jolatch.read_states --corner typ`` times RA moves over 16 sets of words (each bit's neighbours the same or the other way, the other pair of words the same way, the other way or the other way in alternate bits). On the extracted array of 20 December 2026 (144 runs, 1,069 s on one core) the sequence's two sets came within 0.4 % of the slowest set for every address bit, edge and bit at 0.174 ns and 23.4 fF.
 
-Characterising the array (``make lib-array``: 180 decks, 7,527 table runs and 336 bisections) took 2,318 s with six workers on 20 December 2026, about 39 minutes, and 213 CPU-minutes of user time, about 3.6 CPU-hours. Since 21 December it has 204 decks and 432 bisections, and its 84 constraint decks alone took about 3.9 CPU-hours (see "Write timing of the array"). signoff's arcs check replays up to 75 steps of the sequence in every trial. Its first turn holds 161, 116 and 177 trials at typ, slow and fast, of 1.2 to 1.9 CPU-minutes each, and one ngspice part of 27 trials outlasted signoff's 30-minute time-out of a tool run, so ``signoff/jolatch-array.toml`` sets ``patience = 3``. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, and ``make signoff-array`` characterises the array and runs its configuration whole.
+Characterising the array (``make lib-array``: 180 decks, 7,527 table runs and 336 bisections) took 2,318 s with six workers on 20 December 2026, about 39 minutes, and 213 CPU-minutes of user time, about 3.6 CPU-hours. Since 21 December it has 204 decks and 432 bisections, whose runs take ``reltol=1e-4``, and its 84 constraint decks alone took 3,581 s on seven workers and 6.8 CPU-hours (see "Write timing of the array"); the whole step has not been timed again. signoff's arcs check replays up to 75 steps of the sequence in every trial. Its first turn holds 161, 116 and 177 trials at typ, slow and fast, of 1.2 to 1.9 CPU-minutes each, and one ngspice part of 27 trials outlasted signoff's 30-minute time-out of a tool run, so ``signoff/jolatch-array.toml`` sets ``patience = 3``. CI therefore runs only the lock and Liberty checks of ``signoff/jolatch-array.toml``, and ``make signoff-array`` characterises the array and runs its configuration whole.
 
-The arcs check ran one corner at a time on 20 December 2026 (a copy of ``signoff/jolatch-array.toml`` with one corner, ``--only arcs -j 6``) and passed all 282 items at typ (3,151 s on six cores, 260 CPU-minutes) and at slow (2,340 s, 201 CPU-minutes): the 128 delay and 128 slew items of every arc of every bit (RA[0], RA[1], WD, WPH and each WSEL to each Q, both edges), the energy of every pin, among them the address pins' own energy from the idle stretch (at typ RA[0] 314.2 fJ in the tables against 314 fJ in ngspice, RA[1] 170.4 against 170.5 fJ), 15 pin capacitances and the leakage. The slowest reads are now in the sequence: RA[0] to Q[2] falling at 0.174 ns and 108 fF reads 625.6 ps in the typ table and 605.8 to 625.2 ps over the sequence's states. The run before these tables, on the 42-step sequence, failed 60 of 348 items. A whole run of the configuration earlier that day passed its lock, original, lef, rebuilt, lvs, pex, drc, liberty and logic checks (logic walks the whole sequence at all three corners in 213 s) and was stopped in its arcs check, after 72 of the 116 trials of slow's first turn, when one ngspice part outlasted the time-out. The array's Q pins were shortened after that run, which left its extracted netlist unchanged, and the main configuration's drawn checks pass on the new layout. The whole run of the configuration (``signoff run signoff/jolatch-array.toml`` after ``make lib-array``, started on 20 December 2026 at 22:37 on the views of commit e9f41de) ended in ``SIGNOFF PASS`` after 202 minutes on six cores, which a characterisation of the array shared for most of that time (926 CPU-minutes): lock, lef, original, rebuilt, pex, lvs, drc, liberty (28 items), logic (49) and arcs, 846 of 846 items in 12,150 s. The characterisation of 21 December changed only the constraint tables, which the arcs check does not simulate; ``signoff/pending`` lists a whole run on them.
+The arcs check ran one corner at a time on 20 December 2026 (a copy of ``signoff/jolatch-array.toml`` with one corner, ``--only arcs -j 6``) and passed all 282 items at typ (3,151 s on six cores, 260 CPU-minutes) and at slow (2,340 s, 201 CPU-minutes): the 128 delay and 128 slew items of every arc of every bit (RA[0], RA[1], WD, WPH and each WSEL to each Q, both edges), the energy of every pin, among them the address pins' own energy from the idle stretch (at typ RA[0] 314.2 fJ in the tables against 314 fJ in ngspice, RA[1] 170.4 against 170.5 fJ), 15 pin capacitances and the leakage. The slowest reads are now in the sequence: RA[0] to Q[2] falling at 0.174 ns and 108 fF reads 625.6 ps in the typ table and 605.8 to 625.2 ps over the sequence's states. The run before these tables, on the 42-step sequence, failed 60 of 348 items. A whole run of the configuration earlier that day passed its lock, original, lef, rebuilt, lvs, pex, drc, liberty and logic checks (logic walks the whole sequence at all three corners in 213 s) and was stopped in its arcs check, after 72 of the 116 trials of slow's first turn, when one ngspice part outlasted the time-out. The array's Q pins were shortened after that run, which left its extracted netlist unchanged, and the main configuration's drawn checks pass on the new layout. The whole run of the configuration (``signoff run signoff/jolatch-array.toml`` after ``make lib-array``, started on 20 December 2026 at 22:37 on the views of commit e9f41de) ended in ``SIGNOFF PASS`` after 202 minutes on six cores, which a characterisation of the array shared for most of that time (926 CPU-minutes): lock, lef, original, rebuilt, pex, lvs, drc, liberty (28 items), logic (49) and arcs, 846 of 846 items in 12,150 s. The characterisations of 21 December changed only the constraint and pulse-width tables, which the arcs check does not simulate, and WD's ``max_transition``: outside those groups, the templates and ``max_transition`` the three files are identical to those of the whole run, and the lock, liberty and logic checks pass on them (``signoff run signoff/jolatch-array.toml --only lock,liberty,logic``, 21 December 2026). ``signoff/pending`` lists a whole run on them.
 
 ``tests/test_array_energy.py`` also holds each address pin's own energy at typ to a hand figure: C V\ :sup:`2` of the select line that rises, with the load that the clkbuf_lines bench gives (RS on RA rising, RSN on RA falling), plus the internal energy that the buffer's typical Liberty gives for that output's rising edge at that load and the sharpest slew. The hand figure takes only the rising output, CKP on RA rising and CKN on RA falling, and leaves out the table of the output that falls. Each of the buffer's tables holds the whole buffer's energy of its CK edge, measured with that output loaded and the other unloaded, so adding the second output's table would count the buffer twice. The tables lie within 5 % of the hand figure, which the test requires: RA[0] reads 131.5 and 182.7 fJ (rising and falling) against 137.5 and 180.6 fJ by hand, and RA[1] 73.3 and 97.1 fJ against 76.0 and 95.6 fJ, at worst 4.3 % below for RA[0] rising (``python3 -m pytest tests/test_array_energy.py -s``, 20 December 2026). The two edges of each bit differ by more than 25 %, so a swapped pair or a factor of 2 fails the test.
 
@@ -286,7 +286,7 @@ The race is close to the single-input tables because RA[0]'s tables take each bi
 Write timing of the array
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With its vector sequence signoff simulates none of the array's setup, hold and pulse-width tables, so the bench array_constraints holds them (``python3 -m jolatch.array_constraints``, and the rows array_CASE and array_CASE_tight of ``signoff/jolatch.toml``). Every word holds AA by ``.ic``, and each case writes 55 into word 1, so that every bit flips, half of them each way, at the Liberty's limit and 30 % past it, with all inputs at 0.0186 ns (the grid's first slew, where the table is exact) and again at 0.174 ns (the pins' ``max_transition``, where STA interpolates between 0.0186 and 0.6408 ns). After each run every stored node of the four words is judged: at the limit word 1 must hold 55 and the others AA; 30 % past it at least one bit must end wrong, or the limit is not tight.
+With its vector sequence signoff simulates none of the array's setup, hold and pulse-width tables, so the bench array_constraints holds them (``python3 -m jolatch.array_constraints``, and the rows array_CASE and array_CASE_tight of ``signoff/jolatch.toml``). Every word holds AA by ``.ic``, and each case writes 55 into word 1, so that every bit flips, half of them each way, at the Liberty's limit and 30 % past it, with all inputs at 0.0186 ns and again at 0.174 ns, the two slews of the array's constraint grid (0.174 ns is the write pins' ``max_transition``). After each run every stored node of the four words is judged: at the limit word 1 must hold 55 and the others AA; 30 % past it at least one bit must end wrong, or the limit is not tight.
 
 .. list-table:: Cases of array_constraints
    :header-rows: 1
@@ -326,9 +326,13 @@ With its vector sequence signoff simulates none of the array's setup, hold and p
 
 The first run of the bench, on the Liberty of 20 December 2026, found three limits wrong. At typ and 0.0186 ns, WSEL's hold of -0.222 ns let a second word's select that rose then write that word whole, which finding 19 of the design review had foreseen and which a deck written apart from the bench (``tests/cases/array_constraints/wsel_hold_by_hand.sp``) confirmed at -0.220 ns. WD's hold let the written word take the old byte back. Both came from the characteriser's runs, which read the written word: a word that RA addresses carries the read tree's load on its latch, which slows the latch both ways, so it is written later and closes later. At typ and 0.0186 ns, WD's hold for a bit that falls back is 0.019 to 0.029 ns over the four words with the word read (the characterisation of 20 December 2026) and 0.039 to 0.050 ns with its neighbour read (that of 21 December). The Liberty also gave no limit at all for a falling select: nothing kept a second word's select from falling after WPH rose, or the written word's from falling before WPH fell.
 
-The characteriser was mended (page "Characterisation"): a run whose write must finish reads the written word, a run whose write must not happen reads the neighbour, every run is judged on the word's stored nodes, and each select has the two falling limits. Against the shortest pulse that writes, the written word's select must stay up about 0.1 ns after WPH falls at typ, because the word gate closes sooner when both its inputs fall; a bench that gives WPH 0.26 ns and drops the select with it still loses the rising bits. The Liberty therefore states a shortest WPH pulse 1.5 times the shortest that writes, and the falling select's hold is bisected against that width, which lets the select fall about 0.1 ns before WPH at typ. The array was characterised again on 21 December 2026 with ``--reuse``, which took every table run of 20 December again and ran only the 84 constraint decks, about 3.9 CPU-hours over three starts on two to five workers.
+The characteriser was mended (page "Characterisation"): a run whose write must finish reads the written word, a run whose write must not happen reads the neighbour, every run is judged on the word's stored nodes, and each select has the two falling limits. Against the shortest pulse that writes, the written word's select must stay up about 0.1 ns after WPH falls at typ, because the word gate closes sooner when both its inputs fall; a bench that gives WPH 0.26 ns and drops the select with it still loses the rising bits. The Liberty therefore states a shortest WPH pulse 1.5 times the shortest that writes, and the falling select's hold is bisected against that width, which lets the select fall about 0.1 ns before WPH at typ. The array was characterised again on 21 December 2026 with ``--reuse``, which took every table run of 20 December again and ran only the 84 constraint decks, about 3.9 CPU-hours over three starts on two to five workers (the Liberty of commit 7d819a5).
 
-.. list-table:: array_constraints on the Liberty of 21 December 2026 (``python3 -m jolatch.array_constraints``, 21 December 2026, 28 runs a corner; fast took 132 s on two cores): wrong bits at the limit / fewest wrong past it, at 0.0186 and 0.174 ns
+On that Liberty the bench found three limits still wrong at the limit. A second word's select that rose at its hold wrote four bits of that word at 0.0186 ns at every corner: the characteriser ran each select with its word at 0 and every WD at 1, while the bench writes 55 over AA, and a select writes the bits that fall sooner. With word 3 read, as in the bench, the deck written apart at the typical limit of -0.1971 ns wrote word 2's falling bits with 55 over AA and the whole word with 00 over FF, and left it alone with FF over 00. At 0.174 ns the select's hold and its setup at WPH rising, and at slow WD's setup, were wrong because STA interpolated between the grid's 0.0186 and 0.6408 ns, and the real limits bend between them (8, 8 and 4 wrong bits at typ, slow and fast for the select, 3 for WD at slow).
+
+The characteriser was mended again: the array's constraint grid has slews of 0.0186 and 0.174 ns, the largest that its write pins take, so WD's ``max_transition`` fell from 0.6408 to 0.174 ns, and each select's runs hold its word at AA with WD at 55. On that Liberty the written word's select, falling at its hold after WPH's shortest pulse, still lost four bits at 0.174 ns at typ and slow. The bisection had been run with ``reltol=1e-3``: the same deck at ``1e-4`` (the bench's value) passes at -0.1944 ns and fails at -0.1977 ns, the limit that ``1e-3`` gave at slow, and the bench with ``--at`` passes at -0.195 ns. The array's constraint runs therefore take ``reltol=1e-4``. The array was characterised again on 21 December 2026 with ``--reuse``: the 84 constraint decks took 3,581 s on seven workers and 6.8 CPU-hours, against 4.1 CPU-hours at ``1e-3``, and every table run was taken again unchanged.
+
+.. list-table:: array_constraints on the present Liberty (``python3 -m jolatch.array_constraints --corner CORNER --workers 2``, 21 December 2026, 28 runs a corner in 128 to 134 s on two cores): wrong bits at the limit / fewest wrong past it, at 0.0186 and 0.174 ns
    :header-rows: 1
 
    * - Case
@@ -336,37 +340,37 @@ The characteriser was mended (page "Characterisation"): a run whose write must f
      - slow
      - fast
    * - wd_setup
-     - 0, 0 / 4 and 0, 4 and 4
-     - 0, 3 / 4 and 0, 4 and 3
-     - 0, 0 / 4 and 0, 0 and 0
+     - 0, 0 / 4 and 0, 4 and 0
+     - 0, 0 / 4 and 0, 4 and 0
+     - 0, 0 / 4 and 0, 3 and 3
    * - wd_hold
      - 0, 0 / 0 and 0, 0 and 0
      - 0, 0 / 0 and 0, 0 and 0
-     - 0, 0 / 0 and 0, 4 and 0
+     - 0, 0 / 0 and 0, 0 and 1
    * - wsel_setup
      - 0, 0 / 8, 8
      - 0, 0 / 8, 8
      - 0, 0 / 8, 8
    * - wsel_hold
-     - **4, 8** / 8, 8
-     - **4, 8** / 8, 8
-     - **4, 4** / 8, 8
+     - 0, 0 / 8, 8
+     - 0, 0 / 8, 8
+     - 0, 0 / 8, 8
    * - wsel_fall_hold
-     - 0, 0 / 8, 0
-     - 0, 0 / 8, 0
-     - 0, 0 / 8, 0
+     - 0, 0 / 8, 8
+     - 0, 0 / 8, 8
+     - 0, 0 / 8, 8
    * - wsel_fall_setup
-     - 0, **8** / 8, 8
-     - 0, **8** / 8, 8
-     - 0, **4** / 8, 8
+     - 0, 0 / 4, 8
+     - 0, 0 / 8, 8
+     - 0, 0 / 8, 8
    * - wph_pulse
      - 0, 0 / 0, 0
      - 0, 0 / 0, 0
      - 0, 0 / 0, 0
 
-For WD, the figures past the limit are given for the rising and then the falling bits. Three limits are still wrong, and ``signoff/pending`` lists each with its figures. A second word's select that rises at the hold writes four bits of that word even at 0.0186 ns, a grid point: the characteriser runs each select with its word at 0 and every WD at 1, which the deck written apart confirms at the typical limit with every WD at 1 and at 0, while the bench's 55 over AA writes the bits that fall. At 0.174 ns the select's hold and setup at WPH rising, and at slow WD's setup, are wrong because STA interpolates between the grid's 0.0186 and 0.6408 ns and the real limits bend between them. At fast, ``--at`` places the real limits: the select's hold between -0.150 and -0.120 ns at 0.0186 ns (Liberty -0.135 ns) and between -0.207 and -0.195 ns at 0.174 ns (Liberty -0.207 ns), and its setup at WPH rising between -0.218 and -0.208 ns at 0.174 ns (Liberty -0.218 ns), each within 15 ps of the Liberty. The cure is a constraint grid at 0.0186 and 0.174 ns, the pins' ``max_transition``, which costs no more runs, with the bench's mixed byte in the select's runs. Four limits are not shown tight: WD's, whose 30 % is 2 to 26 ps, the falling select's hold at 0.174 ns, and WPH's pulse, which is 1.5 times the shortest that writes by design. Each errs on the safe side, and each is listed.
+For WD, the figures past the limit are given for the rising and then the falling bits. Every case keeps every word right at the Liberty's limit, at each corner and slew. Every select limit is tight: 30 % past it, four or eight bits end wrong. Three limits are not shown tight, and ``signoff/pending`` lists each: WD's setup for the bits that fall and WD's hold, whose 30 % moves the edge by only 2 to 21 ps, and WPH's pulse, which is 1.5 times the shortest that writes by design. Each errs on the safe side. The deck written apart gives the typical select hold of the present Liberty, -0.1908 ns, a second simulation: with word 3 read it leaves word 2 alone at that hold with 55 over AA, FF over 00 and 00 over FF, and 30 % past it writes the word (``python3 -m pytest tests/test_array_constraints.py -k deck_by_hand -s``, 21 December 2026).
 
-A block built from kit cells meets the select limits. ``tests/cases/write_port/`` holds the study's write scheme as a netlist (``sg13g2_lgcp_1`` gating the clock into WPH, an ``sg13g2_dllrq_1`` open while the clock is low for each WSEL, ``sg13g2_dfrbpq_1`` for WD) and an OpenSTA script, which ``tests/test_array_constraints.py`` runs at fast and slow with the kit's Liberty, the array's and ``lib/jolatch.sdc`` (4 ns clock, 0.05 ns input slews). With the Liberty of 21 December the worst hold slack into any WSEL pin is 0.174 ns at fast and 0.406 ns at slow, and the worst setup slack 2.03 ns and 2.08 ns (``python3 -m pytest tests/test_array_constraints.py -k write_port -s``, 21 December 2026). That hold slack is more than ten times the error of the select's hold that the bench found at fast. So the write row needs no clock gate per word. The margin rests on the kit's Liberty for its latches, which misses its extracted cells by 6 to 13 % on some delays; the slacks are larger than 13 % of those cells' delays.
+A block built from kit cells meets the select limits. ``tests/cases/write_port/`` holds the study's write scheme as a netlist (``sg13g2_lgcp_1`` gating the clock into WPH, an ``sg13g2_dllrq_1`` open while the clock is low for each WSEL, ``sg13g2_dfrbpq_1`` for WD) and an OpenSTA script, which ``tests/test_array_constraints.py`` runs at fast and slow with the kit's Liberty, the array's and ``lib/jolatch.sdc`` (4 ns clock, 0.05 ns input slews). With the present Liberty the worst hold slack into any WSEL pin is 0.175 ns at fast and 0.419 ns at slow, and the worst setup slack 2.02 ns and 2.07 ns (``python3 -m pytest tests/test_array_constraints.py -k write_port -s``, 21 December 2026). That hold slack is more than ten times the largest error of the select's hold that the bench found at fast on the Liberty of commit 7d819a5 (15 ps). So the write row needs no clock gate per word. The margin rests on the kit's Liberty for its latches, which misses its extracted cells by 6 to 13 % on some delays; the slacks are larger than 13 % of those cells' delays.
 
 Where the bits of Q differ, the table below gives the slowest bit, and the smallest ``max_capacitance``.
 
@@ -392,6 +396,6 @@ Results
      - largest ratio 1.0092 at typ, 0.9961 at slow and 0.9885 at fast (``signoff sim``, 20 December 2026); the row's limit is the derate of ``lib/jolatch.sdc``, 1.01
    * - array_CASE, array_CASE_tight
      - seven write races at the Liberty's setup, hold and pulse-width limits and 30 % past them, every stored bit judged (``python3 -m jolatch.array_constraints``)
-     - the select's hold, its setup at WPH rising at 0.174 ns and WD's setup at 0.174 ns at slow miss, and four limits are not shown tight; see "Write timing of the array" and ``signoff/pending``
+     - every case keeps every word right at the limit at typ, slow and fast and at both slews; WD's setup and hold and WPH's pulse are not shown tight (21 December 2026); see "Write timing of the array" and ``signoff/pending``
 
 Of the other sizes, the write row of 8 x 4 runs out of Metal3 tracks and the RS[0] pair of 4 x 16 is beyond jl_clkbuf_4 with the drive margin, which ``signoff/pending`` lists as open.

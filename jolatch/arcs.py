@@ -15,12 +15,18 @@ CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
 BLOCK_SLEWS_NS = (0.0186, 0.174, 0.6408)
 BLOCK_LOADS_PF = (0.001, 0.0234, 0.108)
 
+# The array's constraint tables end at 0.174 ns, the word gates' slew limit on WPH and WSEL, and WD's
+# max_transition is held there too: STA interpolating between 0.0186 and 0.6408 ns passed limits that
+# fail at 0.174 ns (python3 -m jolatch.array_constraints, 21 December 2026)
+ARRAY_CONSTRAINT_SLEWS_NS = (0.0186, 0.174)
+
 
 @dataclass(frozen=True)
 class Grid:
     slews: tuple
     loads: tuple
     constraint_slews: tuple
+    tag: str = ""                  # names the constraint and pulse templates of a grid that shares the others
 
     @property
     def delay_template(self):
@@ -36,15 +42,20 @@ class Grid:
 
     @property
     def constraint_template(self):
-        return f"constraint_{len(self.constraint_slews)}x{len(self.constraint_slews)}"
+        return f"constraint_{self._tagged}{len(self.constraint_slews)}x{len(self.constraint_slews)}"
 
     @property
     def pulse_template(self):
-        return f"pulse_{len(self.constraint_slews)}"
+        return f"pulse_{self._tagged}{len(self.constraint_slews)}"
+
+    @property
+    def _tagged(self):
+        return f"{self.tag}_" if self.tag else ""
 
 
 KIT_GRID = Grid(SLEWS_NS, LOADS_PF, CONSTRAINT_SLEWS_NS)
 BLOCK_GRID = Grid(BLOCK_SLEWS_NS, BLOCK_LOADS_PF, BLOCK_SLEWS_NS[::2])
+ARRAY_GRID = Grid(BLOCK_SLEWS_NS, BLOCK_LOADS_PF, ARRAY_CONSTRAINT_SLEWS_NS, "write")
 
 
 @dataclass(frozen=True)
@@ -92,7 +103,7 @@ class Write:
     enable: str                    # transparent while high, closed by its falling edge
     data: object                   # a pin, or a tuple of pins that move together
     output: object                 # output that shows the bit, or a tuple of them
-    inverted: bool                 # the output shows the bit inverted
+    inverted: object               # the output shows the bit inverted: one bool, or one for each output
     held: dict = field(default_factory=dict)   # other inputs during those runs
     bus: str = ""                  # bus whose Liberty group takes the data pins' constraints
     stored: dict = field(default_factory=dict)  # inner node -> level, set by .ic, where no edge stores it
@@ -378,9 +389,6 @@ def _array_arcs(words=4, bits=8):
     def whole(level):
         return full if level else 0
 
-    def written(level):
-        return {pin: level for pin in wd}
-
     arcs = []
 
     def every_bit(related, sense, kind, when, scenarios):
@@ -445,15 +453,21 @@ def _array_arcs(words=4, bits=8):
                           kinds=("hold",))
                     for word in range(words))
 
-    # Select a word that holds 0 while WPH is high and WD is 1. It must be written when WSEL rises
-    # before WPH falls (setup), and when it falls after the end of the shortest pulse that writes
-    # (hold_pulse, so that an early fall never cuts a write short). It must keep its 0 when WSEL
-    # rises after WPH falls (hold) or falls before WPH rises (setup_rising).
+    # Select a word that holds AA while WPH is high and WD is 55, so that every bit flips and half
+    # of them fall: a select that rises late writes the falling bits first. The word must be
+    # written when WSEL rises before WPH falls (setup), and when it falls after the end of the
+    # shortest pulse that writes (hold_pulse, so that an early fall never cuts a write short). It
+    # must keep AA when WSEL rises after WPH falls (hold) or falls before WPH rises (setup_rising).
+    # A bit that holds 1 shows the select's level inverted.
+    new_byte = sum(1 << b for b in range(0, bits, 2))
+    old_byte = full ^ new_byte
+    new_data = {pin: (new_byte >> b) & 1 for b, pin in enumerate(wd)}
+    shown = tuple(bool((old_byte >> b) & 1) for b in range(bits))
     finish = {"setup": (0,), "hold_pulse": (0,)}
     keep = {"hold": (1,), "setup_rising": (1,)}
     for edges, shift in ((finish, 0), (keep, 1)):
-        writes += tuple(Write("WPH", wsel[word], nodes(word), False, dict(address(word ^ shift), **written(1)),
-                              stored=stored({word: whole(0)}), kinds=tuple(edges), edges=edges)
+        writes += tuple(Write("WPH", wsel[word], nodes(word), shown, dict(address(word ^ shift), **new_data),
+                              stored=stored({word: old_byte}), kinds=tuple(edges), edges=edges)
                         for word in range(words))
     base = {pin: 0 for pin in inputs}
     patterns = ((0,) * words, (1,) * words, tuple(w % 2 for w in range(words)), tuple(1 - w % 2 for w in range(words)))
@@ -464,7 +478,7 @@ def _array_arcs(words=4, bits=8):
         outputs=functions,
         arcs=tuple(arcs),
         states=states,
-        grid=BLOCK_GRID,
+        grid=ARRAY_GRID,
         writes=writes,
         banks=tuple(Bank(f"W{word}", f"W{word}N", bits, f"WPH&{wsel[word]}", "WD") for word in range(words)),
         buses={"WD": bits, "WSEL": words, "RA": stages, "Q": bits},
@@ -473,7 +487,10 @@ def _array_arcs(words=4, bits=8):
         prelude_step_ns=0.5,
         step_ps=100.0,
         steps=9,
-        constraint_reltol=1e-3,
+        # With reltol=1e-3 a select's hold_pulse at slow and 0.174 ns came out 3 ps short of what
+        # the same deck gives at 1e-4 and the array_constraints bench confirms, so that the bench
+        # wrote bits at the Liberty's limit; 1e-4 costs about 2.5 times the CPU time
+        constraint_reltol=1e-4,
         # A stored node settles within 0.5 ns of a write at every corner
         constraint_settle_ns=1.5,
         # Against the shortest pulse that writes, a select must fall about 0.1 ns after WPH at typ,

@@ -648,7 +648,7 @@ def write_libraries(cells, corners, results, out_folder, gds_folder="build/gds")
     for library_cells in libraries_of(cells).values():
         for corner_name in corners:
             name = library_name(CELL_ARCS[library_cells[0]].library, corner_name)
-            library = header(CORNERS[corner_name], name)
+            library = header(CORNERS[corner_name], name, tuple(CELL_ARCS[cell].grid for cell in library_cells))
             for cell in library_cells:
                 mine = [(job, rows) for job, rows in results if job.cell == cell and job.corner == corner_name]
                 data = assemble(cell, corner_name, [(job, rows) for job, rows in mine if isinstance(job, Job)])

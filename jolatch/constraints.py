@@ -110,9 +110,11 @@ def _trial_lines(level_var, stop_var, stand_from=None, outputs=("QN",), inverted
 
     With stand_from, each output must also stay within half its swing of that level from
     then on, as an output that holds must not glitch. An output that cannot be measured
-    makes the trial unjudged.
+    makes the trial unjudged. inverted is one flag for every output or a tuple of one each.
     """
-    shown = f"(1 - {level_var})" if inverted else level_var
+    flags = tuple(inverted) if isinstance(inverted, (tuple, list)) else (inverted,) * len(outputs)
+    if len(flags) != len(outputs):
+        raise CharacteriseError(f"{len(flags)} inversion flags for {len(outputs)} outputs")
     # The sentinel stays when meas fails, and vectors are kept off the node names (v(qn) is the vector qn).
     lines = [
         f"tran {TRAN_STEP_NS}n $&{stop_var}",
@@ -120,7 +122,8 @@ def _trial_lines(level_var, stop_var, stand_from=None, outputs=("QN",), inverted
         "let missed = 0",
         "let unjudged = 0",
     ]
-    for output in outputs:
+    for output, flag in zip(outputs, flags):
+        shown = f"(1 - {level_var})" if flag else level_var
         lines += [
             "let qnend = -1",
             f"meas tran qnend find v({output}) at=$&tjudge",

@@ -13,6 +13,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import usage
+from .arcs import CELL_ARCS
 from .sizing import parse_length, rst_table
 from .specify import _text, _value, constraint_limit, pins_of, timed_groups
 
@@ -414,11 +415,13 @@ def cell_page(cell, groups, now):
 
 
 def block_page(cell, groups, now):
+    grid = CELL_ARCS[cell].grid
     parts = [f".. Made by {COMMAND} on {now}. Do not edit by hand.", "",
              f"From ``lib/`` at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), read by ``{COMMAND}``. "
-             "Delays are at an input slew of 0.174 ns and a load of 0.0234 pF, the middle of the block grid, "
-             "setup and hold at slews of 0.6408 ns on both pins, and the shortest pulse at a clock slew of "
-             "0.0186 ns.", ""]
+             f"Delays are at an input slew of {grid.slews[DELAY_POINT[0]]:g} ns and a load of "
+             f"{grid.loads[DELAY_POINT[1]]:g} pF, the middle of the block grid, setup and hold at slews of "
+             f"{grid.constraint_slews[CONSTRAINT_POINT[0]]:g} ns on both pins, and the shortest pulse at a clock "
+             f"slew of {grid.constraint_slews[PULSE_POINT]:g} ns.", ""]
     parts.append(rst_table([("Figure", "typ", "slow")] + liberty_rows(groups)))
     return "\n".join(parts)
 

@@ -143,13 +143,16 @@ def test_judge_needs_both_runs_of_a_case():
         ac.judge([job], [contents({0: 0xAA, 1: 0x55, 2: 0xAA, 3: 0xAA})], VDD)
 
 
-def run_by_hand(hold_ns, level, folder):
-    """The hand deck at one hold of word 2's select, every WD at level and words 1 and 2 at the
-    other; returns word 1's and word 2's stored bytes."""
+def run_by_hand(hold_ns, new_byte, folder, read=3):
+    """The hand deck at one hold of word 2's select, WD carrying new_byte, words 1 and 2 its
+    complement and RA on word read; returns word 1's and word 2's stored bytes."""
     deck = (CASES / "wsel_hold_by_hand.sp").read_text()
     models = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    levels = {f"d{bit}": f"{((new_byte >> bit) & 1) * VDD:g}" for bit in range(8)}
+    levels.update({f"o{bit}": f"{(1 - ((new_byte >> bit) & 1)) * VDD:g}" for bit in range(8)})
     deck = deck.format(models=models, netlist=NETLIST.resolve(), start=f"{2.5 + hold_ns - 0.0155:.6f}",
-                       stop=f"{2.5 + hold_ns + 0.0155:.6f}", data=f"{level * VDD:g}", old=f"{(1 - level) * VDD:g}")
+                       stop=f"{2.5 + hold_ns + 0.0155:.6f}", new=f"{new_byte:02X}", read=read,
+                       ra0=f"{(read & 1) * VDD:g}", ra1=f"{(read >> 1) * VDD:g}", **levels)
     output = run_deck(deck, folder)
     levels = {}
     for word in (1, 2):
@@ -159,14 +162,15 @@ def run_by_hand(hold_ns, level, folder):
     return levels
 
 
-@pytest.mark.parametrize("level", [1, 0])
-def test_the_select_hold_at_typ_against_a_deck_by_hand(tmp_path, level):
-    print(f"second simulation of the typical WSEL hold at the smallest slews, WD at {level}, at the limit and 30 % past")
+@pytest.mark.parametrize("new_byte", [0x55, 0xFF, 0x00])
+def test_the_select_hold_at_typ_against_a_deck_by_hand(tmp_path, new_byte):
+    print(f"second simulation of the typical WSEL hold at the smallest slews, WD at {new_byte:02X} over its complement, "
+          "at the limit and 30 % past")
     limit = ac.read_limits((ROOT / "lib" / ac.LIBS["typ"]).read_text(), 0.0186)[("WSEL[2]", "hold_falling",
                                                                                   "rise_constraint")]
-    written, kept = (0xFF, 0x00) if level else (0x00, 0xFF)
-    at_limit = run_by_hand(limit, level, tmp_path / "limit")
-    past = run_by_hand(ac.moved_value(limit, True), level, tmp_path / "past")
+    written, kept = new_byte, 0xFF ^ new_byte
+    at_limit = run_by_hand(limit, new_byte, tmp_path / "limit")
+    past = run_by_hand(ac.moved_value(limit, True), new_byte, tmp_path / "past")
     print(f"hold {limit:.4f} ns: words {at_limit}; 30 % past: words {past}")
     assert at_limit == {1: written, 2: kept}
     assert past[1] == written and past[2] != kept

@@ -216,6 +216,21 @@ def test_library_declares_the_bus_types_and_block_templates():
         assert name in text, name
 
 
+def test_the_array_library_states_its_write_grid_once_and_holds_its_write_pins_to_it():
+    from jolatch.arcs import ARRAY_GRID, BLOCK_GRID
+    from jolatch.liberty import input_limit
+    print("array library templates and write pin limits")
+    text = str(header(ch.CORNERS["typ"], "jl_array4x8_typ_1p20V_25C", (ARRAY_GRID, BLOCK_GRID)))
+    assert text.count("lu_table_template (delay_3x3)") == 1
+    assert "lu_table_template (constraint_write_2x2)" in text and "lu_table_template (pulse_write_2)" in text
+    assert re.search(r"constraint_write_2x2\) \{[^}]*index_1 \( \\\s*\"0.0186, 0.174\"", text)
+    assert CELL_ARCS[ARRAY].grid is ARRAY_GRID
+    for pin in ("WD[0]", "WD[7]", "WSEL[3]", "WPH"):
+        assert input_limit(ARRAY, pin, "typ", ARRAY_GRID) == 0.174, pin
+    # An address pin has no constraint and keeps its buffer's CK limit
+    assert input_limit(ARRAY, "RA[1]", "typ", ARRAY_GRID) == 0.2
+
+
 def test_a_bus_of_an_undeclared_width_fails():
     from dataclasses import replace
     from unittest import mock
@@ -377,10 +392,18 @@ def test_select_decks_set_the_word_and_run_one_edge():
     setup = constraints.edge_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", "setup", bit=9)
     hold = constraints.edge_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", "hold", bit=13)
     print(setup[:2500])
-    assert ".ic v(Xdut.xbit3_xword1_x)=0" in setup and ".ic v(Xdut.xbit3_xword1_x)=0" in hold
+    # The word holds AA and WD carries 55, so every bit flips and half of them fall
+    for deck in (setup, hold):
+        assert ".ic v(Xdut.xbit3_xword1_x)=1.2" in deck and ".ic v(Xdut.xbit4_xword1_x)=0" in deck
+        assert "alter @VWD_4_[pwl] = [ 0 $&up $&tlast $&up ]" in deck
+        assert "alter @VWD_5_[pwl] = [ 0 0 $&tlast 0 ]" in deck
     assert "compose edges values 0 0" in setup and "compose edges values 1 0" in hold
     assert "alter @VWSEL_1_[pwl] = [ 0 $&dfrom" in setup
-    assert "alter @VWD_4_[pwl] = [ 0 $&up $&tlast $&up ]" in setup
+    # A bit that holds 1 is judged against the select's level inverted
+    judged = setup[setup.index("find v(Xdut.xbit4_xword1_x)"):]
+    assert "if abs(qnend - newlevel * up)" in judged.splitlines()[4]
+    judged = setup[setup.index("find v(Xdut.xbit5_xword1_x)"):]
+    assert "if abs(qnend - (1 - newlevel) * up)" in judged.splitlines()[4]
     # A write that must finish reads its own word, one that must not happen reads the neighbour
     assert "alter @VRA_0_[pwl] = [ 0 $&up $&tlast $&up ]" in setup
     assert "alter @VRA_0_[pwl] = [ 0 0 $&tlast 0 ]" in hold

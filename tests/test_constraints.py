@@ -364,3 +364,15 @@ def test_pulse_width_takes_the_wider_edge_in_either_order(edge):
     text = str(constraints.build_constraint_groups(CELL, "typ", results)["CLK"][0])
     print(edge, text)
     assert "0.900000" in text
+
+
+def test_each_output_takes_its_own_inversion_and_a_count_that_differs_fails():
+    print("trial judge with one inversion flag for each output")
+    lines = "\n".join(constraints._trial_lines("newlevel", "tstop", outputs=("A", "B"), inverted=(False, True)))
+    judged = lines.split("find v(")
+    assert "abs(qnend - newlevel * up)" in judged[1] and "(1 - newlevel)" not in judged[1]
+    assert "abs(qnend - (1 - newlevel) * up)" in judged[2]
+    both = "\n".join(constraints._trial_lines("newlevel", "tstop", outputs=("A", "B"), inverted=True))
+    assert both.count("abs(qnend - (1 - newlevel) * up)") == 2
+    with pytest.raises(CharacteriseError, match="1 inversion flags for 2 outputs"):
+        constraints._trial_lines("newlevel", "tstop", outputs=("A", "B"), inverted=(True,))

@@ -1,6 +1,6 @@
 .. Made by python3 -m jolatch.datasheet on 2026-12-21. Do not edit by hand.
 
-From ``lib/`` at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), read by ``python3 -m jolatch.datasheet``. Delays are at an input slew of 0.174 ns and a load of 0.0234 pF, the middle of the block grid, setup and hold at slews of 0.6408 ns on both pins, and the shortest pulse at a clock slew of 0.0186 ns.
+From ``lib/`` at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), read by ``python3 -m jolatch.datasheet``. Delays are at an input slew of 0.174 ns and a load of 0.0234 pF, the middle of the block grid, setup and hold at slews of 0.174 ns on both pins, and the shortest pulse at a clock slew of 0.0186 ns.
 
 =====================================================================================================================================  =======  =======
 Figure                                                                                                                                 typ      slow
@@ -39,19 +39,19 @@ WSEL[2] rising to Q rising when WPH&RA[1]&!RA[0] (ps)                           
 WSEL[2] rising to Q falling when WPH&RA[1]&!RA[0] (ps)                                                                                 652.3    1025.7
 WSEL[3] rising to Q rising when WPH&RA[1]&RA[0] (ps)                                                                                   660.2    1028.3
 WSEL[3] rising to Q falling when WPH&RA[1]&RA[0] (ps)                                                                                  644.0    1011.6
-Setup of WD to WPH falling (ps)                                                                                                        6.1      30.6
-Hold of WD to WPH falling (ps)                                                                                                         128.6    147.0
-Setup of WSEL[0] to WPH falling (ps)                                                                                                   514.5    679.9
-Hold of WSEL[0] to WPH falling (ps)                                                                                                    -210.2   -304.1
-Setup of WSEL[0] to WPH rising (ps)                                                                                                    -508.4   -673.8
-Setup of WSEL[1] to WPH falling (ps)                                                                                                   514.5    679.9
-Hold of WSEL[1] to WPH falling (ps)                                                                                                    -210.2   -308.7
-Setup of WSEL[1] to WPH rising (ps)                                                                                                    -514.5   -679.9
-Setup of WSEL[2] to WPH falling (ps)                                                                                                   514.5    679.9
-Hold of WSEL[2] to WPH falling (ps)                                                                                                    -210.2   -315.7
-Setup of WSEL[2] to WPH rising (ps)                                                                                                    -514.5   -673.8
-Setup of WSEL[3] to WPH falling (ps)                                                                                                   514.5    679.9
-Hold of WSEL[3] to WPH falling (ps)                                                                                                    -207.4   -308.9
-Setup of WSEL[3] to WPH rising (ps)                                                                                                    -490.0   -649.2
+Setup of WD to WPH falling (ps)                                                                                                        55.5     92.6
+Hold of WD to WPH falling (ps)                                                                                                         61.7     71.0
+Setup of WSEL[0] to WPH falling (ps)                                                                                                   274.6    391.9
+Hold of WSEL[0] to WPH falling (ps)                                                                                                    -142.8   -200.4
+Setup of WSEL[0] to WPH rising (ps)                                                                                                    -268.5   -382.7
+Setup of WSEL[1] to WPH falling (ps)                                                                                                   274.6    388.8
+Hold of WSEL[1] to WPH falling (ps)                                                                                                    -142.8   -194.4
+Setup of WSEL[1] to WPH rising (ps)                                                                                                    -268.5   -385.7
+Setup of WSEL[2] to WPH falling (ps)                                                                                                   274.6    388.8
+Hold of WSEL[2] to WPH falling (ps)                                                                                                    -142.8   -197.1
+Setup of WSEL[2] to WPH rising (ps)                                                                                                    -271.6   -385.7
+Setup of WSEL[3] to WPH falling (ps)                                                                                                   274.6    395.0
+Hold of WSEL[3] to WPH falling (ps)                                                                                                    -145.9   -202.1
+Setup of WSEL[3] to WPH rising (ps)                                                                                                    -259.2   -364.1
 Shortest WPH high pulse (ps)                                                                                                           342.8    550.7
 =====================================================================================================================================  =======  =======
