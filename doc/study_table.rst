@@ -1,43 +1,58 @@
 .. Made by python3 -m jolatch.study on 2026-12-21. Do not edit by hand.
 
-From the flows of ``make -C blocks/regfile study`` on 2026-12-21 and ``signoff run signoff/regfile-BUILD.toml --only decks``, read by ``python3 -m jolatch.study``.
+From the flows of ``make -C blocks/regfile study`` on 2026-12-21 (a period search of each build, ``python3 -m jolatch.period_search``) and ``signoff run signoff/regfile-BUILD.toml --only decks`` on each build's shortest period, read by ``python3 -m jolatch.study``.
 
-.. list-table:: Both builds at a 6.5 ns clock
+.. list-table:: Each build at its shortest clock period
    :header-rows: 1
 
    * - Figure
      - jl_array4x8 macro
      - sg13g2_stdcell only
+   * - Shortest period that meets setup at slow, hold at fast and every pulse width (ns)
+     - 2.25 (2.10 not met)
+     - 1.50 (1.35 not met)
+   * - Flow runs of the search
+     - 6
+     - 6
    * - Core area (um2)
-     - 6553.6
+     - 6169.0
      - 6782.2
    * - Cell area (um2)
-     - 3022.8
-     - 3167.9
+     - 3039.1
+     - 3414.7
    * - Cells, without fill
-     - 80
-     - 148
+     - 81
+     - 161
    * - Worst setup slack at slow (ns)
-     - 0.170 (met)
-     - 2.569 (met)
+     - 0.034 (met)
+     - 0.025 (met)
    * - Worst setup slack at fast (ns)
-     - 1.148 (met)
-     - 3.289 (met)
+     - 0.373 (met)
+     - 0.477 (met)
    * - Worst setup slack of both corners (ns)
-     - 0.170 (met) at slow
-     - 2.569 (met) at slow
+     - 0.034 (met) at slow
+     - 0.025 (met) at slow
    * - Worst hold slack at slow (ns)
-     - 0.278 (met)
-     - 0.279 (met)
+     - 0.368 (met)
+     - 0.247 (met)
    * - Worst hold slack at fast (ns)
-     - 0.084 (met)
-     - 0.085 (met)
+     - 0.125 (met)
+     - 0.071 (met)
    * - Worst hold slack of both corners (ns)
-     - 0.084 (met) at fast
-     - 0.085 (met) at fast
+     - 0.125 (met) at fast
+     - 0.071 (met) at fast
+   * - Worst pulse-width slack of both corners (ns)
+     - 0.452 (met) at slow
+     - 0.508 (met) at slow
+   * - Power at typ, 1,000 cycles of tb_regfile, seed 1 (mW)
+     - 0.817
+     - 2.105
+   * - Of which jl_array4x8, read energy only (mW)
+     - 0.077
+     - no array
    * - Flow wall time (s)
-     - 65
-     - 113
+     - 102
+     - 135
    * - Macro halo (um)
      - 3.78
      - 3.78 (no macro)
@@ -48,6 +63,49 @@ From the flows of ``make -C blocks/regfile study`` on 2026-12-21 and ``signoff r
      - pass
      - pass
 
+.. list-table:: Both builds at the common period of 2.25 ns
+   :header-rows: 1
+
+   * - Figure
+     - jl_array4x8 macro
+     - sg13g2_stdcell only
+   * - Core area (um2)
+     - 6169.0
+     - 6782.2
+   * - Cell area (um2)
+     - 3039.1
+     - 3200.6
+   * - Cells, without fill
+     - 81
+     - 151
+   * - Worst setup slack at slow (ns)
+     - 0.034 (met)
+     - 0.312 (met)
+   * - Worst setup slack at fast (ns)
+     - 0.373 (met)
+     - 0.862 (met)
+   * - Worst setup slack of both corners (ns)
+     - 0.034 (met) at slow
+     - 0.312 (met) at slow
+   * - Worst hold slack at slow (ns)
+     - 0.368 (met)
+     - 0.365 (met)
+   * - Worst hold slack at fast (ns)
+     - 0.125 (met)
+     - 0.121 (met)
+   * - Worst hold slack of both corners (ns)
+     - 0.125 (met) at fast
+     - 0.121 (met) at fast
+   * - Worst pulse-width slack of both corners (ns)
+     - 0.452 (met) at slow
+     - 0.883 (met) at slow
+   * - Power at typ, 1,000 cycles of tb_regfile, seed 1 (mW)
+     - 0.817
+     - 1.363
+   * - Of which jl_array4x8, read energy only (mW)
+     - 0.077
+     - no array
+
 .. list-table:: Views of the array that the macro build read
    :header-rows: 1
 
@@ -56,10 +114,10 @@ From the flows of ``make -C blocks/regfile study`` on 2026-12-21 and ``signoff r
    * - ``lef/jl_array4x8.lef``
      - ``6ae4177a080de7c80918d12973260e005c982beee1e3e7bba86a337df851b257``
    * - ``lib/jl_array4x8_slow_1p08V_125C.lib``
-     - ``9c6a0faeea907c82b2d24d7b84d017f16c04268129bb9d1600afa5e21aa656bf``
+     - ``4d7b0cbc8bbbbb4346dff1ed2fc5e39a4f1fac6e1071dec8c8ddd8b89dd7f8dd``
    * - ``lib/jl_array4x8_typ_1p20V_25C.lib``
-     - ``f86170ecae6c53ef1b11186209404afbf5e3a7e922d6a3c68344b73382570a7b``
+     - ``e516e4b916a8f66f92bea6193754a849871b121fe301b32785aacc08aba417b0``
    * - ``lib/jl_array4x8_fast_1p32V_m40C.lib``
-     - ``392b7cb0d37885332d0c59c6ffa62a861e21915a8c9f53051ba236350680554c``
+     - ``471b69e447f34e7306d25658d4196345f799f461a1da21bf0add9171cb9b8bc4``
    * - ``build/gds/jl_array4x8.gds (geometry)``
      - ``5fc204764daa04fe43d93268f23bfe3aa1e9bebf5863f9c3ab4c2e19254a7260``

@@ -48,7 +48,7 @@ class Case:
     name: str
     pin: str
     kind: str                  # setup, hold or pulse
-    table: tuple               # (timing_type, constraint group) or ("min_pulse_width", "constraint_high")
+    table: tuple               # (timing_type, constraint group) or ("min_pulse_width", "rise_constraint")
     wph_edge: str              # rise or fall
     read: int                  # the word that RA addresses
     about: str
@@ -68,7 +68,7 @@ CASES = (
          "the written word's select falls the hold after WPH falls, WPH high for its shortest pulse", True),
     Case("wsel_fall_setup", f"WSEL[{SECOND}]", "setup", ("setup_rising", "fall_constraint"), "rise", OTHER,
          "a second word's select falls the setup before WPH rises"),
-    Case("wph_pulse", "WPH", "pulse", ("min_pulse_width", "constraint_high"), "fall", WRITTEN,
+    Case("wph_pulse", "WPH", "pulse", ("min_pulse_width", "rise_constraint"), "fall", WRITTEN,
          "WPH is high for its shortest pulse"),
 )
 
@@ -116,12 +116,6 @@ def read_limits(text, slew):
                     if key in limits:
                         raise ConstraintsError(f"{name}: two {group.group_name} groups of {kind}")
                     limits[key] = _interpolate(group, template, slew)
-        for pulse in owner.get_groups("min_pulse_width"):
-            for group in pulse.groups:
-                template = templates.get(str(group.args[0]))
-                if template is None:
-                    raise ConstraintsError(f"{name}: no template {group.args[0]}")
-                limits[(name, "min_pulse_width", group.group_name)] = _interpolate(group, template, slew)
     return limits
 
 
@@ -341,7 +335,7 @@ def make_jobs(corner, lib_text, netlist, root, header_path=None, cases=CASES, sl
                 found = dict.fromkeys(found, at)
             fixed = {}
             if case.shortest:
-                key = ("WPH", "min_pulse_width", "constraint_high")
+                key = ("WPH", "min_pulse_width", "rise_constraint")
                 if key not in limits:
                     raise ConstraintsError("the Liberty gives no min_pulse_width of WPH")
                 fixed["WPH width"] = limits[key]

@@ -40,15 +40,16 @@ def liberty_pulse(text, cell=CELL, pin="CLK"):
         for pin_group in group.get_groups("pin"):
             if str(pin_group.args[0]).strip('"') != pin:
                 continue
-            widths = pin_group.get_groups("min_pulse_width")
+            widths = [timing for timing in pin_group.get_groups("timing")
+                      if str(timing["timing_type"]).strip('"') == "min_pulse_width"]
             if not widths:
                 break
-            tables = widths[0].get_groups("constraint_high")
+            tables = widths[0].get_groups("rise_constraint")
             if not tables:
-                raise ColdPulseError(f"{cell} {pin} min_pulse_width has no constraint_high")
+                raise ColdPulseError(f"{cell} {pin} min_pulse_width has no rise_constraint")
             values = [float(v) for row in tables[0]["values"] for v in str(row).strip('"').split(",")]
             if not values or min(values) <= 0:
-                raise ColdPulseError(f"{cell} {pin} constraint_high holds no positive width")
+                raise ColdPulseError(f"{cell} {pin} min_pulse_width holds no positive width")
             return min(values)
         raise ColdPulseError(f"{cell} {pin} has no min_pulse_width in the Liberty")
     raise ColdPulseError(f"{cell} is not in the Liberty")

@@ -653,9 +653,11 @@ def build_constraint_groups(cell, corner_name, results):
     # Write each data pin's timing groups, with the edges it was run for, and each enable's pulse width once
     groups, timings = {}, {}
     for (pin, enable, kind, edge), table in tables.items():
+        # Give the high pulse as the kit's Liberty does: OpenSTA ignores a min_pulse_width group
         if kind == "pulse":
-            width = Group("min_pulse_width")
-            width.groups.append(_constraint_table("constraint_high", grid.pulse_template, table))
+            width = Group("timing")
+            width.attributes += [Attribute("related_pin", EscapedString(pin)), Attribute("timing_type", "min_pulse_width")]
+            width.groups.append(_constraint_table("rise_constraint", grid.pulse_template, table))
             groups.setdefault(pin, []).append(width)
             continue
         # A hold_pulse table joins the hold tables of its pin in one hold_falling group

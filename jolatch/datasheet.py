@@ -15,7 +15,7 @@ from liberty.parser import parse_liberty
 from . import usage
 from .arcs import CELL_ARCS
 from .sizing import parse_length, rst_table
-from .specify import _text, _value, constraint_limit, pins_of, timed_groups
+from .specify import _text, _value, constraint_limit, high_pulse, pins_of, timed_groups
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "doc" / "cells" / "tables"
@@ -144,8 +144,8 @@ def liberty_rows(groups):
             check, edge = kind.split("_")
             rows.append((f"{check.capitalize()} of {name} to {_text(timing['related_pin'])} {edge} (ps)",
                          *(f"{value:.1f}" for value in values)))
-        if pin.get_groups("min_pulse_width"):
-            values = [_value(pins[c][name].get_groups("min_pulse_width")[0], "constraint_high", PULSE_POINT) * 1000
+        if high_pulse(pin):
+            values = [_value(high_pulse(pins[c][name]), "rise_constraint", PULSE_POINT) * 1000
                       for c in LIBERTY]
             rows.append((f"Shortest {name} high pulse (ps)", *(f"{value:.1f}" for value in values)))
     return rows

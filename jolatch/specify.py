@@ -44,6 +44,16 @@ def constraint_limit(timing, point):
     return max(_value(timing, name, point) for name in names)
 
 
+def high_pulse(pin):
+    """A pin's min_pulse_width timing group, whose rise_constraint is its shortest high pulse; None without one."""
+    widths = [timing for timing in pin.get_groups("timing") if _text(timing["timing_type"] or "") == "min_pulse_width"]
+    if len(widths) > 1:
+        raise SpecifyError(f"pin {pin.args[0]} has {len(widths)} min_pulse_width timing groups")
+    if widths and not widths[0].get_groups("rise_constraint"):
+        raise SpecifyError(f"the min_pulse_width of pin {pin.args[0]} has no rise_constraint")
+    return widths[0] if widths else None
+
+
 def _condition(when):
     return when.replace("&", " & ").replace("|", " | ")
 
@@ -92,6 +102,9 @@ def specify_lines(cell_group):
                 key = (_condition(_text(when)) if when else "", *_path_ends(related, name))
                 old_rise, old_fall = paths.get(key, (rise, fall))
                 paths[key] = (max(rise, old_rise), max(fall, old_fall))
+            elif kind == "min_pulse_width":
+                high = _value(timing, "rise_constraint", CONSTRAINT_INDEX)
+                lines.append(f"$width(posedge {name}, {max(high, 0.0):.4f});")
             elif kind in ("setup_falling", "hold_falling", "setup_rising", "hold_rising"):
                 edge = "negedge" if kind.endswith("falling") else "posedge"
                 point = (CONSTRAINT_INDEX, CONSTRAINT_INDEX)
@@ -99,9 +112,6 @@ def specify_lines(cell_group):
                 checks.setdefault((name, edge, related), {})[kind.split("_")[0]] = limit
             else:
                 raise SpecifyError(f"timing type {kind} of {name} has no specify form here")
-        for pulse in pin.get_groups("min_pulse_width"):
-            high = _value(pulse, "constraint_high", CONSTRAINT_INDEX)
-            lines.append(f"$width(posedge {name}, {max(high, 0.0):.4f});")
 
     for (condition, source, operator, target), (rise, fall) in paths.items():
         path = f"({source} {operator} {target}) = ({rise:.4f}, {fall:.4f});"

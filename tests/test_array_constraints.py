@@ -29,11 +29,11 @@ def test_limits_at_an_index_point_and_between():
     at_index = ac.read_limits(small_lib(), 0.0186)
     assert at_index[("WSEL[2]", "hold_falling", "rise_constraint")] == pytest.approx(-0.2)
     assert at_index[("WD[0]", "setup_falling", "fall_constraint")] == pytest.approx(0.01)
-    assert at_index[("WPH", "min_pulse_width", "constraint_high")] == pytest.approx(0.2)
+    assert at_index[("WPH", "min_pulse_width", "rise_constraint")] == pytest.approx(0.2)
     # Halfway in both slews: the mean of the four corners of the table
     middle = ac.read_limits(small_lib(), (0.0186 + 0.6408) / 2)
     assert middle[("WSEL[2]", "hold_falling", "rise_constraint")] == pytest.approx((-0.2 - 0.3 - 0.4 - 0.5) / 4)
-    assert middle[("WPH", "min_pulse_width", "constraint_high")] == pytest.approx(0.35)
+    assert middle[("WPH", "min_pulse_width", "rise_constraint")] == pytest.approx(0.35)
 
 
 def test_bus_timing_holds_for_each_bit_and_a_missing_table_fails():

@@ -162,7 +162,10 @@ def test_groups_hold_setup_hold_and_pulse_tables():
     assert "setup_falling" in text and "hold_falling" in text
     assert text.count("rise_constraint (constraint_4x4)") == 2
     assert text.count("fall_constraint (constraint_4x4)") == 2
-    assert "constraint_high (pulse_4)" in str(groups["CLK"][0])
+    # The pulse width takes the kit's form, since OpenSTA ignores a min_pulse_width group
+    width = str(groups["CLK"][0])
+    assert "timing_type : min_pulse_width;" in width and 'related_pin : "CLK";' in width
+    assert "rise_constraint (pulse_4)" in width and "constraint_high" not in width
     grid = constraints.constraint_grid(setup, 1)
     assert grid[2, 3] == pytest.approx(setup[(2, 3, 1)] * 1e9)
     assert "0.900000" in str(groups["CLK"][0])

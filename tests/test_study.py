@@ -90,30 +90,100 @@ def test_missing_or_garbled_report_fails(tmp_path):
         study.decks_status(tmp_path / "bad.json")
 
 
+PULSE_REPORT = """Pin: words/WPH
+Check: sequential_clock_pulse_width
+
+   Delay     Time   Description
+-----------------------------------------------------------
+            0.570   required pulse width (high)
+            1.110   actual pulse width
+-----------------------------------------------------------
+            {value}   slack ({status})
+"""
+
+
+@pytest.mark.parametrize("value, status, expected", [("0.540", "MET", 0.54), ("0.000", "MET", 0.0),
+                                                     ("-0.001", "VIOLATED", -0.001)])
+def test_pulse_slack_is_read_just_past_zero(value, status, expected):
+    assert study.pulse_slack(PULSE_REPORT.format(value=value, status=status), "x") == expected
+
+
+@pytest.mark.parametrize("text, message", [("", "0 pulse-width slacks"),
+                                           (PULSE_REPORT.format(value="0.5", status="MET") * 2, "2 pulse-width"),
+                                           (PULSE_REPORT.format(value="-0.100", status="MET"), "marked MET"),
+                                           (PULSE_REPORT.format(value="0.1x", status="MET"), "0 pulse-width")])
+def test_a_missing_doubled_or_garbled_pulse_slack_fails(text, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.pulse_slack(text, "x")
+
+
 def test_build_figures_need_every_file(tmp_path, monkeypatch):
     monkeypatch.setattr(study, "WORK", tmp_path)
     timing = tmp_path / "macro" / "timing"
     timing.mkdir(parents=True)
     (timing / "slow.slack").write_text("setup_slack_ns 1.5\nhold_slack_ns 0.1\n")
+    with pytest.raises(study.StudyError, match="slow.pulse.rpt is missing"):
+        study.read_build("macro")
+    (timing / "slow.pulse.rpt").write_text(PULSE_REPORT.format(value="0.540", status="MET"))
     with pytest.raises(study.StudyError, match="fast.slack is missing"):
         study.read_build("macro")
     (timing / "fast.slack").write_text("setup_slack_ns 2.5\nhold_slack_ns 0.05\n")
+    (timing / "fast.pulse.rpt").write_text(PULSE_REPORT.format(value="0.700", status="MET"))
     (timing / "area.txt").write_text("core_area_um2 5000\ncell_area_um2 2000\ncells 120\n")
     with pytest.raises(study.StudyError, match="wall_seconds is missing"):
         study.read_build("macro")
     (tmp_path / "macro" / "wall_seconds").write_text("95\n")
+    with pytest.raises(study.StudyError, match="power.txt is missing"):
+        study.read_build("macro")
+    (tmp_path / "macro" / "power").mkdir()
+    (tmp_path / "macro" / "power" / "power.txt").write_text("period_ns 2.25\ntotal_mw 0.8165\n")
+    with pytest.raises(study.StudyError, match="no array_total_mw"):
+        study.read_build("macro")
+    (tmp_path / "macro" / "power" / "power.txt").write_text("period_ns 2.25\ntotal_mw 0.8165\narray_total_mw 0.0767\n")
     figures = study.read_build("macro")
     print(figures)
     assert figures["hold_fast"] == 0.05 and figures["cells"] == 120 and figures["wall_s"] == 95
+    assert figures["power_mw"] == 0.8165 and figures["array_power_mw"] == 0.0767
 
 
-def test_table_states_the_hashes_it_was_given():
-    figures = {build: {"core_area_um2": 5000.0, "cell_area_um2": 2000.0, "cells": 120, "wall_s": 90,
-                       "setup_slow": 1.0, "setup_fast": 2.0, "hold_slow": 0.2, "hold_fast": -0.01}
-               for build in study.BUILDS}
+def figures_of(hold_fast):
+    return {"core_area_um2": 5000.0, "cell_area_um2": 2000.0, "cells": 120, "wall_s": 90,
+            "setup_slow": 1.0, "setup_fast": 2.0, "hold_slow": 0.2, "hold_fast": hold_fast,
+            "pulse_slow": 0.54, "pulse_fast": 0.7, "power_mw": 0.8165, "array_power_mw": None}
+
+
+def test_table_states_the_hashes_periods_and_common_figures_it_was_given():
+    figures = {build: figures_of(-0.01) for build in study.BUILDS}
+    common = dict(figures, std=figures_of(0.123))
     hashes = {"lef/jl_array4x8.lef": "a" * 64, "build/gds/jl_array4x8.gds (geometry)": "b" * 64}
     decks = {build: {"drc": "pass", "lvs": "pass"} for build in study.BUILDS}
-    text = study.table_text(figures, hashes, decks, "a test")
+    searches = {"macro": [(5.0, True), (3.25, True), (2.35, False), (2.8, True)], "std": [(5.0, True), (3.25, False)]}
+    text = study.table_text(figures, hashes, decks, "a test", {"macro": 2.8, "std": 5.0}, searches, common, 5.0)
     print(text)
     assert study.table_hashes(text) == hashes
-    assert "-0.010 (violated) at fast" in text
+    assert "-0.010 (violated) at fast" in text and "0.123 (met)" in text
+    assert "     - 2.80 (2.35 not met)\n     - 5.00 (3.25 not met)" in text
+    assert "common period of 5.00 ns" in text and "     - 0.817\n" in text and "     - no array" in text
+
+
+def test_search_runs_are_read_and_must_make_the_period_the_shortest(tmp_path):
+    path = tmp_path / "runs.txt"
+    path.write_text("5 met\n3.25 not_met\n4.15 met\n")
+    runs = study.read_runs(path)
+    assert runs == [(5.0, True), (3.25, False), (4.15, True)]
+    assert study.period_words(4.15, runs) == "4.15 (3.25 not met)"
+    assert study.period_words(5.0, [(5.0, True)]) == "5.00 (none shorter run)"
+    with pytest.raises(study.StudyError, match="shortest that met"):
+        study.period_words(5.0, runs)
+    with pytest.raises(study.StudyError, match="shortest that met"):
+        study.period_words(3.25, runs)
+
+
+@pytest.mark.parametrize("text, message", [("", "no run"), ("5 met ok\n", "cannot read"), ("5 passed\n", "cannot read"),
+                                           ("five met\n", "not a period")])
+def test_damaged_search_runs_fail(tmp_path, text, message):
+    (tmp_path / "runs.txt").write_text(text)
+    with pytest.raises(study.StudyError, match=message):
+        study.read_runs(tmp_path / "runs.txt")
+    with pytest.raises(study.StudyError, match="missing"):
+        study.read_runs(tmp_path / "none.txt")

@@ -7,29 +7,33 @@ WORK := $(ROOT)/build/regfile
 NUM_CORES ?= $(shell nproc)
 BUILDS := macro std
 
-.PHONY: study flows decks report clean
+.PHONY: study search decks power report clean
 
-study: flows decks report
+study: search decks power report
 
-# Run both flows from empty folders, one after the other, and time each
-flows:
+# Find each build's shortest period at slow by flow runs, at most six a build, each from an empty
+# folder in build/regfile/search; the run at the shortest period that met becomes
+# build/regfile/BUILD. Then run the faster build at the slower one's period into build/regfile/common.
+search:
 	$(MAKE) -C $(ROOT) gds
 	@for build in $(BUILDS); do \
-	  rm -rf $(WORK)/$$build; mkdir -p $(WORK)/$$build; \
-	  echo "regfile: $$build flow on $(NUM_CORES) cores into build/regfile/$$build"; \
-	  start=$$(date +%s); \
-	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$$build.mk WORK_HOME=$(WORK)/$$build \
-	    NUM_CORES=$(NUM_CORES) > $(WORK)/$$build/flow.log 2>&1 \
-	    || { echo "regfile: $$build flow failed, see build/regfile/$$build/flow.log"; exit 1; }; \
-	  echo "$$(( $$(date +%s) - start ))" > $(WORK)/$$build/wall_seconds; \
-	  echo "regfile: $$build flow wall time $$(cat $(WORK)/$$build/wall_seconds) s"; \
+	  cd $(ROOT) && $(PYTHON) -m jolatch.period_search $$build --cores $(NUM_CORES) || exit 1; \
 	done
+	cd $(ROOT) && $(PYTHON) -m jolatch.period_search common --cores $(NUM_CORES)
 
 # Run the kit's DRC and LVS on each final GDS through signoff
 decks:
 	@for build in $(BUILDS); do \
 	  echo "regfile: DRC and LVS of the $$build build"; \
 	  (cd $(ROOT) && signoff run signoff/regfile-$$build.toml --only decks) | tail -n 4; \
+	done
+
+# Simulate 1,000 cycles of each run at its period with SDF, and report its power at typ
+power:
+	@cd $(ROOT) && for folder in $(WORK)/macro $(WORK)/std $(WORK)/common/*; do \
+	  test -f $$folder/period || continue; \
+	  build=$$(basename $$folder); \
+	  $(PYTHON) -m jolatch.study_power $$build --folder $$folder --period $$(cat $$folder/period) || exit 1; \
 	done
 
 # Write the study's table from both builds

@@ -1,8 +1,13 @@
 # regfile constraints
 current_design regfile
 
-# Run both builds at about 154 MHz: at 4 ns the macro build's write-through to rdata missed setup at slow by 0.53 ns
-set clk_period 6.5
+# Take the clock period from REGFILE_PERIOD, which the study's period search sets for each flow run
+# and for its timing, and otherwise the study's common period of 6.5 ns
+if {[info exists ::env(REGFILE_PERIOD)]} {
+  set clk_period $::env(REGFILE_PERIOD)
+} else {
+  set clk_period 6.5
+}
 set io_fraction 0.2
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.1 [all_clocks]

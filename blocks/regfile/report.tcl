@@ -36,6 +36,9 @@ puts $handle [format "setup_slack_ns %.4f\nhold_slack_ns %.4f" $setup $hold]
 close $handle
 puts [format "regfile: %s %s setup slack %.3f ns, hold slack %.3f ns" $build $corner $setup $hold]
 
+# Report the worst pulse-width check, among them WPH's high pulse
+report_check_types -min_pulse_width -verbose -digits 3 > $out/$corner.pulse.rpt
+
 # Count the cells and their area once, without fill
 if { $corner == "slow" } {
   set block [ord::get_db_block]

@@ -14,8 +14,10 @@ library (small) {
     area : 1;
     pin (WPH) {
       direction : input;
-      min_pulse_width () {
-        constraint_high (pulse_2) {
+      timing () {
+        related_pin : "WPH";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_2) {
           values ("0.2, 0.5");
         }
       }

@@ -53,7 +53,7 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 | `make pass-sta` | compares OpenSTA (Liberty and `lib/jolatch.sdc`) with ngspice at every pass input and on the mux41 chains, at typ, slow and fast |
 | `make test` | runs the 4:1 multiplexer's flow and the unit tests, then `signoff run` on `signoff/jolatch.toml`, `signoff/jolatch-skew.toml` and `signoff/jolatch-sizes.toml`, each whole, and the lock and Liberty checks of `signoff/jolatch-array.toml`, fails when any fails, and prints the open items |
 | `make signoff-array` | characterises jl_array4x8 and runs `signoff/jolatch-array.toml` whole, which CI leaves out for its time |
-| `make study` | builds the register file of `blocks/regfile` with jl_array4x8 and with sg13g2_stdcell only, runs the kit's DRC and LVS on both through signoff, and renews `doc/study_table.rst` (outside CI) |
+| `make study` | builds the register file of `blocks/regfile` with jl_array4x8 and with sg13g2_stdcell only, finds each build's shortest period by flow runs (`python3 -m jolatch.period_search`), runs the kit's DRC and LVS on both through signoff, and renews `doc/study_table.rst` (outside CI) |
 | `make compare` | compares jl_latch4t_1, jl_tglatchr_1 and jl_tgsel_1 with the kit's sg13g2_dlhq_1 and sg13g2_mux2_1, and renews `doc/comparison_table.rst` |
 | `python3 -m jolatch.clkbuf_slew` | finds each clock buffer's CK `max_transition` at each corner, the largest CK slew at which its phases hold at every load (the Liberty's table `CK_MAX_TRANSITION_NS`) |
 | `python3 -m jolatch.clkbuf_phases jl_clkbuf_2` | measures a clock buffer's phases at equal and at the array's unequal loads |
@@ -98,7 +98,8 @@ The array_constraints bench, added since, runs 28 ngspice runs a corner inside `
 | `doc/characterisation.rst` | how the Liberty views are made, and what a characterisation run costs |
 | `doc/slice_array.rst` | the bit slice and the register-file array: structure, ports and results |
 | `doc/mux41.rst` | the routed 4:1 multiplexer block: design, flow, area, timing and gate-level simulation |
-| `doc/study.rst` | the register file built with the array and with the kit's cells alone: area, slack and checks |
+| `doc/study.rst` | the register file built with the array and with the kit's cells alone: shortest period, area, slack and checks |
+| `doc/using_the_array.rst` | how to put jl_array4x8 into your own OpenROAD-flow-scripts design: views, usage constraints, halo, power grid and write scheme |
 | `doc/pass_sta.rst` | the usage constraints, and OpenSTA against ngspice at the pass inputs |
 | `doc/benches.rst` | the benches in `benches/`, their rows and corners, and how their figures are checked |
 | `doc/cells/CELL.rst` | the datasheet of each row cell: ports, function, sizes, Liberty figures, bench results and usage limits |
