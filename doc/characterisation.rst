@@ -31,7 +31,7 @@ Every table of an arc is the slowest of the side states that the arc allows. For
 - **Pin capacitance**: the charge into the pin over one edge at 0.0966 ns, over VDD, averaged over every legal state of the other inputs. A complementary partner (SN, CLKN) moves with the pin it follows.
 - **Leakage**: the power of all sources at the DC operating point of each state, started from the stored level where the cell holds one.
 - **Setup and hold**: D against CLK falling, found by bisection inside one ngspice process per cell, corner and kind. Setup is the smallest time before CLK falls at which the new level is stored. Hold is the smallest time after CLK falls at which D may return to the old level while QN stays within half of its swing and ends at the stored level. Hold is negative where D may leave before CLK has fallen.
-- **Minimum pulse width**: the shortest CLK high pulse that writes the new level. The Liberty gives it as the kit's does, a ``timing`` group of ``timing_type : min_pulse_width`` related to the pin itself with a ``rise_constraint`` table, because OpenSTA ignores a ``min_pulse_width`` group (page "Register-file study").
+- **Minimum pulse width**: the shortest CLK high pulse that writes the new level. The Liberty gives it as the kit's does, a ``timing`` group of ``timing_type : min_pulse_width`` related to the pin itself with a ``rise_constraint`` table, because OpenSTA ignores a ``min_pulse_width`` group (page "Register-file study"). In that form signoff's arcs check simulates every pulse width too: it finds jl_latch4t_1's slow pulse at the sharpest CLK 5 % short (``signoff/pending``), which the 0.50 ns pulse of ``lib/jolatch.sdc`` covers.
 - **max_capacitance**: the largest grid load at which the output's own edges (read at the sharpest input slew) stay within 2.5074 ns. The selector's Y carries a limit of 0.02 pF, set by hand. No limit on Y brings OpenSTA within 10 % of ngspice for a pass input's driver, so the library ships usage constraints instead, and the pass_sta bench judges the paths up to this limit with them (the page "The pass_sta bench and the usage constraints").
 
 Block cells
