@@ -1,6 +1,5 @@
 # Register-file builds: the same read data from both
 
-import os
 import re
 import shutil
 import subprocess
@@ -8,20 +7,11 @@ from pathlib import Path
 
 import pytest
 
+from jolatch.study_power import kit_models
+
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "blocks" / "regfile"
 READ = re.compile(r"^tb: cycle (\d+) raddr (\d) rdata ([0-9a-fx]{2})( fresh)?$")
-
-
-def kit_models(folder):
-    """The kit's cell models with 'ifnone' paths dropped, which Icarus refuses."""
-    root = os.environ.get("PDK_ROOT")
-    kit = Path(root or "", "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
-    assert root and kit.is_dir(), "PDK_ROOT must point at a folder that holds ihp-sg13g2"
-    text = re.sub(r"\n\s*ifnone\s*\n[^\n]*", "", (kit / "sg13g2_stdcell.v").read_text())
-    path = Path(folder) / "sg13g2_stdcell.v"
-    path.write_text(text)
-    return [path, kit / "sg13g2_udp.v"]
 
 
 def simulate(folder, build, cycles=200):
