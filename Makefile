@@ -30,9 +30,8 @@ extract: gds
 lib: extract
 	$(PYTHON) -m jolatch.characterise
 
-# Characterise jl_array4x8 into its own Liberty files in build/lib. It took about 39 minutes on six
-# workers (about 3.6 CPU-hours) on 20 December 2026, and since 21 December its constraint decks alone
-# take 6.8 CPU-hours, so CI leaves it out, and signoff-array holds the committed files to this
+# Characterise jl_array4x8 into its own Liberty files in build/lib. It took 3.6 hours on eight workers
+# on 21 December 2026, so CI leaves it out, and signoff-array holds the committed files to this
 # rebuilt copy.
 lib-array: extract
 	$(PYTHON) -m jolatch.characterise jl_array4x8

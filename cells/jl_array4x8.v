@@ -31,7 +31,7 @@ module jl_array4x8 (WD, WSEL, WPH, RA, Q);
     if (WPH & RA[1] & !RA[0]) (WSEL *> Q) = (0.6668, 0.6523);
     if (WPH & RA[1] & RA[0]) (WSEL *> Q) = (0.6602, 0.6440);
     $width(posedge WPH, 0.4219);
-    $setuphold(negedge WPH, WD, 0.0555, 0.0617);
+    $setuphold(negedge WPH, WD, 0.0679, 0.0617);
     $setuphold(negedge WPH, WSEL[0], 0.2746, -0.1428);
     $setup(WSEL[0], posedge WPH, 0.0000);
     $setuphold(negedge WPH, WSEL[1], 0.2746, -0.1428);

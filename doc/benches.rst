@@ -52,8 +52,8 @@ The benches
      - read_race
    * - array_constraints
      - jl_array4x8
-     - A command, not a deck: ``python3 -m jolatch.array_constraints --signoff`` reads the array's Liberty at one corner and runs seven write races on the extracted array, each at the Liberty's limit and 30 % past it, at the two slews of its constraint grid (0.0186 ns, and 0.174 ns, the write pins' ``max_transition``): WD's setup and hold against WPH falling, the written word's select rising before and falling after WPH falls, a second word's select rising after WPH falls and falling before WPH rises, and WPH's shortest pulse. Every word holds AA by ``.ic`` and the case writes 55 into word 1, so each bit flips, both ways; a case whose write must finish reads word 1, one whose write must not happen reads word 3. Each stored node is judged 1.5 ns after the last edge, within a tenth of VDD of its level (page "Bit slice and array", "Write timing of the array").
-     - ``CASE_limit_wrong_bits``, the stored bits of the four words that end wrong at the limits, summed over both slews; ``CASE_past_wrong_bits``, the fewest that end wrong 30 % past them, over both slews and both edges of WD
+     - A command, not a deck: ``python3 -m jolatch.array_constraints --signoff`` reads the array's Liberty at one corner and runs seven write races on the extracted array, each at the Liberty's limit and 30 % past it, at the two slews of its constraint grid (0.0186 ns, and 0.174 ns, the write pins' ``max_transition``): WD's setup and hold against WPH falling, the written word's select rising before and falling after WPH falls, a second word's select rising after WPH falls and falling before WPH rises, and WPH's shortest pulse. Every word holds AA by ``.ic`` and the case writes 55 into word 1, so each bit flips, both ways; a case whose write must finish reads word 1, one whose write must not happen reads word 3. The case wd_setup_words writes 55 over AA and over 00 into each of the four words in turn, reading that word, at WD's setup alone. Each stored node is judged 1.5 ns after the last edge, within a tenth of VDD of its level (page "Bit slice and array", "Write timing of the array"). With ``--case wd_hold_words`` the command also moves WD back to AA, 00 and FF at its hold after writing 55 into each word, reading the word's neighbour; no row counts those runs.
+     - ``CASE_limit_wrong_bits``, the stored bits of the four words that end wrong at the limits, summed over both slews (and over the words and old bytes of wd_setup_words); ``CASE_past_wrong_bits``, the fewest that end wrong 30 % past them, over both slews and both edges of WD
      - array_CASE, array_CASE_tight
    * - latch4t_cold_pulse
      - jl_latch4t_1
@@ -100,7 +100,7 @@ The rows and their corners are these.
      - jolatch
      - at most ``jolatch_array_derate`` of ``lib/jolatch.sdc`` (1.01), which a test holds to the row
      - typ, slow and fast
-   * - array_CASE (seven rows)
+   * - array_CASE (eight rows)
      - jolatch
      - at most 0 wrong bits
      - typ, slow and fast

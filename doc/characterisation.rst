@@ -57,7 +57,7 @@ jl_array4x8 is characterised on the same delay and energy grid by ``make lib-arr
 
 The array's runs are the states of its vector sequence, which ``jolatch.array_vectors`` writes and signoff replays: each judged change of the sequence that opens a word, moves WD through an open word or moves one address bit becomes one run, with every word's contents set by ``.ic`` as the sequence left them and every other input at its level there. So each table is the slowest of exactly the states that signoff's arcs check measures. A read runs with WPH low and every word closed, and each address bit moves alone, both ways in both pairs of words, over two sets of words: 55, AA, AA, 55, in which each bit's neighbours and the other pair of words switch the other way, and 00, FF, FF, 00, in which every bit switches the same way. ``python3 -m jolatch.read_states`` runs RA moves over 16 such sets of words at one grid point and prints, for each address bit, edge and bit, the slowest set and how far the sequence's sets lie from it.
 
-An address edge that switches no Q still drives its clock buffer, its lines and every selector of its stage. The characteriser runs each RA bit both ways with all four words holding one byte (00, the sequence's idle stretch), checks that no Q moves by more than a tenth of VDD, and gives that energy to the RA pin's own ``internal_power``, for each edge and input slew. The Q arcs' energy is what a read draws beyond it, shared among the eight bits that switch. Setup, hold and pulse width are bisected for each of the four words with all eight data bits moving together, and a run passes only when every stored node of the word ends within a tenth of VDD of its new level, 1.5 ns after the last edge. A word that RA addresses latches more slowly, because the read tree loads its latch, so a run whose write must finish (the setups and the pulse width) reads the written word, and a run whose write must not happen (the holds and the select's setup at WPH rising) reads its neighbour; the array_constraints bench showed the difference. The Liberty takes the largest limit of the four words, since they share WPH. Each word's select holds its word at AA by ``.ic`` with WD at 55, so that every bit flips and half of them fall, and is bisected four ways: rising before WPH falls (setup, the word takes 55), rising after WPH falls (hold, rise_constraint, the word keeps AA), falling before WPH rises (``setup_rising``, fall_constraint, the word keeps AA), and falling after the end of the shortest pulse that writes (hold, fall_constraint). Until 21 December the select's runs held the word at 0 with every WD at 1, and a select that rose at that hold wrote the bits that fall (page "Bit slice and array", section "Write timing of the array"). For the last, each grid point first bisects the shortest WPH pulse that writes with the select high throughout, and then the select's fall against that pulse's end, so that a select which falls early never cuts short a write that STA passes on WPH's pulse width. On 2026-12-20 a run with six workers (``python3 -m jolatch.characterise jl_array4x8``: 180 decks, 7,527 table runs and 336 bisections of 11 runs) took 2,318 s, about 39 minutes, and 213 CPU-minutes of user time, about 3.6 CPU-hours, so CI leaves it out (``plan:ci:jolatch-array`` in ``signoff/pending``). With ``--reuse`` a deck whose text and included netlists are unchanged gives its last output again, so a change to the Liberty writer alone costs seconds.
+An address edge that switches no Q still drives its clock buffer, its lines and every selector of its stage. The characteriser runs each RA bit both ways with all four words holding one byte (00, the sequence's idle stretch), checks that no Q moves by more than a tenth of VDD, and gives that energy to the RA pin's own ``internal_power``, for each edge and input slew. The Q arcs' energy is what a read draws beyond it, shared among the eight bits that switch. Setup, hold and pulse width are bisected for each of the four words with all eight data bits moving together, and a run passes only when every stored node of the word ends within a tenth of VDD of its new level, 1.5 ns after the last edge. A bit whose neighbours stand or move the other way needs more setup than one that moves with them, so WD's setup is also bisected in each word for the even and the odd bits alone, with the other half standing at the level that the moving bits leave, standing at the level they take, or moving the other way at the same instant, and only the moving half is judged. In word 0 at typ with both slews at 0.174 ns, a rising bit needs 55.5 ps with every bit moving, 58.6 ps with its neighbours standing and 67.9 ps with them falling (the characterisation of 21 December 2026). WD's hold is bisected with every bit moving: at the Liberty's hold each word keeps 55 with WD moving back to AA, 00 or FF at both slews and every corner (``python3 -m jolatch.array_constraints --case wd_hold_words``, 21 December 2026). A word that RA addresses latches more slowly, because the read tree loads its latch, so a run whose write must finish (the setups and the pulse width) reads the written word, and a run whose write must not happen (the holds and the select's setup at WPH rising) reads its neighbour; the array_constraints bench showed the difference. The Liberty takes the largest limit of the four words, since they share WPH. Each word's select holds its word at AA by ``.ic`` with WD at 55, so that every bit flips and half of them fall, and is bisected four ways: rising before WPH falls (setup, the word takes 55), rising after WPH falls (hold, rise_constraint, the word keeps AA), falling before WPH rises (``setup_rising``, fall_constraint, the word keeps AA), and falling after the end of the shortest pulse that writes (hold, fall_constraint). Until 21 December the select's runs held the word at 0 with every WD at 1, and a select that rose at that hold wrote the bits that fall (page "Bit slice and array", section "Write timing of the array"). For the last, each grid point first bisects the shortest WPH pulse that writes with the select high throughout, and then the select's fall against that pulse's end, so that a select which falls early never cuts short a write that STA passes on WPH's pulse width. On 21 December 2026 a run with eight workers (``python3 -m jolatch.characterise jl_array4x8``: 276 decks, 7,527 table runs and 1,008 bisections of 11 runs) took 12,966 s, about 3.6 hours, and its 156 constraint decks took 84,811 s of CPU time, the 72 of WD's patterns 42,622 s of it, while other runs shared the machine, so CI leaves it out (``plan:ci:jolatch-array`` in ``signoff/pending``). With ``--reuse`` a deck whose text and included netlists are unchanged gives its last output again, so a change to the Liberty writer alone costs seconds.
 
 Verilog delays are read from the typical Liberty at the second slew (0.0966 ns) and the second load (0.0234 pF), and setup, hold and pulse width at the second constraint point. A block's second points are 0.174 ns, 0.0234 pF and 0.6408 ns, and the array's second constraint point is 0.174 ns. Setup and hold are written together as ``$setuphold``, which accepts the negative limits that the latches have. A lone check, the array's select setup at WPH rising, is written as ``$setup`` and held at zero where the Liberty's limit is negative, since ``$setup`` takes no negative limit. Icarus takes no single bit of a bus in a path, so a path from a bus bit is written for the whole bus (``(RS *> Q)``) with the slowest of its bits' delays.
 

@@ -173,6 +173,28 @@ The plan was changed for the second release (arrays of other sizes, ROM and CAM)
      - array_constraints also holds SK's setup and hold around SRCH and both SRCH pulse widths.
      - not built: ``plan:cam:array_constraints``
 
+Faults found since
+------------------
+
+The project's own benches and probes found these faults after the third round. Each row gives the case that failed and the check that now holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 7 32 24 18
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 21
+     - WD's setup was bisected with every bit moving together.
+     - high
+     - 55 over AA into word 0 lost three rising bits at the Liberty's limit at typ, slow and fast.
+     - Setup also bisected with neighbours standing and moving against.
+     - the row array_wd_setup_words
+
 Found sound
 -----------
 

@@ -286,7 +286,7 @@ The race is close to the single-input tables because RA[0]'s tables take each bi
 Write timing of the array
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With its vector sequence signoff simulates none of the array's setup, hold and pulse-width tables, so the bench array_constraints holds them (``python3 -m jolatch.array_constraints``, and the rows array_CASE and array_CASE_tight of ``signoff/jolatch.toml``). Every word holds AA by ``.ic``, and each case writes 55 into word 1, so that every bit flips, half of them each way, at the Liberty's limit and 30 % past it, with all inputs at 0.0186 ns and again at 0.174 ns, the two slews of the array's constraint grid (0.174 ns is the write pins' ``max_transition``). After each run every stored node of the four words is judged: at the limit word 1 must hold 55 and the others AA; 30 % past it at least one bit must end wrong, or the limit is not tight.
+With its vector sequence signoff simulates none of the array's setup, hold and pulse-width tables, so the bench array_constraints holds them (``python3 -m jolatch.array_constraints``, and the rows array_CASE and array_CASE_tight of ``signoff/jolatch.toml``). Every word holds AA by ``.ic``, and each case writes 55 into word 1, so that every bit flips, half of them each way, at the Liberty's limit and 30 % past it, with all inputs at 0.0186 ns and again at 0.174 ns, the two slews of the array's constraint grid (0.174 ns is the write pins' ``max_transition``). The case wd_setup_words writes 55 into each of the four words in turn at WD's setup alone, once over AA, where each moving bit's neighbours move the other way, and once over 00, where they stand. After each run every stored node of the four words is judged: at the limit the written word must hold 55 and the others their old byte; 30 % past it at least one bit must end wrong, or the limit is not tight.
 
 .. list-table:: Cases of array_constraints
    :header-rows: 1
@@ -299,6 +299,10 @@ With its vector sequence signoff simulates none of the array's setup, hold and p
      - each WD bit to the new byte, its own setup before WPH falls
      - WD setup_falling, rise or fall by the bit's edge
      - 1
+   * - wd_setup_words
+     - the same into each word in turn, over AA and over 00, at the limit only
+     - WD setup_falling, rise or fall by the bit's edge
+     - the written word
    * - wd_hold
      - each WD bit back to the old byte, its own hold after WPH falls
      - WD hold_falling
@@ -332,7 +336,7 @@ On that Liberty the bench found three limits still wrong at the limit. A second 
 
 The characteriser was mended again: the array's constraint grid has slews of 0.0186 and 0.174 ns, the largest that its write pins take, so WD's ``max_transition`` fell from 0.6408 to 0.174 ns, and each select's runs hold its word at AA with WD at 55. On that Liberty the written word's select, falling at its hold after WPH's shortest pulse, still lost four bits at 0.174 ns at typ and slow. The bisection had been run with ``reltol=1e-3``: the same deck at ``1e-4`` (the bench's value) passes at -0.1944 ns and fails at -0.1977 ns, the limit that ``1e-3`` gave at slow, and the bench with ``--at`` passes at -0.195 ns. The array's constraint runs therefore take ``reltol=1e-4``. The array was characterised again on 21 December 2026 with ``--reuse``: the 84 constraint decks took 3,581 s on seven workers and 6.8 CPU-hours, against 4.1 CPU-hours at ``1e-3``, and every table run was taken again unchanged.
 
-.. list-table:: array_constraints on the present Liberty (``python3 -m jolatch.array_constraints --corner CORNER --workers 2``, 21 December 2026, 28 runs a corner in 128 to 134 s on two cores): wrong bits at the limit / fewest wrong past it, at 0.0186 and 0.174 ns
+.. list-table:: array_constraints on the present Liberty (``python3 -m jolatch.array_constraints --corner CORNER --workers 4``, 21 December 2026, 44 runs a corner in 123 to 142 s on four workers): wrong bits at the limit / fewest wrong past it, at 0.0186 and 0.174 ns
    :header-rows: 1
 
    * - Case
@@ -340,9 +344,13 @@ The characteriser was mended again: the array's constraint grid has slews of 0.0
      - slow
      - fast
    * - wd_setup
-     - 0, 0 / 4 and 0, 4 and 0
-     - 0, 0 / 4 and 0, 4 and 0
-     - 0, 0 / 4 and 0, 3 and 3
+     - 0, 0 / 3 and 0, 0 and 0
+     - 0, 0 / 3 and 0, 3 and 0
+     - 0, 0 / 3 and 0, 0 and 3
+   * - wd_setup_words
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - wd_hold
      - 0, 0 / 0 and 0, 0 and 0
      - 0, 0 / 0 and 0, 0 and 0
@@ -368,7 +376,7 @@ The characteriser was mended again: the array's constraint grid has slews of 0.0
      - 0, 0 / 0, 0
      - 0, 0 / 0, 0
 
-For WD, the figures past the limit are given for the rising and then the falling bits. Every case keeps every word right at the Liberty's limit, at each corner and slew. Every select limit is tight: 30 % past it, four or eight bits end wrong. Three limits are not shown tight, and ``signoff/pending`` lists each: WD's setup for the bits that fall and WD's hold, whose 30 % moves the edge by only 2 to 21 ps, and WPH's pulse, which is 1.5 times the shortest that writes by design. Each errs on the safe side. The deck written apart gives the typical select hold of the present Liberty, -0.1908 ns, a second simulation: with word 3 read it leaves word 2 alone at that hold with 55 over AA, FF over 00 and 00 over FF, and 30 % past it writes the word (``python3 -m pytest tests/test_array_constraints.py -k deck_by_hand -s``, 21 December 2026).
+For WD, the figures past the limit are given for the rising and then the falling bits. Every case keeps every word right at the Liberty's limit, at each corner and slew, and wd_setup_words keeps all four words right with 55 over AA and over 00. Every select limit is tight: 30 % past it, four or eight bits end wrong. Three limits are not shown tight, and ``signoff/pending`` lists each: WD's setup and WD's hold, whose 30 % moves the edge by only 2 to 33 ps, and WPH's pulse, which is 1.5 times the shortest that writes by design. Each errs on the safe side. WD's rising setup is bisected with the neighbours moving against the bit at the same instant, while the bench moves them at their own, later, limit, so at 0.174 ns the rising bits are still written 30 % past it at typ and fast. The deck written apart gives the typical select hold of the present Liberty, -0.1908 ns, a second simulation: with word 3 read it leaves word 2 alone at that hold with 55 over AA, FF over 00 and 00 over FF, and 30 % past it writes the word (``python3 -m pytest tests/test_array_constraints.py -k deck_by_hand -s``, 21 December 2026).
 
 A block built from kit cells meets the select limits. ``tests/cases/write_port/`` holds the study's write scheme as a netlist (``sg13g2_lgcp_1`` gating the clock into WPH, an ``sg13g2_dllrq_1`` open while the clock is low for each WSEL, ``sg13g2_dfrbpq_1`` for WD) and an OpenSTA script, which ``tests/test_array_constraints.py`` runs at fast and slow with the kit's Liberty, the array's and ``lib/jolatch.sdc`` (4 ns clock, 0.05 ns input slews). With the present Liberty the worst hold slack into any WSEL pin is 0.175 ns at fast and 0.419 ns at slow, and the worst setup slack 2.02 ns and 2.07 ns (``python3 -m pytest tests/test_array_constraints.py -k write_port -s``, 21 December 2026). That hold slack is more than ten times the largest error of the select's hold that the bench found at fast on the Liberty of commit 7d819a5 (15 ps). So the write row needs no clock gate per word. The margin rests on the kit's Liberty for its latches, which misses its extracted cells by 6 to 13 % on some delays; the slacks are larger than 13 % of those cells' delays.
 

@@ -109,6 +109,10 @@ class Write:
     stored: dict = field(default_factory=dict)  # inner node -> level, set by .ic, where no edge stores it
     kinds: tuple = ("setup", "hold", "pulse")
     edges: dict = field(default_factory=dict)   # kind -> edges of the data pin to run (default both)
+    # Data pins that move beside the judged ones and are not judged: they stay at the level that the
+    # judged pins leave ("from") or take ("to"), or move the other way at the same instant ("against")
+    others: tuple = ()
+    neighbours: str = ""
 
     @property
     def data_pins(self):
@@ -469,6 +473,19 @@ def _array_arcs(words=4, bits=8):
         writes += tuple(Write("WPH", wsel[word], nodes(word), shown, dict(address(word ^ shift), **new_data),
                               stored=stored({word: old_byte}), kinds=tuple(edges), edges=edges)
                         for word in range(words))
+
+    # A bit whose neighbours stand or move the other way needs more setup than one that moves with
+    # them, so bisect each half of a word's bits with the other half standing at either level and
+    # moving against it
+    for word in range(words):
+        for parity in (0, 1):
+            judged = tuple(b for b in range(bits) if b % 2 == parity)
+            rest = tuple(wd[b] for b in range(bits) if b % 2 != parity)
+            writes += tuple(Write("WPH", tuple(wd[b] for b in judged), tuple(nodes(word)[b] for b in judged), False,
+                                  dict(address(word), **{wsel[word]: 1}), bus="WD", kinds=("setup",),
+                                  others=rest, neighbours=mode)
+                            for mode in ("from", "to", "against"))
+
     base = {pin: 0 for pin in inputs}
     patterns = ((0,) * words, (1,) * words, tuple(w % 2 for w in range(words)), tuple(1 - w % 2 for w in range(words)))
     states = tuple(dict(base, nodes=stored({word: whole(level) for word, level in enumerate(pattern)})) for pattern in patterns)

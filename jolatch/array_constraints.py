@@ -53,6 +53,29 @@ class Case:
     read: int                  # the word that RA addresses
     about: str
     shortest: bool = False     # WPH is high for the Liberty's shortest pulse, as the limit assumes
+    word: int = WRITTEN        # the word that the case writes
+    old: int = OLD             # the byte that every word holds before the case
+    past: bool = True          # the case also runs PAST its limit, to show that the limit is tight
+    row: str = ""              # the figure that the case counts in, when not its own name
+    default: bool = True       # run without --case, as signoff's rows do
+
+    @property
+    def figure(self):
+        return self.row or self.name
+
+
+def _every_word_cases():
+    """WD's setup into each word over two old bytes, 55 over AA moving each bit's neighbours the other
+    way and 55 over 00 leaving them standing, and WD's hold back to three old bytes (with --case)."""
+    setups = tuple(Case(f"wd_setup_w{word}_{old:02x}", "WD", "setup", ("setup_falling", None), "fall", word,
+                        f"WD moves to 55 over {old:02X} the setup before WPH falls, into word {word}",
+                        word=word, old=old, past=False, row="wd_setup_words")
+                   for word in range(WORDS) for old in (OLD, 0x00))
+    holds = tuple(Case(f"wd_hold_w{word}_{old:02x}", "WD", "hold", ("hold_falling", None), "fall", word ^ 1,
+                       f"WD moves back to {old:02X} the hold after WPH falls, word {word} holding 55",
+                       word=word, old=old, past=False, row="wd_hold_words", default=False)
+                  for word in range(WORDS) for old in (OLD, 0x00, 0xFF))
+    return setups + holds
 
 
 CASES = (
@@ -70,7 +93,7 @@ CASES = (
          "a second word's select falls the setup before WPH rises"),
     Case("wph_pulse", "WPH", "pulse", ("min_pulse_width", "rise_constraint"), "fall", WRITTEN,
          "WPH is high for its shortest pulse"),
-)
+) + _every_word_cases()
 
 
 # Read the limits from the Liberty at one slew, as STA interpolates them
@@ -123,8 +146,19 @@ def bit_level(value, bit):
     return (value >> bit) & 1
 
 
+def moving_bits(case):
+    """WD bits that the case moves, each with its direction: True where it moves up."""
+    moved = {}
+    for bit in range(BITS):
+        old, new = bit_level(case.old, bit), bit_level(NEW, bit)
+        if old != new:
+            # A setup moves WD to the new level; a hold moves it back, the other way
+            moved[bit] = new == 1 if case.kind == "setup" else old == 1
+    return moved
+
+
 def case_limits(case, limits):
-    """The limit of each moved edge: per data bit for WD, else one value."""
+    """The limit of each moved edge: per moving data bit for WD, else one value."""
     timing, group = case.table
     if case.pin != "WD":
         key = (case.pin, timing, group)
@@ -132,10 +166,7 @@ def case_limits(case, limits):
             raise ConstraintsError(f"the Liberty gives no {group} of {timing} on {case.pin}")
         return {case.pin: limits[key]}
     found = {}
-    for bit in range(BITS):
-        rising = bit_level(NEW, bit) == 1
-        # A setup moves WD to the new level; a hold moves it back, the other way
-        moves_up = rising if case.kind == "setup" else not rising
+    for bit, moves_up in moving_bits(case).items():
         key = (f"WD[{bit}]", timing, "rise_constraint" if moves_up else "fall_constraint")
         if key not in limits:
             raise ConstraintsError(f"the Liberty gives no {key[2]} of {timing} on {key[0]}")
@@ -190,17 +221,19 @@ def waveforms(case, values, ramp):
     late = t_fall + LATE_NS
     inputs = {"WPH": (0, [(t_rise, 1), (t_fall, 0)])}
     for bit in range(BITS):
-        old, new = bit_level(OLD, bit), bit_level(NEW, bit)
+        old, new = bit_level(case.old, bit), bit_level(NEW, bit)
         pin = f"WD[{bit}]"
-        if case.name == "wd_setup":
+        if case.pin == "WD" and pin not in values:
+            inputs[pin] = (new, [])
+        elif case.pin == "WD" and case.kind == "setup":
             inputs[pin] = (old, [(edge - values[pin], new)])
-        elif case.name == "wd_hold":
+        elif case.pin == "WD":
             inputs[pin] = (new, [(edge + values[pin], old)])
         else:
             inputs[pin] = (new, [])
     for word in range(WORDS):
         inputs[f"WSEL[{word}]"] = (0, [])
-    written, second = f"WSEL[{WRITTEN}]", f"WSEL[{SECOND}]"
+    written, second = f"WSEL[{case.word}]", f"WSEL[{SECOND}]"
     if case.name == "wsel_setup":
         inputs[written] = (0, [(edge - values[written], 1), (late, 0)])
     elif case.name == "wsel_fall_hold":
@@ -219,7 +252,7 @@ def waveforms(case, values, ramp):
 
 def expected_contents(case):
     """What each word must hold after the case at its limit."""
-    return {word: NEW if word == WRITTEN else OLD for word in range(WORDS)}
+    return {word: NEW if word == case.word else case.old for word in range(WORDS)}
 
 
 def stored_node(word, bit):
@@ -238,7 +271,7 @@ def deck(case, values, corner, netlist, slew, header_path=None):
     lines.append(f"Xdut {' '.join(ports_of(netlist, CELL))} {CELL}")
     for pin, (start, moves) in inputs.items():
         lines.append(_pwl("V" + pin.replace("[", "_").replace("]", ""), pin, _edges((start, moves), ramp), corner.vdd))
-    lines += [f".ic v(Xdut.{stored_node(word, bit)})={bit_level(OLD, bit) * corner.vdd}"
+    lines += [f".ic v(Xdut.{stored_node(word, bit)})={bit_level(case.old, bit) * corner.vdd}"
               for word in range(WORDS) for bit in range(BITS)]
     lines += [".control", "set num_threads=1", f"tran 10p {tend:.6g}n 0 50p"]
     for word in range(WORDS):
@@ -288,14 +321,15 @@ def wrong_bits(stored, expected, vdd, bits=None):
 
 
 def figures(case, limit_stored, past_stored, vdd):
-    """Judged figures of one case at one slew: wrong bits at the limit, and past it."""
+    """Judged figures of one case at one slew: wrong bits at the limit, and past it where it runs there."""
     expected = expected_contents(case)
     result = {"limit_wrong_bits": wrong_bits(limit_stored, expected, vdd)}
+    if not case.past:
+        return result
     if case.pin == "WD":
         # Each edge of WD has its own limit, so judge the bits that rise and those that fall apart
-        for sense, level in (("rise", 1), ("fall", 0)):
-            moving_up = level if case.kind == "setup" else 1 - level
-            bits = {(WRITTEN, bit) for bit in range(BITS) if bit_level(NEW, bit) == moving_up}
+        for sense, up in (("rise", True), ("fall", False)):
+            bits = {(case.word, bit) for bit, moves_up in moving_bits(case).items() if moves_up == up}
             result[f"past_wrong_bits_{sense}"] = wrong_bits(past_stored, expected, vdd, bits)
     else:
         result["past_wrong_bits"] = wrong_bits(past_stored, expected, vdd)
@@ -339,7 +373,7 @@ def make_jobs(corner, lib_text, netlist, root, header_path=None, cases=CASES, sl
                 if key not in limits:
                     raise ConstraintsError("the Liberty gives no min_pulse_width of WPH")
                 fixed["WPH width"] = limits[key]
-            for past in (False, True):
+            for past in (False, True)[:1 + case.past]:
                 values = tuple((pin, moved_value(value, past)) for pin, value in sorted(found.items()))
                 values += tuple(fixed.items())
                 place = "" if at is None else f"_at{at:g}"
@@ -357,21 +391,22 @@ def judge(jobs, results, vdd):
             continue
         limit = runs[(job.case.name, job.slew, False)]
         past = runs.get((job.case.name, job.slew, True))
-        if past is None:
+        if past is None and job.case.past:
             raise ConstraintsError(f"{job.case.name} at {job.slew} ns has no run past its limit")
         for name, value in figures(job.case, limit, past, vdd).items():
             found[f"{job.case.name}_{job.slew * 1e3:.0f}ps.{name}"] = value
     return found
 
 
-def summary(found):
-    """The judged figures of each case: wrong bits at its limits, summed over the slews, and the
-    fewest wrong bits past its limits, over the slews and WD's two edges. signoff takes a word
-    character name, so the case and the figure are joined by an underscore."""
+def summary(found, cases=CASES):
+    """The judged figures of each case's row: wrong bits at its limits, summed over the slews and the
+    row's cases, and the fewest wrong bits past its limits, over the slews and WD's two edges. signoff
+    takes a word character name, so the row and the figure are joined by an underscore."""
+    rows = {case.name: case.figure for case in cases}
     result = {}
     for name, value in found.items():
         point, figure = name.split(".", 1)
-        case = point.rsplit("_", 1)[0]
+        case = rows.get(point.rsplit("_", 1)[0], point.rsplit("_", 1)[0])
         if figure == "limit_wrong_bits":
             key = f"{case}_limit_wrong_bits"
             result[key] = result.get(key, 0) + value
@@ -394,14 +429,22 @@ def report(jobs, found):
         if job.past:
             continue
         values = {pin: value for pin, value in job.values if pin != "WPH width"}
-        past = next(j for j in jobs if j.past and j.case == job.case and j.slew == job.slew)
-        past_values = {pin: value for pin, value in past.values if pin != "WPH width"}
+        past = next((j for j in jobs if j.past and j.case == job.case and j.slew == job.slew), None)
+        past_values = {pin: value for pin, value in past.values if pin != "WPH width"} if past else {}
         key = f"{job.case.name}_{job.slew * 1e3:.0f}ps"
         afters = [value for name, value in found.items() if name.startswith(key + ".past")]
-        spread = lambda vals: f"{min(vals):.3f}" if len(vals) == 1 else f"{min(vals):.3f}..{max(vals):.3f}"
+        spread = lambda vals: "-" if not vals else f"{min(vals):.3f}" if len(vals) == 1 else \
+            f"{min(vals):.3f}..{max(vals):.3f}"
         print(f"{job.case.name:16} {job.slew * 1e3:7.1f} {spread(list(values.values())):>9} "
               f"{spread(list(past_values.values())):>8}  {found[key + '.limit_wrong_bits']} / "
-              f"{' '.join(str(v) for v in afters)}")
+              f"{' '.join(str(v) for v in afters) or '-'}")
+
+
+def chosen_cases(names=None):
+    """The cases named, or in the rows named; without names, those that signoff's rows count."""
+    if not names:
+        return tuple(case for case in CASES if case.default)
+    return tuple(case for case in CASES if case.name in names or case.figure in names)
 
 
 def main(argv=None):
@@ -411,7 +454,8 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/array_constraints")
     parser.add_argument("--lib", default="lib", help="folder of the array's Liberty files")
     parser.add_argument("--workers", type=int, default=None)
-    parser.add_argument("--case", action="append", choices=[case.name for case in CASES])
+    parser.add_argument("--case", action="append", choices=sorted({n for case in CASES for n in (case.name, case.figure)}),
+                        help="a case, or a row of cases such as wd_hold_words (default: the cases of signoff's rows)")
     parser.add_argument("--slew", action="append", type=float, help="slew in ns (default: both of SLEWS_NS)")
     parser.add_argument("--at", type=float, help="run the cases at this offset or width in ns instead of the "
                         "Liberty's limit (and 30 %% past it), to find where a limit lies")
@@ -441,7 +485,7 @@ def main(argv=None):
             if not lib_path.is_file():
                 raise ConstraintsError(f"no Liberty {lib_path}")
             lib_text = lib_path.read_text()
-            cases = tuple(case for case in CASES if not args.case or case.name in args.case)
+            cases = chosen_cases(args.case)
             jobs, found = run_corner(corner, args.netlist, lib_text, root, workers, header_path, cases,
                                      tuple(args.slew or SLEWS_NS), args.at)
         except (ConstraintsError, CharacteriseError) as error:
@@ -449,7 +493,7 @@ def main(argv=None):
             return 1
         print(f"array_constraints: {corner}: {len(jobs)} runs in {time.monotonic() - started:.0f} s")
         report(jobs, found)
-        for name, value in summary(found).items():
+        for name, value in summary(found, cases).items():
             print(f"{name} = {value}" if args.signoff else f"array_constraints.{corner}.{name} = {value}")
             failed |= (name.endswith("limit_wrong_bits") and value > 0) or (name.endswith("past_wrong_bits") and value < 1)
     return 1 if failed and not args.signoff else 0

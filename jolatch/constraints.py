@@ -40,6 +40,11 @@ TIMING_TYPES = {"setup": "setup_falling", "hold": "hold_falling", "setup_rising"
                 "hold_pulse": "hold_falling"}
 
 
+# Waveforms of the data pins that move beside the judged ones, in the judged pins' levels and times
+NEIGHBOURS = {"from": "0 $&dfrom $&tlast $&dfrom", "to": "0 $&dto $&tlast $&dto",
+              "against": "0 $&dto $&dstart $&dto $&dstop $&dfrom $&tlast $&dfrom"}
+
+
 def edges_of(write, kind):
     """Edges of the data pin that a write's runs of one kind take: both unless it names them,
     and the falling edge alone for hold_pulse."""
@@ -80,7 +85,7 @@ def _held_lines(cell, bit):
     """Fixed levels of the inputs that a bit's runs do not move: its held pins, and every other low."""
     cell_arcs = CELL_ARCS[cell]
     write, complements = _drivers(cell, bit)
-    moved = {write.enable, *write.data_pins, *complements}
+    moved = {write.enable, *write.data_pins, *write.others, *complements}
     levels = {}
     for pin in cell_arcs.inputs:
         if pin not in moved and pin not in cell_arcs.complements:
@@ -252,6 +257,8 @@ def edge_deck(cell, corner, netlist, kind, data_slews=None, clock_slews=None, br
     if kind not in ("setup", "hold", "setup_rising"):
         raise CharacteriseError(f"unknown edge constraint {kind}")
     write, _complements = _drivers(cell, bit)
+    if write.others and write.neighbours not in NEIGHBOURS:
+        raise CharacteriseError(f"{cell} bit {bit}: unknown neighbours {write.neighbours!r}")
     data = write.bus or write.data_pins[0]
     data_slews = data_slews or CELL_ARCS[cell].grid.constraint_slews
     clock_slews = clock_slews or CELL_ARCS[cell].grid.constraint_slews
@@ -304,6 +311,7 @@ def edge_deck(cell, corner, netlist, kind, data_slews=None, clock_slews=None, br
                                     ("cstop", "down", "up"), ("tlast", "down", "up")), bit)
     body += [f"alter @{source(pin)}[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]"
              for pin in write.data_pins]
+    body += [f"alter @{source(pin)}[pwl] = [ {NEIGHBOURS[write.neighbours]} ]" for pin in write.others]
     # A word that a rising-edge setup keeps closed must not glitch either
     stand = "dstart" if kind in ("hold", "setup_rising") else None
     body += _trial_lines("newlevel", "tstop", stand, write.outputs, write.inverted)

@@ -87,6 +87,59 @@ def test_each_case_reads_the_word_it_judges_and_places_its_edge():
     assert inputs["WSEL[1]"][0] == 1
 
 
+def test_every_word_takes_55_over_aa_and_over_00_at_the_limit_alone():
+    family = [c for c in ac.CASES if c.figure == "wd_setup_words"]
+    print([c.name for c in family])
+    assert sorted((c.word, c.old) for c in family) == [(w, o) for w in range(4) for o in (0x00, 0xAA)]
+    assert not any(c.past for c in family)
+    limits = ac.read_limits(small_lib(), 0.0186)
+    over_zero = case("wd_setup_w0_00")
+    # 55 over 00 moves the even bits up alone: the odd bits have no edge and stand at 0
+    assert ac.case_limits(over_zero, limits) == {f"WD[{b}]": pytest.approx(0.06) for b in (0, 2, 4, 6)}
+    inputs, _last = ac.waveforms(over_zero, ac.case_limits(over_zero, limits), 0.1)
+    assert inputs["WD[1]"] == (0, []) and inputs["WD[0]"] == (0, [(pytest.approx(ac.T_RISE_NS + ac.T_HIGH_NS - 0.06), 1)])
+    assert inputs["WSEL[0]"][0] == 1 and inputs["WSEL[1]"] == (0, [])
+    assert inputs["RA[0]"][0] == 0 and inputs["RA[1]"][0] == 0
+    assert ac.expected_contents(over_zero) == {0: 0x55, 1: 0x00, 2: 0x00, 3: 0x00}
+    over_aa = case("wd_setup_w3_aa")
+    assert ac.case_limits(over_aa, limits)["WD[1]"] == pytest.approx(0.01)
+    inputs, _last = ac.waveforms(over_aa, ac.case_limits(over_aa, limits), 0.1)
+    assert inputs["RA[0]"][0] == 1 and inputs["RA[1]"][0] == 1 and inputs["WSEL[3]"][0] == 1
+    # Every word holds the case's old byte
+    deck = ac.deck(over_zero, ac.case_limits(over_zero, limits), CORNERS["typ"], NETLIST, 0.0186, header_path="h.sp")
+    assert ".ic v(Xdut.xbit1_xword2_x)=0.0\n" in deck
+    deck = ac.deck(over_aa, ac.case_limits(over_aa, limits), CORNERS["typ"], NETLIST, 0.0186, header_path="h.sp")
+    assert ".ic v(Xdut.xbit1_xword2_x)=1.2\n" in deck
+
+
+def test_the_hold_over_every_word_runs_only_when_named():
+    default = ac.chosen_cases()
+    print(len(default), "cases by default")
+    assert "wd_setup_w0_00" in [c.name for c in default] and not [c for c in default if c.figure == "wd_hold_words"]
+    holds = ac.chosen_cases(["wd_hold_words"])
+    assert sorted((c.word, c.old) for c in holds) == [(w, o) for w in range(4) for o in (0x00, 0xAA, 0xFF)]
+    # A hold reads the neighbour of the word it judges, and 55 over FF moves the odd bits back up alone
+    over_ones = next(c for c in holds if c.name == "wd_hold_w2_ff")
+    assert over_ones.read == 3
+    assert sorted(ac.moving_bits(over_ones).items()) == [(1, True), (3, True), (5, True), (7, True)]
+    assert [c.name for c in ac.chosen_cases(["wd_hold", "wph_pulse"])] == ["wd_hold", "wph_pulse"]
+
+
+def test_a_case_at_its_limit_alone_is_judged_without_a_past_run():
+    family = case("wd_setup_w0_aa")
+    expected = ac.expected_contents(family)
+    good = contents(expected)
+    assert ac.figures(family, good, None, VDD) == {"limit_wrong_bits": 0}
+    job = ac.Job(family, False, 0.0186, (("WD[0]", 0.05),), "typ", "x", "y")
+    assert ac.judge([job], [good], VDD) == {"wd_setup_w0_aa_19ps.limit_wrong_bits": 0}
+    for order in ((3, 4), (4, 3)):
+        figures = {"wd_setup_w0_aa_19ps.limit_wrong_bits": order[0], "wd_setup_w0_00_174ps.limit_wrong_bits": order[1],
+                   "wd_setup_w2_aa_19ps.limit_wrong_bits": 0, "wd_setup_19ps.limit_wrong_bits": 1}
+        summed = ac.summary(figures)
+        print(order, summed)
+        assert summed == {"wd_setup_words_limit_wrong_bits": 7, "wd_setup_limit_wrong_bits": 1}
+
+
 def stored_text(values):
     return "\n".join(f"STORED {w} {b} {values.get((w, b), 0.0)}" for w in range(4) for b in range(8))
 

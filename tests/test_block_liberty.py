@@ -412,11 +412,43 @@ def test_select_decks_set_the_word_and_run_one_edge():
     for job in jobs:
         kinds.setdefault(job.kind, []).append(job.bit)
     print(kinds)
-    assert kinds == {"setup": [0, 1, 2, 3, 8, 9, 10, 11], "pulse": [0, 1, 2, 3], "hold": [4, 5, 6, 7, 12, 13, 14, 15],
-                     "hold_pulse": [8, 9, 10, 11], "setup_rising": [12, 13, 14, 15]}
+    assert kinds == {"setup": [0, 1, 2, 3, 8, 9, 10, 11, *range(16, 40)], "pulse": [0, 1, 2, 3],
+                     "hold": [4, 5, 6, 7, 12, 13, 14, 15], "hold_pulse": [8, 9, 10, 11], "setup_rising": [12, 13, 14, 15]}
     assert all(key[2] == 1 for key in constraints.job_keys(next(job for job in jobs if job.bit == 14 and job.kind == "hold")))
     assert all(key[2] == 0 for key in constraints.job_keys(next(job for job in jobs if job.bit == 10
                                                                 and job.kind == "hold_pulse")))
+
+
+def test_pattern_decks_move_the_other_half_and_judge_their_own():
+    writes = ARRAY_ARCS.stored_bits()
+    patterns = [(bit, write) for bit, write in enumerate(writes) if write.others]
+    print(len(patterns), "pattern writes")
+    # Each word's even and odd bits, with the others standing at either level or moving against them
+    assert len(patterns) == 4 * 2 * 3
+    assert {(write.data_pins, write.neighbours) for _bit, write in patterns if "xword0" in write.outputs[0]} == \
+        {(tuple(f"WD[{b}]" for b in range(parity, 8, 2)), mode) for parity in (0, 1) for mode in ("from", "to", "against")}
+    netlist = "build/extracted/jl_array4x8.spice"
+    decks = {write.neighbours: constraints.edge_deck(ARRAY, ch.CORNERS["typ"], netlist, "setup", bit=bit)
+             for bit, write in patterns if write.data_pins[0] == "WD[0]" and "xword0" in write.outputs[0]}
+    print(decks["against"][-2500:])
+    assert "alter @VWD_1_[pwl] = [ 0 $&dfrom $&tlast $&dfrom ]" in decks["from"]
+    assert "alter @VWD_1_[pwl] = [ 0 $&dto $&tlast $&dto ]" in decks["to"]
+    assert "alter @VWD_7_[pwl] = [ 0 $&dto $&dstart $&dto $&dstop $&dfrom $&tlast $&dfrom ]" in decks["against"]
+    for deck in decks.values():
+        assert "alter @VWD_6_[pwl] = [ 0 $&dfrom $&dstart $&dfrom $&dstop $&dto $&tlast $&dto ]" in deck
+        # Only the moving half is judged, and no neighbour is held at a fixed level
+        assert "find v(Xdut.xbit6_xword0_x)" in deck and "find v(Xdut.xbit7_xword0_x)" not in deck
+        assert "alter @VWD_1_[pwl] = [ 0 0 $&tlast 0 ]" not in deck
+        assert "alter @VWSEL_0_[pwl] = [ 0 $&up $&tlast $&up ]" in deck
+
+
+def test_unknown_neighbours_fail(monkeypatch):
+    import dataclasses
+    writes = list(ARRAY_ARCS.stored_bits())
+    writes[16] = dataclasses.replace(writes[16], neighbours="sideways")
+    monkeypatch.setitem(constraints.CELL_ARCS, ARRAY, dataclasses.replace(ARRAY_ARCS, writes=tuple(writes)))
+    with pytest.raises(ch.CharacteriseError, match="unknown neighbours 'sideways'"):
+        constraints.edge_deck(ARRAY, ch.CORNERS["typ"], "build/extracted/jl_array4x8.spice", "setup", bit=16)
 
 
 def test_select_decks_at_the_rising_edge_and_after_the_shortest_pulse():

@@ -39,7 +39,7 @@ WSEL[2] rising to Q rising when WPH&RA[1]&!RA[0] (ps)                           
 WSEL[2] rising to Q falling when WPH&RA[1]&!RA[0] (ps)                                                                                 652.3    1025.7
 WSEL[3] rising to Q rising when WPH&RA[1]&RA[0] (ps)                                                                                   660.2    1028.3
 WSEL[3] rising to Q falling when WPH&RA[1]&RA[0] (ps)                                                                                  644.0    1011.6
-Setup of WD to WPH falling (ps)                                                                                                        55.5     92.6
+Setup of WD to WPH falling (ps)                                                                                                        67.9     108.0
 Hold of WD to WPH falling (ps)                                                                                                         61.7     71.0
 Setup of WSEL[0] to WPH falling (ps)                                                                                                   274.6    391.9
 Hold of WSEL[0] to WPH falling (ps)                                                                                                    -142.8   -200.4

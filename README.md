@@ -37,7 +37,7 @@ From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 i
 | LEF | `lef/CELL.lef` | `make lef` writes `build/lef/`, and `make update-lef` copies it to `lef/` |
 | Liberty | `lib/jolatch_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib` characterises every row cell and jl_slice4 into `build/lib/`, and `make update-lib` copies it to `lib/` and renews the Verilog delays |
 | usage constraints | `lib/jolatch.sdc` | written by hand from the pass_sta, latch4t_cold_pulse and read_race runs; `python3 -m jolatch.pass_sta --size` prints the least derate that holds |
-| Liberty of the array | `lib/jl_array4x8_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib-array` characterises jl_array4x8 into `build/lib/` (about 39 minutes on six workers and about 3.6 CPU-hours on 20 December 2026; since 21 December its 84 constraint decks alone take 6.8 CPU-hours, 3,581 s on seven workers, and the whole step has not been timed again), and `make update-lib` copies it |
+| Liberty of the array | `lib/jl_array4x8_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib-array` characterises jl_array4x8 into `build/lib/` (12,966 s on eight workers on 21 December 2026, its 156 constraint decks 84,811 s of CPU time while other runs shared the machine), and `make update-lib` copies it |
 
 To use the PCells in KLayout, import `jolatch.library` and create `JolatchLibrary()`. The library registers as `jolatch` with one PCell for each cell, and every device size is a parameter in micrometres. A parameter off the 0.005 um grid, outside what the row can hold or with an unknown name stops the build with an error that names it, and nothing is written.
 
@@ -84,7 +84,7 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 | `signoff/jolatch-sizes.toml` whole | 30 |
 | `signoff/jolatch-array.toml`, lock and Liberty checks | 55 |
 
-The array_constraints bench, added since, runs 28 ngspice runs a corner inside `signoff/jolatch.toml`; they took 128, 128 and 134 s at typ, slow and fast on two cores each (`python3 -m jolatch.array_constraints --corner CORNER --workers 2`, 21 December 2026, on the present Liberty).
+The array_constraints bench, added since, runs 44 ngspice runs a corner inside `signoff/jolatch.toml`; they took 268, 262 and 272 s at typ, slow and fast on two cores each, the three corners side by side while another simulation shared the machine for their first 80 s (`taskset -c` and `python3 -m jolatch.array_constraints --corner CORNER --workers 2`, 21 December 2026, on the present Liberty).
 
 ## Documents
 
