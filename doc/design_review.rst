@@ -194,6 +194,12 @@ The project's own benches and probes found these faults after the third round. E
      - 55 over AA into word 0 lost three rising bits at the Liberty's limit at typ, slow and fast.
      - Setup also bisected with neighbours standing and moving against.
      - the row array_wd_setup_words
+   * - 22
+     - Leakage states were lost at the operating point.
+     - medium
+     - Every word of jl_array4x8 fell to 0 at typ and slow; jl_tglatch_1's node went to mid-rail.
+     - Stored nodes read back; lost states held by a transient.
+     - ``tests/test_characterise.py``
 
 Found sound
 -----------

@@ -35,6 +35,9 @@ PRELUDE_STEP_NS = 2.0      # time each prelude step is given to settle
 PRELUDE_EDGE_NS = 0.05     # edge of prelude steps
 SETTLE_NS = 2.0            # time after the measured edge at no load
 STORED_LEAD_NS = 0.2       # time before the edge where .ic has set the stored nodes and nothing moves
+LEAKAGE_SETTLE_NS = 10.0   # a leakage state settles this long from its stored levels before it is judged
+LEAKAGE_STEP_NS = 0.1
+LEVEL_BAND = 0.1           # a stored node must end within this share of VDD from its level
 TRAN_OPTIONS = ".option noinit klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16"
 
 
@@ -341,21 +344,35 @@ def pin_deck(cell, corner, netlist):
     return "\n".join(lines) + "\n", (t0 - 0.01, stop - 0.01)
 
 
-def leakage_deck(cell, corner, netlist):
-    """Power from all sources at the DC operating point of each state, started at its stored level."""
-    cell_arcs = CELL_ARCS[cell]
-    ports = ports_of(netlist, cell)
-    vdd = corner.vdd
-    # Solve with loose tolerances and many iterations: tight ones can settle a latch half-way
-    lines = header(corner, netlist, f"{cell} leakage at {corner.name}")[:4]
-    lines.append(".option klu abstol=1e-9 vntol=1e-5 itl1=1000")
-    for number, state in enumerate(cell_arcs.states):
+def leakage_states(cell_arcs, vdd):
+    """Each state's input levels in volts, complements following their partners, and its stored
+    nodes (inner node of the subcircuit, level)."""
+    found = []
+    for state in cell_arcs.states:
         levels = {pin: state.get(pin, 0) for pin in cell_arcs.inputs}
         for pin, partner in cell_arcs.complements.items():
             levels[pin] = 1 - levels[partner]
+        nodes = dict(state.get("nodes", {}))
+        if "stored" in state:
+            nodes[cell_arcs.latch.node] = state["stored"]
+        found.append(({pin: level * vdd for pin, level in levels.items()}, nodes))
+    return found
+
+
+def leakage_deck(cell, corner, netlist):
+    """Power from all sources at the DC operating point of each state, started at its stored levels by
+    .nodeset, and the level of every stored node there."""
+    cell_arcs = CELL_ARCS[cell]
+    ports = ports_of(netlist, cell)
+    vdd = corner.vdd
+    states = leakage_states(cell_arcs, vdd)
+    # Solve with loose tolerances and many iterations: tight ones can settle a latch half-way
+    lines = header(corner, netlist, f"{cell} leakage at {corner.name}")[:4]
+    lines.append(".option klu abstol=1e-9 vntol=1e-5 itl1=1000")
+    for number, ((inputs, _nodes), state) in enumerate(zip(states, cell_arcs.states)):
         lines += [f".subckt state{number}", f"Xdut {' '.join(ports)} {cell}",
                   f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
-        lines += [f"{source(pin)} {pin} 0 {levels[pin] * vdd}" for pin in cell_arcs.inputs]
+        lines += [f"{source(pin)} {pin} 0 {volts}" for pin, volts in inputs.items()]
         lines += [".ends", f"X{number} state{number}"]
         if "stored" in state:
             stored = state["stored"] * vdd
@@ -364,16 +381,94 @@ def leakage_deck(cell, corner, netlist):
         for node, level in state.get("nodes", {}).items():
             lines.append(f".nodeset v(X{number}.Xdut.{node})={level * vdd}")
     lines += [".control", "set num_threads=1", "op"]
-    for number, state in enumerate(cell_arcs.states):
-        levels = {pin: state.get(pin, 0) for pin in cell_arcs.inputs}
-        for pin, partner in cell_arcs.complements.items():
-            levels[pin] = 1 - levels[partner]
+    for number, (inputs, _nodes) in enumerate(states):
         terms = [f"- {vdd} * i(v.x{number}.vvdd)"]
-        terms += [f"- {levels[pin] * vdd} * i(v.x{number}.{source(pin).lower()})" for pin in cell_arcs.inputs]
+        terms += [f"- {volts} * i(v.x{number}.{source(pin).lower()})" for pin, volts in inputs.items()]
         lines += [f"let power{number} = {' '.join(terms)}",
                   f"echo RESULT {number} 0 0 $&power{number}"]
+    for number, (_inputs, nodes) in enumerate(states):
+        lines += [f"echo STORED {number} {node} $&v(x{number}.xdut.{node})" for node in nodes]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def held_deck(cell, corner, netlist):
+    """Power from all sources LEAKAGE_SETTLE_NS after each state's stored nodes start at their levels
+    by .ic, and the level of every stored node then."""
+    cell_arcs = CELL_ARCS[cell]
+    ports = ports_of(netlist, cell)
+    vdd = corner.vdd
+    states = leakage_states(cell_arcs, vdd)
+    lines = header(corner, netlist, f"{cell} leakage at {corner.name}")[:5]
+    for number, (inputs, nodes) in enumerate(states):
+        lines += [f".subckt state{number}", f"Xdut {' '.join(ports)} {cell}",
+                  f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
+        lines += [f"{source(pin)} {pin} 0 {volts}" for pin, volts in inputs.items()]
+        lines += [".ends", f"X{number} state{number}"]
+        lines += [f".ic v(X{number}.Xdut.{node})={level * vdd}" for node, level in nodes.items()]
+    judged = LEAKAGE_SETTLE_NS - 0.01
+    lines += [".control", "set num_threads=1", f"tran {LEAKAGE_STEP_NS}n {LEAKAGE_SETTLE_NS}n"]
+    for number, (inputs, nodes) in enumerate(states):
+        terms = [f"- {vdd} * i(v.x{number}.vvdd)"]
+        terms += [f"- {volts} * i(v.x{number}.{source(pin).lower()})" for pin, volts in inputs.items()]
+        lines += [f"let draw{number} = {' '.join(terms)}", f"meas tran power{number} find draw{number} at={judged:.6g}n",
+                  f"echo RESULT {number} 0 0 $&power{number}"]
+        # Read each stored node back; the sentinel stays where meas fails
+        for node in nodes:
+            lines += ["let level = -1", f"meas tran level find v(x{number}.xdut.{node}) at={judged:.6g}n",
+                      f"echo STORED {number} {node} $&level"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lost_nodes(text, cell_arcs, vdd):
+    """Stored nodes of each leakage state that a deck read back more than LEVEL_BAND of VDD from their
+    levels, by state; a missing, repeated, garbled or unmeasured node fails."""
+    expected = {(number, node): level for number, (_inputs, nodes) in enumerate(leakage_states(cell_arcs, vdd))
+                for node, level in nodes.items()}
+    found = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if not parts or parts[0] != "STORED":
+            continue
+        try:
+            key, volts = (int(parts[1]), parts[2]), float(parts[3])
+        except (IndexError, ValueError):
+            raise CharacteriseError(f"garbled stored level: {line.strip()}") from None
+        if len(parts) != 4 or key not in expected:
+            raise CharacteriseError(f"garbled stored level: {line.strip()}")
+        if key in found:
+            raise CharacteriseError(f"stored level of state {key[0]} node {key[1]} printed twice")
+        if volts < -0.5:
+            raise CharacteriseError(f"the level of state {key[0]} node {key[1]} was not measured")
+        found[key] = volts
+    missing = [key for key in expected if key not in found]
+    if missing:
+        raise CharacteriseError(f"{len(missing)} of {len(expected)} stored levels missing, first state "
+                                f"{missing[0][0]} node {missing[0][1]}")
+    lost = {}
+    for (number, node), volts in found.items():
+        if abs(volts - expected[(number, node)] * vdd) >= LEVEL_BAND * vdd:
+            lost.setdefault(number, []).append((node, volts))
+    return lost
+
+
+def leakage_rows(standing, held, cell_arcs, vdd):
+    """Each state's power: at the operating point where that keeps every stored node, else from the
+    held deck, whose transient must keep them; returns the rows and the deck that gave each."""
+    expected = [(number, 0, 0) for number in range(len(cell_arcs.states))]
+    rows = {"standing": parse_results(standing, 1, expected), "held": parse_results(held, 1, expected)}
+    lost = {"standing": lost_nodes(standing, cell_arcs, vdd), "held": lost_nodes(held, cell_arcs, vdd)}
+    chosen, source = {}, {}
+    for key in expected:
+        number = key[0]
+        deck = next((name for name in ("standing", "held") if number not in lost[name]), None)
+        if deck is None:
+            node, volts = lost["held"][number][0]
+            raise CharacteriseError(f"leakage state {number} loses {len(lost['held'][number])} stored nodes "
+                                    f"{LEAKAGE_SETTLE_NS:g} ns after they are set as well: {node} is at {volts:.3g} V")
+        chosen[key], source[number] = rows[deck][key], deck
+    return chosen, source
 
 
 RESULT = re.compile(r"^RESULT\s+(.*)$")
@@ -498,9 +593,12 @@ def run_job(job):
         what = f"{idle.pin} switching no output, scenario {job.scenario}"
     elif job.kind == "leakage":
         output = run_deck(leakage_deck(job.cell, corner, job.netlist), job.folder)
-        expected = [(s, 0, 0) for s in range(len(cell_arcs.states))]
-        rows = parse_results(output, 1, expected)
-        what = "leakage"
+        held = run_deck(held_deck(job.cell, corner, job.netlist), Path(job.folder) / "held")
+        check_output(held)
+        rows, source = leakage_rows(output, held, cell_arcs, corner.vdd)
+        expected = list(rows)
+        moved = [number for number, deck in source.items() if deck == "held"]
+        what = "leakage" + f", states {' '.join(map(str, moved))} held by a transient" * bool(moved)
     else:
         raise CharacteriseError(f"unknown job kind {job.kind}")
     check_output(output)

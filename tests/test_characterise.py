@@ -128,6 +128,98 @@ def test_leakage_condition_reads_the_stored_level_at_qn():
     assert leakage_when(CELL_ARCS["jl_tgsel_1"], {"A0": 1, "A1": 0, "S": 1}) == "A0&!A1&S"
 
 
+# Leakage: every stored node read back, and the operating point replaced where it loses one
+
+def stored_lines(cell, values=None, vdd=1.2):
+    """STORED lines of every leakage state of a cell at its levels, with values[(state, node)] instead."""
+    values = values or {}
+    lines = []
+    for number, (_inputs, nodes) in enumerate(ch.leakage_states(CELL_ARCS[cell], vdd)):
+        lines += [f"STORED {number} {node} {values.get((number, node), level * vdd)}" for node, level in nodes.items()]
+    return "\n".join(lines)
+
+
+def test_a_stored_level_just_inside_the_band_holds_and_just_outside_is_lost():
+    cell_arcs = CELL_ARCS["jl_tglatch_1"]
+    print([nodes for _inputs, nodes in ch.leakage_states(cell_arcs, 1.2)])
+    assert ch.lost_nodes(stored_lines("jl_tglatch_1"), cell_arcs, 1.2) == {}
+    # State 0 stores 0 and state 1 stores 1
+    inside = {(0, "x"): 0.119, (1, "x"): 1.081}
+    assert ch.lost_nodes(stored_lines("jl_tglatch_1", inside), cell_arcs, 1.2) == {}
+    outside = {(0, "x"): 0.121, (1, "x"): 1.079}
+    assert ch.lost_nodes(stored_lines("jl_tglatch_1", outside), cell_arcs, 1.2) == {0: [("x", 0.121)], 1: [("x", 1.079)]}
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("STORED 2 x 0.0", "STORED 2 x O.0"), "garbled"),
+    (lambda text: text.replace("STORED 2 x 0.0", "STORED 2 x"), "garbled"),
+    (lambda text: text.replace("STORED 2 x 0.0", "STORED 9 x 0.0"), "garbled"),
+    (lambda text: text.replace("STORED 2 x 0.0\n", ""), "1 of 6 stored levels missing, first state 2"),
+    (lambda text: text + "\nSTORED 0 x 0.0", "printed twice"),
+    (lambda text: text.replace("STORED 2 x 0.0", "STORED 2 x -1"), "not measured"),
+])
+def test_a_damaged_stored_level_fails(damage, message):
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.lost_nodes(damage(stored_lines("jl_tglatch_1")), CELL_ARCS["jl_tglatch_1"], 1.2)
+
+
+def leakage_text(cell, powers, lost=()):
+    """A leakage deck's output: one power for each state, and each state in lost read back at the other rail."""
+    values = {(number, node): (1 - level) * 1.2 for number, (_inputs, nodes) in
+              enumerate(ch.leakage_states(CELL_ARCS[cell], 1.2)) if number in lost for node, level in nodes.items()}
+    results = "\n".join(f"RESULT {number} 0 0 {power}" for number, power in enumerate(powers))
+    return results + "\n" + stored_lines(cell, values)
+
+
+@pytest.mark.parametrize("lost", [(0,), (5,)])
+def test_leakage_takes_the_operating_point_where_it_holds_and_the_transient_elsewhere(lost):
+    cell_arcs = CELL_ARCS["jl_tglatch_1"]
+    standing = leakage_text("jl_tglatch_1", [1e-9] * 6, lost)
+    held = leakage_text("jl_tglatch_1", [2e-9] * 6)
+    rows, source = ch.leakage_rows(standing, held, cell_arcs, 1.2)
+    print(lost, source)
+    assert [rows[(number, 0, 0)][0] for number in range(6)] == [2e-9 if number in lost else 1e-9 for number in range(6)]
+    assert [number for number, deck in source.items() if deck == "held"] == list(lost)
+    with pytest.raises(ch.CharacteriseError, match=f"leakage state {lost[0]} loses 1 stored nodes 10 ns"):
+        ch.leakage_rows(standing, leakage_text("jl_tglatch_1", [2e-9] * 6, lost), cell_arcs, 1.2)
+
+
+def test_the_dynamic_latch_loses_its_node_at_the_operating_point_and_keeps_it_when_held(tmp_path):
+    print("jl_tglatch_1 leakage at typ: the operating point loses the dynamic node, the transient keeps it")
+    netlist = EXTRACTED / "jl_tglatch_1.spice"
+    corner = ch.CORNERS["typ"]
+    standing = ch.run_deck(ch.leakage_deck("jl_tglatch_1", corner, netlist), tmp_path / "standing")
+    held = ch.run_deck(ch.held_deck("jl_tglatch_1", corner, netlist), tmp_path / "held")
+    lost = ch.lost_nodes(standing, CELL_ARCS["jl_tglatch_1"], corner.vdd)
+    print("lost at the operating point:", lost)
+    assert sorted(lost) == [0, 1, 2]
+    assert ch.lost_nodes(held, CELL_ARCS["jl_tglatch_1"], corner.vdd) == {}
+    rows, source = ch.leakage_rows(standing, held, CELL_ARCS["jl_tglatch_1"], corner.vdd)
+    assert [number for number, deck in source.items() if deck == "held"] == [0, 1, 2]
+    # A state that both keep takes the operating point
+    assert rows[(3, 0, 0)] == ch.parse_results(standing, 1, [(3, 0, 0)])[(3, 0, 0)]
+
+
+def test_the_array_keeps_every_word_at_slow_and_a_deck_by_hand_agrees(tmp_path):
+    print("jl_array4x8 leakage at slow: the operating point loses words 1 to 3, the held deck keeps all 32 bits;"
+          " a deck by hand writes FF through the port")
+    netlist = EXTRACTED / "jl_array4x8.spice"
+    corner = ch.CORNERS["slow"]
+    job = ch.Job("leakage", "jl_array4x8", "slow", str(netlist), str(tmp_path / "leakage"))
+    _job, rows = ch.run_job(job)
+    standing = (tmp_path / "leakage" / "ngspice.out").read_text()
+    lost = ch.lost_nodes(standing, CELL_ARCS["jl_array4x8"], corner.vdd)
+    print("lost at the operating point:", {number: len(nodes) for number, nodes in lost.items()})
+    assert sorted(lost) == [1, 2, 3]
+    models = ch.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    deck = (ROOT / "tests" / "cases" / "leakage" / "array_ones_by_hand.sp").read_text()
+    output = ch.run_deck(deck.format(models=models, netlist=netlist.resolve()), tmp_path / "hand")
+    found = dict(line.split()[1:] for line in output.splitlines() if line.startswith("HAND "))
+    print(f"all words FF: characteriser {rows[(1, 0, 0)][0] * 1e9:.3f} nW, by hand {float(found['power']) * 1e9:.3f} nW")
+    assert float(found["word2_bit5"]) > 0.9 * corner.vdd
+    assert rows[(1, 0, 0)][0] == pytest.approx(float(found["power"]), rel=0.02)
+
+
 # Specify blocks
 
 MODEL = "module m (A, Y);\n  input A;\n  output Y;\n  assign Y = A;\nendmodule\n"

@@ -6,7 +6,7 @@ From ``lib/`` at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), read by ``
 Figure                                                                                                                                 typ      slow
 =====================================================================================================================================  =======  =======
 Area (um2)                                                                                                                             1759.97  1759.97
-Leakage, mean over states (nW)                                                                                                         14.338   42.510
+Leakage, mean over states (nW)                                                                                                         14.003   69.345
 WD[0] capacitance (fF)                                                                                                                 3.10     3.00
 WD[1] capacitance (fF)                                                                                                                 3.11     3.01
 WD[2] capacitance (fF)                                                                                                                 3.11     3.01
