@@ -50,6 +50,11 @@ The benches
      - Moves RA[1] and RA[0] with the same ramp (0.174 ns slew, 23.4 fF on every Q) between words 0 and 3 and between words 1 and 2, both ways and for both edges of Q, eight reads in all. Before each read, two real writes leave the new word at the new level and the other three at the old level, so Q moves only once both address bits have passed. Each read is timed from the common 50 % crossing of the address bits. The post step takes the slowest read of each bit and edge and divides it by the larger of the RA[0] and RA[1] tables of the array's Liberty at the same point, interpolated where the point is off the grid.
      - ``worst_ps``, the slowest read; ``derate``, the largest ratio over the eight bits and both edges; ``excess_pct``, that ratio less one in percent; ``table_ps``, the table at that ratio
      - read_race
+   * - read_race_lag
+     - jl_array4x8
+     - A command in ``signoff/jolatch-array.toml``: ``python3 -m jolatch.read_race --signoff`` makes the eight reads of read_race with RA[1] trailing RA[0] by 15 lags from 0 to twice the difference of the slowest RA[0] and RA[1] tables, densest around that difference, with RA at 0.0186 ns and 1 fF on every Q and again at 0.174 ns and 23.4 fF. The words are set by ``.ic``, the new word at the new level and the other three at the old. For each read, lag and bit it takes the least derate at which OpenSTA's arrival, the later of each address bit's 50 % crossing plus its derated table at that slew and load, reaches Q's 50 % crossing.
+     - ``sharp_derate`` and ``loaded_derate``, the largest of those derates at each point; ``sharp_late_ps`` and ``loaded_late_ps``, how far that read's Q comes after OpenSTA's arrival with the derate of ``lib/jolatch.sdc``
+     - read_race_lag_sharp, read_race_lag_loaded
    * - array_constraints
      - jl_array4x8
      - A command, not a deck: ``python3 -m jolatch.array_constraints --signoff`` reads the array's Liberty at one corner and runs seven write races on the extracted array, each at the Liberty's limit and 30 % past it, at the two slews of its constraint grid (0.0186 ns, and 0.174 ns, the write pins' ``max_transition``): WD's setup and hold against WPH falling, the written word's select rising before and falling after WPH falls, a second word's select rising after WPH falls and falling before WPH rises, and WPH's shortest pulse. Every word holds AA by ``.ic`` and the case writes 55 into word 1, so each bit flips, both ways; a case whose write must finish reads word 1, one whose write must not happen reads word 3. The case wd_setup_words writes 55 over AA and over 00 into each of the four words in turn, reading that word, at WD's setup alone. Each stored node is judged 1.5 ns after the last edge, within a tenth of VDD of its level (page "Bit slice and array", "Write timing of the array"). With ``--case wd_hold_words`` the command also moves WD back to AA, 00 and FF at its hold after writing 55 into each word, reading the word's neighbour; no row counts those runs.
@@ -98,7 +103,11 @@ The rows and their corners are these.
      - ss_cold and sf_cold
    * - read_race
      - jolatch
-     - at most ``jolatch_array_derate`` of ``lib/jolatch.sdc`` (1.01), which a test holds to the row
+     - at most ``jolatch_array_derate`` of ``lib/jolatch.sdc`` (1.085), which a test holds to the row
+     - typ, slow and fast
+   * - read_race_lag_sharp, read_race_lag_loaded
+     - jolatch-array
+     - at most ``jolatch_array_derate`` of ``lib/jolatch.sdc`` (1.085), which a test holds to the rows
      - typ, slow and fast
    * - array_CASE (eight rows)
      - jolatch

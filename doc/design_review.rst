@@ -200,6 +200,12 @@ The project's own benches and probes found these faults after the third round. E
      - Every word of jl_array4x8 fell to 0 at typ and slow; jl_tglatch_1's node went to mid-rail.
      - Stored nodes read back; lost states held by a transient.
      - ``tests/test_characterise.py``
+   * - 23
+     - Reads with RA[1] trailing RA[0] outran the array's derate.
+     - medium
+     - At fast, 0.0186 ns and 1 fF, Q came 10.1 ps after OpenSTA with the derate of 1.01.
+     - Derate 1.085, sized over 15 lags at two points.
+     - the rows read_race_lag_sharp and read_race_lag_loaded
 
 Found sound
 -----------

@@ -24,13 +24,13 @@ Source ``lib/jolatch.sdc`` in every block that uses the row cells, after the des
      - CLK of every jl_latch4t_1, at every corner
      - the latch4t_cold_pulse row of the skew configuration (below)
    * - ``set_timing_derate -late -cell_delay``
-     - 1.01 (``jolatch_array_derate``)
+     - 1.085 (``jolatch_array_derate``)
      - every jl_array4x8, and the product with 1.75 on one that drives a pass input
-     - the read_race row: RA[1] and RA[0] moving at once against the array's tables (the page "Bit slice and array")
+     - the read_race and read_race_lag rows: RA[1] moving with RA[0] or trailing it, against the array's tables (the page "Bit slice and array")
 
 The derate is a late one, so it lengthens setup paths only. Hold paths keep the Liberty's delays, which OpenSTA reads short here, so hold analysis stays on the safe side. It applies to all arcs of a derated cell, including CLK to QN and S to Y, which makes those arcs pessimistic too. A pass input driven straight from a port has no cell to derate: give such a port a driving cell and budget its delay yourself. The library relies on the derate for every pass input; a restoring stage after Y (an inverter or buffer) shortens the path that the derate covers but is not required.
 
-jl_slice4 and jl_array4x8 need no pass constraint: their pins are gates (WD enters through the data buffer), so the pass derate finds nothing to set there. jl_array4x8 has a derate of its own, because a read that moves both address bits at once is slower than its single-input tables. SDC derates a whole instance, not one arc, so the array's WD, WPH and WSEL to Q delays are lengthened by the same factor, which adds setup pessimism only. A ``set_max_delay`` or path exception from RA was not used, because it would replace the path's own requirement, and ``set_annotated_delay`` adds a fixed time that does not scale with slew and load.
+jl_slice4 and jl_array4x8 need no pass constraint: their pins are gates (WD enters through the data buffer), so the pass derate finds nothing to set there. jl_array4x8 has a derate of its own, because a read in which RA[1] moves with RA[0] or trails it is slower than its single-input tables. SDC derates a whole instance, not one arc, so the array's WD, WPH and WSEL to Q delays are lengthened by the same factor, which adds setup pessimism only. A ``set_max_delay`` or path exception from RA was not used, because it would replace the path's own requirement, and ``set_annotated_delay`` adds a fixed time that does not scale with slew and load.
 
 The bench
 ---------

@@ -257,9 +257,27 @@ The arcs check ran one corner at a time on 20 December 2026 (a copy of ``signoff
 Reads that move both address bits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When RA[1] and RA[0] move at the same instant and the two words between hold the old level, Q keeps the old level until both bits have passed the tree, so the read can be slower than either bit's table alone. The read_race bench times this read on the extracted array with real writes, at 0.174 ns and 23.4 fF, for the moves between words 0 and 3 and between words 1 and 2, both ways and for both edges of Q. It divides the slowest read of each bit and edge by the larger of the RA[0] and RA[1] tables at the same point.
+When RA[1] and RA[0] both move and the two words between hold the old level, Q keeps the old level until both bits have passed the tree, so the read can be slower than either bit's table alone. The read_race bench times this read on the extracted array with real writes, at 0.174 ns and 23.4 fF, for the moves between words 0 and 3 and between words 1 and 2, both ways and for both edges of Q. It divides the slowest read of each bit and edge by the larger of the RA[0] and RA[1] tables at the same point.
 
-You must read the array with ``lib/jolatch.sdc`` sourced. Its late derate on every jl_array4x8 (``jolatch_array_derate``, 1.01) covers the largest ratio, and the read_race row fails when the ratio exceeds it. The derate lengthens every delay arc of the array, because SDC cannot derate one arc of a cell, so the WD, WPH and WSEL to Q arcs carry the same pessimism.
+The read is slowest when RA[1] trails RA[0] by about the difference of their tables: the second stage of the tree then switches onto a first-stage output that is still moving, and Q comes later than either bit's table from its own edge. The bench read_race_lag (``python3 -m jolatch.read_race``) makes the same eight reads with the words set by ``.ic``, RA[1] trailing RA[0] by 15 lags from 0 to twice the difference of the slowest RA[0] and RA[1] tables, at the grid's sharpest slew with its lightest load and at 0.174 ns and 23.4 fF. For each read it finds the least derate on both tables at which OpenSTA's arrival, the later of each bit's 50 % crossing plus its derated table, reaches Q.
+
+.. list-table:: read_race_lag: the least derate that covers every read, lag, bit and edge (``python3 -m jolatch.read_race --corner CORNER``, 21 December 2026); every worst read is Q[0] rising from word 0 to word 3
+   :header-rows: 1
+
+   * - Corner
+     - 0.0186 ns, 1 fF
+     - 0.174 ns, 23.4 fF
+   * - typ
+     - 1.0752 (lag 50.0 ps, 14.1 ps past OpenSTA with 1.01)
+     - 1.0487 (lag 49.9 ps)
+   * - slow
+     - 1.0759 (lag 87.6 ps)
+     - 1.0504 (lag 90.6 ps)
+   * - fast
+     - 1.0803 (lag 30.2 ps, 10.1 ps past OpenSTA with 1.01)
+     - 1.0504 (lag 31.4 ps)
+
+You must read the array with ``lib/jolatch.sdc`` sourced. Its late derate on every jl_array4x8 (``jolatch_array_derate``, 1.085) covers every read of both benches: reads in which RA[1] moves with RA[0] or trails it by up to twice the difference of their tables, at both points. A read with RA[1] ahead of RA[0] was not run. The rows read_race, read_race_lag_sharp and read_race_lag_loaded fail when a derate that a read needs exceeds it. The derate lengthens every delay arc of the array, because SDC cannot derate one arc of a cell, so the WD, WPH and WSEL to Q arcs carry the same pessimism.
 
 .. list-table:: read_race against the single-input tables (``signoff sim signoff/jolatch.toml read_race --corner CORNER``, 20 December 2026)
    :header-rows: 1
@@ -401,7 +419,10 @@ Results
      - no word flips and both last reads right, at typ, slow and fast and at the six skew corners
    * - read_race
      - RA[1] and RA[0] at once with the words between holding the old level, at 0.174 ns and 23.4 fF (``benches/read_race.sp``); the slowest read of every bit and edge against the larger of the RA[0] and RA[1] tables
-     - largest ratio 1.0092 at typ, 0.9961 at slow and 0.9885 at fast (``signoff sim``, 20 December 2026); the row's limit is the derate of ``lib/jolatch.sdc``, 1.01
+     - largest ratio 1.0092 at typ, 0.9961 at slow and 0.9885 at fast (``signoff sim``, 20 December 2026); the row's limit is the derate of ``lib/jolatch.sdc``, 1.085
+   * - read_race_lag_sharp, read_race_lag_loaded
+     - the same reads with RA[1] trailing RA[0] by 15 lags, at 0.0186 ns with 1 fF and at 0.174 ns with 23.4 fF, words set by ``.ic`` (``python3 -m jolatch.read_race``, in ``signoff/jolatch-array.toml``)
+     - least derate that covers every read 1.0803 at worst (fast, 0.0186 ns), against the derate of ``lib/jolatch.sdc``, 1.085 (21 December 2026); see "Reads that move both address bits"
    * - array_CASE, array_CASE_tight
      - seven write races at the Liberty's setup, hold and pulse-width limits and 30 % past them, every stored bit judged (``python3 -m jolatch.array_constraints``)
      - every case keeps every word right at the limit at typ, slow and fast and at both slews; WD's setup and hold and WPH's pulse are not shown tight (21 December 2026); see "Write timing of the array" and ``signoff/pending``

@@ -55,12 +55,12 @@ Results
 
 .. include:: study_table.rst
 
-The stdcell build is the faster one: it meets its constraints at 1.50 ns and the macro build at 2.25 ns, both with the kit's DRC and LVS clean. The macro build's worst path runs from the WD flip-flops through the open word, WD to Q in the array (0.65 ns at slow), to ``rdata``, which must arrive a fifth of the period before the next rising edge. That write-through costs a full cycle less the port budgets, where the stdcell build's worst path is a flip-flop and a mux tree. At the common period of 2.25 ns the macro build takes 9 % less core, 5 % less cell area and about half the cells of the stdcell build.
+The stdcell build is the faster one: it meets its constraints at 1.50 ns and the macro build at 2.25 ns, both with the kit's DRC and LVS clean. The macro build's worst path runs from the WD flip-flops through the open word, WD to Q in the array (0.70 ns at slow with the derate of ``lib/jolatch.sdc``), to ``rdata``, which must arrive a fifth of the period before the next rising edge. That write-through costs a full cycle less the port budgets, where the stdcell build's worst path is a flip-flop and a mux tree. At the common period of 2.25 ns the macro build takes 9 % less core, 5 % less cell area and about half the cells of the stdcell build.
 
-The power figures come from ``make -C blocks/regfile power`` (``python3 -m jolatch.study_power BUILD --folder FOLDER --period NS``, 21 December 2026): OpenSTA writes an SDF of the routed block at typ, Icarus simulates 1,000 cycles of ``tb_regfile.v`` (seed 1, 240 writes) on the routed netlist with it and checks every read against the RTL, and OpenSTA's ``report_power`` reads the activity from the VCD at typ with the extracted parasitics. At 2.25 ns the macro build draws 0.817 mW and the stdcell build 1.363 mW. The array's share in that figure, 0.077 mW, is read energy only: its Liberty gives no ``internal_power`` to WPH, WSEL or WD, or to the arcs whose ``when`` condition opens a word, so a write's own energy is missing from the macro build's figure, and ``signoff/pending`` lists it (``plan:lib:array_write_energy``). A hand figure of the array's internal power, its Liberty energies at 0.06 ns and 4 fF times the edges that the VCD gives on its pins (480 on WPH, 1,021 on RA, 3,003 on Q), gives 0.0723 mW against OpenSTA's 0.0724 mW. It checks how OpenSTA applies the tables, not the tables themselves.
+The power figures come from ``make -C blocks/regfile power`` (``python3 -m jolatch.study_power BUILD --folder FOLDER --period NS``, 21 December 2026): OpenSTA writes an SDF of the routed block at typ, Icarus simulates 1,000 cycles of ``tb_regfile.v`` (seed 1, 240 writes) on the routed netlist with it and checks every read against the RTL, and OpenSTA's ``report_power`` reads the activity from the VCD at typ with the extracted parasitics. At 2.25 ns the macro build draws 0.821 mW and the stdcell build 1.363 mW. The array's share in that figure, 0.076 mW, is read energy only: its Liberty gives no ``internal_power`` to WPH, WSEL or WD, or to the arcs whose ``when`` condition opens a word, so a write's own energy is missing from the macro build's figure, and ``signoff/pending`` lists it (``plan:lib:array_write_energy``). A hand figure of the array's internal power, its Liberty energies at 0.06 ns and 4 fF times the edges that the VCD gives on its pins (480 on WPH, 1,021 on RA, 3,003 on Q), gives 0.0723 mW against OpenSTA's 0.0723 mW (a ratio of 1.0002). It checks how OpenSTA applies the tables, not the tables themselves.
 
 Icarus stops reading an SDF at an IOPATH of a bus bit, so the simulation annotates the kit's cells only and the array keeps the typical delays of ``cells/jl_array4x8.v``. It also skips the COND entries that OpenSTA writes for the kit's mux cells, and it runs no timing checks from the SDF.
 
-Both builds source the usage constraints ``lib/jolatch.sdc``, which derate the array by 1.01 for reads that move both address bits at once. The write phase needs its buffer, which ``blocks/regfile/keep.tcl`` keeps from the flow's buffer removal: the clock gate alone drove WPH in 0.25 ns at slow, past the array's ``max_transition`` of 0.174 ns, and the flow does not repair a clock net. With it the flow's final report finds no slew violation in either build.
+Both builds source the usage constraints ``lib/jolatch.sdc``, which derate the array by 1.085 for reads in which RA[1] moves with RA[0] or trails it. The write phase needs its buffer, which ``blocks/regfile/keep.tcl`` keeps from the flow's buffer removal: the clock gate alone drove WPH in 0.25 ns at slow, past the array's ``max_transition`` of 0.174 ns, and the flow does not repair a clock net. With it the flow's final report finds no slew violation in either build.
 
 The first array, with jl_clkbuf_1 on its write clocks and 33.60 um wide, gave the macro build 4,964 um2 of core (27 % less than the stdcell build), 2,469 um2 of cells and 0.215 ns of setup slack at slow. The present array drives its write clocks with jl_clkbuf_2, which keep their phases at the lines' loads, and is 46.56 um wide, so the macro build's core grew by 32 %. Its Q pins were shortened to the array's edge in the same change, since the flow's global router could not reach the longer ones under the obstruction of the wider array.

@@ -18,41 +18,41 @@ From the flows of ``make -C blocks/regfile study`` on 2026-12-21 (a period searc
      - 6169.0
      - 6782.2
    * - Cell area (um2)
-     - 3039.1
+     - 3050.0
      - 3414.7
    * - Cells, without fill
      - 81
      - 161
    * - Worst setup slack at slow (ns)
-     - 0.034 (met)
+     - 0.013 (met)
      - 0.025 (met)
    * - Worst setup slack at fast (ns)
-     - 0.373 (met)
+     - 0.377 (met)
      - 0.477 (met)
    * - Worst setup slack of both corners (ns)
-     - 0.034 (met) at slow
+     - 0.013 (met) at slow
      - 0.025 (met) at slow
    * - Worst hold slack at slow (ns)
-     - 0.368 (met)
+     - 0.355 (met)
      - 0.247 (met)
    * - Worst hold slack at fast (ns)
-     - 0.125 (met)
+     - 0.119 (met)
      - 0.071 (met)
    * - Worst hold slack of both corners (ns)
-     - 0.125 (met) at fast
+     - 0.119 (met) at fast
      - 0.071 (met) at fast
    * - Worst pulse-width slack of both corners (ns)
-     - 0.452 (met) at slow
+     - 0.455 (met) at slow
      - 0.508 (met) at slow
    * - Power at typ, 1,000 cycles of tb_regfile, seed 1 (mW)
-     - 0.817
+     - 0.821
      - 2.105
    * - Of which jl_array4x8, read energy only (mW)
-     - 0.077
+     - 0.076
      - no array
    * - Flow wall time (s)
-     - 102
-     - 135
+     - 119
+     - 185
    * - Macro halo (um)
      - 3.78
      - 3.78 (no macro)
@@ -73,37 +73,37 @@ From the flows of ``make -C blocks/regfile study`` on 2026-12-21 (a period searc
      - 6169.0
      - 6782.2
    * - Cell area (um2)
-     - 3039.1
+     - 3050.0
      - 3200.6
    * - Cells, without fill
      - 81
      - 151
    * - Worst setup slack at slow (ns)
-     - 0.034 (met)
+     - 0.013 (met)
      - 0.312 (met)
    * - Worst setup slack at fast (ns)
-     - 0.373 (met)
+     - 0.377 (met)
      - 0.862 (met)
    * - Worst setup slack of both corners (ns)
-     - 0.034 (met) at slow
+     - 0.013 (met) at slow
      - 0.312 (met) at slow
    * - Worst hold slack at slow (ns)
-     - 0.368 (met)
+     - 0.355 (met)
      - 0.365 (met)
    * - Worst hold slack at fast (ns)
-     - 0.125 (met)
+     - 0.119 (met)
      - 0.121 (met)
    * - Worst hold slack of both corners (ns)
-     - 0.125 (met) at fast
+     - 0.119 (met) at fast
      - 0.121 (met) at fast
    * - Worst pulse-width slack of both corners (ns)
-     - 0.452 (met) at slow
+     - 0.455 (met) at slow
      - 0.883 (met) at slow
    * - Power at typ, 1,000 cycles of tb_regfile, seed 1 (mW)
-     - 0.817
+     - 0.821
      - 1.363
    * - Of which jl_array4x8, read energy only (mW)
-     - 0.077
+     - 0.076
      - no array
 
 .. list-table:: Views of the array that the macro build read
@@ -114,10 +114,10 @@ From the flows of ``make -C blocks/regfile study`` on 2026-12-21 (a period searc
    * - ``lef/jl_array4x8.lef``
      - ``6ae4177a080de7c80918d12973260e005c982beee1e3e7bba86a337df851b257``
    * - ``lib/jl_array4x8_slow_1p08V_125C.lib``
-     - ``4d7b0cbc8bbbbb4346dff1ed2fc5e39a4f1fac6e1071dec8c8ddd8b89dd7f8dd``
+     - ``32b133abb539316e9edcc54f9ffd8f1b64707ba092b72b33565a0c46700db992``
    * - ``lib/jl_array4x8_typ_1p20V_25C.lib``
-     - ``e516e4b916a8f66f92bea6193754a849871b121fe301b32785aacc08aba417b0``
+     - ``1e62e15e215f4dfe7a84df64a802b66a7373eabfaec63ea76748f6bfffce6e42``
    * - ``lib/jl_array4x8_fast_1p32V_m40C.lib``
-     - ``471b69e447f34e7306d25658d4196345f799f461a1da21bf0add9171cb9b8bc4``
+     - ``748de8bcc12f9823d6b7b6dc50f5aecf775a02cf30ffd4bb64fad6d6bc3f598c``
    * - ``build/gds/jl_array4x8.gds (geometry)``
      - ``5fc204764daa04fe43d93268f23bfe3aa1e9bebf5863f9c3ab4c2e19254a7260``

@@ -40,7 +40,7 @@ For Verilog simulation, compile ``cells/jl_array4x8.v``, whose specify block hol
 Usage constraints
 -----------------
 
-Source ``lib/jolatch.sdc`` after your clocks are made. Among other things it derates the array's delays for reads that move both address bits at once (page "Bit slice and array"). ``blocks/regfile/regfile.sdc`` ends with:
+Source ``lib/jolatch.sdc`` after your clocks are made. Among other things it derates the array's delays for reads in which RA[1] moves with RA[0] or trails it (page "Bit slice and array"). ``blocks/regfile/regfile.sdc`` ends with:
 
 .. include:: ../blocks/regfile/regfile.sdc
    :literal:

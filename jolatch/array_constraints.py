@@ -12,7 +12,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from .arcs import SLEW_HIGH, SLEW_LOW
-from .characterise import CORNERS, CharacteriseError, TRAN_OPTIONS, check_output, header, ports_of, run_deck
+from .characterise import CORNERS, CharacteriseError, bench_context, bench_header, check_output, ports_of, run_deck
 
 CELL = "jl_array4x8"
 WORDS, BITS = 4, 8
@@ -263,11 +263,7 @@ def deck(case, values, corner, netlist, slew, header_path=None):
     ramp = slew / (SLEW_HIGH - SLEW_LOW)
     inputs, last = waveforms(case, values, ramp)
     tend = last + SETTLE_NS
-    if header_path:
-        lines = [f"* {CELL} array_constraints {case.name} at {corner.name}", f".include {Path(header_path).resolve()}",
-                 f".include {Path(netlist).resolve()}", TRAN_OPTIONS, f"VVDD VDD 0 {corner.vdd}", "VVSS VSS 0 0"]
-    else:
-        lines = header(corner, netlist, f"{CELL} array_constraints {case.name} at {corner.name}")
+    lines = bench_header(corner, netlist, f"{CELL} array_constraints {case.name} at {corner.name}", header_path)
     lines.append(f"Xdut {' '.join(ports_of(netlist, CELL))} {CELL}")
     for pin, (start, moves) in inputs.items():
         lines.append(_pwl("V" + pin.replace("[", "_").replace("]", ""), pin, _edges((start, moves), ramp), corner.vdd))
@@ -440,6 +436,16 @@ def report(jobs, found):
               f"{' '.join(str(v) for v in afters) or '-'}")
 
 
+def array_inputs(netlist, lib_folder, corner):
+    """The array's Liberty text at a corner, once its netlist and Liberty are both found."""
+    if not Path(netlist).is_file():
+        raise ConstraintsError(f"no netlist {netlist}; run make extract")
+    lib_path = Path(lib_folder) / LIBS[corner]
+    if not lib_path.is_file():
+        raise ConstraintsError(f"no Liberty {lib_path}")
+    return lib_path.read_text()
+
+
 def chosen_cases(names=None):
     """The cases named, or in the rows named; without names, those that signoff's rows count."""
     if not names:
@@ -462,29 +468,16 @@ def main(argv=None):
     parser.add_argument("--signoff", action="store_true", help="run one corner as signoff's command bench")
     args = parser.parse_args(argv)
     workers = args.workers or max(1, min(4, os.cpu_count() or 1))
-    header_path = None
-    if args.signoff:
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if corner not in CORNERS:
-            print(f"array_constraints: SIGNOFF_CORNER is {corner!r}, not one of {', '.join(CORNERS)}", file=sys.stderr)
-            return 2
-        corners = [corner]
-        args.netlist = os.environ.get("SIGNOFF_NETLIST") or args.netlist
-        header_path = os.environ.get("SIGNOFF_HEADER")
-        root = Path(os.environ.get("SIGNOFF_DIR", args.runs))
-    else:
-        corners = args.corner or list(CORNERS)
-        root = Path(args.runs)
+    try:
+        corners, args.netlist, header_path, root = bench_context(args.signoff, args.corner, args.netlist, args.runs)
+    except CharacteriseError as error:
+        print(f"array_constraints: {error}", file=sys.stderr)
+        return 2
     failed = False
     for corner in corners:
         started = time.monotonic()
         try:
-            if not Path(args.netlist).is_file():
-                raise ConstraintsError(f"no netlist {args.netlist}; run make extract")
-            lib_path = Path(args.lib) / LIBS[corner]
-            if not lib_path.is_file():
-                raise ConstraintsError(f"no Liberty {lib_path}")
-            lib_text = lib_path.read_text()
+            lib_text = array_inputs(args.netlist, args.lib, corner)
             cases = chosen_cases(args.case)
             jobs, found = run_corner(corner, args.netlist, lib_text, root, workers, header_path, cases,
                                      tuple(args.slew or SLEWS_NS), args.at)

@@ -182,11 +182,8 @@ def table_at(table, templates, slew, load):
     return low * (1 - across) + high * across
 
 
-def race_tables(liberty_text, slew=RACE_SLEW_NS, load=RACE_LOAD_PF):
-    """Single-input delay of each edge and bit in seconds, the larger of the RA[0] and RA[1] tables.
-
-    Returns {(edge, bit): (seconds, related pin)}.
-    """
+def address_tables(liberty_text, slew=RACE_SLEW_NS, load=RACE_LOAD_PF):
+    """Delay of each address bit to each Q bit in seconds, by (related pin, edge, bit)."""
     from liberty.parser import parse_liberty
 
     from .specify import _text, pins_of
@@ -210,15 +207,23 @@ def race_tables(liberty_text, slew=RACE_SLEW_NS, load=RACE_LOAD_PF):
                     raise BenchError(f"{related} to {name} has {len(tables)} cell_{edge} tables")
                 found[(related, edge, name)] = table_at(tables[0], templates, slew, load) * 1e-9
     delays = {}
-    for edge in ("rise", "fall"):
-        for bit in range(ARRAY_BITS):
-            options = []
-            for related in RACE_RELATED:
+    for related in RACE_RELATED:
+        for edge in ("rise", "fall"):
+            for bit in range(ARRAY_BITS):
                 if (related, edge, f"Q[{bit}]") not in found:
                     raise BenchError(f"the Liberty has no {edge} delay from {related} to Q[{bit}]")
-                options.append((found[(related, edge, f"Q[{bit}]")], related))
-            delays[(edge, bit)] = max(options)
+                delays[(related, edge, bit)] = found[(related, edge, f"Q[{bit}]")]
     return delays
+
+
+def race_tables(liberty_text, slew=RACE_SLEW_NS, load=RACE_LOAD_PF):
+    """Single-input delay of each edge and bit in seconds, the larger of the RA[0] and RA[1] tables.
+
+    Returns {(edge, bit): (seconds, related pin)}.
+    """
+    found = address_tables(liberty_text, slew, load)
+    return {(edge, bit): max((found[(related, edge, bit)], related) for related in RACE_RELATED)
+            for edge in ("rise", "fall") for bit in range(ARRAY_BITS)}
 
 
 def race_figures(text, liberty_text):

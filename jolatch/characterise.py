@@ -65,6 +65,27 @@ def header(corner, netlist, title, reltol=1e-4):
     ]
 
 
+def bench_header(corner, netlist, title, header_path=None):
+    """A command bench's first lines: signoff's header of the corner where it gives one, else the
+    characteriser's, then the supplies."""
+    if not header_path:
+        return header(corner, netlist, title)
+    return [f"* {title}", f".include {Path(header_path).resolve()}", f".include {Path(netlist).resolve()}",
+            TRAN_OPTIONS, f"VVDD VDD 0 {corner.vdd}", "VVSS VSS 0 0"]
+
+
+def bench_context(signoff, corners, netlist, runs):
+    """Corners, netlist, header and run folder of a command bench: with signoff, the one corner that
+    signoff's environment names with its netlist, header and folder; else those given."""
+    if not signoff:
+        return corners or list(CORNERS), netlist, None, Path(runs)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in CORNERS:
+        raise CharacteriseError(f"SIGNOFF_CORNER is {corner!r}, not one of {', '.join(CORNERS)}")
+    return ([corner], os.environ.get("SIGNOFF_NETLIST") or netlist, os.environ.get("SIGNOFF_HEADER"),
+            Path(os.environ.get("SIGNOFF_DIR", runs)))
+
+
 def ports_of(netlist, cell):
     text = Path(netlist).read_text()
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)

@@ -69,7 +69,7 @@ def flow(build, period, folder, cores):
         raise StudyError(f"the {build} flow at {period:g} ns failed, see {folder / 'flow.log'}")
     (folder / "wall_seconds").write_text(f"{round(time.time() - start)}\n")
     (folder / "period").write_text(f"{period:g}\n")
-    figures = read_build(build, run_timing(build, folder, period), folder)
+    figures = read_build(build, run_timing(build, folder, period), folder, power=False)
     print(f"search: {build} at {period:g} ns: setup slack at slow {figures['setup_slow']:.3f} ns, "
           f"hold slack at fast {figures['hold_fast']:.3f} ns, pulse-width slack "
           f"{min(figures['pulse_slow'], figures['pulse_fast']):.3f} ns, {'met' if met(figures) else 'not met'}", flush=True)

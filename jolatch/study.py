@@ -115,8 +115,9 @@ def run_timing(build, folder=None, period=None):
     return out
 
 
-def read_build(build, timing=None, folder=None):
-    """Figures of one build's run from its timing folder and wall time."""
+def read_build(build, timing=None, folder=None, power=True):
+    """Figures of one build's run from its timing folder and wall time, and its power where asked:
+    the period search judges runs whose power has not been simulated yet."""
     folder = Path(folder or WORK / build)
     timing = Path(timing or folder / "timing")
     figures = {}
@@ -139,11 +140,13 @@ def read_build(build, timing=None, folder=None):
     if not wall.is_file():
         raise StudyError(f"{wall} is missing")
     figures["wall_s"] = read_pairs(f"wall_s {wall.read_text().strip()}", ("wall_s",), wall.name)["wall_s"]
-    power = folder / "power" / "power.txt"
-    if not power.is_file():
-        raise StudyError(f"{power} is missing: run make -C blocks/regfile power")
+    if not power:
+        return figures
+    report = folder / "power" / "power.txt"
+    if not report.is_file():
+        raise StudyError(f"{report} is missing: run make -C blocks/regfile power")
     names = ("total_mw", "array_total_mw") if build == "macro" else ("total_mw",)
-    found = read_pairs(power.read_text(), names, power.name)
+    found = read_pairs(report.read_text(), names, report.name)
     figures["power_mw"] = found["total_mw"]
     figures["array_power_mw"] = found.get("array_total_mw")
     return figures

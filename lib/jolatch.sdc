@@ -7,8 +7,8 @@
 #     on each cell that drives one of their pass inputs, sized by the pass_sta bench
 #   - the shortest CLK high pulse of jl_latch4t_1 that writes at ss, 1.08 V, -40 C, from the skew
 #     configuration's latch4t_write1 and latch4t_cold_pulse rows
-#   - a late derate on each jl_array4x8, for reads that move both address bits at once, sized by
-#     the read_race bench
+#   - a late derate on each jl_array4x8, for reads in which RA[1] moves with RA[0] or trails it by
+#     up to twice the difference of their tables, sized by the read_race and read_race_lag benches
 # doc/pass_sta.rst names the runs behind the first two values and doc/slice_array.rst those behind
 # the third. A pass input driven straight from a port has no cell to derate: give such a port a
 # driving cell and budget its delay yourself.
@@ -19,8 +19,8 @@ set jolatch_pass_derate 1.75
 # Shortest CLK high pulse of jl_latch4t_1 in ns, at every corner
 set jolatch_latch4t_cold_pulse 0.50
 
-# Late derate of jl_array4x8's cell delays, for RA[1] and RA[0] moving at once
-set jolatch_array_derate 1.01
+# Late derate of jl_array4x8's cell delays, for RA[1] moving with RA[0] or trailing it
+set jolatch_array_derate 1.085
 
 # Pass inputs of the library, cell by cell
 set jolatch_pass_pins {jl_tgsel_1 {A0 A1} jl_tglatch_1 D jl_tglatchr_1 D jl_latch4t_1 D}

@@ -1,5 +1,6 @@
 # read_race figures and their limit
 
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -8,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from jolatch import benches, usage
+from jolatch import benches, read_race, usage
 
 ROOT = Path(__file__).resolve().parents[1]
 RISE_NS, FALL_NS = 0.40, 0.42
@@ -209,3 +210,116 @@ def test_constraints_derate_the_array_late_only(tmp_path):
     assert judged[("max", "u_pass")] / plain[("max", "u_pass")] == pytest.approx(array * passing, rel=1e-3)
     assert judged[("min", "u_alone")] == plain[("min", "u_alone")]
     assert judged[("min", "u_pass")] == plain[("min", "u_pass")]
+
+
+# Reads with RA[1] trailing RA[0]
+
+def lag_tables(ra0=0.30, ra1=0.20):
+    """Address tables in s by (related, edge, bit): every bit and edge alike."""
+    return {(related, edge, bit): value * 1e-9 for related, value in (("RA[0]", ra0), ("RA[1]", ra1))
+            for edge in ("rise", "fall") for bit in range(8)}
+
+
+def lag_text(count, q_ns=0.33, ra0_ns=0.2, lags_ns=None):
+    """LAG lines of one deck: RA[0] at ra0_ns, RA[1] the lag later, every Q at q_ns (or q_ns[lag]) past RA[0]."""
+    lags_ns = lags_ns or [0.0] * count
+    q_ns = q_ns if isinstance(q_ns, list) else [q_ns] * count
+    lines = []
+    for number in range(count):
+        times = [ra0_ns * 1e-9, (ra0_ns + lags_ns[number]) * 1e-9] + [(ra0_ns + q_ns[number]) * 1e-9] * 8
+        lines.append(f"LAG {number} " + " ".join(f"{value:.6e}" for value in times))
+    return "\n".join(lines) + "\n"
+
+
+def test_lags_span_twice_the_difference_of_the_slowest_tables():
+    lags = read_race.lags_ns(lag_tables(0.30, 0.20), "sharp")
+    print(lags)
+    assert lags[0] == 0 and lags[-1] == pytest.approx(0.2) and pytest.approx(0.1) in lags
+    with pytest.raises(read_race.RaceError, match="not longer"):
+        read_race.lags_ns(lag_tables(0.20, 0.30), "sharp")
+
+
+def test_needed_derate_is_the_least_that_reaches_q_from_either_bit():
+    tables = lag_tables(0.30, 0.20)
+    # RA[1] 0.1 ns behind: both bits' tables end at 0.30 ns, so Q at 0.33 ns needs 1.1 on either
+    crossings = (0.2e-9, 0.3e-9, [0.53e-9] * 8)
+    assert read_race.needed(crossings, tables, "rise") == [pytest.approx(1.1)] * 8
+    # RA[1] 0.05 ns behind: RA[0]'s table reaches further, 0.33 / 0.30
+    crossings = (0.2e-9, 0.25e-9, [0.53e-9] * 8)
+    assert read_race.needed(crossings, tables, "fall") == [pytest.approx(1.1)] * 8
+    crossings = (0.2e-9, 0.2e-9, [0.47e-9] * 8)
+    assert read_race.needed(crossings, tables, "rise")[0] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_judge_takes_the_largest_derate_in_either_order(slower):
+    tables = {point: lag_tables() for point in read_race.POINTS}
+    runs, outputs = [], []
+    for point in read_race.POINTS:
+        for index, read in enumerate(benches.RACE_READS[:2]):
+            runs.append(read_race.Run(point, read, "typ", "x", "y", (0.0, 0.1), 1.0))
+            # At a lag of 0.1 ns the slower read's Q needs 0.40 / 0.30 on RA[0], the other's 0.23 / 0.20 on RA[1]
+            outputs.append(lag_text(2, q_ns=[0.33, 0.40 if index == slower else 0.33], lags_ns=[0.0, 0.1]))
+    worst = read_race.judge(runs, outputs, tables, 1.01)
+    print(worst)
+    factor, late, where = worst["sharp"]
+    assert factor == pytest.approx(0.40 / 0.30)
+    edge, start, end = benches.RACE_READS[slower]
+    assert where.startswith(f"Q[0] {edge} {start} to {end}, lag 100.0 ps")
+    # STA's arrival with 1.01 is the later of 0.2 + 0.303 and 0.3 + 0.202 ns; Q comes at 0.6 ns
+    assert late == pytest.approx((0.6 - 0.503) * 1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    (lag_text(3).replace("LAG 1 ", "LAG x "), "garbled"),
+    (lag_text(3).replace("LAG 1 2.000000e-10", "LAG 1"), "garbled"),
+    (lag_text(3).replace("LAG 2 2.000000e-10", "LAG 2 -1"), "not measured"),
+    (lag_text(3) + lag_text(1), "printed twice"),
+    (lag_text(2), "1 of 3 lags missing, first 2"),
+])
+def test_lag_lines_that_are_missing_repeated_or_garbled_fail(text, message):
+    with pytest.raises(read_race.RaceError, match=message):
+        read_race.read_lags(text, 3)
+
+
+def test_words_hold_the_new_level_only_in_the_new_word():
+    assert read_race.stored(("rise", 0, 3)) == {0: 0x00, 1: 0x00, 2: 0x00, 3: 0xFF}
+    assert read_race.stored(("fall", 2, 1)) == {0: 0xFF, 1: 0x00, 2: 0xFF, 3: 0xFF}
+
+
+def lag_limits():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "jolatch-array.toml").read_text())["spec"]}
+    return [rows[f"read_race_lag_{point}"]["max"] for point in read_race.POINTS]
+
+
+def test_lag_rows_are_held_to_the_derate_of_the_usage_constraints():
+    limits, derate = lag_limits(), usage.setting("jolatch_array_derate")
+    print(f"rows max {limits}, lib/jolatch.sdc {derate}")
+    assert limits == [derate, derate]
+
+
+@pytest.mark.parametrize("over, passes", [(-0.0005, True), (0.0005, False)])
+def test_a_read_just_past_the_derate_fails_the_lag_row(over, passes):
+    limit = lag_limits()[0]
+    tables = {point: lag_tables() for point in read_race.POINTS}
+    run = read_race.Run("sharp", benches.RACE_READS[0], "typ", "x", "y", (0.15,), 1.0)
+    # RA[1] 0.15 ns behind RA[0]: Q at 0.15 + (limit + over) * 0.2 ns past RA[0] needs limit + over on RA[1]
+    output = lag_text(1, q_ns=0.15 + (limit + over) * 0.2, lags_ns=[0.15])
+    loaded = dataclasses.replace(run, point="loaded")
+    factor = read_race.judge([run, loaded], [output, output], tables, limit)["sharp"][0]
+    print(limit, over, factor)
+    assert factor == pytest.approx(limit + over)
+    assert (factor <= limit) == passes
+
+
+def test_lag_bench_takes_its_corner_from_signoff_and_refuses_another(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    assert read_race.main(["--signoff"]) == 2
+    assert "nokit" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert read_race.main(["--signoff"]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "slow: no netlist" in error and "missing.spice" in error

@@ -133,6 +133,8 @@ def test_build_figures_need_every_file(tmp_path, monkeypatch):
     with pytest.raises(study.StudyError, match="wall_seconds is missing"):
         study.read_build("macro")
     (tmp_path / "macro" / "wall_seconds").write_text("95\n")
+    # The period search judges a run before its power is simulated
+    assert "power_mw" not in study.read_build("macro", power=False)
     with pytest.raises(study.StudyError, match="power.txt is missing"):
         study.read_build("macro")
     (tmp_path / "macro" / "power").mkdir()

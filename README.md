@@ -23,7 +23,7 @@ Every row cell fits the kit's CoreSite (0.48 x 3.78 um). VDD and VSS run on Meta
 
 CLK and CLKN, and S and SN, must switch together. Drive each pair from one jl_clkbuf, never from two separate gates. jl_latch4t_1 keeps a stored 0 only by leakage and jl_tglatch_1 keeps both levels only on a gate capacitance, so both are meant for clocked pipelines and have a minimum clock rate. jl_tglatchr_1 holds its state statically and is the storage of the bit slice.
 
-Source the usage constraints `lib/jolatch.sdc` in every block that uses the row cells or jl_array4x8, after its clocks. OpenSTA reads the paths into and through a pass input (A0 and A1 of jl_tgsel_1, D of the three latches) up to 48 % short with the Liberty alone, and no Liberty value can say so; the constraints put a late derate of 1.75 on those cells and on their drivers, and require a CLK high pulse of 0.50 ns on jl_latch4t_1, which a cold chip needs and the slow Liberty does not state. They also put a late derate of 1.01 on every jl_array4x8, whose reads that move both address bits at once are slower than its tables. The page `doc/pass_sta.rst` gives all three, and `doc/slice_array.rst` the runs behind the array's.
+Source the usage constraints `lib/jolatch.sdc` in every block that uses the row cells or jl_array4x8, after its clocks. OpenSTA reads the paths into and through a pass input (A0 and A1 of jl_tgsel_1, D of the three latches) up to 48 % short with the Liberty alone, and no Liberty value can say so; the constraints put a late derate of 1.75 on those cells and on their drivers, and require a CLK high pulse of 0.50 ns on jl_latch4t_1, which a cold chip needs and the slow Liberty does not state. They also put a late derate of 1.085 on every jl_array4x8, whose reads in which RA[1] moves with RA[0] or trails it by up to twice the difference of their tables are slower than its tables. The page `doc/pass_sta.rst` gives all three, and `doc/slice_array.rst` the runs behind the array's.
 
 From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 is the library's, 28.32 x 3.78 um) and register-file arrays (jl_array4x8, eight slices of four words with a write row and a read row, 46.56 x 37.80 um). Both are block cells with their wells tied inside, and jl_slice4 has a Liberty view beside the row cells. The page `doc/slice_array.rst` gives their ports, timing and results.
 
@@ -36,7 +36,7 @@ From the row cells the generators build bit slices of 2 to 32 words (jl_slice4 i
 | Verilog model | `cells/CELL.v` | written by hand, with a specify block that `make update-lib` writes from the typical Liberty |
 | LEF | `lef/CELL.lef` | `make lef` writes `build/lef/`, and `make update-lef` copies it to `lef/` |
 | Liberty | `lib/jolatch_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib` characterises every row cell and jl_slice4 into `build/lib/`, and `make update-lib` copies it to `lib/` and renews the Verilog delays |
-| usage constraints | `lib/jolatch.sdc` | written by hand from the pass_sta, latch4t_cold_pulse and read_race runs; `python3 -m jolatch.pass_sta --size` prints the least derate that holds |
+| usage constraints | `lib/jolatch.sdc` | written by hand from the pass_sta, latch4t_cold_pulse, read_race and read_race_lag runs; `python3 -m jolatch.pass_sta --size` prints the least derate that holds |
 | Liberty of the array | `lib/jl_array4x8_typ_1p20V_25C.lib`, `..._slow_1p08V_125C.lib`, `..._fast_1p32V_m40C.lib` | `make lib-array` characterises jl_array4x8 into `build/lib/` (12,966 s on eight workers on 21 December 2026, its 156 constraint decks 84,811 s of CPU time while other runs shared the machine), and `make update-lib` copies it |
 
 To use the PCells in KLayout, import `jolatch.library` and create `JolatchLibrary()`. The library registers as `jolatch` with one PCell for each cell, and every device size is a parameter in micrometres. A parameter off the 0.005 um grid, outside what the row can hold or with an unknown name stops the build with an error that names it, and nothing is written.
@@ -61,6 +61,7 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 | `python3 -m jolatch.cold_pulse --sweep` | runs the cold write bench of jl_latch4t_1 on the extracted cell at ss_cold over CLK pulses from 0.20 to 0.50 ns |
 | `python3 -m jolatch.pass_sta_first` | runs the first pass_sta bench from its commit and the present runner on the same two paths at typ, and prints both |
 | `python3 -m jolatch.array_constraints` | writes jl_array4x8 at its Liberty's setup, hold and pulse-width limits and 30 % past each, at typ, slow and fast, and prints the stored bits that end wrong (the array_constraints rows of `signoff/jolatch.toml`) |
+| `python3 -m jolatch.read_race` | reads jl_array4x8 with RA[1] trailing RA[0] by up to twice the difference of their tables, at 0.0186 ns with 1 fF and at 0.174 ns with 23.4 fF, at typ, slow and fast, and prints the least derate on the tables that covers every read (the read_race_lag rows of `signoff/jolatch-array.toml`) |
 | `python3 -m jolatch.array_lines --gates` | measures the edge of each of the array's word gates at the CK of its write buffer |
 | `python3 -m jolatch.read_states --corner typ` | times the array's reads over 16 sets of stored words, to show which are the slowest |
 | `python3 -m jolatch.datasheet` | renews the tables of the datasheets in `doc/cells/tables/` (row cells and jl_slice4) from `lib/` and the last runs of both configurations |
