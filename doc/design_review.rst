@@ -125,7 +125,7 @@ After the first measurements the plan changed: finding 9's fix (a smaller output
      - medium
      - The slow Liberty's min_pulse_width is 0.203 ns; the cold write needs 0.358 ns at ss_cold and 0.270 ns at sf_cold.
      - The usage constraints set the cold pulse on jl_latch4t_1's CLK, and a skew row writes with the shortest pulse that the views allow.
-     - ``set_min_pulse_width -high 0.50`` in ``lib/jolatch.sdc`` and the row latch4t_cold_pulse (QN settled in 0.64 ns at ss_cold and 0.15 ns at sf_cold; 20 ns, not settled, with the Liberty's 0.203 ns alone)
+     - ``set_min_pulse_width -high 0.50`` in ``lib/jolatch.sdc`` and the row latch4t_cold_pulse (QN settled in 0.64 ns at ss_cold and 0.15 ns at sf_cold with an ideal CLK and nominal devices; 20 ns, not settled, with the Liberty's 0.203 ns alone)
 
 Third round
 -----------
@@ -206,6 +206,12 @@ The project's own benches and probes found these faults after the third round. E
      - At fast, 0.0186 ns and 1 fF, Q came 10.1 ps after OpenSTA with the derate of 1.01.
      - Derate 1.085, sized over 15 lags at two points.
      - the rows read_race_lag_sharp and read_race_lag_loaded
+   * - 24
+     - Documents claimed more than their runs held.
+     - low
+     - Lowest clock rates, jl_clkbuf_2's unequal loads and the cold pulse's settling went beyond the conditions run.
+     - Each claim narrowed to its run.
+     - none needed
 
 Found sound
 -----------

@@ -342,7 +342,9 @@ def cold_pulse_row(bench, constraints=None):
     missed = [corner for _value, corner, status in settles if status != "met"]
     value, corner = max((value, corner) for value, corner, _status in settles)
     basis = (f"latch4t_cold_pulse missed at {', '.join(missed)}" if missed else
-             f"QN settles within {value:.3g} ns of the pulse's end, worst at {corner}")
+             f"QN settles within {value:.3g} ns of the pulse's end, worst at {corner}, with an ideal CLK of 31 ps "
+             "edges and nominal devices. Driven from a jl_clkbuf and under mismatch, QN settles later, in many "
+             "samples more than 1 ns after the pulse")
     return ("Shortest CLK high pulse (lib/jolatch.sdc)", f"{pulse:g} ns", basis)
 
 
@@ -353,7 +355,11 @@ def usage_rows(cell, bench, constraints=None):
     if cell in ("jl_latch4t_1", "jl_tglatch_1"):
         rates = [(float(value), f"{corner} in {config}") for row, config, corner, value, _l, _s in bench if "fmin" in row]
         value, where = max(rates)
-        rows.append(("Lowest clock rate (50 % duty)", f"{value:.3g} MHz", f"worst, at {where}"))
+        basis = {"jl_tglatch_1": f"worst, at {where}. The rate is for nominal devices. Under mismatch some latches "
+                                 "at 125 C lose their level at this rate, so clock the latch faster",
+                 "jl_latch4t_1": f"worst of the corners run, which are at 1.32 V when hot, at {where}. At ff, 1.08 V, "
+                                 "125 C a stored 0 is lost at this rate"}[cell]
+        rows.append(("Lowest clock rate (50 % duty)", f"{value:.3g} MHz", basis))
     if cell == "jl_latch4t_1":
         pulses = [(float(value), corner) for row, _c, corner, value, _l, _s in bench if row == "latch4t_write1"]
         value, where = max(pulses)

@@ -211,11 +211,19 @@ def test_usage_takes_the_highest_rate_and_longest_pulse_in_either_order(rates):
     rows = {row[0]: row[1:] for row in datasheet.usage_rows("jl_latch4t_1", bench, SDC)}
     print(rows)
     where = "ff_hot in jolatch-skew" if rates[1] == "0.9" else "typ in jolatch"
-    assert rows["Lowest clock rate (50 % duty)"] == ("0.9 MHz", f"worst, at {where}")
+    assert rows["Lowest clock rate (50 % duty)"] == (
+        "0.9 MHz", f"worst of the corners run, which are at 1.32 V when hot, at {where}. At ff, 1.08 V, 125 C a "
+        "stored 0 is lost at this rate")
     assert rows["Shortest CLK high pulse that writes a 1 when cold"][0] == "0.9 ns"
     corner = "sf_cold" if rates[1] == "0.9" else "ss_cold"
     assert rows["Shortest CLK high pulse (lib/jolatch.sdc)"] == (
-        "0.5 ns", f"QN settles within 0.9 ns of the pulse's end, worst at {corner}")
+        "0.5 ns", f"QN settles within 0.9 ns of the pulse's end, worst at {corner}, with an ideal CLK of 31 ps edges "
+        "and nominal devices. Driven from a jl_clkbuf and under mismatch, QN settles later, in many samples more "
+        "than 1 ns after the pulse")
+    tglatch = [("tglatch_fmin", "jolatch-skew", "ff_hot", rates[1], "at most 25 MHz", "met")] + pass_bench()
+    rows = {row[0]: row[1:] for row in datasheet.usage_rows("jl_tglatch_1", tglatch, SDC)}
+    assert rows["Lowest clock rate (50 % duty)"][1].endswith("Under mismatch some latches at 125 C lose their level "
+                                                             "at this rate, so clock the latch faster")
 
 
 @pytest.mark.parametrize("errors", [("-8.5", "-9.5"), ("-9.5", "-8.5")])

@@ -30,6 +30,6 @@ The clkbuf_phase bench loads CKP and CKN with the same capacitance, at the loads
 
 Unequal loads on CKP and CKN cost skew. In the first jl_array4x8, where jl_clkbuf_1 drove two lines whose extracted loads differed by up to 2 fF, it missed the 10 ps limit by up to 1.7 ps at typ and slow, where equal loads of 30 fF held. The array now takes jl_clkbuf_1 only for a pair whose larger load times 1.5 is within its ``max_capacitance``.
 
-The phases also depend on the slew of CK, because a slow edge reaches CKP through the inverter path and CKN through the transmission gate at different times. Each corner's Liberty therefore gives CK its own ``max_transition`` (20 to 80 %), the largest slew at which every phase held at that corner and at every load up to ``max_capacitance``: 0.16, 0.20 and 0.11 ns at typ, slow and fast. Above the fast limit the first limit to be missed is the crossing, at 60.10 % for 0.12 ns (fast, 1 fF). The limits come from ``python3 -m jolatch.clkbuf_slew``, run on 20 December 2026 on the extracted cells, which runs every slew of the kit's grid and then 0.01 ns steps between the last grid slew that held and the first that failed at each corner, and rounds down. Drive CK from a cell whose output slew stays within the limit at its load.
+The phases also depend on the slew of CK, because a slow edge reaches CKP through the inverter path and CKN through the transmission gate at different times. Each corner's Liberty therefore gives CK its own ``max_transition`` (20 to 80 %), the largest slew at which every phase held at that corner and at every equal load up to ``max_capacitance``: 0.16, 0.20 and 0.11 ns at typ, slow and fast. Above the fast limit the first limit to be missed is the crossing, at 60.10 % for 0.12 ns (fast, 1 fF). The limits come from ``python3 -m jolatch.clkbuf_slew``, run on 20 December 2026 on the extracted cells, which runs every slew of the kit's grid and then 0.01 ns steps between the last grid slew that held and the first that failed at each corner, and rounds down. Drive CK from a cell whose output slew stays within the limit at its load.
 
 The ``max_capacitance`` of CKP and CKN is 20 fF. At 30 fF the skew reaches 10.16 ps with a CK slew of 0.0186 ns at typ, which no ``max_transition`` can exclude, and at 20 fF it is 7.36 ps.

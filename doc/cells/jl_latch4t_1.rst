@@ -34,6 +34,6 @@ Drive D from a kit sg13g2_inv_1, the QN of a jolatch latch, or anything stronger
 
 A heavier load on QN while D moves was not timed, so budget such a path yourself.
 
-Clock the latch at least as fast as the lowest clock rate in the table above, with the clock high for about half the period. Below that rate a stored 0 can leak up to a 1 while CLK is low, most quickly with D held high at 125 C. The rate is the worst of 30 mismatch samples at each corner, for a 50 % duty. What matters is that CLK is never low for longer than half the period of that rate.
+Clock the latch at least as fast as the lowest clock rate in the table above, with the clock high for about half the period. Below that rate a stored 0 can leak up to a 1 while CLK is low, most quickly with D held high at 125 C. The rate is the worst of 30 mismatch samples at each corner, for a 50 % duty, and the worst of the corners run, which are at 1.32 V when hot. At ff, 1.08 V, 125 C a stored 0 is lost at this rate. What matters is that CLK is never low for longer than half the period of that rate.
 
-When the chip may be cold, keep every CLK high pulse at least 0.50 ns long. ``lib/jolatch.sdc`` sets that with ``set_min_pulse_width -high`` on every jl_latch4t_1 CLK, because the slow Liberty (ss, 1.08 V, 125 C) states 0.203 ns and signoff holds that value tight at its own corner. The NMOS pass gate lifts X only to about VDD less its threshold, which is highest at -40 C and 1.08 V. Below the cold pulse the latch is undecided. ``python3 -m jolatch.cold_pulse --sweep`` runs the bench on the extracted cell at ss_cold with pulses from 0.20 to 0.50 ns and a 30 ns window, and its run of 20 December 2026 (6 s on one core) printed the following. A pulse of 0.20 to 0.30 ns does not write the 1 at all, and QN is still at 1.00 to 0.73 V 30 ns after it. A pulse of 0.31 ns leaves QN between the rails for 28.9 ns before it falls, and 0.32 ns for 13.7 ns. QN first settles within 1 ns of the pulse's end between 0.445 ns (1.011 ns) and 0.45 ns (0.967 ns). These are the figures of the earlier, uncommitted sweep that this page gave before, with the 0.31 ns point added. The row latch4t_cold_pulse of the skew configuration writes with the shortest pulse that the views allow, the larger of the Liberty's and the constraints', and requires QN settled within 1 ns; with 0.50 ns it settles in 0.64 ns at ss_cold and 0.15 ns at sf_cold. The row latch4t_write1 still checks the bare write (QN low 3 ns after the pulse) against twice the slow Liberty's pulse width.
+When the chip may be cold, keep every CLK high pulse at least 0.50 ns long. ``lib/jolatch.sdc`` sets that with ``set_min_pulse_width -high`` on every jl_latch4t_1 CLK, because the slow Liberty (ss, 1.08 V, 125 C) states 0.203 ns and signoff holds that value tight at its own corner. The NMOS pass gate lifts X only to about VDD less its threshold, which is highest at -40 C and 1.08 V. Below the cold pulse the latch is undecided. ``python3 -m jolatch.cold_pulse --sweep`` runs the bench on the extracted cell at ss_cold with an ideal CLK of 31 ps edges and nominal devices, with pulses from 0.20 to 0.50 ns and a 30 ns window, and its run of 20 December 2026 (6 s on one core) printed the following. A pulse of 0.20 to 0.30 ns does not write the 1 at all, and QN is still at 1.00 to 0.73 V 30 ns after it. A pulse of 0.31 ns leaves QN between the rails for 28.9 ns before it falls, and 0.32 ns for 13.7 ns. QN first settles within 1 ns of the pulse's end between 0.445 ns (1.011 ns) and 0.45 ns (0.967 ns). These are the figures of the earlier, uncommitted sweep that this page gave before, with the 0.31 ns point added. The row latch4t_cold_pulse of the skew configuration writes with the shortest pulse that the views allow, the larger of the Liberty's and the constraints', and requires QN settled within 1 ns; with 0.50 ns it settles in 0.64 ns at ss_cold and 0.15 ns at sf_cold, with an ideal CLK of 31 ps edges and nominal devices. Driven from a jl_clkbuf and under mismatch, QN settles later, in many samples more than 1 ns after the pulse. The row latch4t_write1 still checks the bare write (QN low 3 ns after the pulse) against twice the slow Liberty's pulse width.

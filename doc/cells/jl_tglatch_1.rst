@@ -36,4 +36,4 @@ Drive CLK and CLKN from the CKP and CKN of one jl_clkbuf, never from two separat
 
 A heavier load on QN while D moves was not timed, so budget such a path yourself.
 
-Clock the latch at least as fast as the lowest clock rate in the table above, with the clock high for about half the period. The rate comes from the tglatch_hold bench, which closes the latch, moves D to the other level and finds the longest time for which QN stays within 10 % of its rail. It is worst at ff, 1.32 V, 125 C. The specification allows at most 25 MHz at every corner at 125 C.
+Clock the latch at least as fast as the lowest clock rate in the table above, with the clock high for about half the period. The rate comes from the tglatch_hold bench, which closes the latch, moves D to the other level and finds the longest time for which QN stays within 10 % of its rail. It is worst at ff, 1.32 V, 125 C. The rate is for nominal devices. Under mismatch some latches at 125 C lose their level at this rate, so clock the latch faster. The specification allows at most 25 MHz at every corner at 125 C.
