@@ -29,7 +29,7 @@ Every table of an arc is the slowest of the side states that the arc allows. For
 - **Delay and transition**: from the 50 % point of the input to the 50 % point of the output, and the 20 % to 80 % time of the output, with the output loaded by the grid's capacitance and every other output unloaded.
 - **Internal energy**: the charge drawn from VDD over the edge, less the leakage current over the same window, times VDD, less C V\ :sup:`2` of the load where VDD charges it. Where an input charges the output through a pass gate (the selector's A0, A1 and S arcs), nothing is subtracted for the load. Each entry is the mean over the side states.
 - **Pin capacitance**: the charge into the pin over one edge at 0.0966 ns, over VDD, averaged over every legal state of the other inputs. A complementary partner (SN, CLKN) moves with the pin it follows.
-- **Leakage**: the power of all sources at the DC operating point of each state, started from the stored levels by ``.nodeset``. After the solution every stored node is read back, and where one lies more than a tenth of VDD from its level the state's power is taken instead from a transient that starts at the stored levels by ``.ic`` and runs for 10 ns, after which every stored node must still be within a tenth of VDD of its level, or the run fails. The operating point cannot hold the dynamic node of jl_tglatch_1 or the stored 0 of jl_latch4t_1 with D high, and at typ and slow it left every word of jl_array4x8 at 0; those states take the transient's figure.
+- **Leakage**: the power of all sources at the DC operating point of each state, started from the stored levels by ``.nodeset``. After the solution every stored node is read back, and where one lies more than a tenth of VDD from its level the state's power is taken instead from a transient that starts at the stored levels by ``.ic`` and runs for 10 ns, after which every stored node must still be within a tenth of VDD of its level, or the run fails. The operating point cannot hold the dynamic node of jl_tglatch_1 or the stored 0 of jl_latch4t_1 with D high, and at typ and slow it left every word of jl_array4x8 at 0; those states take the transient's figure. signoff's arcs check compares jl_tglatch_1's state with D, CLK and X at 0 at the operating point instead, where X has floated to 0.29 V at typ and 0.47 V at slow, 2,000 times the Liberty's power or more; that item is open in ``signoff/pending``.
 - **Setup and hold**: D against CLK falling, found by bisection inside one ngspice process per cell, corner and kind. Setup is the smallest time before CLK falls at which the new level is stored. Hold is the smallest time after CLK falls at which D may return to the old level while QN stays within half of its swing and ends at the stored level. Hold is negative where D may leave before CLK has fallen.
 - **Minimum pulse width**: the shortest CLK high pulse that writes the new level. The Liberty gives it as the kit's does, a ``timing`` group of ``timing_type : min_pulse_width`` related to the pin itself with a ``rise_constraint`` table, because OpenSTA ignores a ``min_pulse_width`` group (page "Register-file study"). In that form signoff's arcs check simulates every pulse width too: it finds jl_latch4t_1's slow pulse at the sharpest CLK 5 % short (``signoff/pending``), which the 0.50 ns pulse of ``lib/jolatch.sdc`` covers.
 - **max_capacitance**: the largest grid load at which the output's own edges (read at the sharpest input slew) stay within 2.5074 ns. The selector's Y carries a limit of 0.02 pF, set by hand. No limit on Y brings OpenSTA within 10 % of ngspice for a pass input's driver, so the library ships usage constraints instead, and the pass_sta bench judges the paths up to this limit with them (the page "The pass_sta bench and the usage constraints").
