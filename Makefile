@@ -6,7 +6,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS = 1
 
 .PHONY: all views gds lef extract lib lib-array generated update-lef update-lib block study pass-sta compare setup test pytest \
-	signoff signoff-array pending clean
+	signoff signoff-rest signoff-array pending clean
 
 all: views
 
@@ -79,7 +79,20 @@ compare: extract
 setup:
 	bash scripts/setup.sh
 
-test: block pytest signoff pending
+# Run the unit tests and the smaller configurations beside signoff/jolatch.toml, since they leave
+# cores idle at times; their logs follow its run
+test: block views
+	signoff lock
+	status=0; \
+	$(PYTHON) -m pytest -q tests > build/pytest.txt 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff-rest > build/signoff-rest.txt 2>&1 & rest=$$!; \
+	signoff run signoff/jolatch.toml || status=1; \
+	wait $$rest || status=1; \
+	cat build/signoff-rest.txt; \
+	wait $$tests || status=1; \
+	echo "Unit tests:"; cat build/pytest.txt; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 pytest: views
 	$(PYTHON) -m pytest -q tests
@@ -90,6 +103,12 @@ signoff: views
 	signoff lock
 	status=0; \
 	signoff run signoff/jolatch.toml || status=1; \
+	$(MAKE) --no-print-directory signoff-rest || status=1; \
+	exit $$status
+
+# The configurations after signoff/jolatch.toml, on views already built
+signoff-rest:
+	status=0; \
 	signoff run signoff/jolatch-skew.toml || status=1; \
 	signoff run signoff/jolatch-sizes.toml || status=1; \
 	signoff run signoff/jolatch-array.toml --only lock,liberty || status=1; \

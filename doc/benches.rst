@@ -57,7 +57,7 @@ The benches
      - read_race_lag_sharp, read_race_lag_loaded
    * - array_constraints
      - jl_array4x8
-     - A command, not a deck: ``python3 -m jolatch.array_constraints --signoff`` reads the array's Liberty at one corner and runs seven write races on the extracted array, each at the Liberty's limit and 30 % past it, at the two slews of its constraint grid (0.0186 ns, and 0.174 ns, the write pins' ``max_transition``): WD's setup and hold against WPH falling, the written word's select rising before and falling after WPH falls, a second word's select rising after WPH falls and falling before WPH rises, and WPH's shortest pulse. Every word holds AA by ``.ic`` and the case writes 55 into word 1, so each bit flips, both ways; a case whose write must finish reads word 1, one whose write must not happen reads word 3. The case wd_setup_words writes 55 over AA and over 00 into each of the four words in turn, reading that word, at WD's setup alone. Each stored node is judged 1.5 ns after the last edge, within a tenth of VDD of its level (page "Bit slice and array", "Write timing of the array"). With ``--case wd_hold_words`` the command also moves WD back to AA, 00 and FF at its hold after writing 55 into each word, reading the word's neighbour; no row counts those runs.
+     - A command, not a deck: ``python3 -m jolatch.array_constraints --signoff`` reads the array's Liberty at one corner and runs seven write races on the extracted array, each at the Liberty's limit and 30 % past it, at the two slews of its constraint grid (0.0186 ns, and 0.174 ns, the write pins' ``max_transition``): WD's setup and hold against WPH falling, the written word's select rising before and falling after WPH falls, a second word's select rising after WPH falls and falling before WPH rises, and WPH's shortest pulse. Every word holds AA by ``.ic`` and the case writes 55 into word 1, so each bit flips, both ways; a case whose write must finish reads word 1, one whose write must not happen reads word 3. The case wd_setup_words writes 55 over AA and over 00 into each of the four words in turn, reading that word, at WD's setup alone; its run for word 1 over AA is wd_setup's deck at the limit, so that deck runs once for both. Each stored node is judged 1.5 ns after the last edge, within a tenth of VDD of its level (page "Bit slice and array", "Write timing of the array"). With ``--case wd_hold_words`` the command also moves WD back to AA, 00 and FF at its hold after writing 55 into each word, reading the word's neighbour; no row counts those runs.
      - ``CASE_limit_wrong_bits``, the stored bits of the four words that end wrong at the limits, summed over both slews (and over the words and old bytes of wd_setup_words); ``CASE_past_wrong_bits``, the fewest that end wrong 30 % past them, over both slews and both edges of WD
      - array_CASE, array_CASE_tight
    * - latch4t_cold_pulse
@@ -148,7 +148,7 @@ signoff simulates every figure again in each run, but nothing else computes them
 - **Comparison energy**: see "Comparison with the kit's latch and mux2".
 - **pass_sta**: ``tests/test_pass_sta.py`` times a kit inv_1 into A0 at typ and 1 fF in a separate plain deck, which must agree with the bench's ngspice delay within 3 % while the two edges differ by more than 5 %. It also runs OpenSTA on three of the bench's paths with and without ``lib/jolatch.sdc``: the inverter-and-selector path must grow by the derate, the inverter alone not at all, and the chain that ends in a kit buf_4 by less. The derate that ``--size`` prints is checked by hand on two made-up points.
 
-The same file tests the parsers: missing, repeated and garbled lines fail, values just past 10 % of VDD count as lost, and the worst case is found in either order. ``tests/test_read_race.py`` does the same for read_race's ratio, with a case just past the row's limit and the table's interpolation by hand. read_race is itself a second simulation of the array's Liberty at one point, so it needs no other. ``tests/test_array_constraints.py`` tests array_constraints' Liberty reader (a table at an index point and between, a bus's timing for each bit, a missing table, a garbled Liberty), its judge (a stored bit just inside and just outside the band, the sum and the least in both orders, missing, repeated, garbled and unmeasured nodes) and its waveforms, and runs one limit again in a deck written by hand (``tests/cases/array_constraints/wsel_hold_by_hand.sp``: a second word's select rising at the typical Liberty's hold with word 3 read and WD at 55 over AA, at FF over 00 and at 00 over FF, which must leave that word alone, and 30 % past it, which must write it). ``tests/test_read_race.py`` also runs OpenSTA on two arrays with and without ``lib/jolatch.sdc`` and checks the derate of each.
+The same file tests the parsers: missing, repeated and garbled lines fail, values just past 10 % of VDD count as lost, and the worst case is found in either order. ``tests/test_read_race.py`` does the same for read_race's ratio, with a case just past the row's limit and the table's interpolation by hand. read_race is itself a second simulation of the array's Liberty at one point, so it needs no other. ``tests/test_array_constraints.py`` tests array_constraints' Liberty reader (a table at an index point and between, a bus's timing for each bit, a missing table, a garbled Liberty), its judge (a stored bit just inside and just outside the band, the sum and the least in both orders, missing, repeated, garbled and unmeasured nodes) and its waveforms, checks that a deck two cases share runs once while unequal decks in either order run apart, and runs one limit again in a deck written by hand (``tests/cases/array_constraints/wsel_hold_by_hand.sp``: a second word's select rising at the typical Liberty's hold with word 3 read and WD at 55 over AA, at FF over 00 and at 00 over FF, which must leave that word alone, and 30 % past it, which must write it). ``tests/test_read_race.py`` also runs OpenSTA on two arrays with and without ``lib/jolatch.sdc`` and checks the derate of each.
 
 Running them
 ------------

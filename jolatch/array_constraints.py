@@ -412,10 +412,27 @@ def summary(found, cases=CASES):
     return result
 
 
+def simulation_key(job):
+    """A job's deck without its title line: two jobs whose decks differ only there run once."""
+    text = deck(job.case, dict(job.values), CORNERS[job.corner], job.netlist, job.slew, job.header)
+    return text.split("\n", 1)[1]
+
+
+def distinct_jobs(jobs):
+    """The first job of each distinct deck, in order: wd_setup writes 55 over AA into word 1, as
+    wd_setup_w1_aa does, and runs once for both."""
+    unique = {}
+    for job in jobs:
+        unique.setdefault(simulation_key(job), job)
+    return list(unique.values())
+
+
 def run_corner(corner, netlist, lib_text, root, workers, header_path=None, cases=CASES, slews=SLEWS_NS, at=None):
     jobs = make_jobs(corner, lib_text, netlist, root, header_path, cases, slews, at)
+    unique = distinct_jobs(jobs)
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(run_job, jobs))
+        stored = dict(zip(map(simulation_key, unique), pool.map(run_job, unique)))
+    results = [stored[simulation_key(job)] for job in jobs]
     return jobs, judge(jobs, results, CORNERS[corner].vdd)
 
 
@@ -484,7 +501,7 @@ def main(argv=None):
         except (ConstraintsError, CharacteriseError) as error:
             print(f"array_constraints: {corner}: {error}", file=sys.stderr)
             return 1
-        print(f"array_constraints: {corner}: {len(jobs)} runs in {time.monotonic() - started:.0f} s")
+        print(f"array_constraints: {corner}: {len(distinct_jobs(jobs))} runs for {len(jobs)} cases in {time.monotonic() - started:.0f} s")
         report(jobs, found)
         for name, value in summary(found, cases).items():
             print(f"{name} = {value}" if args.signoff else f"array_constraints.{corner}.{name} = {value}")

@@ -125,6 +125,47 @@ def test_the_hold_over_every_word_runs_only_when_named():
     assert [c.name for c in ac.chosen_cases(["wd_hold", "wph_pulse"])] == ["wd_hold", "wph_pulse"]
 
 
+class SerialPool:
+    """A stand-in for the process pool that runs each job here, in order."""
+
+    def __init__(self, max_workers=None):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def map(self, function, jobs):
+        return [function(job) for job in jobs]
+
+
+def test_a_deck_that_two_cases_share_runs_once(monkeypatch, tmp_path):
+    lib = (ROOT / "lib" / ac.LIBS["typ"]).read_text()
+    ran = []
+
+    def fake_run(job):
+        ran.append(job.case.name)
+        word = ac.expected_contents(job.case)
+        return {(w, b): ac.bit_level(byte, b) * VDD for w, byte in word.items() for b in range(8)}
+
+    monkeypatch.setattr(ac, "ProcessPoolExecutor", SerialPool)
+    monkeypatch.setattr(ac, "run_job", fake_run)
+    jobs, found = ac.run_corner("typ", str(NETLIST), lib, tmp_path, 1, header_path="h.sp",
+                                cases=ac.chosen_cases(["wd_setup", "wd_setup_words"]))
+    print(len(jobs), "jobs,", len(ran), "runs:", ran)
+    # wd_setup's run at its limit is wd_setup_w1_aa's deck; its past run and every other word's are their own
+    assert len(jobs) == 20 and len(ran) == 18
+    assert ran.count("wd_setup") == 4 and "wd_setup_w1_aa" not in ran
+    assert {"wd_setup_w0_aa", "wd_setup_w1_00", "wd_setup_w3_aa"} <= set(ran)
+    assert found["wd_setup_w1_aa_19ps.limit_wrong_bits"] == 0 and found["wd_setup_19ps.limit_wrong_bits"] == 0
+    # Unequal decks in either order stay apart
+    one, two = (next(j for j in jobs if j.case.name == name) for name in ("wd_setup_w0_aa", "wd_setup_w2_aa"))
+    assert len(ac.distinct_jobs([one, two])) == 2 and len(ac.distinct_jobs([two, one])) == 2
+    assert ac.distinct_jobs([two, one, two]) == [two, one]
+
+
 def test_a_case_at_its_limit_alone_is_judged_without_a_past_run():
     family = case("wd_setup_w0_aa")
     expected = ac.expected_contents(family)

@@ -1,4 +1,4 @@
-.. Made by python3 -m jolatch.datasheet on 2026-12-20. Do not edit by hand.
+.. Made by python3 -m jolatch.datasheet on 2026-12-21. Do not edit by hand.
 
 Sizes
 -----
@@ -46,7 +46,7 @@ CK to CKN falling (ps)          128.3   179.7
 Bench results
 -------------
 
-From the clkbuf_phase runs of ``signoff run signoff/jolatch.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF PASS), read by ``python3 -m jolatch.datasheet``. CK runs at 250 MHz, and CKP and CKN each carry the load, and CK's slew is a tenth, half and all of the cell's CK max_transition at that corner. Each row gives the worst of the three: the lowest and highest duty of CKP and CKN, the largest skew of both edges, and the lowest and highest crossing.
+From the clkbuf_phase runs of ``signoff run signoff/jolatch.toml`` of 2026-12-21 (signoff 1.6c, SIGNOFF OPEN), read by ``python3 -m jolatch.datasheet``. CK runs at 250 MHz, and CKP and CKN each carry the load, and CK's slew is a tenth, half and all of the cell's CK max_transition at that corner. Each row gives the worst of the three: the lowest and highest duty of CKP and CKN, the largest skew of both edges, and the lowest and highest crossing.
 
 ======  =========  =============  =========  ===================  ======
 Corner  Load (fF)  Duty (%)       Skew (ps)  Crossing (% of VDD)  Limits

@@ -1,4 +1,4 @@
-.. Made by python3 -m jolatch.datasheet on 2026-12-20. Do not edit by hand.
+.. Made by python3 -m jolatch.datasheet on 2026-12-21. Do not edit by hand.
 
 Sizes
 -----
@@ -24,7 +24,7 @@ From ``lib/`` at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), read by ``
 Figure                          typ     slow
 ==============================  ======  ======
 Area (um2)                      16.33   16.33
-Leakage, mean over states (nW)  0.338   1.374
+Leakage, mean over states (nW)  0.343   2.034
 D capacitance (fF)              5.52    5.29
 CLK capacitance (fF)            3.05    2.92
 QN max_capacitance (pF)         0.1080  0.0648
@@ -41,7 +41,7 @@ Shortest CLK high pulse (ps)    117.1   203.0
 Bench results
 -------------
 
-From ``signoff run signoff/jolatch.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF PASS) and ``signoff run signoff/jolatch-skew.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF PASS), read by ``python3 -m jolatch.datasheet``. Each value is the worst at its corner, over mismatch samples where the row takes them.
+From ``signoff run signoff/jolatch.toml`` of 2026-12-21 (signoff 1.6c, SIGNOFF OPEN) and ``signoff run signoff/jolatch-skew.toml`` of 2026-12-21 (signoff 1.6c, SIGNOFF PASS), read by ``python3 -m jolatch.datasheet``. Each value is the worst at its corner, over mismatch samples where the row takes them.
 
 ==================  =============  =============  =======  ================  ======
 Row                 Configuration  Corner         Worst    Limit             Status
@@ -70,14 +70,14 @@ Usage limits
 
 Drawn from the tables above by ``python3 -m jolatch.datasheet``.
 
-=======================================================  ======================================================================  ==============================================================================================
+=======================================================  ======================================================================  ==================================================================================================================================================================================================================================
 Limit                                                    Value                                                                   Basis
-=======================================================  ======================================================================  ==============================================================================================
+=======================================================  ======================================================================  ==================================================================================================================================================================================================================================
 Weakest driver of D                                      sg13g2_inv_1, or the QN of jl_latch4t_1, jl_tglatch_1 or jl_tglatchr_1  pass_sta within 10 % or pessimistic at 3 corners with lib/jolatch.sdc, worst -9.5 % at fast
 Late derate on this cell and on its pass input's driver  1.75                                                                    lib/jolatch.sdc; the page "The pass_sta bench and the usage constraints" sizes it
 Loads at which pass_sta judges the paths                 QN: 0.001 pF                                                            D reaches QN through the latch's inverter, so the bench fixes QN's load at the grid's lightest
 Timing remedy relied on                                  the derate of lib/jolatch.sdc                                           a restoring stage after the output is not required
-Lowest clock rate (50 % duty)                            0.34 MHz                                                                worst, at ff_hot in jolatch-skew
+Lowest clock rate (50 % duty)                            0.34 MHz                                                                worst of the corners run, which are at 1.32 V when hot, at ff_hot in jolatch-skew. At ff, 1.08 V, 125 C a stored 0 is lost at this rate
 Shortest CLK high pulse that writes a 1 when cold        0.358 ns                                                                worst, at ss_cold
-Shortest CLK high pulse (lib/jolatch.sdc)                0.5 ns                                                                  QN settles within 0.64 ns of the pulse's end, worst at ss_cold
-=======================================================  ======================================================================  ==============================================================================================
+Shortest CLK high pulse (lib/jolatch.sdc)                0.5 ns                                                                  QN settles within 0.64 ns of the pulse's end, worst at ss_cold, with an ideal CLK of 31 ps edges and nominal devices. Driven from a jl_clkbuf and under mismatch, QN settles later, in many samples more than 1 ns after the pulse
+=======================================================  ======================================================================  ==================================================================================================================================================================================================================================

@@ -1,4 +1,4 @@
-.. Made by python3 -m jolatch.datasheet on 2026-12-20. Do not edit by hand.
+.. Made by python3 -m jolatch.datasheet on 2026-12-21. Do not edit by hand.
 
 From ``lib/`` at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), read by ``python3 -m jolatch.datasheet``. Delays are at an input slew of 0.174 ns and a load of 0.0234 pF, the middle of the block grid, setup and hold at slews of 0.6408 ns on both pins, and the shortest pulse at a clock slew of 0.0186 ns.
 

@@ -1,4 +1,4 @@
-.. Made by python3 -m jolatch.datasheet on 2026-12-20. Do not edit by hand.
+.. Made by python3 -m jolatch.datasheet on 2026-12-21. Do not edit by hand.
 
 Sizes
 -----
@@ -20,11 +20,11 @@ Liberty figures
 
 From ``lib/`` at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C), read by ``python3 -m jolatch.datasheet``. Delays are at an input slew of 0.0966 ns and a load of 0.0234 pF, setup and hold at slews of 0.51636 ns on both pins, and the shortest pulse at a clock slew of 0.0186 ns.
 
-==============================  ======  =======
+==============================  ======  ======
 Figure                          typ     slow
-==============================  ======  =======
+==============================  ======  ======
 Area (um2)                      12.70   12.70
-Leakage, mean over states (nW)  14.869  871.809
+Leakage, mean over states (nW)  0.083   0.366
 D capacitance (fF)              3.62    3.65
 CLK capacitance (fF)            1.04    1.04
 CLKN capacitance (fF)           1.21    1.16
@@ -36,13 +36,13 @@ CLK rising to QN falling (ps)   133.6   201.6
 Setup of D to CLK falling (ps)  380.0   417.9
 Hold of D to CLK falling (ps)   -275.0  -298.3
 Shortest CLK high pulse (ps)    30.5    38.8
-==============================  ======  =======
+==============================  ======  ======
 
 
 Bench results
 -------------
 
-From ``signoff run signoff/jolatch.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF PASS) and ``signoff run signoff/jolatch-skew.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF PASS), read by ``python3 -m jolatch.datasheet``. Each value is the worst at its corner, over mismatch samples where the row takes them.
+From ``signoff run signoff/jolatch.toml`` of 2026-12-21 (signoff 1.6c, SIGNOFF OPEN) and ``signoff run signoff/jolatch-skew.toml`` of 2026-12-21 (signoff 1.6c, SIGNOFF PASS), read by ``python3 -m jolatch.datasheet``. Each value is the worst at its corner, over mismatch samples where the row takes them.
 
 ===============  =============  =============  ========  ==============  ======
 Row              Configuration  Corner         Worst     Limit           Status
@@ -70,12 +70,12 @@ Usage limits
 
 Drawn from the tables above by ``python3 -m jolatch.datasheet``.
 
-=======================================================  ======================================================================  ==============================================================================================
+=======================================================  ======================================================================  ================================================================================================================================================================
 Limit                                                    Value                                                                   Basis
-=======================================================  ======================================================================  ==============================================================================================
+=======================================================  ======================================================================  ================================================================================================================================================================
 Weakest driver of D                                      sg13g2_inv_1, or the QN of jl_latch4t_1, jl_tglatch_1 or jl_tglatchr_1  pass_sta within 10 % or pessimistic at 3 corners with lib/jolatch.sdc, worst -9.5 % at fast
 Late derate on this cell and on its pass input's driver  1.75                                                                    lib/jolatch.sdc; the page "The pass_sta bench and the usage constraints" sizes it
 Loads at which pass_sta judges the paths                 QN: 0.001 pF                                                            D reaches QN through the latch's inverter, so the bench fixes QN's load at the grid's lightest
 Timing remedy relied on                                  the derate of lib/jolatch.sdc                                           a restoring stage after the output is not required
-Lowest clock rate (50 % duty)                            2.98 MHz                                                                worst, at ff_hot in jolatch-skew
-=======================================================  ======================================================================  ==============================================================================================
+Lowest clock rate (50 % duty)                            2.98 MHz                                                                worst, at ff_hot in jolatch-skew. The rate is for nominal devices. Under mismatch some latches at 125 C lose their level at this rate, so clock the latch faster
+=======================================================  ======================================================================  ================================================================================================================================================================

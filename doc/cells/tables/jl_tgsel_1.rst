@@ -1,4 +1,4 @@
-.. Made by python3 -m jolatch.datasheet on 2026-12-20. Do not edit by hand.
+.. Made by python3 -m jolatch.datasheet on 2026-12-21. Do not edit by hand.
 
 Sizes
 -----
@@ -46,7 +46,7 @@ S to Y falling (ps)              101.3   139.6
 Bench results
 -------------
 
-From ``signoff run signoff/jolatch.toml`` of 2026-12-20 (signoff 1.6c, SIGNOFF PASS), read by ``python3 -m jolatch.datasheet``. Each value is the worst at its corner, over mismatch samples where the row takes them.
+From ``signoff run signoff/jolatch.toml`` of 2026-12-21 (signoff 1.6c, SIGNOFF OPEN), read by ``python3 -m jolatch.datasheet``. Each value is the worst at its corner, over mismatch samples where the row takes them.
 
 ===============  =============  ======  =====  ==============  ======
 Row              Configuration  Corner  Worst  Limit           Status

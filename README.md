@@ -51,7 +51,7 @@ You need the tools of the chip machine on PATH (ngspice, KLayout, Magic, Netgen,
 | `make` | builds every view of the library into `build/`: layouts, LEF, extracted netlists and Liberty |
 | `make -C blocks/mux41` | places and routes the 4:1 multiplexer into `build/mux41`, times it at each corner and writes its typical SDF (`make block` from here) |
 | `make pass-sta` | compares OpenSTA (Liberty and `lib/jolatch.sdc`) with ngspice at every pass input and on the mux41 chains, at typ, slow and fast |
-| `make test` | runs the 4:1 multiplexer's flow and the unit tests, then `signoff run` on `signoff/jolatch.toml`, `signoff/jolatch-skew.toml` and `signoff/jolatch-sizes.toml`, each whole, and the lock and Liberty checks of `signoff/jolatch-array.toml`, fails when any fails, and prints the open items |
+| `make test` | runs the 4:1 multiplexer's flow, then the unit tests beside `signoff run` on `signoff/jolatch.toml`, `signoff/jolatch-skew.toml` and `signoff/jolatch-sizes.toml`, each whole, and the lock and Liberty checks of `signoff/jolatch-array.toml`, fails when any fails, and prints the open items |
 | `make signoff-array` | characterises jl_array4x8 and runs `signoff/jolatch-array.toml` whole, which CI leaves out for its time |
 | `make study` | builds the register file of `blocks/regfile` with jl_array4x8 and with sg13g2_stdcell only, finds each build's shortest period by flow runs (`python3 -m jolatch.period_search`), runs the kit's DRC and LVS on both through signoff, and renews `doc/study_table.rst` (outside CI) |
 | `make compare` | compares jl_latch4t_1, jl_tglatchr_1 and jl_tgsel_1 with the kit's sg13g2_dlhq_1 and sg13g2_mux2_1, and renews `doc/comparison_table.rst` |
@@ -72,20 +72,21 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 
 ## CI budget
 
-`.ci/run` runs `make setup` and `make test` and must end within 60 minutes on two cores. The clean clone of commit 4567f75 took 2,467 s with `taskset -c 6,7`, an empty HOME and CI=true on 20 December 2026, while the array's arcs check ran on the other six cores:
+`.ci/run` runs `make setup` and `make test` and must end within 60 minutes on two cores. It does not yet, and the open item plan:ci:two_cores says so. The clean clone of commit 9d0417b took 4,272 s with `taskset -c 6,7`, an empty HOME and CI=true on 21 December 2026, while nothing else ran on the machine:
 
 | Step | Wall time (s) |
 |---|---|
-| setup, layouts, LEF, extraction, the 4:1 multiplexer flow and its timing at three corners (flow 63) | 84 |
-| characterisation of the row cells, jl_clkbuf_2 among them, and jl_slice4 | 819 |
-| generated sources and unit tests (757 passed, 2 expected failures) | 83 |
-| `signoff/jolatch.toml` whole | 1,143 |
-| of which pass_sta, the rows pass_sta_inputs and pass_sta_chains (one ngspice thread per corner: 62 s typ, 66 s slow, 53 s fast, run beside the other benches) | 181 of CPU time |
-| `signoff/jolatch-skew.toml` whole | 251 |
-| `signoff/jolatch-sizes.toml` whole | 30 |
-| `signoff/jolatch-array.toml`, lock and Liberty checks | 55 |
+| setup, layouts, LEF, extraction, the 4:1 multiplexer flow and its timing at three corners (flow 89) | 110 |
+| characterisation of the row cells and jl_slice4 (180 decks) | 1,109 |
+| generated sources | 6 |
+| unit tests (940 passed, 2 expected failures), one core busy | 211 |
+| `signoff/jolatch.toml` whole, both cores busy throughout | 2,300 |
+| of which its spec rows, beside the arcs check (976 s) and the logic check (437 s) | 2,291 |
+| `signoff/jolatch-skew.toml` whole | 363 |
+| `signoff/jolatch-sizes.toml` whole | 53 |
+| `signoff/jolatch-array.toml`, lock and Liberty checks | 116 |
 
-The array_constraints bench, added since, runs 44 ngspice runs a corner inside `signoff/jolatch.toml`; they took 268, 262 and 272 s at typ, slow and fast on two cores each, the three corners side by side while another simulation shared the machine for their first 80 s (`taskset -c` and `python3 -m jolatch.array_constraints --corner CORNER --workers 2`, 21 December 2026, on the present Liberty).
+Since that run, `make test` runs the unit tests and the last three configurations beside `signoff/jolatch.toml`: in the run above the two cores were 56 % busy during the unit tests and 84 % during the last three configurations (sampled from `/proc/stat` every 10 s), so this can recover at most about 230 s. array_constraints also runs the deck that wd_setup and wd_setup_w1_aa share only once, which saves 2 of its 44 runs a corner. No run has timed CI since these changes.
 
 ## Documents
 
