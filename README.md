@@ -72,21 +72,18 @@ The project needs the `signoff` command of the chip machine. It judges the layou
 
 ## CI budget
 
-`.ci/run` runs `make setup` and `make test` and must end within 60 minutes on two cores. It does not yet, and the open item plan:ci:two_cores says so. The clean clone of commit 9d0417b took 4,272 s with `taskset -c 6,7`, an empty HOME and CI=true on 21 December 2026, while nothing else ran on the machine:
+`.ci/run` runs `make setup` and `make test` and must end within 60 minutes on two cores. It does not yet, and the open item plan:ci:two_cores says so. `make test` runs the unit tests and the last three configurations beside `signoff/jolatch.toml`, and prints their logs after its run. The clean clone of commit 4642842 took 3,963 s with `taskset -c 6,7`, an empty HOME and CI=true on 22 December 2026, while nothing else ran on the machine:
 
 | Step | Wall time (s) |
 |---|---|
-| setup, layouts, LEF, extraction, the 4:1 multiplexer flow and its timing at three corners (flow 89) | 110 |
-| characterisation of the row cells and jl_slice4 (180 decks) | 1,109 |
+| setup, layouts, LEF, extraction, the 4:1 multiplexer flow and its timing at three corners (flow 81) | 95 |
+| characterisation of the row cells and jl_slice4 (180 decks) | 924 |
 | generated sources | 6 |
-| unit tests (940 passed, 2 expected failures), one core busy | 211 |
-| `signoff/jolatch.toml` whole, both cores busy throughout | 2,300 |
-| of which its spec rows, beside the arcs check (976 s) and the logic check (437 s) | 2,291 |
-| `signoff/jolatch-skew.toml` whole | 363 |
-| `signoff/jolatch-sizes.toml` whole | 53 |
-| `signoff/jolatch-array.toml`, lock and Liberty checks | 116 |
+| `signoff/jolatch.toml` whole (spec rows 2,924 s, arcs check 1,699 s, logic check 1,167 s, side by side), with the next two rows beside it | 2,941 |
+| unit tests (941 passed, 2 expected failures), beside it | 770 |
+| `signoff/jolatch-skew.toml`, `signoff/jolatch-sizes.toml` whole and the lock and Liberty checks of `signoff/jolatch-array.toml`, one after the other, beside it | 1,061 |
 
-Since that run, `make test` runs the unit tests and the last three configurations beside `signoff/jolatch.toml`: in the run above the two cores were 56 % busy during the unit tests and 84 % during the last three configurations (sampled from `/proc/stat` every 10 s), so this can recover at most about 230 s. array_constraints also runs the deck that wd_setup and wd_setup_w1_aa share only once, which saves 2 of its 44 runs a corner. No run has timed CI since these changes.
+The clean clone of 9d0417b, which ran the same steps one after the other, took 4,272 s in the same way on 21 December 2026: characterisation 1,109 s, unit tests 211 s, `signoff/jolatch.toml` 2,300 s with both cores busy throughout (sampled from `/proc/stat` every 10 s), and the last three configurations 532 s.
 
 ## Documents
 
